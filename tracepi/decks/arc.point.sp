@@ -1,0 +1,7 @@
+alter @v{pin}[pwl] = [ {pwl} ]
+{side}
+alter cload {cload}
+tran {tstep} {tstop} 0 {tmax}
+wrdata {wave} v({pin}) v({out}) vdd#branch
+echo "point = {k}"
+destroy all

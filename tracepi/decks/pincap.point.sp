@@ -1,0 +1,6 @@
+alter @v{pin}[pwl] = [ {pwl} ]
+{side}
+tran {tstep} {tstop} 0 {tmax}
+wrdata {wave} v({pin}) v({out}) v{pin}#branch
+echo "point = {k}"
+destroy all

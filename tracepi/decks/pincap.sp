@@ -1,0 +1,20 @@
+* trace-pi pin capacitance deck: {title}
+* Written from the template tracepi/decks/pincap.sp. The charge drawn from the input source over
+* each swing, divided by the swing (architecture, section 8).
+.include {models}
+.include {netlist}
+.temp {temp}
+.option method=gear reltol={reltol} noinit
+VDD vdd 0 {vdd}
+VSS vss 0 0
+{sources}
+XDUT {ports} {cell}
+CLOAD {out} 0 {cload}
+.control
+set wr_singlescale
+set wr_vecnames
+save v({pin}) v({out}) v{pin}#branch
+{points}
+quit
+.endc
+.end

@@ -1,0 +1,5 @@
+{side}
+op
+print {prints}
+echo "point = {k}"
+destroy all

@@ -1,0 +1,17 @@
+* trace-pi truth and leakage deck: {title}
+* Written from the template tracepi/decks/truth.sp. One DC operating point per input vector, at
+* tight tolerances so that leakage (pW) is resolved (architecture, section 8).
+.include {models}
+.include {netlist}
+.temp {temp}
+.option reltol={reltol} abstol={abstol} vntol={vntol}
+VDD vdd 0 {vdd}
+VSS vss 0 0
+{sources}
+XDUT {ports} {cell}
+.control
+set numdgt=12
+{points}
+quit
+.endc
+.end

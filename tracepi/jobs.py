@@ -1,0 +1,348 @@
+"""Jobs: one ngspice session each, run by a worker in its own run folder (architecture, section 7).
+
+A job is a plain dict (so that it crosses process boundaries and its measurement parameters enter
+the cache key). Each job writes its deck from a template, looks it up in the cache, runs ngspice on a
+miss, measures every point, and returns one record a point. A point that cannot be measured carries
+an `error` naming it; nothing is filled in.
+"""
+from __future__ import annotations
+
+import json
+import os
+from pathlib import Path
+
+import numpy as np
+
+from . import cache as cache_mod
+from . import driver as drv
+from . import kit, measure, spice
+
+RELTOL = "1e-4"
+# DC runs for truth and leakage: the architecture asks reltol=1e-7, at which the DC operating point of
+# BUFx4_ASAP7_75t_R does not converge in ngspice 45 (gmin and source stepping fail); 1e-6 is the
+# tightest that converges, with abstol=1e-15 (section 8, DR11).
+DC_RELTOL = "1e-6"
+HOLD_DOUBLINGS = 4          # doublings of the settling time before a point fails
+SETTLE = 0.02               # output within 2% of its rail before the next edge and at the end
+T0 = 5e-12                  # the first edge starts here
+
+
+def run_folder(build: str) -> Path:
+    folder = Path(build) / "run" / f"w{os.getpid()}"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(kit.spiceinit_text())
+    return folder
+
+
+def _netlist_copy(folder: Path, flavour: str, cell: str) -> Path:
+    path = folder / f"{cell}.sp"
+    text = kit.cell_netlist(flavour, cell)
+    if not path.is_file() or path.read_text() != text:
+        path.write_text(text)
+    return path
+
+
+def _ports_line(ports: list[str]) -> str:
+    return " ".join(p.lower() for p in ports)
+
+
+def _source(pin: str, value: float) -> str:
+    return f"V{pin.lower()} {pin.lower()} 0 dc {value:g}"
+
+
+def _pwl(pairs) -> str:
+    return " ".join(f"{t:.6e} {v:.6g}" for t, v in pairs)
+
+
+def _session(job: dict, folder: Path, name: str, text: str, includes: list[Path], npoints: int,
+             measure_fn) -> tuple[list, bool]:
+    """Run (or fetch from the cache) one session and measure its points with measure_fn(k, point)."""
+    c = cache_mod.Cache(Path(job["build"]) / "cache")
+    measured_with = json.dumps({"thr": job.get("thr"), "code": _CODE}, sort_keys=True)
+    key = cache_mod.key(text + "\n* measured with: " + measured_with, [str(p) for p in includes],
+                        spice.ngspice_version())
+    hit = c.get(key)
+    if hit is not None:
+        return hit["points"], True
+    points, _log = spice.run(folder, text, npoints, name)
+    out = []
+    for k, p in enumerate(points):
+        if not p.ok:
+            out.append({"error": "; ".join(p.errors)})
+            continue
+        try:
+            out.append(measure_fn(k, p))
+        except measure.MeasureError as e:
+            out.append({"error": str(e), "retry": getattr(e, "retry", False)})
+    # A measurement's verdict on a waveform is as repeatable as the waveform and is kept; a session
+    # that ngspice itself failed is never kept, so that it runs again.
+    if all(p.ok for p in points):
+        c.put(key, {"points": out})
+    return out, False
+
+
+def _wave(folder: Path, name: str):
+    path = folder / name
+    if not path.is_file():
+        raise measure.MeasureError(f"{name}: waveform file not written")
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    path.unlink()
+    return data
+
+
+# The measuring code is part of what a cached result depends on.
+_CODE = __import__("hashlib").sha256(b"".join(
+    Path(m.__file__).read_bytes() for m in (measure, drv)) + Path(__file__).read_bytes()).hexdigest()
+
+
+class Retry(measure.MeasureError):
+    retry = True
+
+
+# ---------------------------------------------------------------- driver
+
+def driver_job(job: dict) -> dict:
+    """The pin's rising and falling shape behind two INVx1 at one supply."""
+    folder = run_folder(job["build"])
+    inv = kit.full_name("INVx1", job["flavour"])
+    if kit.subckt_ports(job["flavour"], inv) != ["VSS", "VDD", "A", "Y"]:
+        raise kit.KitError(f"{inv}: ports are not VSS VDD A Y as the driver deck expects")
+    net = _netlist_copy(folder, job["flavour"], inv)
+    vdd, thr = job["vdd"], measure.Thresholds(**job["thr"])
+    hold = 200e-12
+    for _ in range(drv.MAX_DOUBLINGS + 1):
+        t_fall = T0 + drv.RAMP + hold
+        tstop = t_fall + drv.RAMP + hold
+        pwl = _pwl([(0, 0), (T0, 0), (T0 + drv.RAMP, vdd), (t_fall, vdd), (t_fall + drv.RAMP, 0)])
+        text = spice.fill(spice.template("driver.sp"), dict(
+            title=f"{inv} {job['corner']} {vdd:g} V", models=kit.model_path(job["corner"]), netlist=net.name,
+            temp=job["temp"], reltol=RELTOL, vdd=f"{vdd:g}", pwl=pwl, inv=inv, tstep="0.1p",
+            tstop=f"{tstop:.6e}", tmax="0.2p", wave="driver.dat"))
+
+        def meas(k, p):
+            d = _wave(folder, "driver.dat")
+            t, v = d[:, 0], d[:, 2]
+            try:
+                rise = drv.shape_from_edge(t, v, vdd, True, thr, T0)
+                fall = drv.shape_from_edge(t, v, vdd, False, thr, t_fall)
+            except measure.MeasureError as e:
+                raise Retry(str(e))
+            return {"rise": {"tau": rise.tau, "slew": rise.slew, "levels": rise.levels},
+                    "fall": {"tau": fall.tau, "slew": fall.slew, "levels": fall.levels}}
+        res, _ = _session(job, folder, "driver", text, [kit.model_path(job["corner"]), kit.osdi_path(), net], 1, meas)
+        if "error" not in res[0]:
+            return res[0]
+        if not res[0].get("retry"):
+            break
+        hold *= 2
+    return {"error": f"driver {inv} {job['corner']} {vdd:g} V: {res[0]['error']}"}
+
+
+# ---------------------------------------------------------------- DC truth and leakage
+
+def dc_job(job: dict) -> list[dict]:
+    """Per input vector: each output's voltage and the static power from every source (W)."""
+    folder = run_folder(job["build"])
+    cell, inputs, outputs = job["cell"], job["inputs"], job["outputs"]
+    net = _netlist_copy(folder, job["flavour"], cell)
+    vdd = job["vdd"]
+    prints = " ".join([f"v({o.lower()})" for o in outputs] + ["i(vdd)"] + [f"i(v{p.lower()})" for p in inputs])
+    points = []
+    for vec in job["vectors"]:
+        side = "\n".join(f"alter v{p.lower()} dc = {b * vdd:g}" for p, b in zip(inputs, vec))
+        points.append({"side": side, "prints": prints})
+    text = spice.deck("truth", dict(
+        title=f"{cell} {job['corner']} {vdd:g} V", models=kit.model_path(job["corner"]), netlist=net.name,
+        temp=job["temp"], reltol=DC_RELTOL, abstol="1e-15", vntol="1e-9", vdd=f"{vdd:g}",
+        sources="\n".join(_source(p, 0) for p in inputs), ports=_ports_line(job["ports"]), cell=cell), points)
+
+    def meas(k, p):
+        vec = job["vectors"][k]
+        vals = p.values
+        try:
+            outs = {o: vals[f"v({o.lower()})"] for o in outputs}
+            sources = [(vdd, vals["i(vdd)"])] + [(b * vdd, vals[f"i(v{q.lower()})"]) for q, b in zip(inputs, vec)]
+        except KeyError as e:
+            raise measure.MeasureError(f"{cell} vector {vec}: ngspice printed no {e}")
+        return {"vector": list(vec), "volts": outs, "leakage_w": measure.leakage_power(sources)}
+    res, _ = _session(job, folder, "truth", text, [kit.model_path(job["corner"]), kit.osdi_path(), net],
+                      len(points), meas)
+    return res
+
+
+# ---------------------------------------------------------------- transient arcs
+
+def _timing(job: dict, slew: float, load: float, hold: float) -> dict:
+    rise, fall = (drv.Shape(**job["shape"]["rise"]), drv.Shape(**job["shape"]["fall"]))
+    derate = job["thr"]["derate"]
+    full = max(drv.full_time(rise, slew, derate), drv.full_time(fall, slew, derate))
+    est = job["kv"] * (12e-12 + 12e-12 * load / 1e-15)
+    t_fall = T0 + full + hold * (4 * est + slew)
+    tstop = t_fall + full + hold * (4 * est + slew)
+    tmax = max(0.1e-12, min(slew, est) / 10)
+    pairs = drv.pwl_pairs(rise, fall, slew, derate, job["vdd"], T0, t_fall)
+    return {"t_fall": t_fall, "tstop": tstop, "tmax": tmax, "pwl": _pwl(pairs)}
+
+
+def _edges(job, state):
+    """(input rising, output rising) for the two edges of a point under its side state."""
+    pos = job["senses"][state] == "positive_unate"
+    return [(True, pos), (False, not pos)]
+
+
+def arc_job(job: dict) -> list[dict]:
+    """All points of one input/output pair: each point a (side state, slew, load), both edges."""
+    folder = run_folder(job["build"])
+    cell, pin, out, vdd = job["cell"], job["pin"], job["out"], job["vdd"]
+    net = _netlist_copy(folder, job["flavour"], cell)
+    thr = measure.Thresholds(**job["thr"])
+    includes = [kit.model_path(job["corner"]), kit.osdi_path(), net]
+    results: list = [None] * len(job["points"])
+    todo = list(range(len(job["points"])))
+    hold = 1.0
+    for attempt in range(HOLD_DOUBLINGS + 1):
+        plan = []
+        for idx in todo:
+            pt = job["points"][idx]
+            tm = _timing(job, pt["slew"], pt["load"], hold)
+            side = "\n".join(f"alter v{p.lower()} dc = {b * vdd:g}" for p, b in job["states"][pt["state"]].items())
+            plan.append(dict(pwl=tm["pwl"], side=side, cload=f"{pt['load']:.6e}", tstep=f"{tm['tmax']:.4e}",
+                             tstop=f"{tm['tstop']:.6e}", tmax=f"{tm['tmax']:.4e}", wave=f"p{idx}.dat",
+                             pin=pin.lower(), out=out.lower(), _tm=tm, _idx=idx))
+        srcs = [_source(p, 0) for p in job["inputs"] if p != pin]
+        srcs.append(f"V{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)")
+        text = spice.deck("arc", dict(
+            title=f"{cell} {pin}->{out} {job['flavour']} {job['corner']} {vdd:g} V", models=includes[0],
+            netlist=net.name, temp=job["temp"], reltol=RELTOL, vdd=f"{vdd:g}", sources="\n".join(srcs),
+            ports=_ports_line(job["ports"]), cell=cell, pin=pin.lower(), out=out.lower()),
+            [{k: v for k, v in p.items() if not k.startswith("_")} for p in plan])
+
+        def meas(k, p, plan=plan):
+            tm, idx = plan[k]["_tm"], plan[k]["_idx"]
+            pt = job["points"][idx]
+            d = _wave(folder, f"p{idx}.dat")
+            t, vin, vout, ivdd = d[:, 0], d[:, 1], d[:, 2], d[:, 3]
+            rec = {}
+            windows = [(T0 * 0.5, tm["t_fall"]), (tm["t_fall"], tm["tstop"])]
+            for (in_rise, out_rise), (a, b) in zip(_edges(job, pt["state"]), windows):
+                try:
+                    dl = measure.delay(t, vin, vout, vdd, in_rise, out_rise, thr, a, b)
+                    sl = measure.slew(t, vout, vdd, out_rise, thr, a, b)
+                except measure.MeasureError as e:
+                    if "no " in str(e) and "crossing" in str(e):
+                        raise Retry(f"point {idx}: {e}")
+                    raise
+                if not measure.settled(t, vout, vdd, out_rise, b, SETTLE):
+                    raise Retry(f"point {idx}: output not within {SETTLE:.0%} of its rail by {b:.4g} s")
+                e_sup = measure.supply_energy(t, ivdd, vdd, a, b)
+                i0, i1 = float(np.interp(a, t, ivdd)), float(np.interp(b, t, ivdd))
+                leak = -vdd * (i0 + i1) / 2
+                e_int = measure.internal_energy(e_sup, leak, b - a, pt["load"], vdd, out_rise)
+                rec["rise" if out_rise else "fall"] = {"delay": dl, "transition": sl, "energy": e_int}
+            return rec
+        res, _ = _session(job, folder, f"arc_{pin}_{out}", text, includes, len(plan), meas)
+        again = []
+        for k, r in enumerate(res):
+            idx = plan[k]["_idx"]
+            if "error" in r and r.get("retry") and attempt < HOLD_DOUBLINGS:
+                again.append(idx)
+            else:
+                results[idx] = r
+        todo = again
+        if not todo:
+            break
+        hold *= 2
+    for idx in todo:
+        results[idx] = {"error": f"output did not settle after {HOLD_DOUBLINGS} doublings of the window"}
+    return results
+
+
+# ---------------------------------------------------------------- pin capacitance
+
+def pincap_job(job: dict) -> dict:
+    """rise_capacitance and fall_capacitance of one input pin (F): charge over swing."""
+    folder = run_folder(job["build"])
+    cell, pin, out, vdd = job["cell"], job["pin"], job["out"], job["vdd"]
+    net = _netlist_copy(folder, job["flavour"], cell)
+    includes = [kit.model_path(job["corner"]), kit.osdi_path(), net]
+    pt = job["point"]
+    hold = 1.0
+    for _ in range(HOLD_DOUBLINGS + 1):
+        tm = _timing(job, pt["slew"], pt["load"], hold)
+        side = "\n".join(f"alter v{p.lower()} dc = {b * vdd:g}" for p, b in job["states"][pt["state"]].items())
+        srcs = [_source(p, 0) for p in job["inputs"] if p != pin]
+        srcs.append(f"V{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)")
+        text = spice.deck("pincap", dict(
+            title=f"{cell} {pin} {job['flavour']} {job['corner']} {vdd:g} V", models=includes[0],
+            netlist=net.name, temp=job["temp"], reltol=RELTOL, vdd=f"{vdd:g}", sources="\n".join(srcs),
+            ports=_ports_line(job["ports"]), cell=cell, pin=pin.lower(), out=out.lower(),
+            cload=f"{pt['load']:.6e}"),
+            [dict(pwl=tm["pwl"], side=side, tstep=f"{tm['tmax']:.4e}", tstop=f"{tm['tstop']:.6e}",
+                  tmax=f"{tm['tmax']:.4e}", wave="pincap.dat", pin=pin.lower(), out=out.lower())])
+
+        def meas(k, p):
+            d = _wave(folder, "pincap.dat")
+            t, vin, vout, iin = d[:, 0], d[:, 1], d[:, 2], d[:, 3]
+            rec = {}
+            for name, (a, b), rising in (("rise", (T0 * 0.5, tm["t_fall"]), True),
+                                          ("fall", (tm["t_fall"], tm["tstop"]), False)):
+                if not measure.settled(t, vin, vdd, rising, b, 1e-6):
+                    raise measure.MeasureError(f"{cell} {pin}: input did not reach its rail")
+                i0, i1 = float(np.interp(a, t, iin)), float(np.interp(b, t, iin))
+                q_static = (i0 + i1) / 2 * (b - a)
+                q = measure.integral(t, iin, a, b) - q_static
+                rec[name] = abs(q) / vdd
+                if not rec[name] > 0:
+                    raise measure.MeasureError(f"{cell} {pin}: no charge drawn on the {name}")
+            return rec
+        res, _ = _session(job, folder, f"pincap_{pin}", text, includes, 1, meas)
+        if "error" not in res[0] or not res[0].get("retry"):
+            return res[0]
+        hold *= 2
+    return res[0]
+
+
+# ---------------------------------------------------------------- literal inverter pair
+
+def literal_job(job: dict) -> dict:
+    """One point of an arc driven through the literal inverter pair: the pin's own slew and the
+    delay of the edge named by job['edge'] ('rise' or 'fall' of the output)."""
+    folder = run_folder(job["build"])
+    cell, pin, out, vdd = job["cell"], job["pin"], job["out"], job["vdd"]
+    inv = kit.full_name("INVx1", job["flavour"])
+    net = _netlist_copy(folder, job["flavour"], cell)
+    invnet = _netlist_copy(folder, job["flavour"], inv)
+    thr = measure.Thresholds(**job["thr"])
+    includes = [kit.model_path(job["corner"]), kit.osdi_path(), net, invnet]
+    pt = job["point"]
+    hold = 1.0
+    for _ in range(HOLD_DOUBLINGS + 1):
+        tm = _timing(job, pt["slew"], pt["load"], hold)
+        t_fall = tm["t_fall"]
+        pwl = _pwl([(0, 0), (T0, 0), (T0 + drv.RAMP, vdd), (t_fall, vdd), (t_fall + drv.RAMP, 0)])
+        side = [f"V{p.lower()} {p.lower()} 0 dc {b * vdd:g}" for p, b in job["states"][pt["state"]].items()]
+        text = spice.fill(spice.template("literal.sp"), dict(
+            title=f"{cell} {pin}->{out} literal driver {vdd:g} V", models=includes[0], netlist=net.name,
+            invnetlist=invnet.name, temp=job["temp"], reltol=RELTOL, vdd=f"{vdd:g}", pwl=pwl, inv=inv,
+            pin=pin.lower(), out=out.lower(), sources="\n".join(side), ports=_ports_line(job["ports"]),
+            cell=cell, cload=f"{pt['load']:.6e}", tstep=f"{tm['tmax']:.4e}", tstop=f"{tm['tstop']:.6e}",
+            tmax=f"{tm['tmax']:.4e}", wave="literal.dat"))
+
+        def meas(k, p):
+            d = _wave(folder, "literal.dat")
+            t, vin, vout = d[:, 0], d[:, 1], d[:, 2]
+            rec = {}
+            # the ramp rises first, so the pin (behind two inversions) rises first
+            for (in_rise, out_rise), (a, b) in zip(_edges(job, pt["state"]), [(0, t_fall), (t_fall, tm["tstop"])]):
+                try:
+                    rec["rise" if out_rise else "fall"] = {
+                        "in_slew": measure.slew(t, vin, vdd, in_rise, thr, a, b),
+                        "delay": measure.delay(t, vin, vout, vdd, in_rise, out_rise, thr, a, b)}
+                except measure.MeasureError as e:
+                    raise Retry(str(e))
+            return rec
+        res, _ = _session(job, folder, f"literal_{pin}", text, includes, 1, meas)
+        if "error" not in res[0] or not res[0].get("retry"):
+            return res[0]
+        hold *= 2
+    return res[0]

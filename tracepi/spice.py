@@ -1,0 +1,156 @@
+"""ngspice sessions: fill a deck template, run it in a run folder, parse every line of its output
+(architecture, section 7).
+
+Every output line is either ngspice's own known chatter, a `name = value` line, or a known note on the
+kit's model cards; anything else fails the point it falls in, as does an error or convergence
+message. A point whose marker `point = k` never comes has failed. Nothing here is bounded by seconds.
+"""
+from __future__ import annotations
+
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass, field
+from functools import lru_cache
+from importlib import resources
+from pathlib import Path
+
+
+class SpiceError(Exception):
+    """A session that cannot run at all: no ngspice, an unfilled template, a missing run folder."""
+
+
+DECKS = resources.files("tracepi") / "decks"
+
+_PLACEHOLDER = re.compile(r"\{(\w+)\}")
+
+
+def template(name: str) -> str:
+    path = DECKS / name
+    if not path.is_file():
+        raise SpiceError(f"deck template {name} not found in {DECKS}")
+    return path.read_text()
+
+
+def fill(text: str, values: dict) -> str:
+    """Replace every {name} of a template; a placeholder without a value is an error."""
+    missing = sorted({m.group(1) for m in _PLACEHOLDER.finditer(text)} - set(values))
+    if missing:
+        raise SpiceError(f"template placeholders without a value: {', '.join(missing)}")
+    return _PLACEHOLDER.sub(lambda m: str(values[m.group(1)]), text)
+
+
+def deck(name: str, values: dict, points: list[dict]) -> str:
+    """The session deck: template `name`.sp with its point block `name`.point.sp once per point."""
+    block = template(f"{name}.point.sp")
+    body = "\n".join(fill(block, dict(p, k=k)).rstrip("\n") for k, p in enumerate(points))
+    return fill(template(f"{name}.sp"), dict(values, points=body))
+
+
+def ngspice_exe() -> str:
+    exe = shutil.which("ngspice")
+    if not exe:
+        raise SpiceError("ngspice is not on PATH: no simulation can run")
+    return exe
+
+
+@lru_cache(maxsize=1)
+def ngspice_version() -> str:
+    out = subprocess.run([ngspice_exe(), "-v"], capture_output=True, text=True).stdout
+    for line in out.splitlines():
+        if "ngspice-" in line:
+            return line.strip(" *")
+    raise SpiceError(f"ngspice -v printed no version line: {out!r}")
+
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+VALUE_LINE = re.compile(rf"^\s*([A-Za-z_][\w().#\[\]@:,%-]*)\s*=\s*({NUMBER})\s*$")
+CHATTER = [re.compile(p) for p in (
+    r"^\s*$",
+    r"^Note: No compatibility mode selected!$",
+    r"^Circuit: [^\n]*$",
+    r"^Doing analysis at TEMP = ",
+    r"^Using (SPARSE|KLU) ",
+    r"^\s*Reference value :",
+    r"^No\. of Data Rows : \d+$",
+    r"^ngspice-\d+ done$",
+    r"^Note: Simulation executed from \.control section",
+    # ngspice's own aid to a DC operating point that then converged; a failed stepping says
+    # "failed" and fails the point.
+    r"^Note: Starting dynamic gmin stepping$",
+    r"^Note: Dynamic gmin stepping completed$",
+    r"^Note: Starting true gmin stepping$",
+    r"^Note: True gmin stepping completed$",
+    r"^Note: Starting source stepping$",
+    r"^Note: Source stepping completed$",
+    # The kit's BSIM-CMG cards name parameters that the compiled model does not take; ngspice says so
+    # once per card when it loads them. These lines are the kit's, not a failure of a point.
+    r"^Warning: Model issue on line \d+ :$",
+    r"^  \.model [np]mos_\w+ bsimcmg_va ",
+    r"^unrecognized parameter \((version|coremod|capmod|nseg)\) - ignored$",
+)]
+FAILURE = re.compile(r"error|fail|timestep too small|singular|converge|abort|trouble|warning",
+                     re.IGNORECASE)
+
+
+@dataclass
+class Point:
+    """What one point of a session printed: its values, and why it failed if it did."""
+    values: dict = field(default_factory=dict)
+    errors: list = field(default_factory=list)
+
+    @property
+    def ok(self) -> bool:
+        return not self.errors
+
+
+def parse_output(text: str, npoints: int) -> list[Point]:
+    """Split a session's output (stdout and stderr as one stream) into its points."""
+    points = [Point() for _ in range(npoints)]
+    bucket = Point()
+    seen = set()
+    for raw in text.splitlines():
+        for line in raw.split("\r"):
+            m = VALUE_LINE.match(line)
+            if m and m.group(1) == "point":
+                k = int(float(m.group(2)))
+                if not 0 <= k < npoints or k in seen:
+                    bucket.errors.append(f"unexpected marker {line.strip()!r}")
+                    continue
+                seen.add(k)
+                points[k] = bucket
+                bucket = Point()
+            elif m:
+                bucket.values[m.group(1).lower()] = float(m.group(2))
+            elif any(c.match(line) for c in CHATTER):
+                continue
+            elif FAILURE.search(line):
+                bucket.errors.append(f"ngspice: {line.strip()}")
+            else:
+                bucket.errors.append(f"unparsed line: {line.strip()!r}")
+    for k in range(npoints):
+        if k not in seen:
+            points[k].errors.append("no output: the session ended before this point finished")
+    if bucket.errors:   # lines after the last marker belong to no point: they fail the last one
+        points[-1].errors.extend(bucket.errors)
+    return points
+
+
+def run(folder: Path, deck_text: str, npoints: int, name: str = "deck") -> tuple[list[Point], str]:
+    """Run one ngspice session in `folder` (which holds .spiceinit); returns the points and the log."""
+    folder = Path(folder)
+    if not (folder / ".spiceinit").is_file():
+        raise SpiceError(f"{folder}: run folder has no .spiceinit (the OSDI model would not load)")
+    deck_path = folder / f"{name}.sp"
+    log_path = folder / f"{name}.log"
+    deck_path.write_text(deck_text)
+    with open(log_path, "w") as log:
+        proc = subprocess.run([ngspice_exe(), "-b", deck_path.name], cwd=folder, stdout=log,
+                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    text = log_path.read_text(errors="replace")
+    points = parse_output(text, npoints)
+    if proc.returncode != 0:
+        for p in points:
+            if p.ok:
+                p.errors.append(f"ngspice exited with status {proc.returncode}")
+    return points, text

@@ -1,0 +1,451 @@
+"""`tracepi sweep`: plans the jobs of a sweep, runs them on a pool of workers, assembles the tables,
+holds them to the unseen-point gate, writes and publishes the Liberty (architecture, sections 1 to 11).
+"""
+from __future__ import annotations
+
+import hashlib
+import json
+import os
+import random
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
+from datetime import datetime, timezone
+from pathlib import Path
+
+from . import arcs as arcs_mod
+from . import jobs, kit, measure, table
+from .driver import Shape
+from .liberty import header as hdr
+from .liberty import write as lw
+from .units import sig5, steps, vdd_name
+
+SEED = 20261219              # fixed seed of the unseen points, written into the run record
+UNSEEN_RANDOM = 2            # random off-grid points a pin pair, besides one in the last interval
+BOUND_PCT, BOUND_PS = 5.0, 2.0   # architecture, section 11: 5% or 2 ps, whichever is larger
+
+
+@dataclass
+class Options:
+    flavours: list
+    corner: str
+    cells: list
+    vdd_step: float
+    vdd_min: float | None = None
+    thresholds: tuple | None = None      # (40, 80) for --thresholds 40-80; None for the kit's own
+    workers: int = os.cpu_count() or 1
+    build: str = "build"
+    command: str = ""
+
+
+@dataclass
+class Outcome:
+    written: list = field(default_factory=list)     # (flavour, corner, vdd, thr, cell, path)
+    left_out: list = field(default_factory=list)    # (flavour, corner, vdd, thr, cell, reason)
+    failures: list = field(default_factory=list)    # tool failures: (what, message)
+    report: dict = field(default_factory=dict)
+
+
+def thr_name(opts: Options) -> str:
+    return "kit" if opts.thresholds is None else f"t{opts.thresholds[0]}{opts.thresholds[1]}"
+
+
+def run_id(opts: Options) -> str:
+    stamp = datetime.now(timezone.utc).strftime("%Y%m%dT%H%M%SZ")
+    h = hashlib.sha256((json.dumps(opts.__dict__, sort_keys=True, default=str) + str(time.time_ns())).encode())
+    return f"sweep-{stamp}-{h.hexdigest()[:8]}"
+
+
+class Progress:
+    def __init__(self, label: str, planned: int):
+        self.label, self.planned, self.done = label, planned, 0
+        self.tty = sys.stderr.isatty()
+
+    def add(self, n: int):
+        self.done += n
+        end = "\r" if self.tty and self.done < self.planned else "\n"
+        if self.tty or self.done >= self.planned:
+            print(f"  {self.label}: {self.done} of {self.planned} points", end=end, file=sys.stderr, flush=True)
+
+
+def _pool_map(pool, fn, specs: list, label: str, count) -> list:
+    prog = Progress(label, sum(count(s) for s in specs))
+    futures = [pool.submit(fn, s) for s in specs]
+    out = []
+    for s, f in zip(specs, futures):
+        out.append(f.result())
+        prog.add(count(s))
+    return out
+
+
+def _commit() -> str:
+    try:
+        return subprocess.run(["git", "rev-parse", "HEAD"], capture_output=True, text=True).stdout.strip() or "none"
+    except OSError:
+        return "none"
+
+
+def _worst(values: list[tuple]) -> tuple:
+    return arcs_mod.worst_side_state(values)
+
+
+def assemble(arc: arcs_mod.Arc, state_ids: list[int], results: dict, n1: int, n2: int) -> tuple[dict, dict]:
+    """Tables of one arc: each entry the slowest of the arc's side states at that point; the
+    transition and energy are the winning state's. results[(state, i, j)] -> point record."""
+    t = {k: [[None] * n2 for _ in range(n1)] for k in
+         ("cell_rise", "rise_transition", "rise_power", "cell_fall", "fall_transition", "fall_power")}
+    winners = {}
+    for i in range(n1):
+        for j in range(n2):
+            for edge in ("rise", "fall"):
+                key, _ = _worst([(s, results[(s, i, j)][edge]["delay"]) for s in state_ids])
+                r = results[(key, i, j)][edge]
+                t[f"cell_{edge}"][i][j] = r["delay"] * lw.TIME_PS
+                t[f"{edge}_transition"][i][j] = r["transition"] * lw.TIME_PS
+                t[f"{edge}_power"][i][j] = r["energy"] * lw.ENERGY_FJ
+                winners[(edge, i, j)] = key
+    return t, winners
+
+
+def unseen_points(index_1: list, index_2: list, rng: random.Random) -> list[tuple]:
+    """Off-grid points: UNSEEN_RANDOM drawn over the grid, one in the last interval of both axes."""
+    pts = []
+    for _ in range(UNSEEN_RANDOM):
+        i, j = rng.randrange(len(index_1) - 1), rng.randrange(len(index_2) - 1)
+        pts.append((rng.uniform(index_1[i], index_1[i + 1]), rng.uniform(index_2[j], index_2[j + 1])))
+    pts.append((rng.uniform(index_1[-2], index_1[-1]), rng.uniform(index_2[-2], index_2[-1])))
+    return [(float(sig5(a)), float(sig5(b))) for a, b in pts]
+
+
+def gate_error(table_value: float, direct: float) -> tuple[float, bool]:
+    """Error (ps) of a table's interpolation against a direct run, and whether it is within
+    5% or 2 ps, whichever is larger."""
+    err = abs(table_value - direct)
+    return err, err <= max(BOUND_PCT / 100 * abs(direct), BOUND_PS)
+
+
+def run_sweep(opts: Options) -> Outcome:
+    rid = run_id(opts)
+    build = Path(opts.build).resolve()
+    rundir = build / "runs" / rid
+    stage = rundir / "lib"
+    stage.mkdir(parents=True)
+    shutil.rmtree(build / "run", ignore_errors=True)
+    t_start = time.time()
+    out = Outcome()
+    tname = thr_name(opts)
+    counts = {"points_planned": 0, "sessions": 0}
+    record = {"run_id": rid, "command": opts.command, "commit": _commit(), "seed": SEED,
+              "ngspice": jobs.spice.ngspice_version(), "options": {k: v for k, v in opts.__dict__.items()},
+              "threshold_set": tname}
+
+    # ---- the kit's header and each cell's index grid
+    cells = {}
+    for fl in opts.flavours:
+        for base in opts.cells:
+            name = kit.full_name(base, fl)
+            path = hdr.find_kit_lib(kit.lib_dir(), fl, opts.corner, name)
+            h = hdr.read_header(path)
+            ci = hdr.cell_index(path, name)
+            ports = kit.subckt_ports(fl, name)
+            cells[(fl, name)] = {"header": h, "index": ci, "ports": ports,
+                                 "inputs": [p for p in ports if ci.pins.get(p) == "input"],
+                                 "outputs": [p for p in ports if ci.pins.get(p) == "output"],
+                                 "area": hdr.lef_area(kit.lef_dir(), fl, name)}
+            if sorted(cells[(fl, name)]["inputs"] + cells[(fl, name)]["outputs"]) != sorted(ci.pins):
+                raise kit.KitError(f"{name}: netlist ports {ports} and Liberty pins {sorted(ci.pins)} differ")
+    first = next(iter(cells.values()))["header"]
+    for (fl, name), c in cells.items():
+        h = c["header"]
+        if (h.nom_voltage, h.nom_temperature, h.thresholds) != (first.nom_voltage, first.nom_temperature, first.thresholds):
+            raise hdr.LibertyError(f"{name}: its kit header ({h.path}) differs from {first.path} in supply, "
+                                   "temperature or thresholds")
+    nominal, temp = first.nom_voltage, first.nom_temperature
+    thr = measure.Thresholds.from_header(first)
+    if opts.thresholds:
+        thr = thr.with_slew(*opts.thresholds)
+    thr_d = dict(thr.__dict__)
+    vmin = opts.vdd_min if opts.vdd_min is not None else nominal
+    supplies = steps(nominal, opts.vdd_step, vmin)
+    base = {"build": str(build), "corner": opts.corner, "temp": temp, "thr": thr_d}
+    record.update({"nominal": nominal, "temperature": temp, "supplies": supplies})
+
+    with ProcessPoolExecutor(max_workers=opts.workers) as pool:
+        # ---- phase 1: the driver at every supply and at nominal
+        dspecs = [dict(base, flavour=fl, vdd=v) for fl in opts.flavours for v in sorted(set(supplies) | {nominal})]
+        dres = _pool_map(pool, jobs.driver_job, dspecs, "driver", lambda s: 1)
+        shapes = {}
+        for s, r in zip(dspecs, dres):
+            if "error" in r:
+                out.failures.append((f"driver {s['flavour']} {s['vdd']:g} V", r["error"]))
+            else:
+                shapes[(s["flavour"], s["vdd"])] = r
+        # ---- phase 2: DC truth table and leakage of every cell at every supply
+        cspecs = []
+        for (fl, name), c in cells.items():
+            for v in supplies:
+                cspecs.append(dict(base, flavour=fl, vdd=v, cell=name, inputs=c["inputs"], outputs=c["outputs"],
+                                   ports=c["ports"], vectors=[list(x) for x in arcs_mod.vectors(len(c["inputs"]))]))
+        cres = _pool_map(pool, jobs.dc_job, cspecs, "truth and leakage", lambda s: len(s["vectors"]))
+        dc = {}
+        for s, r in zip(cspecs, cres):
+            key = (s["flavour"], s["cell"], s["vdd"])
+            bad = [p["error"] for p in r if "error" in p]
+            if bad:
+                out.failures.append((f"{s['cell']} {s['vdd']:g} V DC", bad[0]))
+                continue
+            volts = {(tuple(p["vector"]), o): p["volts"][o] for p in r for o in s["outputs"]}
+            try:
+                dc[key] = {"table": arcs_mod.truth_table(s["inputs"], s["outputs"], volts, s["vdd"], s["cell"]),
+                           "leak": {tuple(p["vector"]): p["leakage_w"] for p in r}}
+            except arcs_mod.ArcError as e:
+                out.left_out.append((s["flavour"], opts.corner, s["vdd"], tname, s["cell"], f"does not work: {e}"))
+        # function and arcs from nominal; every other step must give the same truth table
+        plan = {}
+        for (fl, name), c in cells.items():
+            nomkey = (fl, name, supplies[0])
+            if nomkey not in dc:
+                continue
+            table0 = dc[nomkey]["table"]
+            c["functions"] = {o: arcs_mod.function(c["inputs"], table0, o) for o in c["outputs"]}
+            c["arcs"] = arcs_mod.derive_arcs(c["inputs"], c["outputs"], table0)
+            for v in supplies:
+                k = (fl, name, v)
+                if k not in dc:
+                    continue
+                if dc[k]["table"] != table0:
+                    out.left_out.append((fl, opts.corner, v, tname, name, "truth table differs from nominal's"))
+                    continue
+                if (fl, v) not in shapes or (fl, nominal) not in shapes:
+                    continue
+                plan[k] = c
+        # ---- phase 3: transient arcs, pin capacitance, literal driver check
+        aspecs, pspecs, lspecs = [], [], []
+        for (fl, name, v), c in plan.items():
+            sh, shn = shapes[(fl, v)], shapes[(fl, nominal)]
+            kv = (sh["rise"]["slew"] + sh["fall"]["slew"]) / (shn["rise"]["slew"] + shn["fall"]["slew"])
+            idx1 = [float(sig5(x * kv)) for x in c["index"].index_1]
+            idx2 = list(c["index"].index_2)
+            c.setdefault("grid", {})[v] = (idx1, idx2, kv)
+            shape = {"rise": {k: sh["rise"][k] for k in ("levels", "tau", "slew")},
+                     "fall": {k: sh["fall"][k] for k in ("levels", "tau", "slew")}}
+            common = dict(base, flavour=fl, vdd=v, cell=name, ports=c["ports"], inputs=c["inputs"],
+                          shape=shape, kv=kv)
+            pairs = {}
+            for a in c["arcs"]:
+                pairs.setdefault((a.pin, a.out), []).append(a)
+            for (pin, o), alist in pairs.items():
+                states, senses = [], []
+                for a in alist:
+                    for st in a.states:
+                        states.append(st)
+                        senses.append(a.sense)
+                pts = [{"state": s, "slew": idx1[i] * 1e-12, "load": idx2[j] * 1e-15, "i": i, "j": j}
+                       for s in range(len(states)) for i in range(len(idx1)) for j in range(len(idx2))]
+                aspecs.append(dict(common, pin=pin, out=o, states=states, senses=senses, points=pts))
+            for pin in c["inputs"]:
+                a = next(a for a in c["arcs"] if a.pin == pin)
+                pspecs.append(dict(common, pin=pin, out=a.out, states=[a.states[0]], senses=[a.sense],
+                                   point={"state": 0, "slew": idx1[3] * 1e-12, "load": idx2[0] * 1e-15}))
+            a = c["arcs"][0]
+            lspecs.append(dict(common, pin=a.pin, out=a.out, states=[a.states[0]], senses=[a.sense],
+                               point={"state": 0, "slew": idx1[3] * 1e-12, "load": idx2[3] * 1e-15}))
+        ares = _pool_map(pool, jobs.arc_job, aspecs, "arcs", lambda s: len(s["points"]))
+        pres = _pool_map(pool, jobs.pincap_job, pspecs, "pin capacitance", lambda s: 1)
+        lres = _pool_map(pool, jobs.literal_job, lspecs, "literal driver", lambda s: 1)
+
+        # ---- assemble the tables
+        built = {}
+        for s, r in zip(aspecs, ares):
+            k = (s["flavour"], s["cell"], s["vdd"])
+            bad = [(p, x["error"]) for p, x in zip(s["points"], r) if "error" in x]
+            if bad:
+                p, msg = bad[0]
+                out.failures.append((f"{s['cell']} {s['pin']}->{s['out']} {s['vdd']:g} V slew "
+                                     f"{p['slew'] * 1e12:.4g} ps load {p['load'] * 1e15:.4g} fF state {s['states'][p['state']]}",
+                                     f"{msg} ({len(bad)} points failed)"))
+                built.setdefault(k, {})["broken"] = True
+                continue
+            res = {(p["state"], p["i"], p["j"]): x for p, x in zip(s["points"], r)}
+            c = plan[k]
+            idx1, idx2, _ = c["grid"][s["vdd"]]
+            for a in (a for a in c["arcs"] if (a.pin, a.out) == (s["pin"], s["out"])):
+                ids = [n for n, (st, se) in enumerate(zip(s["states"], s["senses"])) if se == a.sense and st in a.states]
+                tables, winners = assemble(a, ids, res, len(idx1), len(idx2))
+                built.setdefault(k, {}).setdefault("arcs", []).append(
+                    {"pin": a.pin, "out": a.out, "sense": a.sense, "when": a.when, "sdf_cond": a.sdf_cond,
+                     "tables": tables, "winners": {f"{e}:{i}:{j}": str(s["states"][w]) for (e, i, j), w in winners.items()},
+                     "state_ids": ids, "spec": s})
+        for s, r in zip(pspecs, pres):
+            k = (s["flavour"], s["cell"], s["vdd"])
+            if "error" in r:
+                out.failures.append((f"{s['cell']} {s['pin']} {s['vdd']:g} V pin capacitance", r["error"]))
+                built.setdefault(k, {})["broken"] = True
+            else:
+                built.setdefault(k, {}).setdefault("pins", {})[s["pin"]] = {"rise": r["rise"] * lw.CAP_FF,
+                                                                           "fall": r["fall"] * lw.CAP_FF}
+        literal = {}
+        for s, r in zip(lspecs, lres):
+            k = (s["flavour"], s["cell"], s["vdd"])
+            if "error" in r:
+                out.failures.append((f"{s['cell']} {s['vdd']:g} V literal driver", r["error"]))
+            else:
+                literal[k] = (s, r)
+
+        # ---- phase 4: unseen points, and the direct runs that compare the literal driver
+        uspecs = []
+        for k, b in built.items():
+            if b.get("broken") or "arcs" not in b:
+                continue
+            fl, name, v = k
+            idx1, idx2, _ = plan[k]["grid"][v]
+            seen = set()
+            for a in b["arcs"]:
+                s = a["spec"]
+                if (s["pin"], s["out"]) in seen:
+                    continue
+                seen.add((s["pin"], s["out"]))
+                rng = random.Random(f"{SEED}:{fl}:{opts.corner}:{name}:{vdd_name(v)}:{tname}:{s['pin']}:{s['out']}")
+                upts = unseen_points(idx1, idx2, rng)
+                pts = [{"state": st, "slew": x1 * 1e-12, "load": x2 * 1e-15, "u": n}
+                       for n, (x1, x2) in enumerate(upts) for st in range(len(s["states"]))]
+                uspecs.append(dict({kk: vv for kk, vv in s.items() if kk != "points"}, points=pts, upts=upts,
+                                   purpose="unseen"))
+        for k, (s, r) in literal.items():
+            if k in built and not built[k].get("broken"):
+                sp = dict({kk: vv for kk, vv in s.items() if kk != "point"}, purpose="literal")
+                sp["points"] = [{"state": 0, "slew": r[e]["in_slew"], "load": s["point"]["load"], "edge": e}
+                                for e in ("rise", "fall")]
+                uspecs.append(sp)
+        ures = _pool_map(pool, jobs.arc_job, uspecs, "unseen points and literal comparison", lambda s: len(s["points"]))
+
+    # ---- the unseen-point gate and the literal-driver difference
+    gate = {}
+    lit_report = {}
+    for s, r in zip(uspecs, ures):
+        k = (s["flavour"], s["cell"], s["vdd"])
+        bad = [x["error"] for x in r if "error" in x]
+        if bad:
+            out.failures.append((f"{s['cell']} {s['pin']}->{s['out']} {s['vdd']:g} V {s['purpose']} run", bad[0]))
+            built[k]["broken"] = True
+            continue
+        if s["purpose"] == "literal":
+            lit = literal[k][1]
+            lit_report[k] = {e: {"literal_ps": lit[e]["delay"] * 1e12, "shape_ps": x[e]["delay"] * 1e12,
+                                 "in_slew_ps": lit[e]["in_slew"] * 1e12}
+                             for e, x in zip(("rise", "fall"), r) if e in x}
+            continue
+        idx1, idx2, _ = plan[k]["grid"][s["vdd"]]
+        for a in (a for a in built[k]["arcs"] if (a["pin"], a["out"]) == (s["pin"], s["out"])):
+            for n, (x1, x2) in enumerate(s["upts"]):
+                for edge in ("rise", "fall"):
+                    cand = [(p["state"], x[edge]["delay"]) for p, x in zip(s["points"], r)
+                            if p["u"] == n and p["state"] in a["state_ids"]]
+                    w, _ = _worst(cand)
+                    x = next(x for p, x in zip(s["points"], r) if p["u"] == n and p["state"] == w)
+                    for kind, direct in ((f"cell_{edge}", x[edge]["delay"]), (f"{edge}_transition", x[edge]["transition"])):
+                        val = table.lookup(idx1, idx2, a["tables"][kind], x1, x2)
+                        err, ok = gate_error(val, direct * lw.TIME_PS)
+                        g = gate.setdefault(k, {"worst_pct": 0.0, "worst_ps": 0.0, "misses": [], "count": 0})
+                        g["count"] += 1
+                        pct = 100 * err / abs(direct * lw.TIME_PS)
+                        g["worst_pct"] = max(g["worst_pct"], pct)
+                        g["worst_ps"] = max(g["worst_ps"], err)
+                        if not ok:
+                            g["misses"].append(f"{a['pin']}->{a['out']} {a['sense']} {kind} at slew {x1:g} ps, "
+                                               f"load {x2:g} fF: table {val:.4g} ps, ngspice {direct * 1e12:.4g} ps "
+                                               f"({pct:.1f}%)")
+
+    # ---- write, leave out, publish
+    for k, c in plan.items():
+        fl, name, v = k
+        b = built.get(k, {})
+        if b.get("broken"):
+            out.left_out.append((fl, opts.corner, v, tname, name, "a point failed (see failures)"))
+            continue
+        g = gate.get(k)
+        if g is None or g["count"] == 0:
+            out.left_out.append((fl, opts.corner, v, tname, name, "no unseen-point result"))
+            continue
+        if g["misses"]:
+            out.left_out.append((fl, opts.corner, v, tname, name,
+                                 f"unseen-point gate missed, worst {g['worst_pct']:.1f}%: " + "; ".join(g["misses"][:3])))
+            continue
+        idx1, idx2, kv = c["grid"][v]
+        leak = dc[k]["leak"]
+        table0 = dc[k]["table"]
+        leak_rows = []
+        for vec, w in leak.items():
+            lits = [(p if bit else f"!{p}") for p, bit in zip(c["inputs"], vec)]
+            lits += [(o if table0[vec][o] else f"!{o}") for o in c["outputs"]]
+            leak_rows.append(("(" + " * ".join(lits) + ")", w * lw.POWER_PW))
+        sh = shapes[(fl, v)]
+        drv = {"index_1": idx1, "levels": sh["rise"]["levels"],
+               "rise": [Shape(**sh["rise"]).times(x * 1e-12, thr.derate) for x in idx1],
+               "fall": [Shape(**sh["fall"]).times(x * 1e-12, thr.derate) for x in idx1]}
+        drv["rise"] = [[t * 1e12 for t in row] for row in drv["rise"]]
+        drv["fall"] = [[t * 1e12 for t in row] for row in drv["fall"]]
+        cell = {"name": name, "area": c["area"], "index_1": idx1, "index_2": idx2,
+                "cell_leakage": sum(w for _, w in leak_rows) / len(leak_rows), "leakage": leak_rows,
+                "pins": {p: b["pins"][p] for p in c["inputs"]}, "outputs": c["functions"], "arcs": b["arcs"]}
+        lib = lw.library_name(fl, opts.corner, v, tname)
+        folder = stage / fl / opts.corner / vdd_name(v) / tname
+        folder.mkdir(parents=True, exist_ok=True)
+        path = folder / f"{name}.lib"
+        size = lw.write_cell(path, lib, c["header"], thr_d, v, temp, drv, rid, cell)
+        out.written.append((fl, opts.corner, v, tname, name, str(path)))
+        lit = lit_report.get(k, {})
+        out.report.setdefault("cells", []).append({
+            "flavour": fl, "corner": opts.corner, "vdd": v, "thr": tname, "cell": name, "bytes": size, "k_v": kv,
+            "unseen_worst_pct": g["worst_pct"], "unseen_worst_ps": g["worst_ps"], "unseen_count": g["count"],
+            "literal": lit, "winners": {f"{a['pin']}->{a['out']}:{a['sense']}": a["winners"] for a in b["arcs"]}})
+    publish(build, rid, stage, out, opts, tname, supplies)
+    record.update({"wall_s": time.time() - t_start, "written": [w[4:5] + [vdd_name(w[2])] for w in map(list, out.written)],
+                   "left_out": [list(x) for x in out.left_out], "failures": [list(x) for x in out.failures],
+                   "report": out.report, "cache": _cache_counts(build)})
+    (rundir / "record.json").write_text(json.dumps(record, indent=1, default=str))
+    out.report["run_id"] = rid
+    return out
+
+
+def _cache_counts(build: Path) -> dict:
+    n = sum(1 for _ in (build / "cache").rglob("*.json")) if (build / "cache").is_dir() else 0
+    return {"entries": n}
+
+
+def publish(build: Path, rid: str, stage: Path, out: Outcome, opts: Options, tname: str, supplies: list):
+    """Move the run's files into build/lib/cells and write its manifest: every cell attempted, as
+    written or left out, so that a later run of other cells never hides this one's (issue 5, case 4)."""
+    cells_root = build / "lib" / "cells"
+    entries = []
+    for fl, corner, v, t, name, path in out.written:
+        dest = cells_root / fl / corner / vdd_name(v) / t / f"{name}.lib"
+        dest.parent.mkdir(parents=True, exist_ok=True)
+        shutil.move(path, dest)
+        entries.append({"flavour": fl, "corner": corner, "vdd": vdd_name(v), "thr": t, "cell": name,
+                        "status": "written", "file": str(dest.relative_to(build))})
+    for fl, corner, v, t, name, reason in out.left_out:
+        entries.append({"flavour": fl, "corner": corner, "vdd": vdd_name(v), "thr": t, "cell": name,
+                        "status": "left_out", "reason": reason})
+    manifests = build / "lib" / "manifests"
+    manifests.mkdir(parents=True, exist_ok=True)
+    tmp = manifests / f".{rid}.json.tmp"
+    tmp.write_text(json.dumps({"run_id": rid, "complete": True, "cells": entries}, indent=1))
+    os.replace(tmp, manifests / f"{rid}.json")
+
+
+def summary(out: Outcome) -> str:
+    L = [f"run {out.report.get('run_id')}: {len(out.written)} Liberty files written, "
+         f"{len(out.left_out)} left out, {len(out.failures)} failures"]
+    for c in out.report.get("cells", []):
+        L.append(f"  written  {c['cell']} {c['flavour']} {c['corner']} {vdd_name(c['vdd'])} {c['thr']}: "
+                 f"unseen worst {c['unseen_worst_pct']:.2f}% ({c['unseen_worst_ps']:.2f} ps), {c['bytes']} bytes")
+    for fl, corner, v, t, name, reason in out.left_out:
+        L.append(f"  left out {name} {fl} {corner} {vdd_name(v)} {t}: {reason}")
+    for what, msg in out.failures:
+        L.append(f"  FAILED   {what}: {msg}")
+    L.append("files: build/lib/cells/..., manifest build/lib/manifests/<run>.json, record build/runs/<run>/record.json")
+    return "\n".join(L)
