@@ -18,6 +18,9 @@ from . import driver as drv
 from . import kit, measure, spice
 
 RELTOL = "1e-4"
+# Transients use ngspice's default trapezoidal integration with trtol=1: with method=gear a point of
+# BUFx4_ASAP7_75t_R (slew 320 ps, 184 fF) had not finished after 120 s, stuck at femtosecond steps; with
+# the default trtol=7 its output slew moved 1.7% against trtol=1 (probe, this machine, ngspice 45).
 # DC runs for truth and leakage: the architecture asks reltol=1e-7, at which the DC operating point of
 # BUFx4_ASAP7_75t_R does not converge in ngspice 45 (gmin and source stepping fail); 1e-6 is the
 # tightest that converges, with abstol=1e-15 (section 8, DR11).
@@ -81,12 +84,17 @@ def _session(job: dict, folder: Path, name: str, text: str, includes: list[Path]
     return out, False
 
 
-def _wave(folder: Path, name: str):
+def _wave(folder: Path, name: str, tstop: float | None = None):
+    """A point's waveform; a transient that stopped short of tstop is a failed point."""
     path = folder / name
     if not path.is_file():
         raise measure.MeasureError(f"{name}: waveform file not written")
     data = np.loadtxt(path, skiprows=1, ndmin=2)
     path.unlink()
+    if tstop is not None:
+        if data[-1, 0] < tstop * (1 - 1e-6):
+            raise measure.MeasureError(f"{name}: transient stopped at {data[-1, 0]:.4g} s, short of {tstop:.4g} s")
+        data[-1, 0] = max(data[-1, 0], tstop)
     return data
 
 
@@ -176,10 +184,15 @@ def _timing(job: dict, slew: float, load: float, hold: float) -> dict:
     rise, fall = (drv.Shape(**job["shape"]["rise"]), drv.Shape(**job["shape"]["fall"]))
     derate = job["thr"]["derate"]
     full = max(drv.full_time(rise, slew, derate), drv.full_time(fall, slew, derate))
-    est = job["kv"] * (12e-12 + 12e-12 * load / 1e-15)
-    t_fall = T0 + full + hold * (4 * est + slew)
-    tstop = t_fall + full + hold * (4 * est + slew)
-    tmax = max(0.1e-12, min(slew, est) / 10)
+    # Expected delay plus output transition: the kit's load axis grows with the cell's drive, so the
+    # load is taken relative to its last index. Too short a window is doubled (HOLD_DOUBLINGS).
+    est = job["kv"] * (12e-12 + 12e-12 * load / job["load_scale"])
+    t_fall = T0 + full + hold * (3 * est + slew)
+    tstop = t_fall + full + hold * (3 * est + slew)
+    # The largest step: a twentieth of the slower of the input edge and the expected output, never
+    # under 0.2 ps. A probe on BUFx4_ASAP7_75t_R (slew 160 ps, 23 fF) moved delays by under 0.1%
+    # between this and a quarter of it.
+    tmax = max(0.2e-12, max(slew, est) / 20)
     pairs = drv.pwl_pairs(rise, fall, slew, derate, job["vdd"], T0, t_fall)
     return {"t_fall": t_fall, "tstop": tstop, "tmax": tmax, "pwl": _pwl(pairs)}
 
@@ -220,10 +233,10 @@ def arc_job(job: dict) -> list[dict]:
         def meas(k, p, plan=plan):
             tm, idx = plan[k]["_tm"], plan[k]["_idx"]
             pt = job["points"][idx]
-            d = _wave(folder, f"p{idx}.dat")
+            d = _wave(folder, f"p{idx}.dat", float(plan[k]["tstop"]))
             t, vin, vout, ivdd = d[:, 0], d[:, 1], d[:, 2], d[:, 3]
             rec = {}
-            windows = [(T0 * 0.5, tm["t_fall"]), (tm["t_fall"], tm["tstop"])]
+            windows = [(T0 * 0.5, tm["t_fall"]), (tm["t_fall"], float(plan[k]["tstop"]))]
             for (in_rise, out_rise), (a, b) in zip(_edges(job, pt["state"]), windows):
                 try:
                     dl = measure.delay(t, vin, vout, vdd, in_rise, out_rise, thr, a, b)
@@ -281,11 +294,11 @@ def pincap_job(job: dict) -> dict:
                   tmax=f"{tm['tmax']:.4e}", wave="pincap.dat", pin=pin.lower(), out=out.lower())])
 
         def meas(k, p):
-            d = _wave(folder, "pincap.dat")
+            d = _wave(folder, "pincap.dat", float(f"{tm['tstop']:.6e}"))
             t, vin, vout, iin = d[:, 0], d[:, 1], d[:, 2], d[:, 3]
             rec = {}
             for name, (a, b), rising in (("rise", (T0 * 0.5, tm["t_fall"]), True),
-                                          ("fall", (tm["t_fall"], tm["tstop"]), False)):
+                                          ("fall", (tm["t_fall"], float(f"{tm['tstop']:.6e}")), False)):
                 if not measure.settled(t, vin, vdd, rising, b, 1e-6):
                     raise measure.MeasureError(f"{cell} {pin}: input did not reach its rail")
                 i0, i1 = float(np.interp(a, t, iin)), float(np.interp(b, t, iin))
@@ -329,11 +342,11 @@ def literal_job(job: dict) -> dict:
             tmax=f"{tm['tmax']:.4e}", wave="literal.dat"))
 
         def meas(k, p):
-            d = _wave(folder, "literal.dat")
+            d = _wave(folder, "literal.dat", float(f"{tm['tstop']:.6e}"))
             t, vin, vout = d[:, 0], d[:, 1], d[:, 2]
             rec = {}
             # the ramp rises first, so the pin (behind two inversions) rises first
-            for (in_rise, out_rise), (a, b) in zip(_edges(job, pt["state"]), [(0, t_fall), (t_fall, tm["tstop"])]):
+            for (in_rise, out_rise), (a, b) in zip(_edges(job, pt["state"]), [(0, t_fall), (t_fall, float(f"{tm['tstop']:.6e}"))]):
                 try:
                     rec["rise" if out_rise else "fall"] = {
                         "in_slew": measure.slew(t, vin, vdd, in_rise, thr, a, b),

@@ -23,6 +23,7 @@ from .liberty import header as hdr
 from .liberty import write as lw
 from .units import sig5, steps, vdd_name
 
+CHUNK = 25                   # points a job at most, so that one pin pair spreads over the workers
 SEED = 20261219              # fixed seed of the unseen points, written into the run record
 UNSEEN_RANDOM = 2            # random off-grid points a pin pair, besides one in the last interval
 BOUND_PCT, BOUND_PS = 5.0, 2.0   # architecture, section 11: 5% or 2 ps, whichever is larger
@@ -233,7 +234,7 @@ def run_sweep(opts: Options) -> Outcome:
             shape = {"rise": {k: sh["rise"][k] for k in ("levels", "tau", "slew")},
                      "fall": {k: sh["fall"][k] for k in ("levels", "tau", "slew")}}
             common = dict(base, flavour=fl, vdd=v, cell=name, ports=c["ports"], inputs=c["inputs"],
-                          shape=shape, kv=kv)
+                          shape=shape, kv=kv, load_scale=idx2[-1] / 23.04 * 1e-15)
             pairs = {}
             for a in c["arcs"]:
                 pairs.setdefault((a.pin, a.out), []).append(a)
@@ -245,7 +246,8 @@ def run_sweep(opts: Options) -> Outcome:
                         senses.append(a.sense)
                 pts = [{"state": s, "slew": idx1[i] * 1e-12, "load": idx2[j] * 1e-15, "i": i, "j": j}
                        for s in range(len(states)) for i in range(len(idx1)) for j in range(len(idx2))]
-                aspecs.append(dict(common, pin=pin, out=o, states=states, senses=senses, points=pts))
+                for n in range(0, len(pts), CHUNK):
+                    aspecs.append(dict(common, pin=pin, out=o, states=states, senses=senses, points=pts[n:n + CHUNK]))
             for pin in c["inputs"]:
                 a = next(a for a in c["arcs"] if a.pin == pin)
                 pspecs.append(dict(common, pin=pin, out=a.out, states=[a.states[0]], senses=[a.sense],
@@ -257,9 +259,17 @@ def run_sweep(opts: Options) -> Outcome:
         pres = _pool_map(pool, jobs.pincap_job, pspecs, "pin capacitance", lambda s: 1)
         lres = _pool_map(pool, jobs.literal_job, lspecs, "literal driver", lambda s: 1)
 
-        # ---- assemble the tables
-        built = {}
+        # ---- assemble the tables (a pin pair's chunks joined again)
+        joined = {}
         for s, r in zip(aspecs, ares):
+            key = (s["flavour"], s["cell"], s["vdd"], s["pin"], s["out"])
+            if key in joined:
+                joined[key][0]["points"] = joined[key][0]["points"] + s["points"]
+                joined[key][1].extend(r)
+            else:
+                joined[key] = (dict(s), list(r))
+        built = {}
+        for s, r in joined.values():
             k = (s["flavour"], s["cell"], s["vdd"])
             bad = [(p, x["error"]) for p, x in zip(s["points"], r) if "error" in x]
             if bad:

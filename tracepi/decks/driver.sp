@@ -5,7 +5,7 @@
 .include {models}
 .include {netlist}
 .temp {temp}
-.option method=gear reltol={reltol} noinit
+.option reltol={reltol} trtol=1 noinit
 VDD vdd 0 {vdd}
 VSS vss 0 0
 VRAMP ramp 0 pwl({pwl})

@@ -75,7 +75,9 @@ def header_lines(name: str, h, thr: dict, vdd: float, temp: float, driver: dict,
          "  }"]
     for edge in ("rise", "fall"):
         L += ["  normalized_driver_waveform (tracepi_driver_template) {",
-              f'    driver_waveform_name : "tracepi_driver:{edge}";']
+              f'    driver_waveform_name : "tracepi_driver:{edge}";',
+              f'    index_1 ("{_row(driver["index_1"])}");',
+              f'    index_2 ("{_row(driver["levels"])}");']
         L += _table("values_holder", "x", driver[edge], "    ")[1:-1]
         L += ["  }"]
     return L
