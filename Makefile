@@ -1,28 +1,42 @@
-# trace-pi: the sample CI characterises and signs off, the merged libraries, the tests, the benchmark.
+# trace-pi: set-up, the sample CI characterises and signs off, merged libraries, tests, benchmark.
+# `make sample` and `make test` each do all set-up on a fresh machine (a virtual environment in .venv
+# with the package and its test runner from PyPI).
 PYTHON ?= python3
 BUILD ?= build
 JOBS ?= $(shell nproc)
+VENV := .venv
+PY := $(VENV)/bin/python
+TRACEPI := $(VENV)/bin/tracepi
 
-.PHONY: sample lib sweep test bench signoff
+.PHONY: setup sample lib sweep test bench signoff
 
-# CI's fixed sample: the first three study cells, flavour R, TT, at 0.70 V and 0.45 V (kit thresholds).
-sample:
-	tracepi sweep --flavour R --corner TT --cells cells/first.txt --vdd-step 250m --vdd-min 0.45 --jobs $(JOBS) --build $(BUILD)
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install -q --upgrade pip
+	$(PY) -m pip install -q -e '.[test]'
+	touch $@
+
+setup: $(VENV)/.installed
+
+# The main job on its embedded default: CI's fixed sample, the first three study cells in flavour R at
+# TT, 0.70 V and 0.45 V, kit thresholds; then the merged libraries.
+sample: $(VENV)/.installed
+	$(TRACEPI) sweep --flavour R --corner TT --cells cells/first.txt --vdd-step 250m --vdd-min 0.45 --jobs $(JOBS) --build $(BUILD)
 	$(MAKE) lib
 
-lib:
-	tracepi merge --build $(BUILD)
+lib: $(VENV)/.installed
+	$(TRACEPI) merge --build $(BUILD)
 
-# The whole sweep of the study cells, nominal down in 50 mV steps (issue: the whole voltage sweep).
-sweep:
-	tracepi sweep --flavour R,L,SL --corner TT --cells cells/scaling.txt --vdd-step 50m --jobs $(JOBS) --build $(BUILD)
+# The whole sweep of the study cells, nominal down in 50 mV steps.
+sweep: $(VENV)/.installed
+	$(TRACEPI) sweep --flavour R,L,SL --corner TT --cells cells/scaling.txt --vdd-step 50m --jobs $(JOBS) --build $(BUILD)
 	$(MAKE) lib
 
-test:
-	$(PYTHON) -m pytest -q
+test: $(VENV)/.installed
+	$(PY) -m pytest -q
 
-bench:
-	$(PYTHON) -m tracepi.bench --build $(BUILD)
+bench: $(VENV)/.installed
+	$(PY) -m tracepi.bench --build $(BUILD)
 
 signoff:
 	signoff run signoff/tracepi.toml

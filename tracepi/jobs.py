@@ -9,6 +9,7 @@ from __future__ import annotations
 
 import json
 import os
+import re
 from pathlib import Path
 
 import numpy as np
@@ -21,11 +22,15 @@ RELTOL = "1e-4"
 # Transients use ngspice's default trapezoidal integration with trtol=1: with method=gear a point of
 # BUFx4_ASAP7_75t_R (slew 320 ps, 184 fF) had not finished after 120 s, stuck at femtosecond steps; with
 # the default trtol=7 its output slew moved 1.7% against trtol=1 (probe, this machine, ngspice 45).
-# DC runs for truth and leakage: the architecture asks reltol=1e-7, at which the DC operating point of
-# BUFx4_ASAP7_75t_R does not converge in ngspice 45 (gmin and source stepping fail); 1e-6 is the
-# tightest that converges, with abstol=1e-15 (section 8, DR11).
-DC_RELTOL = "1e-6"
+# DC runs for truth and leakage (section 8, DR11). The architecture asks reltol=1e-7 and abstol=1e-15;
+# in ngspice 45 those operating points do not converge (BUFx4_ASAP7_75t_R at 0.7 V, AOI22xp5 at
+# 0.45 V: gmin and source stepping fail, then a transient op crawls). reltol=1e-4 with abstol=1e-14
+# (0.007 pW at 0.7 V) and gmin=1e-15 converged on every vector of those probes.
+DC_OPTIONS = {"reltol": "1e-4", "abstol": "1e-14", "gmin": "1e-15"}
 HOLD_DOUBLINGS = 4          # doublings of the settling time before a point fails
+STEP_QUARTERINGS = 2        # quarterings of the largest step after ngspice failed to converge
+# ngspice's own word that a transient could not be solved: the point is run again with a finer step
+NO_CONVERGENCE = re.compile(r"Timestep too small|tran simulation\(s\) aborted", re.IGNORECASE)
 SETTLE = 0.02               # output within 2% of its rail before the next edge and at the end
 T0 = 5e-12                  # the first edge starts here
 
@@ -67,7 +72,8 @@ def _session(job: dict, folder: Path, name: str, text: str, includes: list[Path]
     hit = c.get(key)
     if hit is not None:
         return hit["points"], True
-    points, _log = spice.run(folder, text, npoints, name)
+    # each session keeps its own deck and log in the worker's folder until the next sweep
+    points, _log = spice.run(folder, text, npoints, f"{name}_{key[:8]}")
     out = []
     for k, p in enumerate(points):
         if not p.ok:
@@ -77,9 +83,11 @@ def _session(job: dict, folder: Path, name: str, text: str, includes: list[Path]
             out.append(measure_fn(k, p))
         except measure.MeasureError as e:
             out.append({"error": str(e), "retry": getattr(e, "retry", False)})
-    # A measurement's verdict on a waveform is as repeatable as the waveform and is kept; a session
-    # that ngspice itself failed is never kept, so that it runs again.
-    if all(p.ok for p in points):
+    # A measurement's verdict on a waveform is as repeatable as the waveform and is kept, and so is
+    # ngspice's own refusal of a point; a session with an unparsed line or a missing point (a crash)
+    # is never kept, so that it runs again.
+    if all(p.ok or all(NO_CONVERGENCE.search(e) or e.startswith("ngspice: ") for e in p.errors)
+           for p in points):
         c.put(key, {"points": out})
     return out, False
 
@@ -161,7 +169,7 @@ def dc_job(job: dict) -> list[dict]:
         points.append({"side": side, "prints": prints})
     text = spice.deck("truth", dict(
         title=f"{cell} {job['corner']} {vdd:g} V", models=kit.model_path(job["corner"]), netlist=net.name,
-        temp=job["temp"], reltol=DC_RELTOL, abstol="1e-15", vntol="1e-9", vdd=f"{vdd:g}",
+        temp=job["temp"], **DC_OPTIONS, vdd=f"{vdd:g}",
         sources="\n".join(_source(p, 0) for p in inputs), ports=_ports_line(job["ports"]), cell=cell), points)
 
     def meas(k, p):
@@ -180,7 +188,7 @@ def dc_job(job: dict) -> list[dict]:
 
 # ---------------------------------------------------------------- transient arcs
 
-def _timing(job: dict, slew: float, load: float, hold: float) -> dict:
+def _timing(job: dict, slew: float, load: float, hold: float, fine: float = 1.0) -> dict:
     rise, fall = (drv.Shape(**job["shape"]["rise"]), drv.Shape(**job["shape"]["fall"]))
     derate = job["thr"]["derate"]
     full = max(drv.full_time(rise, slew, derate), drv.full_time(fall, slew, derate))
@@ -192,7 +200,7 @@ def _timing(job: dict, slew: float, load: float, hold: float) -> dict:
     # The largest step: a twentieth of the slower of the input edge and the expected output, never
     # under 0.2 ps. A probe on BUFx4_ASAP7_75t_R (slew 160 ps, 23 fF) moved delays by under 0.1%
     # between this and a quarter of it.
-    tmax = max(0.2e-12, max(slew, est) / 20)
+    tmax = max(0.2e-12, max(slew, est) / 20) / fine
     pairs = drv.pwl_pairs(rise, fall, slew, derate, job["vdd"], T0, t_fall)
     return {"t_fall": t_fall, "tstop": tstop, "tmax": tmax, "pwl": _pwl(pairs)}
 
@@ -212,12 +220,13 @@ def arc_job(job: dict) -> list[dict]:
     includes = [kit.model_path(job["corner"]), kit.osdi_path(), net]
     results: list = [None] * len(job["points"])
     todo = list(range(len(job["points"])))
-    hold = 1.0
-    for attempt in range(HOLD_DOUBLINGS + 1):
+    doublings = {idx: 0 for idx in todo}     # of the settling window, for an output still moving
+    quarterings = {idx: 0 for idx in todo}   # of the largest step, for a point ngspice could not solve
+    for _round in range(HOLD_DOUBLINGS + STEP_QUARTERINGS + 1):
         plan = []
         for idx in todo:
             pt = job["points"][idx]
-            tm = _timing(job, pt["slew"], pt["load"], hold)
+            tm = _timing(job, pt["slew"], pt["load"], 2.0 ** doublings[idx], 4.0 ** quarterings[idx])
             side = "\n".join(f"alter v{p.lower()} dc = {b * vdd:g}" for p, b in job["states"][pt["state"]].items())
             plan.append(dict(pwl=tm["pwl"], side=side, cload=f"{pt['load']:.6e}", tstep=f"{tm['tmax']:.4e}",
                              tstop=f"{tm['tstop']:.6e}", tmax=f"{tm['tmax']:.4e}", wave=f"p{idx}.dat",
@@ -257,16 +266,20 @@ def arc_job(job: dict) -> list[dict]:
         again = []
         for k, r in enumerate(res):
             idx = plan[k]["_idx"]
-            if "error" in r and r.get("retry") and attempt < HOLD_DOUBLINGS:
+            results[idx] = r
+            if "error" in r and r.get("retry") and doublings[idx] < HOLD_DOUBLINGS:
+                doublings[idx] += 1
                 again.append(idx)
-            else:
-                results[idx] = r
+            elif "error" in r and NO_CONVERGENCE.search(r["error"]) and quarterings[idx] < STEP_QUARTERINGS:
+                quarterings[idx] += 1
+                again.append(idx)
         todo = again
         if not todo:
             break
-        hold *= 2
-    for idx in todo:
-        results[idx] = {"error": f"output did not settle after {HOLD_DOUBLINGS} doublings of the window"}
+    for idx, r in enumerate(results):
+        if "error" in r:
+            r["error"] += (f" (after {doublings[idx]} doublings of the window and {quarterings[idx]}"
+                           " quarterings of the largest step)")
     return results
 
 

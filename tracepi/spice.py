@@ -54,6 +54,13 @@ def ngspice_exe() -> str:
     return exe
 
 
+def _line_buffered() -> list[str]:
+    exe = shutil.which("stdbuf")
+    if not exe:
+        raise SpiceError("stdbuf (coreutils) is not on PATH: ngspice's output could interleave")
+    return [exe, "-oL", "-eL"]
+
+
 @lru_cache(maxsize=1)
 def ngspice_version() -> str:
     out = subprocess.run([ngspice_exe(), "-v"], capture_output=True, text=True).stdout
@@ -145,8 +152,10 @@ def run(folder: Path, deck_text: str, npoints: int, name: str = "deck") -> tuple
     log_path = folder / f"{name}.log"
     deck_path.write_text(deck_text)
     with open(log_path, "w") as log:
-        proc = subprocess.run([ngspice_exe(), "-b", deck_path.name], cwd=folder, stdout=log,
-                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        # One stream for both, stdout line-buffered, so that a message on stderr never lands in the
+        # middle of a printed value and stays between the point markers it belongs to.
+        proc = subprocess.run(_line_buffered() + [ngspice_exe(), "-b", deck_path.name], cwd=folder,
+                              stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     text = log_path.read_text(errors="replace")
     points = parse_output(text, npoints)
     if proc.returncode != 0:

@@ -4,7 +4,7 @@
 .include {models}
 .include {netlist}
 .temp {temp}
-.option reltol={reltol} abstol={abstol} vntol={vntol}
+.option reltol={reltol} abstol={abstol} gmin={gmin}
 VDD vdd 0 {vdd}
 VSS vss 0 0
 {sources}

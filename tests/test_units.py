@@ -1,0 +1,60 @@
+"""Supplies and times as the command line and file names spell them: every expected value is worked
+out by hand in the comment next to it."""
+import pytest
+
+from tracepi import units
+
+
+@pytest.mark.parametrize("text, value", [
+    ("50m", 0.05),        # 50 x 1e-3
+    ("0.45", 0.45),       # no suffix: volts as written
+    ("20p", 20e-12),      # 20 x 1e-12
+])
+def test_parse_si(text, value):
+    assert units.parse_si(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["garbage", "", "50x", "m50", "1.2.3", "50 mm"])
+def test_parse_si_garbage_fails(text):
+    with pytest.raises(ValueError, match="SI suffix"):
+        units.parse_si(text)
+
+
+@pytest.mark.parametrize("volts, name", [
+    (0.7, "0p70"),        # 700 mV: whole tens, two digits
+    (0.45, "0p45"),       # 450 mV
+    (0.425, "0p425"),     # 425 mV: not whole tens, all three digits
+])
+def test_vdd_name(volts, name):
+    assert units.vdd_name(volts) == name
+
+
+@pytest.mark.parametrize("volts", [0.4255, 0.7001])
+def test_vdd_name_refuses_fractional_millivolts(volts):
+    with pytest.raises(ValueError, match="whole number of millivolts"):
+        units.vdd_name(volts)
+
+
+def test_steps_nominal_to_045():
+    # 700, 650, 600, 550, 500, 450 mV: (700 - 450) / 50 + 1 = 6 supplies, 450 included
+    assert units.steps(0.70, units.parse_si("50m"), 0.45) == [0.70, 0.65, 0.60, 0.55, 0.50, 0.45]
+
+
+def test_steps_vmin_just_past_a_boundary_stops_above_it():
+    # 451 mV lies 1 mV above the 450 mV step, so 450 is below the floor: the last is 500 mV
+    assert units.steps(0.70, 0.05, 0.451) == [0.70, 0.65, 0.60, 0.55, 0.50]
+
+
+def test_steps_vmin_equal_nominal_gives_nominal_only():
+    assert units.steps(0.70, 0.05, 0.70) == [0.70]
+
+
+def test_steps_vmin_above_nominal_fails():
+    with pytest.raises(ValueError, match="above nominal"):
+        units.steps(0.70, 0.05, 0.75)
+
+
+@pytest.mark.parametrize("step", [0.0, -0.05])
+def test_steps_non_positive_step_fails(step):
+    with pytest.raises(ValueError, match="must be positive"):
+        units.steps(0.70, step, 0.45)
