@@ -29,6 +29,11 @@ def test_vdd_name(volts, name):
     assert units.vdd_name(volts) == name
 
 
+def test_vdd_name_of_a_computed_supply():
+    # 0.7 - 0.05 is 0.6499999999999999 in binary floating point: still 650 mV, named 0p65
+    assert units.vdd_name(0.7 - 0.05) == "0p65"
+
+
 @pytest.mark.parametrize("volts", [0.4255, 0.7001])
 def test_vdd_name_refuses_fractional_millivolts(volts):
     with pytest.raises(ValueError, match="whole number of millivolts"):

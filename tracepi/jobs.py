@@ -71,7 +71,7 @@ def _session(job: dict, folder: Path, name: str, text: str, includes: list[Path]
                         spice.ngspice_version())
     hit = c.get(key)
     if hit is not None:
-        return hit["points"], True
+        return [dict(r, cached=True) for r in hit["points"]], True
     # each session keeps its own deck and log in the worker's folder until the next sweep
     points, _log = spice.run(folder, text, npoints, f"{name}_{key[:8]}")
     out = []
@@ -89,7 +89,7 @@ def _session(job: dict, folder: Path, name: str, text: str, includes: list[Path]
     if all(p.ok or all(NO_CONVERGENCE.search(e) or e.startswith("ngspice: ") for e in p.errors)
            for p in points):
         c.put(key, {"points": out})
-    return out, False
+    return [dict(r, cached=False) for r in out], False
 
 
 def _wave(folder: Path, name: str, tstop: float | None = None):

@@ -23,6 +23,7 @@ from .liberty import header as hdr
 from .liberty import write as lw
 from .units import sig5, steps, vdd_name
 
+MAX_BYTES = 50 * 1024          # one Liberty file (cell, flavour, corner, supply): under 50 KB
 CHUNK = 25                   # points a job at most, so that one pin pair spreads over the workers
 SEED = 20261219              # fixed seed of the unseen points, written into the run record
 UNSEEN_RANDOM = 2            # random off-grid points a pin pair, besides one in the last interval
@@ -72,13 +73,21 @@ class Progress:
             print(f"  {self.label}: {self.done} of {self.planned} points", end=end, file=sys.stderr, flush=True)
 
 
-def _pool_map(pool, fn, specs: list, label: str, count) -> list:
+def _pool_map(pool, fn, specs: list, label: str, count, tally: dict | None = None) -> list:
+    """Run the jobs on the pool in order of submission; tally points run, cached and failed per
+    (flavour, cell, supply)."""
     prog = Progress(label, sum(count(s) for s in specs))
     futures = [pool.submit(fn, s) for s in specs]
     out = []
     for s, f in zip(specs, futures):
-        out.append(f.result())
+        r = f.result()
+        out.append(r)
         prog.add(count(s))
+        if tally is not None:
+            t = tally.setdefault((s["flavour"], s.get("cell", "driver"), s["vdd"]), {"run": 0, "cached": 0, "failed": 0})
+            for x in (r if isinstance(r, list) else [r]):
+                t["cached" if x.get("cached") else "run"] += 1
+                t["failed"] += "error" in x
     return out
 
 
@@ -138,7 +147,7 @@ def run_sweep(opts: Options) -> Outcome:
     t_start = time.time()
     out = Outcome()
     tname = thr_name(opts)
-    counts = {"points_planned": 0, "sessions": 0}
+    tally: dict = {}
     record = {"run_id": rid, "command": opts.command, "commit": _commit(), "seed": SEED,
               "ngspice": jobs.spice.ngspice_version(), "options": {k: v for k, v in opts.__dict__.items()},
               "threshold_set": tname}
@@ -177,7 +186,7 @@ def run_sweep(opts: Options) -> Outcome:
     with ProcessPoolExecutor(max_workers=opts.workers) as pool:
         # ---- phase 1: the driver at every supply and at nominal
         dspecs = [dict(base, flavour=fl, vdd=v) for fl in opts.flavours for v in sorted(set(supplies) | {nominal})]
-        dres = _pool_map(pool, jobs.driver_job, dspecs, "driver", lambda s: 1)
+        dres = _pool_map(pool, jobs.driver_job, dspecs, "driver", lambda s: 1, tally)
         shapes = {}
         for s, r in zip(dspecs, dres):
             if "error" in r:
@@ -190,7 +199,7 @@ def run_sweep(opts: Options) -> Outcome:
             for v in supplies:
                 cspecs.append(dict(base, flavour=fl, vdd=v, cell=name, inputs=c["inputs"], outputs=c["outputs"],
                                    ports=c["ports"], vectors=[list(x) for x in arcs_mod.vectors(len(c["inputs"]))]))
-        cres = _pool_map(pool, jobs.dc_job, cspecs, "truth and leakage", lambda s: len(s["vectors"]))
+        cres = _pool_map(pool, jobs.dc_job, cspecs, "truth and leakage", lambda s: len(s["vectors"]), tally)
         dc = {}
         for s, r in zip(cspecs, cres):
             key = (s["flavour"], s["cell"], s["vdd"])
@@ -255,9 +264,9 @@ def run_sweep(opts: Options) -> Outcome:
             a = c["arcs"][0]
             lspecs.append(dict(common, pin=a.pin, out=a.out, states=[a.states[0]], senses=[a.sense],
                                point={"state": 0, "slew": idx1[3] * 1e-12, "load": idx2[3] * 1e-15}))
-        ares = _pool_map(pool, jobs.arc_job, aspecs, "arcs", lambda s: len(s["points"]))
-        pres = _pool_map(pool, jobs.pincap_job, pspecs, "pin capacitance", lambda s: 1)
-        lres = _pool_map(pool, jobs.literal_job, lspecs, "literal driver", lambda s: 1)
+        ares = _pool_map(pool, jobs.arc_job, aspecs, "arcs", lambda s: len(s["points"]), tally)
+        pres = _pool_map(pool, jobs.pincap_job, pspecs, "pin capacitance", lambda s: 1, tally)
+        lres = _pool_map(pool, jobs.literal_job, lspecs, "literal driver", lambda s: 1, tally)
 
         # ---- assemble the tables (a pin pair's chunks joined again)
         joined = {}
@@ -330,7 +339,7 @@ def run_sweep(opts: Options) -> Outcome:
                 sp["points"] = [{"state": 0, "slew": r[e]["in_slew"], "load": s["point"]["load"], "edge": e}
                                 for e in ("rise", "fall")]
                 uspecs.append(sp)
-        ures = _pool_map(pool, jobs.arc_job, uspecs, "unseen points and literal comparison", lambda s: len(s["points"]))
+        ures = _pool_map(pool, jobs.arc_job, uspecs, "unseen points and literal comparison", lambda s: len(s["points"]), tally)
 
     # ---- the unseen-point gate and the literal-driver difference
     gate = {}
@@ -406,16 +415,22 @@ def run_sweep(opts: Options) -> Outcome:
         folder.mkdir(parents=True, exist_ok=True)
         path = folder / f"{name}.lib"
         size = lw.write_cell(path, lib, c["header"], thr_d, v, temp, drv, rid, cell)
+        if size >= MAX_BYTES:
+            path.unlink()
+            out.left_out.append((fl, opts.corner, v, tname, name, f"Liberty file of {size} bytes, over the "
+                                 f"{MAX_BYTES}-byte budget (architecture, section 10)"))
+            continue
         out.written.append((fl, opts.corner, v, tname, name, str(path)))
         lit = lit_report.get(k, {})
         out.report.setdefault("cells", []).append({
             "flavour": fl, "corner": opts.corner, "vdd": v, "thr": tname, "cell": name, "bytes": size, "k_v": kv,
             "unseen_worst_pct": g["worst_pct"], "unseen_worst_ps": g["worst_ps"], "unseen_count": g["count"],
-            "literal": lit, "winners": {f"{a['pin']}->{a['out']}:{a['sense']}": a["winners"] for a in b["arcs"]}})
+            "points": tally.get(k, {}), "literal": lit, "winners": {f"{a['pin']}->{a['out']}:{a['sense']}": a["winners"] for a in b["arcs"]}})
     publish(build, rid, stage, out, opts, tname, supplies)
     record.update({"wall_s": time.time() - t_start, "written": [w[4:5] + [vdd_name(w[2])] for w in map(list, out.written)],
                    "left_out": [list(x) for x in out.left_out], "failures": [list(x) for x in out.failures],
-                   "report": out.report, "cache": _cache_counts(build)})
+                   "report": out.report, "cache": _cache_counts(build),
+                   "points": [{"flavour": k[0], "cell": k[1], "vdd": k[2], **v} for k, v in tally.items()]})
     (rundir / "record.json").write_text(json.dumps(record, indent=1, default=str))
     out.report["run_id"] = rid
     return out

@@ -1,0 +1,197 @@
+"""The ngspice runner (architecture, section 7): every output line is chatter, a value, or a failure
+of the point it falls in; a point without its marker has failed; a session that cannot run raises.
+
+The parser is fed small outputs written here (their lines copied from our own ngspice 45 runs), then
+real ngspice sessions on the tiny decks in tests/cases/.
+"""
+import os
+from pathlib import Path
+
+import pytest
+
+from tracepi import kit, spice
+from tracepi.spice import SpiceError
+
+CASES = Path(__file__).parent / "cases"
+
+# What ngspice 45 prints when a deck includes the kit's model cards (our own run of one kit NMOS).
+KIT_CHATTER = """\
+Note: No compatibility mode selected!
+
+Circuit: * one kit nmos at its operating point
+
+Warning: Model issue on line 99 :
+  .model nmos_rvt bsimcmg_va type=1 version=107 bulkmod=1 igcmod=1 igbmod= ...
+unrecognized parameter (version) - ignored
+unrecognized parameter (coremod) - ignored
+unrecognized parameter (capmod) - ignored
+unrecognized parameter (nseg) - ignored
+
+Warning: Model issue on line 355 :
+  .model pmos_rvt bsimcmg_va type=-1 version=107 bulkmod=1 igcmod=1 igbmod ...
+unrecognized parameter (version) - ignored
+unrecognized parameter (coremod) - ignored
+unrecognized parameter (capmod) - ignored
+unrecognized parameter (nseg) - ignored
+"""
+
+POINT = """\
+Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+
+Using SPARSE 1.3 as Direct Linear Solver
+
+No. of Data Rows : 511
+tcross              =  5.997525e-12
+point = {k}
+"""
+
+
+def session(*blocks, end="ngspice-45 done\n"):
+    return KIT_CHATTER + "".join(blocks) + end
+
+
+def ok_point(k):
+    return POINT.format(k=k)
+
+
+def point_with(k, line):
+    """A point's block with one extra line before its marker."""
+    return POINT.format(k=k).replace(f"point = {k}", f"{line}\npoint = {k}")
+
+
+# ---------------------------------------------------------------- parse_output on written outputs
+
+def test_clean_session_with_kit_chatter_parses():
+    points = spice.parse_output(session(ok_point(0), ok_point(1)), 2)
+    assert [p.ok for p in points] == [True, True]
+    assert points[0].values == {"tcross": 5.997525e-12}
+
+
+def test_unparsed_line_fails_its_point_and_names_it():
+    out = session(ok_point(0), point_with(1, "something ngspice never says"), ok_point(2))
+    points = spice.parse_output(out, 3)
+    assert [p.ok for p in points] == [True, False, True]
+    assert any("something ngspice never says" in e for e in points[1].errors)
+
+
+@pytest.mark.parametrize("line", [
+    " meas tran tnever when v(out)=2 rise=1 failed!",
+    "Error: measure  tnever  when(WHEN) : out of interval",
+])
+def test_failed_meas_fails_its_point(line):
+    points = spice.parse_output(session(ok_point(0), point_with(1, line), ok_point(2)), 3)
+    assert [p.ok for p in points] == [True, False, True]
+    assert any("tnever" in e for e in points[1].errors)
+
+
+@pytest.mark.parametrize("line", [
+    'doAnalyses: TRAN:  Timestep too small; time = 5e-12, timestep = 1.25e-25: trouble with node "out"',
+    "tran simulation(s) aborted",
+    "Warning: Dynamic gmin stepping failed",
+])
+def test_convergence_failure_fails_its_point(line):
+    points = spice.parse_output(session(ok_point(0), point_with(1, line)), 2)
+    assert [p.ok for p in points] == [True, False]
+    assert any(line.strip() in e for e in points[1].errors)
+
+
+def test_missing_last_marker_fails_that_point():
+    # the session stopped during point 2: its output has no marker
+    out = session(ok_point(0), ok_point(1), POINT.replace("point = {k}\n", ""), end="")
+    points = spice.parse_output(out, 3)
+    assert [p.ok for p in points] == [True, True, False]
+    assert any("no output" in e for e in points[2].errors)
+
+
+def test_missing_middle_marker_fails_that_point():
+    out = session(ok_point(0), POINT.replace("point = {k}\n", ""), ok_point(2))
+    points = spice.parse_output(out, 3)
+    assert not points[1].ok and any("no output" in e for e in points[1].errors)
+    assert points[0].ok
+
+
+def test_duplicate_or_out_of_range_marker_fails():
+    points = spice.parse_output(session(ok_point(0), ok_point(0), ok_point(1)), 2)
+    assert not all(p.ok for p in points)
+    points = spice.parse_output(session(ok_point(0), ok_point(5)), 1)
+    assert not points[0].ok and any("point = 5" in e for e in points[0].errors)
+
+
+def test_error_after_last_marker_fails_last_point():
+    points = spice.parse_output(session(ok_point(0), ok_point(1), end="Error: no such vector\n"), 2)
+    assert [p.ok for p in points] == [True, False]
+
+
+# ---------------------------------------------------------------- real ngspice sessions
+
+@pytest.fixture
+def run_dir(tmp_path):
+    (tmp_path / ".spiceinit").write_text(kit.spiceinit_text())
+    return tmp_path
+
+
+def test_real_failed_meas_fails_only_its_point(run_dir):
+    points, log = spice.run(run_dir, (CASES / "rc_meas.sp").read_text(), 3, "rc_meas")
+    assert [p.ok for p in points] == [True, False, True], log
+    assert any("tnever" in e for e in points[1].errors)
+    # by hand: a 0..1 V ramp over 10 ps (0.1 V/ps) into R C = 1 ps; while the ramp lasts,
+    # v(out) = 0.1 V/ps * (t - tau (1 - exp(-t/tau))) = 0.5 V at t = 5 ps + tau (1 - e^-6) = 5.9975 ps
+    for k in (0, 2):
+        assert points[k].values["tcross"] == pytest.approx(5.9975e-12, rel=1e-3)
+
+
+def test_real_non_convergence_fails_only_its_point(run_dir):
+    # ngspice writes "Timestep too small" on stderr and the values on stdout: the failure must
+    # still land between the markers of the point that caused it
+    points, log = spice.run(run_dir, (CASES / "ring_nonconv.sp").read_text(), 3, "ring")
+    assert "Timestep too small" in log
+    assert [p.ok for p in points] == [True, False, True], [p.errors for p in points]
+    assert any("Timestep too small" in e for e in points[1].errors)
+
+
+def test_real_kit_model_chatter_is_accepted(run_dir):
+    deck = spice.fill((CASES / "kit_nmos_op.sp").read_text(), {"models": kit.model_path("TT")})
+    points, log = spice.run(run_dir, deck, 1, "kit_nmos")
+    assert "Model issue" in log and "unrecognized parameter" in log
+    assert points[0].ok, points[0].errors
+    assert points[0].values["v(d)"] == pytest.approx(0.7)
+
+
+def test_no_ngspice_on_path_raises(run_dir, tmp_path_factory, monkeypatch):
+    # a PATH that holds every other tool the runner may call (stdbuf), but no ngspice
+    bare = tmp_path_factory.mktemp("bin")
+    for tool in ("stdbuf",):
+        found = spice.shutil.which(tool)
+        if found:
+            os.symlink(found, bare / tool)
+    monkeypatch.setenv("PATH", str(bare))
+    spice.ngspice_version.cache_clear()
+    try:
+        with pytest.raises(SpiceError, match="ngspice"):
+            spice.run(run_dir, (CASES / "rc_one.sp").read_text(), 1, "rc_one")
+        with pytest.raises(SpiceError, match="ngspice"):
+            spice.ngspice_version()
+    finally:
+        spice.ngspice_version.cache_clear()
+
+
+def test_run_folder_without_spiceinit_raises(tmp_path):
+    with pytest.raises(SpiceError, match=r"\.spiceinit"):
+        spice.run(tmp_path, (CASES / "rc_one.sp").read_text(), 1, "rc_one")
+
+
+def test_real_clean_run(run_dir):
+    points, _ = spice.run(run_dir, (CASES / "rc_one.sp").read_text(), 1, "rc_one")
+    # 0.7 V over two equal resistors
+    assert points[0].ok and points[0].values["v(mid)"] == pytest.approx(0.35, rel=1e-9)
+
+
+# ---------------------------------------------------------------- fill
+
+def test_fill_missing_placeholder_raises_naming_it():
+    with pytest.raises(SpiceError, match="cload"):
+        spice.fill("VDD vdd 0 {vdd}\nCLOAD out 0 {cload}\n", {"vdd": 0.7})
+
+
+def test_fill_replaces_every_placeholder():
+    assert spice.fill("{a} {b} {a}", {"a": 1, "b": "x"}) == "1 x 1"

@@ -1,0 +1,32 @@
+# Design review: where each finding stands
+
+The project's own table of the findings of the design review (first round, DR1 to DR11) and of the cases
+from the second review of the plan (issue "Cases from a second review of the plan", cases 1 to 5): for
+each, the test or run that covers it now, or the part of the work that will. "Open" means not built yet;
+each open part also stands as a row of `signoff/pending`.
+
+## First round
+
+| id | finding | where it stands |
+|---|---|---|
+| DR1 | threshold set in no name; run-ids collide; stale cells merged | Built. The threshold set (`kit`, `t4080`) is in every folder, library and corner name (`tracepi/liberty/write.py`, `tracepi/sweep.py`, `signoff/tracepi.toml`); a run-id is the command, UTC second and a hash of the options and the clock (`sweep.run_id`); a run writes into its own folder and publishes with a manifest on completion; `tracepi merge` refuses differing headers. Tests: `tests/test_merge.py`. |
+| DR2 | one driver waveform in Liberty, two in the decks | Built. Two named `normalized_driver_waveform`s (`tracepi_driver:rise`, `tracepi_driver:fall`), named on every input pin by `driver_waveform_rise`/`_fall`; the decks use the very numbers written (rounded to five digits in `Shape.times`). Signoff's arcs check passed on all six sample libraries with them (see reports/first-cells.md). |
+| DR3 | planted fault 3 cannot fail as stated | Partly built: the measurement test on a hand-computed rising 40-80 edge exists (`tests/test_measure.py::test_rising_slew_4080`) and a failed point fails its arc, not the build. Open: the patch under tests/faults/, its `[[fault]]` entry and a `t4080` library in the CI sample (pending `plan:faults:swapped_4080_slew`, `plan:thresholds:t4080`). |
+| DR4 | a cell or arc left out below nominal breaks `paths` | Open: `paths` is not built (pending `plan:paths`). |
+| DR5 | CharLib cannot load the ASAP7 devices | Open: `peer` is not built (pending `plan:peer`). |
+| DR6 | the floor only asks for a 50% crossing; logic only at nominal | Partly built: the DC truth table runs at every step with the 10%-of-rail rule (`arcs.truth_table`, tested in `tests/test_arcs.py`) and a step whose table differs from nominal's is left out; every arc must cross both slew thresholds and settle within 2% of its rail before its window ends, or the point fails; a tool failure fails the command. Open: the floor search and its report (pending `plan:minvdd`, `plan:sweep:floor`). |
+| DR7 | CI cannot pay for every library | Built for this sample: CI characterises three cells at two steps; the looping session and the worker pool are measured (reports/bench.md, reports/first-cells.md). Open: the test holding the grown sample's point count times the measured time a point under 40 minutes (comes with the grown sample). |
+| DR8 | the in-session loop keeps every transient | Built: `save` of the input, output and VDD current only, `destroy all` after each point (`tracepi/decks/arc.point.sp`); the peak memory of a 100-point job is bounded by `tests/test_budgets.py`. |
+| DR9 | when-less non-unate arcs break the path bound | Built: non-unate pin pairs are split into `positive_unate` and `negative_unate` arcs under `when`/`sdf_cond`, each the slowest of its own states (`arcs.derive_arcs`, tested on XNOR2 and a full adder in `tests/test_arcs.py`); XNOR2xp5 signed off at both steps. |
+| DR10 | FAx1 has almost no room for added grid points | Partly built: the per-cell `lu_table_template` carries the index (no index lines per table) and a file of 50 KB or more is left out (`sweep.MAX_BYTES`, `tests/test_liberty_files.py`). Open: refine.py and its point budget (pending `plan:refine`), FAx1 (pending `plan:cells:FAx1`). |
+| DR11 | five digits cannot hold 1 pW; FF and SS are not at 0.7 V | Partly built: leakage is written in pW with two decimals from DC runs; each corner's supply and temperature come from its own header (`tests/test_header.py` reads TT, FF and SS). Measured deviation: the architecture's `reltol=1e-7` does not converge in ngspice 45 on these netlists, so the DC runs use reltol=1e-4, abstol=1e-14, gmin=1e-15 (`jobs.DC_OPTIONS`); the 1 pW check against a second simulation is `tests/test_second_sim.py`. Open: FF and SS (pending `plan:corners:FF`, `plan:corners:SS`). |
+
+## Second review (cases 1 to 5)
+
+| case | finding | where it stands |
+|---|---|---|
+| 1 | section 11 allows one wider bound for a class of arcs | Fixed in the implementation: the unseen-point gate holds every written table to 5% or 2 ps (`sweep.gate_error`, `tests/test_gate.py` just inside and just past each limit) and there is no setting that widens it; a table that misses is left out with its cell at that step and listed with its measured error. The signoff configuration sets no `wider`. |
+| 2 | OpenSTA's worst adder paths can be false | Not built yet (`paths`): the rule is carried in pending `plan:paths:sensitisation` — sensitisation decided exhaustively or by SAT with the edges, proven-false paths reported and the next taken, an undecided path failing. |
+| 3 | the path check compares worst-side-state STA with an arbitrary vector | Not built yet (`paths`): the rule is carried in pending `plan:paths:vector`; the side state that won each table entry is already kept in the run record (`winners` in `record.json`) for it. |
+| 4 | a later sweep of other cells silently drops earlier cells from the merged library | Fixed: every manifest lists each attempted cell as written or left out; `tracepi merge` takes each cell's newest record across complete manifests and leaves it out only if that record is a failure. Kept as `tests/test_merge.py` (later run of other cells; newer left-out record in either order; incomplete manifest; differing headers). |
+| 5 | FF and SS below nominal are put off | Not built yet; kept as pending rows `plan:corners:FF` and `plan:corners:SS`, each from its corner's nominal to its floor. |
