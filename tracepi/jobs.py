@@ -235,8 +235,8 @@ def arc_job(job: dict) -> list[dict]:
         srcs.append(f"V{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)")
         text = spice.deck("arc", dict(
             title=f"{cell} {pin}->{out} {job['flavour']} {job['corner']} {vdd:g} V", models=includes[0],
-            netlist=net.name, temp=job["temp"], reltol=RELTOL, vdd=f"{vdd:g}", sources="\n".join(srcs),
-            ports=_ports_line(job["ports"]), cell=cell, pin=pin.lower(), out=out.lower()),
+            netlist=net.name, temp=job["temp"], reltol=job.get("reltol", RELTOL), vdd=f"{vdd:g}",
+            sources="\n".join(srcs), ports=_ports_line(job["ports"]), cell=cell, pin=pin.lower(), out=out.lower()),
             [{k: v for k, v in p.items() if not k.startswith("_")} for p in plan])
 
         def meas(k, p, plan=plan):

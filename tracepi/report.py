@@ -23,21 +23,24 @@ def render(record: dict, signoff: dict | None, bench: str | None) -> str:
          "",
          "## Per cell and step (run " + rid + ")",
          "",
-         "| cell | flavour | corner | step | points run | cached | failed | worst unseen error | k(V) | literal-driver delay difference (rise, fall) | bytes |",
-         "|---|---|---|---|---|---|---|---|---|---|---|"]
+         "| cell | flavour | corner | step | points run | cached | failed | worst unseen error | k(V) | literal-driver delay difference (rise, fall) | reltol 1e-3 against 1e-4 (rise, fall) | bytes |",
+         "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for c in record["report"].get("cells", []):
         p = c.get("points", {})
         lit = c.get("literal", {})
         ld = ", ".join(f"{100 * (v['shape_ps'] - v['literal_ps']) / v['literal_ps']:+.1f}% "
                        f"({v['shape_ps']:.2f} vs {v['literal_ps']:.2f} ps)" for e, v in sorted(lit.items(), reverse=True))
+        nd = ", ".join(f"{v['pct']:+.3f}%" for e, v in sorted(c.get("numerics", {}).items(), reverse=True))
         L.append(f"| {c['cell']} | {c['flavour']} | {c['corner']} | {vdd_name(c['vdd'])} | {p.get('run', 0)} | "
                  f"{p.get('cached', 0)} | {p.get('failed', 0)} | {c['unseen_worst_pct']:.2f}% ({c['unseen_worst_ps']:.2f} ps, "
-                 f"{c['unseen_count']} comparisons) | {c['k_v']:.3f} | {ld or 'not measured'} | {c['bytes']} |")
+                 f"{c['unseen_count']} comparisons) | {c['k_v']:.3f} | {ld or 'not measured'} | {nd or 'not measured'} | {c['bytes']} |")
     if record.get("left_out"):
         L += ["", "Left out:", ""] + [f"- {x[4]} {x[0]} {x[1]} {vdd_name(x[2])} {x[3]}: {x[5]}" for x in record["left_out"]]
     if record.get("failures"):
         L += ["", "Failures:", ""] + [f"- {a}: {b}" for a, b in record["failures"]]
-    L += ["", "The literal-driver difference is the delay with the normalised driver waveform at the pin slew "
+    L += ["", "The reltol column is the delay of one grid point (slew and load index 4, first side state) at "
+          "signoff's reltol=1e-3 against the sweep's 1e-4.", "",
+          "The literal-driver difference is the delay with the normalised driver waveform at the pin slew "
           "that the literal inverter pair produced, against the delay behind the literal pair (one point per "
           "cell and step, slew index 4, load index 4)."]
     if signoff:

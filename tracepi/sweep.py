@@ -17,12 +17,13 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 from . import arcs as arcs_mod
-from . import jobs, kit, measure, table
+from . import jobs, kit, measure, table, verilog
 from .driver import Shape
 from .liberty import header as hdr
 from .liberty import write as lw
 from .units import sig5, steps, vdd_name
 
+NUMERICS_RELTOL = "1e-3"         # signoff's re-simulation tolerance (architecture, section 7)
 MAX_BYTES = 50 * 1024          # one Liberty file (cell, flavour, corner, supply): under 50 KB
 CHUNK = 25                   # points a job at most, so that one pin pair spreads over the workers
 SEED = 20261219              # fixed seed of the unseen points, written into the run record
@@ -220,6 +221,12 @@ def run_sweep(opts: Options) -> Outcome:
             if nomkey not in dc:
                 continue
             table0 = dc[nomkey]["table"]
+            try:
+                c["verilog"] = verilog.check(name, c["inputs"], c["outputs"], table0)
+            except verilog.VerilogError as e:
+                for v in supplies:
+                    out.left_out.append((fl, opts.corner, v, tname, name, f"function differs from the kit's Verilog: {e}"))
+                continue
             c["functions"] = {o: arcs_mod.function(c["inputs"], table0, o) for o in c["outputs"]}
             c["arcs"] = arcs_mod.derive_arcs(c["inputs"], c["outputs"], table0)
             for v in supplies:
@@ -333,6 +340,16 @@ def run_sweep(opts: Options) -> Outcome:
                        for n, (x1, x2) in enumerate(upts) for st in range(len(s["states"]))]
                 uspecs.append(dict({kk: vv for kk, vv in s.items() if kk != "points"}, points=pts, upts=upts,
                                    purpose="unseen"))
+        # the numerics check: one grid point per cell and step at signoff's looser reltol and at ours
+        for k, b in built.items():
+            if b.get("broken") or "arcs" not in b:
+                continue
+            s = b["arcs"][0]["spec"]
+            idx1, idx2, _ = plan[k]["grid"][k[2]]
+            pt = [{"state": 0, "slew": idx1[3] * 1e-12, "load": idx2[3] * 1e-15}]
+            base_spec = {kk: vv for kk, vv in s.items() if kk != "points"}
+            uspecs.append(dict(base_spec, points=pt, purpose="numerics", reltol=NUMERICS_RELTOL))
+            uspecs.append(dict(base_spec, points=pt, purpose="numerics_ref"))
         for k, (s, r) in literal.items():
             if k in built and not built[k].get("broken"):
                 sp = dict({kk: vv for kk, vv in s.items() if kk != "point"}, purpose="literal")
@@ -344,12 +361,16 @@ def run_sweep(opts: Options) -> Outcome:
     # ---- the unseen-point gate and the literal-driver difference
     gate = {}
     lit_report = {}
+    numerics = {}
     for s, r in zip(uspecs, ures):
         k = (s["flavour"], s["cell"], s["vdd"])
         bad = [x["error"] for x in r if "error" in x]
         if bad:
             out.failures.append((f"{s['cell']} {s['pin']}->{s['out']} {s['vdd']:g} V {s['purpose']} run", bad[0]))
             built[k]["broken"] = True
+            continue
+        if s["purpose"] in ("numerics", "numerics_ref"):
+            numerics.setdefault(k, {})[s["purpose"]] = r[0]
             continue
         if s["purpose"] == "literal":
             lit = literal[k][1]
@@ -422,10 +443,16 @@ def run_sweep(opts: Options) -> Outcome:
             continue
         out.written.append((fl, opts.corner, v, tname, name, str(path)))
         lit = lit_report.get(k, {})
+        nm = numerics.get(k, {})
+        num = {}
+        if "numerics" in nm and "numerics_ref" in nm:
+            for e in ("rise", "fall"):
+                a_, b_ = nm["numerics"][e]["delay"], nm["numerics_ref"][e]["delay"]
+                num[e] = {"loose_ps": a_ * 1e12, "ours_ps": b_ * 1e12, "pct": 100 * (a_ - b_) / b_}
         out.report.setdefault("cells", []).append({
             "flavour": fl, "corner": opts.corner, "vdd": v, "thr": tname, "cell": name, "bytes": size, "k_v": kv,
             "unseen_worst_pct": g["worst_pct"], "unseen_worst_ps": g["worst_ps"], "unseen_count": g["count"],
-            "points": tally.get(k, {}), "literal": lit, "winners": {f"{a['pin']}->{a['out']}:{a['sense']}": a["winners"] for a in b["arcs"]}})
+            "points": tally.get(k, {}), "literal": lit, "numerics": num, "winners": {f"{a['pin']}->{a['out']}:{a['sense']}": a["winners"] for a in b["arcs"]}})
     publish(build, rid, stage, out, opts, tname, supplies)
     record.update({"wall_s": time.time() - t_start, "written": [w[4:5] + [vdd_name(w[2])] for w in map(list, out.written)],
                    "left_out": [list(x) for x in out.left_out], "failures": [list(x) for x in out.failures],
