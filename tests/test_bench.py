@@ -11,15 +11,18 @@ KIT = shutil.which("ngspice") and os.environ.get("PDK_ROOT") and os.environ.get(
 
 
 @pytest.mark.skipif(not KIT, reason="needs ngspice and the ASAP7 kit")
-def test_three_points_both_modes_same_delays(tmp_path):
-    r = bench.bench(tmp_path, 3)
+def test_three_points_both_modes_same_delays(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "build").mkdir()
+    r = bench.bench("build", 3)     # a relative build folder, as `make bench` gives
     a, b = r["a"], r["b"]
     assert len(r["job"]["points"]) == 3
     assert (a["sessions"], b["sessions"]) == (1, 3)     # the cache never answered
     worst, bad = bench.compare(a["results"], b["results"])
     assert bad == [] and worst <= bench.TOLERANCE
     assert all(x[e]["delay"] > 0 for x in a["results"] for e in ("rise", "fall"))
-    assert list(tmp_path.iterdir()) == []               # the temporary build folder is gone
+    assert not os.access("/usr/bin/time", os.X_OK) or a["peak_mib"] > 0
+    assert list((tmp_path / "build").iterdir()) == []   # the temporary build folder is gone
 
 
 def test_compare_flags_a_difference_over_the_limit():

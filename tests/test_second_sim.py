@@ -61,7 +61,7 @@ def test_rise_power_is_internal_cv2(synth, k):
     # must have been taken out as leakage.
     rec = synth[0][k]
     assert "error" not in rec, rec
-    assert rec["rise"]["energy"] == pytest.approx(CINT * VDD ** 2, rel=0.03)
+    assert rec["rise"]["energy"] == pytest.approx(CINT * VDD ** 2, rel=0.03, abs=0)
 
 
 @pytest.mark.parametrize("k", range(len(LOADS)))
@@ -77,8 +77,8 @@ def test_pin_capacitance_both_edges(synth):
     # A's only load is CA: the source delivers CA V on the rise and takes it back on the fall
     pin = synth[1]
     assert "error" not in pin, pin
-    assert pin["rise"] == pytest.approx(CA, rel=0.02)
-    assert pin["fall"] == pytest.approx(CA, rel=0.02)
+    assert pin["rise"] == pytest.approx(CA, rel=0.02, abs=0)
+    assert pin["fall"] == pytest.approx(CA, rel=0.02, abs=0)
 
 
 def test_dc_job_leakage_and_volts_by_hand(synth):
@@ -87,10 +87,10 @@ def test_dc_job_leakage_and_volts_by_hand(synth):
     low, high = dc
     # A=0: Y tied to VSS; VDD delivers V^2 / 10 Mohm = 49 nW, the input at 0 V nothing
     assert low["volts"]["Y"] == pytest.approx(0.0, abs=1e-6)
-    assert low["leakage_w"] == pytest.approx(VDD ** 2 / 10e6, rel=1e-4)
+    assert low["leakage_w"] == pytest.approx(VDD ** 2 / 10e6, rel=1e-4, abs=0)
     # A=1: Y tied to VDD; 49 nW from VDD plus V^2 / 1 Mohm = 0.49 uW from the input source
     assert high["volts"]["Y"] == pytest.approx(VDD, abs=1e-6)
-    assert high["leakage_w"] == pytest.approx(VDD ** 2 / 10e6 + VDD ** 2 / 1e6, rel=1e-4)
+    assert high["leakage_w"] == pytest.approx(VDD ** 2 / 10e6 + VDD ** 2 / 1e6, rel=1e-4, abs=0)
 
 
 # ---------------------------------------------------------------- leakage of BUFx4_ASAP7_75t_R

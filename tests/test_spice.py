@@ -137,7 +137,7 @@ def test_real_failed_meas_fails_only_its_point(run_dir):
     # by hand: a 0..1 V ramp over 10 ps (0.1 V/ps) into R C = 1 ps; while the ramp lasts,
     # v(out) = 0.1 V/ps * (t - tau (1 - exp(-t/tau))) = 0.5 V at t = 5 ps + tau (1 - e^-6) = 5.9975 ps
     for k in (0, 2):
-        assert points[k].values["tcross"] == pytest.approx(5.9975e-12, rel=1e-3)
+        assert points[k].values["tcross"] == pytest.approx(5.9975e-12, rel=1e-3, abs=0)
 
 
 def test_real_non_convergence_fails_only_its_point(run_dir):
@@ -154,20 +154,21 @@ def test_real_kit_model_chatter_is_accepted(run_dir):
     points, log = spice.run(run_dir, deck, 1, "kit_nmos")
     assert "Model issue" in log and "unrecognized parameter" in log
     assert points[0].ok, points[0].errors
-    assert points[0].values["v(d)"] == pytest.approx(0.7)
+    assert points[0].values["v(d)"] == pytest.approx(0.7, rel=1e-6, abs=0)
 
 
-def test_no_ngspice_on_path_raises(run_dir, tmp_path_factory, monkeypatch):
-    # a PATH that holds every other tool the runner may call (stdbuf), but no ngspice
+@pytest.mark.parametrize("tools", [(), ("stdbuf",)], ids=["empty", "all-but-ngspice"])
+def test_no_ngspice_on_path_raises(run_dir, tmp_path_factory, monkeypatch, tools):
+    # an empty PATH, then one that holds every other tool the runner may call (stdbuf) but no ngspice
     bare = tmp_path_factory.mktemp("bin")
-    for tool in ("stdbuf",):
+    for tool in tools:
         found = spice.shutil.which(tool)
-        if found:
-            os.symlink(found, bare / tool)
+        assert found, f"{tool} is not on PATH"
+        os.symlink(found, bare / tool)
     monkeypatch.setenv("PATH", str(bare))
     spice.ngspice_version.cache_clear()
     try:
-        with pytest.raises(SpiceError, match="ngspice"):
+        with pytest.raises(SpiceError, match="ngspice" if tools else None):
             spice.run(run_dir, (CASES / "rc_one.sp").read_text(), 1, "rc_one")
         with pytest.raises(SpiceError, match="ngspice"):
             spice.ngspice_version()
@@ -183,7 +184,7 @@ def test_run_folder_without_spiceinit_raises(tmp_path):
 def test_real_clean_run(run_dir):
     points, _ = spice.run(run_dir, (CASES / "rc_one.sp").read_text(), 1, "rc_one")
     # 0.7 V over two equal resistors
-    assert points[0].ok and points[0].values["v(mid)"] == pytest.approx(0.35, rel=1e-9)
+    assert points[0].ok and points[0].values["v(mid)"] == pytest.approx(0.35, rel=1e-9, abs=0)
 
 
 # ---------------------------------------------------------------- fill

@@ -11,7 +11,7 @@ from tracepi import units
     ("20p", 20e-12),      # 20 x 1e-12
 ])
 def test_parse_si(text, value):
-    assert units.parse_si(text) == pytest.approx(value, rel=1e-12)
+    assert units.parse_si(text) == pytest.approx(value, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("text", ["garbage", "", "50x", "m50", "1.2.3", "50 mm"])

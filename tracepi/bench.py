@@ -2,19 +2,21 @@
 (architecture, section 7: one session, one point a block).
 
 Both modes go through jobs.arc_job, so the decks are the very ones a sweep writes: mode (a) gives it
-all the points at once, mode (b) one point a call. Each mode runs alone in a fresh worker process, so
-that the worker's child accounting (getrusage, as /usr/bin/time -v reports it) holds only that mode's
-ngspice processes; the modes run one after the other, never together. Every run starts from an empty
-temporary build folder, so the cache never answers. Exit 1 if the modes' delays differ by more than
-0.1% or a point fails; exit 2 if the bench cannot run at all.
+all the points at once, mode (b) one point a call. Each mode runs alone in a fresh worker process, the
+modes one after the other, never together. Every run starts from an empty temporary build folder, so
+the cache never answers. The looping session's peak memory comes from running its deck once more,
+untimed, under GNU time -v: the rusage of a child of Python counts the Python it was forked from.
+Exit 1 if a point fails or the modes' delays differ by more than 0.1%; exit 2 if the bench cannot run.
 """
 from __future__ import annotations
 
 import argparse
 import multiprocessing
 import os
+import re
 import resource
 import shlex
+import subprocess
 import sys
 import tempfile
 import time
@@ -54,17 +56,18 @@ def arc_spec(build: Path) -> dict:
 
 
 def _mode(job: dict, split: bool) -> dict:
-    """In a fresh worker: the arc job whole, or one call a point; wall time, sessions, ngspice usage."""
-    sessions = [0, 0.0]
+    """In a fresh worker: the arc job whole, or one call a point; wall time, sessions, child CPU."""
+    sessions = [0, 0.0, None]
     run = spice.run
 
-    def counted(*a, **k):
+    def counted(folder, text, npoints, name="deck"):
         t = time.perf_counter()
         try:
-            return run(*a, **k)
+            return run(folder, text, npoints, name)
         finally:
             sessions[0] += 1
             sessions[1] += time.perf_counter() - t
+            sessions[2] = str(Path(folder) / f"{name}.sp")
     spice.run = counted     # this worker only; it ends with the mode
     t0 = time.perf_counter()
     if split:
@@ -74,12 +77,24 @@ def _mode(job: dict, split: bool) -> dict:
     wall = time.perf_counter() - t0
     ru = resource.getrusage(resource.RUSAGE_CHILDREN)
     return {"wall": wall, "results": results, "sessions": sessions[0], "in_ngspice": sessions[1],
-            "cpu": ru.ru_utime + ru.ru_stime, "peak_mib": ru.ru_maxrss / 1024}
+            "cpu": ru.ru_utime + ru.ru_stime, "deck": sessions[2]}
 
 
 def run_mode(job: dict, build: Path, split: bool) -> dict:
     with ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("fork")) as pool:
         return pool.submit(_mode, dict(job, build=str(build)), split).result()
+
+
+def peak_mib(deck: str) -> float | None:
+    """Maximum resident set of ngspice on `deck` (MiB), or None without GNU time."""
+    if not os.access("/usr/bin/time", os.X_OK):
+        return None
+    deck = Path(deck).resolve()
+    report = deck.with_suffix(".time")
+    p = subprocess.run(["/usr/bin/time", "-v", "-o", str(report), spice.ngspice_exe(), "-b", deck.name],
+                       cwd=deck.parent, stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+    m = re.search(r"Maximum resident set size \(kbytes\): (\d+)", report.read_text() if report.is_file() else "")
+    return int(m.group(1)) / 1024 if p.returncode == 0 and m else None
 
 
 def compare(a: list, b: list) -> tuple[float, list[str]]:
@@ -100,12 +115,13 @@ def compare(a: list, b: list) -> tuple[float, list[str]]:
     return worst, bad
 
 
-def bench(build: Path, npoints: int | None = None) -> dict:
-    with tempfile.TemporaryDirectory(prefix="bench-", dir=build) as tmp:
+def bench(build: str | Path, npoints: int | None = None) -> dict:
+    with tempfile.TemporaryDirectory(prefix="bench-", dir=Path(build).resolve()) as tmp:
         job = arc_spec(Path(tmp))
         job["points"] = job["points"][:npoints]
         a = run_mode(job, Path(tmp) / "a", split=False)
         b = run_mode(job, Path(tmp) / "b", split=True)
+        a["peak_mib"] = peak_mib(a["deck"]) if a["deck"] else None
     return {"job": job, "a": a, "b": b}
 
 
@@ -129,14 +145,17 @@ def main(argv=None) -> int:
         return 2
     job, ra, rb = r["job"], r["a"], r["b"]
     n = len(job["points"])
-    print(f"bench: {job['cell']} {PIN}->{OUT} under {' '.join(f'{k}={v}' for k, v in job['states'][0].items())}, {FLAVOUR} {CORNER} {job['vdd']:g} V "
-          f"{job['temp']:g} C, {n} points; started {started}; {len(os.sched_getaffinity(0))} cores (nproc), "
+    side = " ".join(f"{k}={v}" for k, v in job["states"][0].items())
+    print(f"bench: {job['cell']} {PIN}->{OUT} under {side}, {FLAVOUR} {CORNER} {job['vdd']:g} V {job['temp']:g} C, "
+          f"{n} points; started {started}; {len(os.sched_getaffinity(0))} cores (nproc), "
           f"load average {load:.2f} at start; {version}")
     print(f"command: {command}")
     for label, m in (("(a) one looping session", ra), (f"(b) {n} one-point sessions", rb)):
         print(f"{label}: wall {m['wall']:.2f} s, {m['wall'] / n:.3f} s a point; {m['sessions']} ngspice "
-              f"sessions, {m['in_ngspice']:.2f} s in them, {m['cpu']:.2f} s ngspice CPU, "
-              f"ngspice peak RSS {m['peak_mib']:.0f} MiB")
+              f"sessions, {m['in_ngspice']:.2f} s in them, {m['cpu']:.2f} s CPU in child processes")
+    peak = ra["peak_mib"]
+    print("looping session's ngspice peak memory (deck run again under /usr/bin/time -v): "
+          + (f"{peak:.1f} MiB" if peak is not None else "not measured"))
     print(f"ratio (b)/(a): {rb['wall'] / ra['wall']:.2f}")
     worst, bad = compare(ra["results"], rb["results"])
     for line in bad:

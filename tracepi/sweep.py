@@ -49,6 +49,7 @@ class Outcome:
     written: list = field(default_factory=list)     # (flavour, corner, vdd, thr, cell, path)
     left_out: list = field(default_factory=list)    # (flavour, corner, vdd, thr, cell, reason)
     failures: list = field(default_factory=list)    # tool failures: (what, message)
+    floors: list = field(default_factory=list)      # each cell's first step that does not work
     report: dict = field(default_factory=dict)
 
 
@@ -138,6 +139,12 @@ def gate_error(table_value: float, direct: float) -> tuple[float, bool]:
     return err, err <= max(BOUND_PCT / 100 * abs(direct), BOUND_PS)
 
 
+def note_floor(floors: dict, flavour: str, cell: str, vdd: float, reason: str) -> None:
+    """Keep the highest supply at which a cell does not work: its sweep ends there."""
+    if (flavour, cell) not in floors or vdd > floors[(flavour, cell)][0]:
+        floors[(flavour, cell)] = (vdd, reason)
+
+
 def run_sweep(opts: Options) -> Outcome:
     rid = run_id(opts)
     build = Path(opts.build).resolve()
@@ -149,6 +156,7 @@ def run_sweep(opts: Options) -> Outcome:
     out = Outcome()
     tname = thr_name(opts)
     tally: dict = {}
+    floors: dict = {}
     record = {"run_id": rid, "command": opts.command, "commit": _commit(), "seed": SEED,
               "ngspice": jobs.spice.ngspice_version(), "options": {k: v for k, v in opts.__dict__.items()},
               "threshold_set": tname}
@@ -179,7 +187,8 @@ def run_sweep(opts: Options) -> Outcome:
     if opts.thresholds:
         thr = thr.with_slew(*opts.thresholds)
     thr_d = dict(thr.__dict__)
-    vmin = opts.vdd_min if opts.vdd_min is not None else nominal
+    # without --vdd-min a sweep goes down to its last step above 0 V; each cell's floor ends it
+    vmin = opts.vdd_min if opts.vdd_min is not None else opts.vdd_step
     supplies = steps(nominal, opts.vdd_step, vmin)
     base = {"build": str(build), "corner": opts.corner, "temp": temp, "thr": thr_d}
     record.update({"nominal": nominal, "temperature": temp, "supplies": supplies})
@@ -213,7 +222,7 @@ def run_sweep(opts: Options) -> Outcome:
                 dc[key] = {"table": arcs_mod.truth_table(s["inputs"], s["outputs"], volts, s["vdd"], s["cell"]),
                            "leak": {tuple(p["vector"]): p["leakage_w"] for p in r}}
             except arcs_mod.ArcError as e:
-                out.left_out.append((s["flavour"], opts.corner, s["vdd"], tname, s["cell"], f"does not work: {e}"))
+                note_floor(floors, s["flavour"], s["cell"], s["vdd"], f"does not work (DC): {e}")
         # function and arcs from nominal; every other step must give the same truth table
         plan = {}
         for (fl, name), c in cells.items():
@@ -234,7 +243,8 @@ def run_sweep(opts: Options) -> Outcome:
                 if k not in dc:
                     continue
                 if dc[k]["table"] != table0:
-                    out.left_out.append((fl, opts.corner, v, tname, name, "truth table differs from nominal's"))
+                    note_floor(floors, fl, name, v, "does not work (DC): truth table differs from nominal's")
+                if (fl, name) in floors and v <= floors[(fl, name)][0]:
                     continue
                 if (fl, v) not in shapes or (fl, nominal) not in shapes:
                     continue
@@ -288,6 +298,15 @@ def run_sweep(opts: Options) -> Outcome:
         for s, r in joined.values():
             k = (s["flavour"], s["cell"], s["vdd"])
             bad = [(p, x["error"]) for p, x in zip(s["points"], r) if "error" in x]
+            if bad and all(x.get("retry") for x in r if "error" in x):
+                # every failed point is an output that never completed its edge: the cell does not
+                # switch at this step (DR6), which ends its sweep; not a tool failure
+                p, msg = bad[0]
+                note_floor(floors, s["flavour"], s["cell"], s["vdd"],
+                           f"does not switch: {s['pin']}->{s['out']} slew {p['slew'] * 1e12:.4g} ps load "
+                           f"{p['load'] * 1e15:.4g} fF: {msg} ({len(bad)} points)")
+                built.setdefault(k, {})["no_switch"] = True
+                continue
             if bad:
                 p, msg = bad[0]
                 out.failures.append((f"{s['cell']} {s['pin']}->{s['out']} {s['vdd']:g} V slew "
@@ -324,7 +343,7 @@ def run_sweep(opts: Options) -> Outcome:
         # ---- phase 4: unseen points, and the direct runs that compare the literal driver
         uspecs = []
         for k, b in built.items():
-            if b.get("broken") or "arcs" not in b:
+            if b.get("broken") or b.get("no_switch") or "arcs" not in b:
                 continue
             fl, name, v = k
             idx1, idx2, _ = plan[k]["grid"][v]
@@ -342,7 +361,7 @@ def run_sweep(opts: Options) -> Outcome:
                                    purpose="unseen"))
         # the numerics check: one grid point per cell and step at signoff's looser reltol and at ours
         for k, b in built.items():
-            if b.get("broken") or "arcs" not in b:
+            if b.get("broken") or b.get("no_switch") or "arcs" not in b:
                 continue
             s = b["arcs"][0]["spec"]
             idx1, idx2, _ = plan[k]["grid"][k[2]]
@@ -351,7 +370,7 @@ def run_sweep(opts: Options) -> Outcome:
             uspecs.append(dict(base_spec, points=pt, purpose="numerics", reltol=NUMERICS_RELTOL))
             uspecs.append(dict(base_spec, points=pt, purpose="numerics_ref"))
         for k, (s, r) in literal.items():
-            if k in built and not built[k].get("broken"):
+            if k in built and not built[k].get("broken") and not built[k].get("no_switch"):
                 sp = dict({kk: vv for kk, vv in s.items() if kk != "point"}, purpose="literal")
                 sp["points"] = [{"state": 0, "slew": r[e]["in_slew"], "load": s["point"]["load"], "edge": e}
                                 for e in ("rise", "fall")]
@@ -403,6 +422,10 @@ def run_sweep(opts: Options) -> Outcome:
     for k, c in plan.items():
         fl, name, v = k
         b = built.get(k, {})
+        if (fl, name) in floors and v < floors[(fl, name)][0]:
+            continue     # below the floor: not written, named once with the floor below
+        if (fl, name) in floors and v == floors[(fl, name)][0]:
+            continue
         if b.get("broken"):
             out.left_out.append((fl, opts.corner, v, tname, name, "a point failed (see failures)"))
             continue
@@ -453,10 +476,16 @@ def run_sweep(opts: Options) -> Outcome:
             "flavour": fl, "corner": opts.corner, "vdd": v, "thr": tname, "cell": name, "bytes": size, "k_v": kv,
             "unseen_worst_pct": g["worst_pct"], "unseen_worst_ps": g["worst_ps"], "unseen_count": g["count"],
             "points": tally.get(k, {}), "literal": lit, "numerics": num, "winners": {f"{a['pin']}->{a['out']}:{a['sense']}": a["winners"] for a in b["arcs"]}})
+    for (fl, name), (v, reason) in sorted(floors.items()):
+        below = [x for x in supplies if x < v]
+        out.left_out.append((fl, opts.corner, v, tname, name, f"floor: {reason}"
+                             + (f"; the {len(below)} steps below are not characterised" if below else "")))
+        out.floors.append({"flavour": fl, "corner": opts.corner, "cell": name, "floor": v,
+                           "last_working": min((x for x in supplies if x > v), default=None), "reason": reason})
     publish(build, rid, stage, out, opts, tname, supplies)
     record.update({"wall_s": time.time() - t_start, "written": [w[4:5] + [vdd_name(w[2])] for w in map(list, out.written)],
                    "left_out": [list(x) for x in out.left_out], "failures": [list(x) for x in out.failures],
-                   "report": out.report, "cache": _cache_counts(build),
+                   "report": out.report, "cache": _cache_counts(build), "floors": out.floors,
                    "points": [{"flavour": k[0], "cell": k[1], "vdd": k[2], **v} for k, v in tally.items()]})
     (rundir / "record.json").write_text(json.dumps(record, indent=1, default=str))
     out.report["run_id"] = rid
@@ -490,14 +519,21 @@ def publish(build: Path, rid: str, stage: Path, out: Outcome, opts: Options, tna
 
 
 def summary(out: Outcome) -> str:
+    """One screen: per cell and flavour the steps written and the worst unseen error, each floor, what
+    was left out and every failure."""
     L = [f"run {out.report.get('run_id')}: {len(out.written)} Liberty files written, "
          f"{len(out.left_out)} left out, {len(out.failures)} failures"]
+    groups: dict = {}
     for c in out.report.get("cells", []):
-        L.append(f"  written  {c['cell']} {c['flavour']} {c['corner']} {vdd_name(c['vdd'])} {c['thr']}: "
-                 f"unseen worst {c['unseen_worst_pct']:.2f}% ({c['unseen_worst_ps']:.2f} ps), {c['bytes']} bytes")
+        groups.setdefault((c["cell"], c["flavour"], c["corner"], c["thr"]), []).append(c)
+    for (cell, fl, corner, thr), cs in groups.items():
+        worst = max(cs, key=lambda c: c["unseen_worst_pct"])
+        L.append(f"  written  {cell} {fl} {corner} {thr} at {', '.join(vdd_name(c['vdd']) for c in cs)}: "
+                 f"unseen worst {worst['unseen_worst_pct']:.2f}% at {vdd_name(worst['vdd'])}, "
+                 f"largest file {max(c['bytes'] for c in cs)} bytes")
     for fl, corner, v, t, name, reason in out.left_out:
-        L.append(f"  left out {name} {fl} {corner} {vdd_name(v)} {t}: {reason}")
+        L.append(f"  left out {name} {fl} {corner} {vdd_name(v)} {t}: {reason[:300]}")
     for what, msg in out.failures:
-        L.append(f"  FAILED   {what}: {msg}")
+        L.append(f"  FAILED   {what}: {msg[:300]}")
     L.append("files: build/lib/cells/..., manifest build/lib/manifests/<run>.json, record build/runs/<run>/record.json")
     return "\n".join(L)
