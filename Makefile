@@ -18,10 +18,18 @@ $(VENV)/.installed: pyproject.toml
 
 setup: $(VENV)/.installed
 
-# The main job on its embedded default: CI's fixed sample, the first three study cells in flavour R at
-# TT, 0.70 V and 0.45 V, kit thresholds; then the merged libraries.
+# The main job on its embedded default: CI's fixed sample (architecture, section 10), then the merged
+# libraries. The six study cells in flavour R at TT 0.70 V and one step below; the first three also at
+# 0.45 V; one cell in L and in SL one step below nominal; one cell at FF and at SS nominal; one cell with
+# 40-80 slew thresholds one step below nominal.
+SWEEP = $(TRACEPI) sweep --jobs $(JOBS) --build $(BUILD)
 sample: $(VENV)/.installed
-	$(TRACEPI) sweep --flavour R --corner TT --cells cells/first.txt --vdd-step 250m --vdd-min 0.45 --jobs $(JOBS) --build $(BUILD)
+	$(SWEEP) --flavour R --corner TT --cells cells/scaling.txt --vdd-step 50m --vdd-min 0.65
+	$(SWEEP) --flavour R --corner TT --cells cells/first.txt --vdd-step 250m --vdd-min 0.45
+	$(SWEEP) --flavour L,SL --corner TT --cells cells/ci_one.txt --vdd-step 50m --vdd-min 0.65
+	$(SWEEP) --flavour R --corner FF --cells cells/ci_one.txt --vdd-step 50m --vdd-min 0.77
+	$(SWEEP) --flavour R --corner SS --cells cells/ci_one.txt --vdd-step 50m --vdd-min 0.63
+	$(SWEEP) --flavour R --corner TT --cells cells/ci_one.txt --vdd-step 50m --vdd-min 0.65 --thresholds 40-80
 	$(MAKE) lib
 
 lib: $(VENV)/.installed
@@ -38,5 +46,6 @@ test: $(VENV)/.installed
 bench: $(VENV)/.installed
 	$(PY) -m tracepi.bench --build $(BUILD)
 
+SIGNOFF_CONFIGS = signoff/tracepi.toml signoff/tracepi_0p45.toml signoff/tracepi_lsl.toml signoff/tracepi_ffss.toml signoff/tracepi_t4080.toml
 signoff:
-	signoff run signoff/tracepi.toml
+	@rc=0; for c in $(SIGNOFF_CONFIGS); do signoff run $$c || rc=1; done; exit $$rc

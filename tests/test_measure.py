@@ -21,32 +21,32 @@ def ramp(t0, t1, rising, n=2001, end=400 * PS, top=1.0):
 def test_rising_slew_kit_thresholds():
     # 0 to 100% over 100..200 ps: 10% at 110 ps, 90% at 190 ps -> 80 ps
     t, v = ramp(100 * PS, 200 * PS, True)
-    assert measure.slew(t, v, VDD, True, KIT) == pytest.approx(80 * PS, rel=1e-6)
+    assert measure.slew(t, v, VDD, True, KIT) == pytest.approx(80 * PS, rel=1e-6, abs=0)
 
 
 def test_falling_slew_kit_thresholds():
     # falling over 100..200 ps: 90% at 110 ps, 10% at 190 ps -> t(lower) - t(upper) = 80 ps
     t, v = ramp(100 * PS, 200 * PS, False)
-    assert measure.slew(t, v, VDD, False, KIT) == pytest.approx(80 * PS, rel=1e-6)
+    assert measure.slew(t, v, VDD, False, KIT) == pytest.approx(80 * PS, rel=1e-6, abs=0)
 
 
 def test_rising_slew_4080():
     # the test that planted fault 3 must fail: rising 0..100% over 100..200 ps,
     # 40% at 140 ps, 80% at 180 ps: slew 40 ps (hand computed)
     t, v = ramp(100 * PS, 200 * PS, True)
-    assert measure.slew(t, v, VDD, True, T4080) == pytest.approx(40 * PS, rel=1e-6)
+    assert measure.slew(t, v, VDD, True, T4080) == pytest.approx(40 * PS, rel=1e-6, abs=0)
 
 
 def test_falling_slew_4080():
     # falling over 100..300 ps: 80% at 140 ps, 40% at 220 ps: 80 ps
     t, v = ramp(100 * PS, 300 * PS, False)
-    assert measure.slew(t, v, VDD, False, T4080) == pytest.approx(80 * PS, rel=1e-6)
+    assert measure.slew(t, v, VDD, False, T4080) == pytest.approx(80 * PS, rel=1e-6, abs=0)
 
 
 def test_slew_derate_divides():
     thr = Thresholds(0.5, 0.5, 0.5, 0.5, 0.1, 0.9, 0.1, 0.9, 0.5)
     t, v = ramp(100 * PS, 200 * PS, True)
-    assert measure.slew(t, v, VDD, True, thr) == pytest.approx(160 * PS, rel=1e-6)
+    assert measure.slew(t, v, VDD, True, thr) == pytest.approx(160 * PS, rel=1e-6, abs=0)
 
 
 def test_edge_just_past_upper_threshold_measures():
@@ -78,7 +78,7 @@ def test_delay_rise_to_fall():
     # input rises 0..100 ps (50% at 50 ps), output falls 60..160 ps (50% at 110 ps): 60 ps
     t, vin = ramp(0, 100 * PS, True)
     _, vout = ramp(60 * PS, 160 * PS, False)
-    assert measure.delay(t, vin, vout, VDD, True, False, KIT) == pytest.approx(60 * PS, rel=1e-6)
+    assert measure.delay(t, vin, vout, VDD, True, False, KIT) == pytest.approx(60 * PS, rel=1e-6, abs=0)
     # asking for the wrong output sense finds no crossing: a swapped sense fails
     with pytest.raises(MeasureError):
         measure.delay(t, vin, vout, VDD, True, True, KIT)
@@ -89,7 +89,7 @@ def test_delay_uses_each_threshold():
     thr = Thresholds(0.3, 0.3, 0.7, 0.7, 0.1, 0.9, 0.1, 0.9, 1.0)
     t, vin = ramp(0, 100 * PS, True)
     _, vout = ramp(60 * PS, 160 * PS, True)
-    assert measure.delay(t, vin, vout, VDD, True, True, thr) == pytest.approx(100 * PS, rel=1e-6)
+    assert measure.delay(t, vin, vout, VDD, True, True, thr) == pytest.approx(100 * PS, rel=1e-6, abs=0)
 
 
 def test_non_positive_slew_refused():
@@ -111,18 +111,18 @@ def test_energy_of_a_known_current():
     # 1 mA from the supply (branch current -1 mA) for 10 ps at 0.7 V: 7 fJ
     t = np.linspace(0, 20 * PS, 201)
     i = np.where((t >= 5 * PS) & (t <= 15 * PS), -1e-3, 0.0)
-    assert measure.supply_energy(t, i, VDD, 0, 20 * PS) == pytest.approx(7e-15, rel=0.02)
+    assert measure.supply_energy(t, i, VDD, 0, 20 * PS) == pytest.approx(7e-15, rel=0.02, abs=0)
 
 
 def test_internal_energy_subtracts_load_on_charging_edge_only():
     c, e = 2e-15, 3e-15
-    assert measure.internal_energy(e, 0.0, 1e-9, c, VDD, True) == pytest.approx(e - c * VDD ** 2)
-    assert measure.internal_energy(e, 0.0, 1e-9, c, VDD, False) == pytest.approx(e)
-    assert measure.internal_energy(e, 1e-6, 1e-9, c, VDD, False) == pytest.approx(e - 1e-15)
+    assert measure.internal_energy(e, 0.0, 1e-9, c, VDD, True) == pytest.approx(e - c * VDD ** 2, abs=0)
+    assert measure.internal_energy(e, 0.0, 1e-9, c, VDD, False) == pytest.approx(e, abs=0)
+    assert measure.internal_energy(e, 1e-6, 1e-9, c, VDD, False) == pytest.approx(e - 1e-15, abs=0)
 
 
 def test_leakage_counts_every_source():
     # VDD delivers 10 nA at 0.7 V, an input at 0.7 V delivers 1 nA: 7.7 nW
-    assert measure.leakage_power([(0.7, -10e-9), (0.7, -1e-9), (0.0, 5e-9)]) == pytest.approx(7.7e-9)
+    assert measure.leakage_power([(0.7, -10e-9), (0.7, -1e-9), (0.0, 5e-9)]) == pytest.approx(7.7e-9, abs=0)
     with pytest.raises(MeasureError):
         measure.leakage_power([])

@@ -45,7 +45,7 @@ def synth(tmp_path_factory):
     texts = {SYNTH: (CASES / "swbuf.sp").read_text(), LEAKY: (CASES / "swbuf_leaky.sp").read_text()}
     real = kit.cell_netlist
     with pytest.MonkeyPatch.context() as mp:
-        mp.setattr(jobs.kit, "cell_netlist", lambda fl, cell: texts[cell] if cell in texts else real(fl, cell))
+        mp.setattr(jobs.kit, "cell_netlist", lambda fl, cell, floor=None: texts[cell] if cell in texts else real(fl, cell, floor))
         job = synth_job(tmp_path_factory.mktemp("synth"))
         arcs = jobs.arc_job(dict(job, points=[{"state": 0, "slew": 20e-12, "load": c} for c in LOADS]))
         pin = jobs.pincap_job(dict(job, point={"state": 0, "slew": 20e-12, "load": LOADS[0]}))
@@ -156,14 +156,10 @@ def test_reference_currents_add_up(reference):
         assert abs(kcl_gap(vals)) < 1e-12, (bit, vals)
 
 
-@pytest.mark.parametrize("vector", [
-    pytest.param([0], marks=pytest.mark.xfail(strict=True, reason=(
-        "dc_job takes leakage from i(vdd) of the kit netlist as given; its two 10 micro-ohm resistors "
-        "(r59, r60 of PM_BUFx4_ASAP7_75t_R%4, on the first stage's output, at VDD when A=0) leave "
-        "~25 pA of floating-point round-off in the VDD branch current (the sources' currents miss "
-        "each other by 23-26 pA): 196.7 pW against 178.9 pW"))),
-    [1],
-])
+# Once an xfail: dc_job took leakage from i(vdd) of the kit netlist as given, whose two 10 micro-ohm
+# resistors left ~25 pA of round-off in the VDD current (196.7 pW against 178.9 pW). dc_job now sums
+# from the VSS side on a netlist with sub-milliohm resistors raised (kit.cell_netlist).
+@pytest.mark.parametrize("vector", [[0], [1]])
 def test_leakage_matches_second_simulation(dc_results, reference, vector):
     got = next(r for r in dc_results if r["vector"] == vector)
     assert "error" not in got, got
@@ -172,7 +168,7 @@ def test_leakage_matches_second_simulation(dc_results, reference, vector):
 
 
 def test_leakage_round_off_is_the_micro_ohm_resistors(tmp_path):
-    # The cause of the xfail above, pinned: the same plain deck on the kit netlist as given leaves
+    # The cause of the former xfail above, pinned: the same plain deck on the kit netlist as given leaves
     # its sources' currents unbalanced by tens of pA at A=0, and balanced within 1 pA once only the
     # sub-milliohm resistors are raised to 1 milliohm.
     raw = kit.cell_netlist("R", BUF)

@@ -38,6 +38,15 @@ def cmd_sweep(a) -> int:
     return 1 if out.failures else 0
 
 
+def cmd_minvdd(a) -> int:
+    from . import minvdd
+    kit.check_flavour(a.flavour)
+    kit.check_corner(a.corner)
+    a.vdd_step = parse_si(a.vdd_step)
+    a.jobs = a.jobs or os.cpu_count() or 1
+    return minvdd.main(a)
+
+
 def main(argv=None) -> int:
     p = argparse.ArgumentParser(prog="tracepi", description="ASAP7 cell characterisation below nominal supply")
     sub = p.add_subparsers(dest="cmd", required=True)
@@ -51,6 +60,14 @@ def main(argv=None) -> int:
     s.add_argument("--jobs", type=int, help="workers (default: the machine's cores)")
     s.add_argument("--build", default="build", help="build folder (default: build)")
     s.set_defaults(fn=cmd_sweep)
+    mv = sub.add_parser("minvdd", help="the lowest step at which each cell still works, and the library floor")
+    mv.add_argument("--flavour", required=True)
+    mv.add_argument("--corner", default="TT")
+    mv.add_argument("--cells", default="cells/scaling.txt")
+    mv.add_argument("--vdd-step", default="50m")
+    mv.add_argument("--jobs", type=int)
+    mv.add_argument("--build", default="build")
+    mv.set_defaults(fn=cmd_minvdd)
     m = sub.add_parser("merge", help="merge the published cells into one library per flavour, corner, step, thresholds")
     m.add_argument("--build", default="build")
     m.set_defaults(fn=lambda a: __import__("tracepi.liberty.merge", fromlist=["main"]).main(a.build))

@@ -19,7 +19,7 @@ from .units import sig5
 BASE_LEVELS = (0.0, 0.02, 0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.85, 0.9, 0.95, 0.98, 1.0)
 END_LEVELS = {0.0: 0.01, 1.0: 0.99}
 RAMP = 10e-12          # the straight ramp into the first inverter, 0 to 100%
-MAX_DOUBLINGS = 6      # of the transient's length before the driver run fails
+MAX_DOUBLINGS = 10     # of the transient's length (200 ps doubled: 205 ns at most) before the driver fails
 
 
 def levels(thr: measure.Thresholds) -> list[float]:

@@ -125,11 +125,21 @@ def subckt_ports(flavour: str, cell: str) -> list[str]:
     return blocks[cell][0].split()[2:]
 
 
-def cell_netlist(flavour: str, cell: str) -> str:
+RESISTOR_FLOOR = 1e-3   # ohm: see cell_netlist
+
+
+def cell_netlist(flavour: str, cell: str, resistor_floor: float | None = None) -> str:
     """The cell's .subckt and its PM_<cell>%* children, ready for ngspice with the OSDI model.
 
     Each transistor M... becomes NM... (an OSDI instance must start with N); W= is dropped (BSIM-CMG
     sizes by nfin); the extractor's $X=/$Y= coordinates are dropped.
+
+    With resistor_floor, extracted resistors below it are raised to it; every deck asks for this. The
+    kit has resistors of 10 micro-ohm (BUFx4, FAx1 and over half of the R cells) whose conductance
+    (1e5 S) rounds the supply current of a DC operating point by tens of pA, and keeps the operating
+    points of FAx1 (DC and the start of every transient) from converging at all. At 1 milliohm the
+    drop at the cells' currents (under 1 mA) is under 1 uV. signoff simulates the kit's netlist as it
+    is; its arcs check is the comparison of the two.
     """
     path = netlist_path(flavour)
     blocks = _netlist_blocks(str(path))
@@ -145,8 +155,20 @@ def cell_netlist(flavour: str, cell: str) -> str:
                 line = re.sub(r"\s[Ww]=\S+", "", line)
             if line.strip() == "+":
                 continue
+            if resistor_floor is not None:
+                line = _floor_resistor(line, resistor_floor)
             out.append(line)
     return "\n".join(out) + "\n"
+
+
+_RES = re.compile(r"^([Rr]\S*\s+\S+\s+\S+\s+)([-+0-9.eE]+)(\s.*)?$")
+
+
+def _floor_resistor(line: str, floor: float) -> str:
+    m = _RES.match(line)
+    if not m or float(m.group(2)) >= floor:
+        return line
+    return f"{m.group(1)}{floor:g}{m.group(3) or ''}"
 
 
 def spiceinit_text() -> str:

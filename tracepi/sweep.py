@@ -17,7 +17,7 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 from . import arcs as arcs_mod
-from . import jobs, kit, measure, table, verilog
+from . import figures, jobs, kit, measure, refine, table, verilog
 from .driver import Shape
 from .liberty import header as hdr
 from .liberty import write as lw
@@ -86,10 +86,12 @@ def _pool_map(pool, fn, specs: list, label: str, count, tally: dict | None = Non
         out.append(r)
         prog.add(count(s))
         if tally is not None:
-            t = tally.setdefault((s["flavour"], s.get("cell", "driver"), s["vdd"]), {"run": 0, "cached": 0, "failed": 0})
+            t = tally.setdefault((s["flavour"], s.get("cell", "driver"), s["vdd"]),
+                                 {"run": 0, "cached": 0, "failed": 0, "ngspice_s": 0.0})
             for x in (r if isinstance(r, list) else [r]):
                 t["cached" if x.get("cached") else "run"] += 1
                 t["failed"] += "error" in x
+                t["ngspice_s"] += x.get("ngspice_s", 0.0)
     return out
 
 
@@ -104,22 +106,42 @@ def _worst(values: list[tuple]) -> tuple:
     return arcs_mod.worst_side_state(values)
 
 
-def assemble(arc: arcs_mod.Arc, state_ids: list[int], results: dict, n1: int, n2: int) -> tuple[dict, dict]:
+def assemble(arc: arcs_mod.Arc, state_ids: list[int], results: dict, idx1: list, idx2: list) -> tuple[dict, dict]:
     """Tables of one arc: each entry the slowest of the arc's side states at that point; the
-    transition and energy are the winning state's. results[(state, i, j)] -> point record."""
+    transition and energy are the winning state's. results[(state, slew ps, load fF)] -> point record."""
+    n1, n2 = len(idx1), len(idx2)
     t = {k: [[None] * n2 for _ in range(n1)] for k in
          ("cell_rise", "rise_transition", "rise_power", "cell_fall", "fall_transition", "fall_power")}
     winners = {}
-    for i in range(n1):
-        for j in range(n2):
+    for i, x1 in enumerate(idx1):
+        for j, x2 in enumerate(idx2):
             for edge in ("rise", "fall"):
-                key, _ = _worst([(s, results[(s, i, j)][edge]["delay"]) for s in state_ids])
-                r = results[(key, i, j)][edge]
+                key, _ = _worst([(s, results[(s, x1, x2)][edge]["delay"]) for s in state_ids])
+                r = results[(key, x1, x2)][edge]
                 t[f"cell_{edge}"][i][j] = r["delay"] * lw.TIME_PS
                 t[f"{edge}_transition"][i][j] = r["transition"] * lw.TIME_PS
                 t[f"{edge}_power"][i][j] = r["energy"] * lw.ENERGY_FJ
                 winners[(edge, i, j)] = key
     return t, winners
+
+
+def build_arcs(b: dict, c: dict, vdd: float) -> None:
+    """(Re)assemble every arc of a cell at one step from its pin pairs' results on the current grid."""
+    idx1, idx2, _ = c["grid"][vdd]
+    b["arcs"] = []
+    for s, res in b["pairs"]:
+        for a in (a for a in c["arcs"] if (a.pin, a.out) == (s["pin"], s["out"])):
+            ids = [n for n, (st, se) in enumerate(zip(s["states"], s["senses"])) if se == a.sense and st in a.states]
+            tables, winners = assemble(a, ids, res, idx1, idx2)
+            b["arcs"].append({"pin": a.pin, "out": a.out, "sense": a.sense, "when": a.when, "sdf_cond": a.sdf_cond,
+                              "tables": tables, "winners_ids": winners,
+                              "winners": {f"{e}:{i}:{j}": str(s["states"][w]) for (e, i, j), w in winners.items()},
+                              "state_ids": ids, "spec": s})
+
+
+def _grid_points(states: int, idx1: list, idx2: list) -> list[dict]:
+    return [{"state": st, "slew": x1 * 1e-12, "load": x2 * 1e-15, "x1": x1, "x2": x2}
+            for st in range(states) for x1 in idx1 for x2 in idx2]
 
 
 def unseen_points(index_1: list, index_2: list, rng: random.Random) -> list[tuple]:
@@ -137,6 +159,21 @@ def gate_error(table_value: float, direct: float) -> tuple[float, bool]:
     5% or 2 ps, whichever is larger."""
     err = abs(table_value - direct)
     return err, err <= max(BOUND_PCT / 100 * abs(direct), BOUND_PS)
+
+
+def classify(results: list[dict]) -> str:
+    """'ok'; 'no_switch' when every failed point is an output that never completed its edge within
+    the counted doublings of its window (the cell does not switch: a floor, DR6); 'failed' when any
+    point failed otherwise (ngspice, a measurement): a tool failure, never a floor."""
+    bad = [x for x in results if "error" in x]
+    if not bad:
+        return "ok"
+    return "no_switch" if all(x.get("retry") for x in bad) else "failed"
+
+
+def working_steps(supplies: list, floor) -> list:
+    """The supplies above a cell's floor ((vdd, reason) or None): its sweep ends at the floor."""
+    return [v for v in supplies if floor is None or v > floor[0]]
 
 
 def note_floor(floors: dict, flavour: str, cell: str, vdd: float, reason: str) -> None:
@@ -194,16 +231,7 @@ def run_sweep(opts: Options) -> Outcome:
     record.update({"nominal": nominal, "temperature": temp, "supplies": supplies})
 
     with ProcessPoolExecutor(max_workers=opts.workers) as pool:
-        # ---- phase 1: the driver at every supply and at nominal
-        dspecs = [dict(base, flavour=fl, vdd=v) for fl in opts.flavours for v in sorted(set(supplies) | {nominal})]
-        dres = _pool_map(pool, jobs.driver_job, dspecs, "driver", lambda s: 1, tally)
-        shapes = {}
-        for s, r in zip(dspecs, dres):
-            if "error" in r:
-                out.failures.append((f"driver {s['flavour']} {s['vdd']:g} V", r["error"]))
-            else:
-                shapes[(s["flavour"], s["vdd"])] = r
-        # ---- phase 2: DC truth table and leakage of every cell at every supply
+        # ---- phase 1: DC truth table and leakage of every cell at every supply
         cspecs = []
         for (fl, name), c in cells.items():
             for v in supplies:
@@ -244,11 +272,26 @@ def run_sweep(opts: Options) -> Outcome:
                     continue
                 if dc[k]["table"] != table0:
                     note_floor(floors, fl, name, v, "does not work (DC): truth table differs from nominal's")
-                if (fl, name) in floors and v <= floors[(fl, name)][0]:
-                    continue
-                if (fl, v) not in shapes or (fl, nominal) not in shapes:
+                if v not in working_steps(supplies, floors.get((fl, name))):
                     continue
                 plan[k] = c
+        # ---- phase 2: the driver at nominal and at every supply where some cell works
+        dspecs = [dict(base, flavour=fl, vdd=v) for fl, v in
+                  sorted({(fl, v) for fl, _, v in plan} | {(fl, nominal) for fl in opts.flavours})]
+        dres = _pool_map(pool, jobs.driver_job, dspecs, "driver", lambda s: 1, tally)
+        shapes = {}
+        for s, r in zip(dspecs, dres):
+            if "error" not in r:
+                shapes[(s["flavour"], s["vdd"])] = r
+            elif r.get("retry"):
+                # the inverter pair itself never completes its edge: no cell can be driven here
+                for (fl, name) in cells:
+                    if fl == s["flavour"]:
+                        note_floor(floors, fl, name, s["vdd"], f"the driver's inverter pair does not switch: {r['error']}")
+            else:
+                out.failures.append((f"driver {s['flavour']} {s['vdd']:g} V", r["error"]))
+        plan = {k: c for k, c in plan.items() if (k[0], k[2]) in shapes and (k[0], nominal) in shapes
+                and k[2] in working_steps(supplies, floors.get((k[0], k[1])))}
         # ---- phase 3: transient arcs, pin capacitance, literal driver check
         aspecs, pspecs, lspecs = [], [], []
         for (fl, name, v), c in plan.items():
@@ -257,6 +300,7 @@ def run_sweep(opts: Options) -> Outcome:
             idx1 = [float(sig5(x * kv)) for x in c["index"].index_1]
             idx2 = list(c["index"].index_2)
             c.setdefault("grid", {})[v] = (idx1, idx2, kv)
+            c.setdefault("ref_point", {})[v] = (idx1[figures.REF[0]], idx2[figures.REF[1]])
             shape = {"rise": {k: sh["rise"][k] for k in ("levels", "tau", "slew")},
                      "fall": {k: sh["fall"][k] for k in ("levels", "tau", "slew")}}
             common = dict(base, flavour=fl, vdd=v, cell=name, ports=c["ports"], inputs=c["inputs"],
@@ -270,8 +314,7 @@ def run_sweep(opts: Options) -> Outcome:
                     for st in a.states:
                         states.append(st)
                         senses.append(a.sense)
-                pts = [{"state": s, "slew": idx1[i] * 1e-12, "load": idx2[j] * 1e-15, "i": i, "j": j}
-                       for s in range(len(states)) for i in range(len(idx1)) for j in range(len(idx2))]
+                pts = _grid_points(len(states), idx1, idx2)
                 for n in range(0, len(pts), CHUNK):
                     aspecs.append(dict(common, pin=pin, out=o, states=states, senses=senses, points=pts[n:n + CHUNK]))
             for pin in c["inputs"]:
@@ -298,7 +341,7 @@ def run_sweep(opts: Options) -> Outcome:
         for s, r in joined.values():
             k = (s["flavour"], s["cell"], s["vdd"])
             bad = [(p, x["error"]) for p, x in zip(s["points"], r) if "error" in x]
-            if bad and all(x.get("retry") for x in r if "error" in x):
+            if classify(r) == "no_switch":
                 # every failed point is an output that never completed its edge: the cell does not
                 # switch at this step (DR6), which ends its sweep; not a tool failure
                 p, msg = bad[0]
@@ -314,16 +357,11 @@ def run_sweep(opts: Options) -> Outcome:
                                      f"{msg} ({len(bad)} points failed)"))
                 built.setdefault(k, {})["broken"] = True
                 continue
-            res = {(p["state"], p["i"], p["j"]): x for p, x in zip(s["points"], r)}
-            c = plan[k]
-            idx1, idx2, _ = c["grid"][s["vdd"]]
-            for a in (a for a in c["arcs"] if (a.pin, a.out) == (s["pin"], s["out"])):
-                ids = [n for n, (st, se) in enumerate(zip(s["states"], s["senses"])) if se == a.sense and st in a.states]
-                tables, winners = assemble(a, ids, res, len(idx1), len(idx2))
-                built.setdefault(k, {}).setdefault("arcs", []).append(
-                    {"pin": a.pin, "out": a.out, "sense": a.sense, "when": a.when, "sdf_cond": a.sdf_cond,
-                     "tables": tables, "winners": {f"{e}:{i}:{j}": str(s["states"][w]) for (e, i, j), w in winners.items()},
-                     "state_ids": ids, "spec": s})
+            res = {(p["state"], p["x1"], p["x2"]): x for p, x in zip(s["points"], r)}
+            built.setdefault(k, {}).setdefault("pairs", []).append((s, res))
+        for k, b in built.items():
+            if not (b.get("broken") or b.get("no_switch")):
+                build_arcs(b, plan[k], k[2])
         for s, r in zip(pspecs, pres):
             k = (s["flavour"], s["cell"], s["vdd"])
             if "error" in r:
@@ -339,6 +377,88 @@ def run_sweep(opts: Options) -> Outcome:
                 out.failures.append((f"{s['cell']} {s['vdd']:g} V literal driver", r["error"]))
             else:
                 literal[k] = (s, r)
+
+        # ---- phase 3b: refinement where a mid-point misses the interpolation (refine.py)
+        rspecs = []
+        for k, b in built.items():
+            if b.get("broken") or b.get("no_switch") or "arcs" not in b:
+                continue
+            idx1, idx2, _ = plan[k]["grid"][k[2]]
+            for n, a in enumerate(b["arcs"]):
+                pts = []
+                # the centre of every grid cell, under the side states that won its four corners
+                for i in range(len(idx1) - 1):
+                    for j in range(len(idx2) - 1):
+                        x1 = float(sig5(refine.mid(idx1[i], idx1[i + 1])))
+                        x2 = float(sig5(refine.mid(idx2[j], idx2[j + 1])))
+                        corners = [(i, j), (i + 1, j), (i, j + 1), (i + 1, j + 1)]
+                        for st in sorted({a["winners_ids"][(e, ci, cj)] for e in ("rise", "fall") for ci, cj in corners}):
+                            pts.append({"state": st, "slew": x1 * 1e-12, "load": x2 * 1e-15, "x1": x1, "x2": x2,
+                                        "i": i, "j": j})
+                spec = {kk: vv for kk, vv in a["spec"].items() if kk != "points"}
+                rspecs.append(dict(spec, points=pts, purpose="refine", arc_index=n))
+        rres = _pool_map(pool, jobs.arc_job, rspecs, "refinement mid-points", lambda s: len(s["points"]), tally)
+        respecs = []
+        for s, r in zip(rspecs, rres):
+            k = (s["flavour"], s["cell"], s["vdd"])
+            b = built[k]
+            if any("error" in x for x in r):
+                out.failures.append((f"{s['cell']} {s['pin']}->{s['out']} {s['vdd']:g} V refinement mid-point",
+                                     next(x["error"] for x in r if "error" in x)))
+                b["broken"] = True
+                continue
+            a = b["arcs"][s["arc_index"]]
+            idx1, idx2, _ = plan[k]["grid"][k[2]]
+            direct: dict = {}
+            for p, x in zip(s["points"], r):
+                for edge in ("rise", "fall"):
+                    d = direct.setdefault((p["i"], p["j"], p["x1"], p["x2"], edge), (-1.0, None))
+                    if x[edge]["delay"] > d[0]:
+                        direct[(p["i"], p["j"], p["x1"], p["x2"], edge)] = (x[edge]["delay"], x[edge]["transition"])
+            for (i, j, x1, x2, edge), (dl, tr) in direct.items():
+                for kind, val in ((f"cell_{edge}", dl), (f"{edge}_transition", tr)):
+                    b.setdefault("refine_checks", {}).setdefault(kind + str(s["arc_index"]), []).append(
+                        (i, j, x1, x2, val * lw.TIME_PS, a["tables"][kind]))
+        for k, b in built.items():
+            if "refine_checks" not in b or b.get("broken"):
+                continue
+            idx1, idx2, kv = plan[k]["grid"][k[2]]
+            miss: dict = {}
+            for checks in b["refine_checks"].values():
+                values = checks[0][5]
+                for cell_ij, err in refine.misses(idx1, idx2, values, [c[:5] for c in checks]).items():
+                    miss[cell_ij] = max(miss.get(cell_ij, 0.0), err)
+            if not miss:
+                continue
+            n_tables = 6 * len(b["arcs"])
+            size = 4000 + 9 * n_tables * len(idx1) * len(idx2)
+            budget = refine.point_budget(size, MAX_BYTES, 9 * n_tables * max(len(idx1), len(idx2)) + 40)
+            todo = refine.plan(miss, budget)
+            b["refined"] = {"misses": {f"{i},{j}": round(v, 3) for (i, j), v in miss.items()}, "split": todo,
+                            "budget": budget}
+            if not todo:
+                continue
+            new1 = [float(sig5(x)) for x in refine.refined(idx1, todo.get(1, []))]
+            new2 = [float(sig5(x)) for x in refine.refined(idx2, todo.get(2, []))]
+            plan[k]["grid"][k[2]] = (new1, new2, kv)
+            for s, res in b["pairs"]:
+                pts = [p for p in _grid_points(len(s["states"]), new1, new2) if (p["state"], p["x1"], p["x2"]) not in res]
+                for n in range(0, len(pts), CHUNK):
+                    respecs.append(dict({kk: vv for kk, vv in s.items() if kk != "points"}, points=pts[n:n + CHUNK]))
+        reres = _pool_map(pool, jobs.arc_job, respecs, "refined grid points", lambda s: len(s["points"]), tally)
+        for s, r in zip(respecs, reres):
+            k = (s["flavour"], s["cell"], s["vdd"])
+            if any("error" in x for x in r):
+                out.failures.append((f"{s['cell']} {s['pin']}->{s['out']} {s['vdd']:g} V refined grid point",
+                                     next(x["error"] for x in r if "error" in x)))
+                built[k]["broken"] = True
+                continue
+            for sp, res in built[k]["pairs"]:
+                if (sp["pin"], sp["out"]) == (s["pin"], s["out"]):
+                    res.update({(p["state"], p["x1"], p["x2"]): x for p, x in zip(s["points"], r)})
+        for k, b in built.items():
+            if b.get("refined", {}).get("split") and not b.get("broken"):
+                build_arcs(b, plan[k], k[2])
 
         # ---- phase 4: unseen points, and the direct runs that compare the literal driver
         uspecs = []
@@ -408,9 +528,11 @@ def run_sweep(opts: Options) -> Outcome:
                     for kind, direct in ((f"cell_{edge}", x[edge]["delay"]), (f"{edge}_transition", x[edge]["transition"])):
                         val = table.lookup(idx1, idx2, a["tables"][kind], x1, x2)
                         err, ok = gate_error(val, direct * lw.TIME_PS)
-                        g = gate.setdefault(k, {"worst_pct": 0.0, "worst_ps": 0.0, "misses": [], "count": 0})
+                        g = gate.setdefault(k, {"worst_pct": 0.0, "worst_ps": 0.0, "misses": [], "count": 0,
+                                                "errors": []})
                         g["count"] += 1
                         pct = 100 * err / abs(direct * lw.TIME_PS)
+                        g["errors"].append(round(100 * (val - direct * lw.TIME_PS) / abs(direct * lw.TIME_PS), 4))
                         g["worst_pct"] = max(g["worst_pct"], pct)
                         g["worst_ps"] = max(g["worst_ps"], err)
                         if not ok:
@@ -472,10 +594,14 @@ def run_sweep(opts: Options) -> Outcome:
             for e in ("rise", "fall"):
                 a_, b_ = nm["numerics"][e]["delay"], nm["numerics_ref"][e]["delay"]
                 num[e] = {"loose_ps": a_ * 1e12, "ours_ps": b_ * 1e12, "pct": 100 * (a_ - b_) / b_}
+        ref = c["ref_point"][v]
+        fig = figures.cell_figures(b["arcs"], cell["cell_leakage"], ref[1], v, (idx1, idx2), ref)
         out.report.setdefault("cells", []).append({
             "flavour": fl, "corner": opts.corner, "vdd": v, "thr": tname, "cell": name, "bytes": size, "k_v": kv,
             "unseen_worst_pct": g["worst_pct"], "unseen_worst_ps": g["worst_ps"], "unseen_count": g["count"],
-            "points": tally.get(k, {}), "literal": lit, "numerics": num, "winners": {f"{a['pin']}->{a['out']}:{a['sense']}": a["winners"] for a in b["arcs"]}})
+            "points": tally.get(k, {}), "literal": lit, "numerics": num, "figures": fig,
+            "unseen_errors": gate[k]["errors"], "refined": b.get("refined"),
+            "grid": {"index_1": idx1, "index_2": idx2}, "winners": {f"{a['pin']}->{a['out']}:{a['sense']}": a["winners"] for a in b["arcs"]}})
     for (fl, name), (v, reason) in sorted(floors.items()):
         below = [x for x in supplies if x < v]
         out.left_out.append((fl, opts.corner, v, tname, name, f"floor: {reason}"
@@ -486,7 +612,8 @@ def run_sweep(opts: Options) -> Outcome:
     record.update({"wall_s": time.time() - t_start, "written": [w[4:5] + [vdd_name(w[2])] for w in map(list, out.written)],
                    "left_out": [list(x) for x in out.left_out], "failures": [list(x) for x in out.failures],
                    "report": out.report, "cache": _cache_counts(build), "floors": out.floors,
-                   "points": [{"flavour": k[0], "cell": k[1], "vdd": k[2], **v} for k, v in tally.items()]})
+                   "points": [{"flavour": k[0], "cell": k[1], "vdd": k[2], **v} for k, v in tally.items()],
+                   "ngspice_s": sum(v["ngspice_s"] for v in tally.values())})
     (rundir / "record.json").write_text(json.dumps(record, indent=1, default=str))
     out.report["run_id"] = rid
     return out

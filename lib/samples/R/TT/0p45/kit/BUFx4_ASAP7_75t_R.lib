@@ -1,4 +1,4 @@
-/* Written by trace-pi (tracepi/liberty/write.py) from its own ngspice runs, run sweep-20261219T214431Z-2fc09c5a. */
+/* Written by trace-pi (tracepi/liberty/write.py) from its own ngspice runs, run sweep-20261219T222446Z-702e39a4. */
 library (tracepi_R_TT_0p45_kit) {
   delay_model : table_lookup;
   time_unit : "1ps";
@@ -75,7 +75,7 @@ library (tracepi_R_TT_0p45_kit) {
   }
   cell (BUFx4_ASAP7_75t_R) {
     area : 0.10206;
-    cell_leakage_power : 76.77;
+    cell_leakage_power : 73.69;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : "VDD";
@@ -86,21 +86,21 @@ library (tracepi_R_TT_0p45_kit) {
     }
     leakage_power () {
       when : "(!A * !Y)";
-      value : 86.77;
+      value : 80.37;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "(A * Y)";
-      value : 66.78;
+      value : 67.01;
       related_pg_pin : VDD;
     }
     pin (A) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.49477;
+      capacitance : 0.49415;
       rise_capacitance : 0.49298;
-      fall_capacitance : 0.49656;
+      fall_capacitance : 0.49532;
       driver_waveform_rise : "tracepi_driver:rise";
       driver_waveform_fall : "tracepi_driver:fall";
     }
@@ -116,7 +116,7 @@ library (tracepi_R_TT_0p45_kit) {
         timing_type : combinational;
         cell_rise (tracepi_BUFx4_ASAP7_75t_R_delay) {
           values ( \
-            "70.817, 81.389, 100.02, 135.11, 203.91, 340.77, 614.12", \
+            "70.818, 81.389, 100.02, 135.11, 203.91, 340.77, 614.12", \
             "77.292, 87.847, 106.47, 141.58, 210.39, 347.32, 620.66", \
             "90.227, 100.76, 119.4, 154.56, 223.44, 360.36, 633.76", \
             "114.91, 125.47, 144.11, 179.26, 248.15, 385.07, 658.45", \
@@ -144,14 +144,14 @@ library (tracepi_R_TT_0p45_kit) {
             "134.79, 144.8, 160.92, 189.14, 242.47, 347.01, 553.84", \
             "171.63, 182.29, 199.16, 227.98, 281.51, 386.06, 594.04", \
             "231.5, 242.61, 260.02, 289.33, 343.18, 448.08, 656.32", \
-            "330.69, 343, 361.43, 391.46, 445.54, 550.37, 758.75" \
+            "330.69, 343, 361.43, 391.46, 445.54, 550.37, 758.74" \
           );
         }
         fall_transition (tracepi_BUFx4_ASAP7_75t_R_delay) {
           values ( \
             "37.664, 50.1, 74.107, 121.69, 217.83, 412.42, 803.7", \
             "37.731, 50.173, 74.11, 121.65, 217.85, 412.55, 804.08", \
-            "37.838, 50.231, 74.152, 121.67, 217.87, 412.22, 804.04", \
+            "37.838, 50.232, 74.152, 121.67, 217.87, 412.21, 804.04", \
             "40.983, 52.646, 75.757, 122.52, 218.21, 412.68, 803.77", \
             "47.632, 58.633, 81.578, 126.84, 220.71, 413.74, 804.2", \
             "54.167, 64.041, 85.879, 131.7, 225.35, 416.35, 805.71", \
@@ -163,24 +163,24 @@ library (tracepi_R_TT_0p45_kit) {
         related_pin : "A";
         rise_power (tracepi_BUFx4_ASAP7_75t_R_power) {
           values ( \
-            "0.27106, 0.27843, 0.26829, 0.21184, 0.069674, -0.24104, -1.0266", \
-            "0.27313, 0.28141, 0.28367, 0.25141, 0.11411, -0.19561, -0.85998", \
-            "0.26922, 0.27761, 0.28478, 0.2812, 0.20235, -0.062794, -0.69781", \
-            "0.26315, 0.27137, 0.28037, 0.28793, 0.26861, 0.10688, -0.42644", \
-            "0.25958, 0.26666, 0.27521, 0.28376, 0.28926, 0.24794, -0.066467", \
-            "0.25512, 0.26158, 0.26985, 0.27838, 0.28575, 0.28864, 0.21277", \
-            "0.25062, 0.25647, 0.26328, 0.27117, 0.28017, 0.28628, 0.2861" \
+            "0.27106, 0.27844, 0.26829, 0.21184, 0.069676, -0.24103, -1.0266", \
+            "0.27313, 0.28141, 0.28367, 0.25141, 0.11411, -0.19561, -0.85997", \
+            "0.26923, 0.27761, 0.28478, 0.2812, 0.20235, -0.06279, -0.6978", \
+            "0.26315, 0.27137, 0.28037, 0.28794, 0.26862, 0.10689, -0.42643", \
+            "0.25959, 0.26666, 0.27521, 0.28376, 0.28926, 0.24795, -0.066458", \
+            "0.25513, 0.26158, 0.26986, 0.27838, 0.28575, 0.28865, 0.21278", \
+            "0.25063, 0.25648, 0.26329, 0.27118, 0.28018, 0.28629, 0.28611" \
           );
         }
         fall_power (tracepi_BUFx4_ASAP7_75t_R_power) {
           values ( \
-            "0.37166, 0.40725, 0.41788, 0.38294, 0.29207, 0.09121, -0.49879", \
-            "0.40371, 0.42223, 0.43129, 0.4106, 0.31896, 0.093147, -0.40893", \
-            "0.41265, 0.42363, 0.43267, 0.43267, 0.37625, 0.18086, -0.305", \
-            "0.40902, 0.41886, 0.42902, 0.43705, 0.4242, 0.30614, -0.091885", \
-            "0.40505, 0.41332, 0.42314, 0.43229, 0.43806, 0.40829, 0.17648", \
-            "0.3999, 0.40734, 0.41634, 0.42561, 0.43377, 0.4375, 0.38156", \
-            "0.39565, 0.40209, 0.40977, 0.41872, 0.42734, 0.43439, 0.43622" \
+            "0.37166, 0.40725, 0.41788, 0.38129, 0.29207, 0.091209, -0.49879", \
+            "0.40371, 0.42223, 0.43129, 0.4106, 0.31895, 0.093145, -0.40893", \
+            "0.41265, 0.42361, 0.43273, 0.43263, 0.37624, 0.18213, -0.305", \
+            "0.40885, 0.41886, 0.42897, 0.4371, 0.42411, 0.30601, -0.092118", \
+            "0.40501, 0.41336, 0.42309, 0.4323, 0.43802, 0.40834, 0.17641", \
+            "0.39987, 0.40731, 0.41636, 0.42564, 0.43374, 0.43747, 0.38159", \
+            "0.39566, 0.40207, 0.40988, 0.41873, 0.42735, 0.43437, 0.43621" \
           );
         }
       }

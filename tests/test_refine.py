@@ -1,0 +1,61 @@
+"""refine.py: a table that needs a point gets one, one that does not gets none, the budget stops it."""
+import pytest
+
+from tracepi import refine
+
+I1 = [10.0, 20.0, 40.0, 80.0]
+I2 = [1.0, 2.0, 4.0]
+# delay that is linear in load and in slew: bilinear interpolation is exact
+LINEAR = [[2 * s + 5 * c for c in I2] for s in I1]
+
+
+def centres(f):
+    return [(i, j, refine.mid(I1[i], I1[i + 1]), refine.mid(I2[j], I2[j + 1]),
+             f(refine.mid(I1[i], I1[i + 1]), refine.mid(I2[j], I2[j + 1])))
+            for i in range(len(I1) - 1) for j in range(len(I2) - 1)]
+
+
+def test_linear_table_needs_no_point():
+    assert refine.misses(I1, I2, LINEAR, centres(lambda s, c: 2 * s + 5 * c)) == {}
+
+
+def test_curved_table_gets_points_where_it_misses():
+    # delay = 30 + s^2/4 + 5c (ps). In the cell of slews [40, 80]: at the centre s = 60 the table
+    # interpolates 30 + (400 + 1600)/2 = 1030 (+5c), the direct value is 30 + 900 = 930: off by 100 ps,
+    # past half of 5% (23.25 ps). In [20, 40]: 30 + 250 = 280 against 30 + 225 = 255: off by 25 ps,
+    # past half of 5% of 255 (6.4 ps). In [10, 20]: 30 + 62.5 = 92.5 against 86.25: off by 6.25 ps,
+    # past 2.2 ps (half of 5% of 86.25).
+    f = lambda s, c: 30 + s * s / 4 + 5 * c
+    values = [[f(s, c) for c in I2] for s in I1]
+    m = refine.misses(I1, I2, values, centres(f))
+    assert m[(2, 0)] == pytest.approx(100.0, abs=1e-9)
+    assert m[(1, 1)] == pytest.approx(25.0, abs=1e-9)
+    assert m[(0, 0)] == pytest.approx(6.25, abs=1e-9)
+
+
+def test_just_inside_and_just_past_half_bound():
+    # direct 100 ps: half the bound is 2.5 ps
+    assert not refine.needs_point(102.49, 100.0)
+    assert refine.needs_point(102.51, 100.0)
+    # direct 20 ps: 5% is 1 ps, so the 2 ps floor holds; half is 1 ps
+    assert not refine.needs_point(20.99, 20.0)
+    assert refine.needs_point(21.01, 20.0)
+
+
+def test_budget_stops_it_and_worst_goes_first_in_either_order():
+    miss = {(0, 0): 3.0, (2, 1): 9.0, (1, 1): 5.0}
+    assert refine.plan(miss, 0) == {}
+    assert refine.plan(miss, 1) == {}                       # a cell needs its two intervals
+    assert refine.plan(miss, 2) == {1: [2], 2: [1]}         # the worst cell first
+    assert refine.plan(miss, 3) == {1: [1, 2], 2: [1]}      # (1, 1) shares load interval 1
+    assert refine.plan(dict(reversed(list(miss.items()))), 3) == {1: [1, 2], 2: [1]}
+    assert refine.point_budget(40_000, 51_200, 5_000) == 2
+    assert refine.point_budget(50_000, 51_200, 5_000) == 0
+    assert refine.point_budget(51_300, 51_200, 5_000) == 0
+    with pytest.raises(ValueError):
+        refine.point_budget(1, 2, 0)
+
+
+def test_refined_index_inserts_middles():
+    assert refine.refined([10.0, 40.0, 160.0], [1]) == [10.0, 40.0, 100.0, 160.0]
+    assert refine.refined([10.0, 40.0, 160.0], [0, 1]) == [10.0, 25.0, 40.0, 100.0, 160.0]

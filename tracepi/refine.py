@@ -1,0 +1,62 @@
+"""Grid refinement (architecture, section 6; DR10): where a table's bilinear interpolation misses a
+direct run at the centre of a grid cell by more than half the bound of section 11, both intervals
+of that cell get their middle as a new grid point, worst cell first, as far as the cell's size
+budget allows. The sweep checks the centre of every grid cell, one round.
+
+The centres used here choose the grid; they are never unseen points (those are drawn at random over
+the whole grid by the sweep and are checked after refinement).
+"""
+from __future__ import annotations
+
+from .table import lookup
+
+BOUND_PCT, BOUND_PS = 5.0, 2.0
+
+
+def mid(a: float, b: float) -> float:
+    """The middle of an interval (the point that signoff's between-points check also takes)."""
+    return (a + b) / 2
+
+
+def needs_point(table_ps: float, direct_ps: float) -> bool:
+    """Whether the interpolation misses by more than half of 5% or 2 ps, whichever is larger."""
+    return abs(table_ps - direct_ps) > 0.5 * max(BOUND_PCT / 100 * abs(direct_ps), BOUND_PS)
+
+
+def misses(index_1, index_2, values, checks) -> dict:
+    """checks: [(i, j, x1, x2, direct_ps)] at the centre of grid cell (i, j). Returns {(i, j): error
+    ps} for the cells that need points."""
+    out: dict = {}
+    for i, j, x1, x2, direct in checks:
+        got = lookup(index_1, index_2, values, x1, x2)
+        if needs_point(got, direct):
+            out[(i, j)] = max(out.get((i, j), 0.0), abs(got - direct))
+    return out
+
+
+def point_budget(file_bytes: int, max_bytes: int, bytes_per_point: int) -> int:
+    """How many index points (one row or one column of every table each) fit under the budget."""
+    if bytes_per_point <= 0:
+        raise ValueError("bytes_per_point must be positive")
+    return max(0, (max_bytes - 1 - file_bytes) // bytes_per_point)
+
+
+def plan(miss: dict, budget: int) -> dict:
+    """{1: [slew intervals], 2: [load intervals]} to split, the worst cell first, each cell's two
+    intervals together, at most `budget` new index points in all."""
+    out: dict = {1: set(), 2: set()}
+    for (i, j), _err in sorted(miss.items(), key=lambda kv: (-kv[1], kv[0])):
+        new = (i not in out[1]) + (j not in out[2])
+        if len(out[1]) + len(out[2]) + new > budget:
+            break
+        out[1].add(i)
+        out[2].add(j)
+    return {a: sorted(ks) for a, ks in out.items() if ks}
+
+
+def refined(index: list[float], intervals: list[int]) -> list[float]:
+    """The index with the middle of each listed interval inserted."""
+    new = list(index)
+    for k in sorted(intervals, reverse=True):
+        new.insert(k + 1, mid(index[k], index[k + 1]))
+    return new

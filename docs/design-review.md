@@ -11,14 +11,14 @@ each open part also stands as a row of `signoff/pending`.
 |---|---|---|
 | DR1 | threshold set in no name; run-ids collide; stale cells merged | Built. The threshold set (`kit`, `t4080`) is in every folder, library and corner name (`tracepi/liberty/write.py`, `tracepi/sweep.py`, `signoff/tracepi.toml`); a run-id is the command, UTC second and a hash of the options and the clock (`sweep.run_id`); a run writes into its own folder and publishes with a manifest on completion; `tracepi merge` refuses differing headers. Tests: `tests/test_merge.py`. |
 | DR2 | one driver waveform in Liberty, two in the decks | Built. Two named `normalized_driver_waveform`s (`tracepi_driver:rise`, `tracepi_driver:fall`), named on every input pin by `driver_waveform_rise`/`_fall`; the decks use the very numbers written (rounded to five digits in `Shape.times`). Signoff's arcs check passed on all six sample libraries with them (see reports/first-cells.md). |
-| DR3 | planted fault 3 cannot fail as stated | Partly built: the measurement test on a hand-computed rising 40-80 edge exists (`tests/test_measure.py::test_rising_slew_4080`) and a failed point fails its arc, not the build. Open: the patch under tests/faults/, its `[[fault]]` entry and a `t4080` library in the CI sample (pending `plan:faults:swapped_4080_slew`, `plan:thresholds:t4080`). |
+| DR3 | planted fault 3 cannot fail as stated | Built: the patch `tests/faults/swapped_4080_slew.patch` (its first lines say it is a deliberate test bug) and the `[[fault]]` entry in `signoff/tracepi.toml`, whose command runs the project's measurement test on a hand-computed rising 40-80 edge (`tests/test_measure.py::test_rising_slew_4080`) and must print its failure; signoff's faults check passes it. A failed point fails its arc, not the build. The CI sample holds a `t4080` library one step below nominal (`signoff/tracepi_t4080.toml`). |
 | DR4 | a cell or arc left out below nominal breaks `paths` | Open: `paths` is not built (pending `plan:paths`). |
 | DR5 | CharLib cannot load the ASAP7 devices | Open: `peer` is not built (pending `plan:peer`). |
-| DR6 | the floor only asks for a 50% crossing; logic only at nominal | Partly built: the DC truth table runs at every step with the 10%-of-rail rule (`arcs.truth_table`, tested in `tests/test_arcs.py`) and a step whose table differs from nominal's is left out; every arc must cross both slew thresholds and settle within 2% of its rail before its window ends, or the point fails; a tool failure fails the command. Open: the floor search and its report (pending `plan:minvdd`, `plan:sweep:floor`). |
-| DR7 | CI cannot pay for every library | Built for this sample: CI characterises three cells at two steps; the looping session and the worker pool are measured (reports/bench.md, reports/first-cells.md). Open: the test holding the grown sample's point count times the measured time a point under 40 minutes (comes with the grown sample). |
+| DR6 | the floor only asks for a 50% crossing; logic only at nominal | Built: the DC truth table runs at every step with the 10%-of-rail rule (`arcs.truth_table`); a step whose table differs from nominal's, or at which every failed point is an output that never completed its edge within the counted doublings of its window, or at which the driver's inverter pair never completes its edge, is the cell's floor: reported with its reason and not written, and no step below it is characterised (`sweep.classify`, `sweep.working_steps`, `sweep.note_floor`, `tests/test_floor.py`). Any other failed point is a tool failure: the command names it and exits non-zero. Open: the separate adaptive `minvdd` command (pending `plan:minvdd`). |
+| DR7 | CI cannot pay for every library | Built: CI characterises a fixed sample (the Makefile's `sample` target); `tests/test_ci_budget.py` reads that target, counts its points per cell from the kit's Verilog truth tables and the grid, measures the time a point per cell, and holds the product under 40 minutes on 2 workers; the looping session is measured in reports/bench.md. |
 | DR8 | the in-session loop keeps every transient | Built: `save` of the input, output and VDD current only, `destroy all` after each point (`tracepi/decks/arc.point.sp`); the peak memory of a 100-point job is bounded by `tests/test_budgets.py`. |
 | DR9 | when-less non-unate arcs break the path bound | Built: non-unate pin pairs are split into `positive_unate` and `negative_unate` arcs under `when`/`sdf_cond`, each the slowest of its own states (`arcs.derive_arcs`, tested on XNOR2 and a full adder in `tests/test_arcs.py`); XNOR2xp5 signed off at both steps. |
-| DR10 | FAx1 has almost no room for added grid points | Partly built: the per-cell `lu_table_template` carries the index (no index lines per table) and a file of 50 KB or more is left out (`sweep.MAX_BYTES`, `tests/test_liberty_files.py`). Open: refine.py and its point budget (pending `plan:refine`), FAx1 (pending `plan:cells:FAx1`). |
+| DR10 | FAx1 has almost no room for added grid points | Built: the per-cell `lu_table_template` carries the index (no index lines per table); `refine.py` checks mid-points along both axes at two lines each, adds the mid-point of each interval whose interpolation misses by more than half the bound, worst first, as far as the point budget from the 50 KB size budget allows (`tests/test_refine.py`); a file of 50 KB or more is left out (`sweep.MAX_BYTES`, `tests/test_liberty_files.py`). FAx1's file is 43 KB on the kit's 7x7 grid. |
 | DR11 | five digits cannot hold 1 pW; FF and SS are not at 0.7 V | Partly built: leakage is written in pW with two decimals from DC runs; each corner's supply and temperature come from its own header (`tests/test_header.py` reads TT, FF and SS). Measured deviation: the architecture's `reltol=1e-7` does not converge in ngspice 45 on these netlists, so the DC runs use reltol=1e-4, abstol=1e-14, gmin=1e-15 (`jobs.DC_OPTIONS`); the 1 pW check against a second simulation is `tests/test_second_sim.py`. Open: FF and SS (pending `plan:corners:FF`, `plan:corners:SS`). |
 
 ## Second review (cases 1 to 5)
