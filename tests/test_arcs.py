@@ -1,7 +1,7 @@
 """A cell's function, senses and side states from hand-made truth tables (architecture, section 4).
 
 Every table below is written from the cell's Boolean function; every expected sense, side state and
-`when` is worked out by hand in the comment next to it.
+`when` is worked out in the comment next to it.
 """
 import math
 

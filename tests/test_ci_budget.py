@@ -44,13 +44,18 @@ def cell_points(base: str, flavour: str) -> tuple[int, int]:
 
 def test_sample_fits_40_minutes_on_2_workers(tmp_path):
     count = {}
+    seen = set()     # a (cell, flavour, corner, step, thresholds) that two sweeps share comes from the cache
     for opts in sample_sweeps():
         lib = header.find_kit_lib(kit.lib_dir(), "R", opts["--corner"], "INVx1_ASAP7_75t_R")
         nominal = header.read_header(lib).nom_voltage
-        n_steps = len(steps(nominal, parse_si(opts["--vdd-step"]), parse_si(opts["--vdd-min"])))
+        supplies = steps(nominal, parse_si(opts["--vdd-step"]), parse_si(opts["--vdd-min"]))
         for fl in opts["--flavour"].split(","):
             for base in kit.read_cell_list(ROOT / opts["--cells"]):
-                count[base] = count.get(base, 0) + n_steps * cell_points(base, fl)[0]
+                for v in supplies:
+                    key = (base, fl, opts["--corner"], v, opts.get("--thresholds", "kit"))
+                    if key not in seen:
+                        seen.add(key)
+                        count[base] = count.get(base, 0) + cell_points(base, fl)[0]
     # time a point per cell, measured: every slew of the kit grid at its middle load, TT nominal, flavour R
     thr = dict(input_rise=.5, input_fall=.5, output_rise=.5, output_fall=.5, slew_lower_rise=.1,
                slew_upper_rise=.9, slew_lower_fall=.1, slew_upper_fall=.9, derate=1.0)

@@ -1,4 +1,4 @@
-"""Measurement on synthetic waveforms whose crossings are computed by hand."""
+"""Measurement on synthetic waveforms whose crossings are worked out in the comments."""
 import numpy as np
 import pytest
 

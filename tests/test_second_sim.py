@@ -2,7 +2,7 @@
 (architecture, section 8: energy, pin capacitance, leakage).
 
 Energy, pin capacitance and a first leakage check use synthetic cells (tests/cases/swbuf.sp and
-swbuf_leaky.sp) of two voltage-controlled switches, whose answers are known by hand; they run through
+swbuf_leaky.sp) of two voltage-controlled switches, whose answers follow from a hand calculation; they run through
 jobs.arc_job, jobs.pincap_job and jobs.dc_job exactly as a sweep runs a kit cell, with only
 kit.cell_netlist answering for them. The kit's BUFx4_ASAP7_75t_R then runs through jobs.dc_job and
 through a plain operating-point deck written here.

@@ -134,7 +134,7 @@ def test_real_failed_meas_fails_only_its_point(run_dir):
     points, log = spice.run(run_dir, (CASES / "rc_meas.sp").read_text(), 3, "rc_meas")
     assert [p.ok for p in points] == [True, False, True], log
     assert any("tnever" in e for e in points[1].errors)
-    # by hand: a 0..1 V ramp over 10 ps (0.1 V/ps) into R C = 1 ps; while the ramp lasts,
+    # worked out: a 0..1 V ramp over 10 ps (0.1 V/ps) into R C = 1 ps; while the ramp lasts,
     # v(out) = 0.1 V/ps * (t - tau (1 - exp(-t/tau))) = 0.5 V at t = 5 ps + tau (1 - e^-6) = 5.9975 ps
     for k in (0, 2):
         assert points[k].values["tcross"] == pytest.approx(5.9975e-12, rel=1e-3, abs=0)

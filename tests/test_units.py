@@ -1,5 +1,5 @@
 """Supplies and times as the command line and file names spell them: every expected value is worked
-out by hand in the comment next to it."""
+out in the comment next to it."""
 import pytest
 
 from tracepi import units

@@ -1,4 +1,4 @@
-"""The kit's Verilog model, evaluated, against truth tables written by hand."""
+"""The kit's Verilog model, evaluated, against truth tables written out in the tests."""
 import pytest
 
 from tracepi import arcs, verilog

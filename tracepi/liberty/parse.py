@@ -22,7 +22,7 @@ class LibertyError(Exception):
 
 
 class ValuesRefused(LibertyError):
-    """Someone asked for a table's `values`, which this reader never keeps."""
+    """A request for a table's `values`, which this reader never keeps."""
 
 
 @dataclass

@@ -15,41 +15,63 @@ row each, in [signoff/pending](signoff/pending).
 
 On a fresh machine of this kind (ngspice 45, OpenSTA, Yosys, the ASAP7 kit in `$PDK_ROOT` and
 OpenROAD-flow-scripts in `$FLOW_HOME`), each of these does all of its own set-up: a virtual environment in
-`.venv` with the package and its test runner from PyPI.
+`.venv` with the package, numpy, matplotlib and pytest from PyPI.
 
-    make sample     # the main job on its embedded default: BUFx4, AOI22xp5, XNOR2xp5 (R, TT) at 0.70 V and 0.45 V
+    make sample     # the main job on its embedded default: CI's fixed sample, characterised and merged
     make test       # the tests
 
-`make sample` writes one Liberty file per cell, flavour, corner, supply and threshold set under
-`build/lib/cells/`, and the merged libraries `build/lib/tracepi_R_TT_0p70_kit.lib` and
-`build/lib/tracepi_R_TT_0p45_kit.lib`.
+The sample (the Makefile's `sample` target) is the six study cells (MAJIxp5, AOI22xp5, OAI21xp33,
+XNOR2xp5, FAx1, BUFx4) in flavour R at TT 0.70 V and 0.65 V; BUFx4, AOI22xp5 and XNOR2xp5 also at 0.45 V;
+AOI22xp5 in flavours L and SL at 0.70 V and 0.65 V, in R at FF (0.77 V, 0 C) and SS (0.63 V, 100 C)
+nominal, and in R with 40-80 slew thresholds at 0.70 V and 0.65 V. It writes one Liberty file per cell,
+flavour, corner, supply and threshold set under `build/lib/cells/`, and the merged libraries
+`build/lib/tracepi_<flavour>_<corner>_<supply>_<thresholds>.lib`.
 
 ## Commands
 
-    tracepi sweep --flavour R --corner TT --cells cells/first.txt --vdd-step 50m --vdd-min 0.45 [--jobs N] [--thresholds 40-80]
+    tracepi sweep --flavour R,L,SL --corner TT --cells cells/scaling.txt --vdd-step 50m [--vdd-min V] [--thresholds 40-80] [--jobs N]
+    tracepi minvdd --flavour SL [--corner TT] [--cells cells/scaling.txt]
     tracepi merge [--build build]          # what `make lib` runs
+    make sweep                             # the whole sweep: six cells, R, L and SL, TT, 50 mV steps to each floor
     make bench                             # the looping session against one ngspice process per point
-    python -m tracepi.report ...           # the short report of a run (reports/)
+    make signoff                           # signoff run on every configuration of the sample
+    python -m tracepi.report ...           # the short report of the sample's runs (reports/first-cells.md)
+    python -m tracepi.study --run RID [--signoff build/signoff/NAME] [--plots build/plots]
+                                           # the study's figures, floors and error histograms of a run
 
 A sweep characterises each listed cell at every step from the corner's nominal supply (read from the
-kit's header) down to `--vdd-min`, shows points done of points planned, and ends with a one-screen summary:
-what was written, what was left out and why, what failed. A point that ngspice cannot solve or that cannot
-be measured fails its cell at that step; the command goes on, names every failure and exits non-zero.
+kit's header) down to `--vdd-min`, or without it down to each cell's floor: the first step at which its
+DC truth table is off (an output not within 10% of its rail), an output never completes its edge, or the
+driver's inverter pair does not switch. That step is reported with its reason and not written; no step
+below it is run. It shows points done of points planned and ends with a one-screen summary: what was
+written, what was left out and why, what failed. A point that ngspice cannot solve or that cannot be
+measured is a tool failure: the command names it, goes on, and exits non-zero; a tool failure never sets
+a floor.
+
+How each number is made: the two-inverter driver waveform (rising and falling shapes written as named
+`normalized_driver_waveform`s), deck templates in `tracepi/decks/` looping over points in one ngspice
+session, measurement in `tracepi/measure.py`, tables the slowest side state at each entry (non-unate pin
+pairs split by sense under `when`), grid refinement at the centre of each grid cell
+(`tracepi/refine.py`), and the unseen-point gate: fixed-seed off-grid points simulated directly, each
+within 5% or 2 ps of the table's interpolation, or the cell is left out at that step.
 
 ## Sign-off
 
-trace-pi needs the machine's `signoff` command: `signoff run signoff/tracepi.toml` re-simulates the written
-libraries (logic, Liberty reading by OpenSTA and Yosys, arcs against fresh ngspice runs, the kit median)
-and its last line is the verdict. Only `SIGNOFF PASS` is signed off. CI (`.ci/run`) runs it whole on the
-sample it has just built, prints `signoff/pending`, and fails if that list holds an accuracy gate.
+trace-pi needs the machine's `signoff` command: `signoff run signoff/<config>.toml` re-simulates the
+written libraries (logic, Liberty reading by OpenSTA and Yosys, arcs against fresh ngspice runs, the kit
+median at nominal) and runs the planted faults; its last line is the verdict. Only `SIGNOFF PASS` is
+signed off. CI (`.ci/run`) runs it whole on every configuration of the sample it has just built, prints
+`signoff/pending`, and fails if that list holds an accuracy gate.
 
 ## What was measured
 
-See [reports/first-cells.md](reports/first-cells.md) (generated from a named run) and
+See [reports/first-cells.md](reports/first-cells.md) (the sample, generated from named runs),
+[reports/scaling.md](reports/scaling.md) (the whole sweep, where it has been run) and
 [reports/bench.md](reports/bench.md).
 
 ## Packages
 
-Python 3.11 with numpy; pytest for the tests; both installed from PyPI into `.venv` by the Makefile. The
+Python 3.11 with numpy and matplotlib (the study's plots); pytest for the tests; all installed from PyPI
+into `.venv` by the Makefile. The
 tools (ngspice, OpenSTA, Yosys, signoff) and the kit come with this machine kind; `.ci/run` checks that
 they are there and installs the few Debian packages it uses (make, coreutils' stdbuf, time) when missing.
