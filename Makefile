@@ -20,7 +20,7 @@ setup: $(VENV)/.installed
 
 # The main job on its embedded default: CI's fixed sample (architecture, section 10), then the merged
 # libraries. The six study cells in flavour R at TT 0.70 V and one step below; the first three also at
-# 0.45 V; one cell in L and in SL one step below nominal; one cell at FF and at SS nominal; one cell with
+# 0.45 V; BUFx4 in L and in SL one step below nominal, at FF and at SS nominal, and with
 # 40-80 slew thresholds one step below nominal.
 SWEEP = $(TRACEPI) sweep --jobs $(JOBS) --build $(BUILD)
 sample: $(VENV)/.installed

@@ -386,13 +386,13 @@ def run_sweep(opts: Options) -> Outcome:
             idx1, idx2, _ = plan[k]["grid"][k[2]]
             for n, a in enumerate(b["arcs"]):
                 pts = []
-                # the centre of every grid cell, under the side states that won its four corners
+                # the centre of every grid cell, under the side states that won its far corner (the
+                # largest slew and load of the cell) for either edge
                 for i in range(len(idx1) - 1):
                     for j in range(len(idx2) - 1):
                         x1 = float(sig5(refine.mid(idx1[i], idx1[i + 1])))
                         x2 = float(sig5(refine.mid(idx2[j], idx2[j + 1])))
-                        corners = [(i, j), (i + 1, j), (i, j + 1), (i + 1, j + 1)]
-                        for st in sorted({a["winners_ids"][(e, ci, cj)] for e in ("rise", "fall") for ci, cj in corners}):
+                        for st in sorted({a["winners_ids"][(e, i + 1, j + 1)] for e in ("rise", "fall")}):
                             pts.append({"state": st, "slew": x1 * 1e-12, "load": x2 * 1e-15, "x1": x1, "x2": x2,
                                         "i": i, "j": j})
                 spec = {kk: vv for kk, vv in a["spec"].items() if kk != "points"}

@@ -22,7 +22,7 @@ OpenROAD-flow-scripts in `$FLOW_HOME`), each of these does all of its own set-up
 
 The sample (the Makefile's `sample` target) is the six study cells (MAJIxp5, AOI22xp5, OAI21xp33,
 XNOR2xp5, FAx1, BUFx4) in flavour R at TT 0.70 V and 0.65 V; BUFx4, AOI22xp5 and XNOR2xp5 also at 0.45 V;
-AOI22xp5 in flavours L and SL at 0.70 V and 0.65 V, in R at FF (0.77 V, 0 C) and SS (0.63 V, 100 C)
+BUFx4 in flavours L and SL at 0.70 V and 0.65 V, in R at FF (0.77 V, 0 C) and SS (0.63 V, 100 C)
 nominal, and in R with 40-80 slew thresholds at 0.70 V and 0.65 V. It writes one Liberty file per cell,
 flavour, corner, supply and threshold set under `build/lib/cells/`, and the merged libraries
 `build/lib/tracepi_<flavour>_<corner>_<supply>_<thresholds>.lib`.
