@@ -15,7 +15,9 @@ WORKERS = 2
 LIMIT_S = 40 * 60
 GRID = 7 * 7
 UNSEEN = 3          # sweep.UNSEEN_RANDOM + 1 a pin pair and side state
-CENTRES = 36 * 1.3  # refinement: the centre of each of 6x6 grid cells an arc, at most 2 side states each
+CENTRES = 20 * 1.6  # refinement: the centres of the 20 grid cells of refine.band an arc, 1.6 side states
+                    # each (measured: 2772 centres for 25 arcs at two steps over all 36 cells, 1.54 a
+                    # cell, in the CI sample run of commit 7fa45ef)
 REFINED = 0.4       # grid points added by refinement, as a share of the grid (XNOR2xp5 at 0.70 and
                     # 0.45 V added 152 to 392, run sweep-20261219T223153Z-4f9ad518)
 

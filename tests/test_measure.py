@@ -126,3 +126,15 @@ def test_leakage_counts_every_source():
     assert measure.leakage_power([(0.7, -10e-9), (0.7, -1e-9), (0.0, 5e-9)]) == pytest.approx(7.7e-9, abs=0)
     with pytest.raises(MeasureError):
         measure.leakage_power([])
+
+
+def test_glitch_before_the_edge_does_not_stretch_the_slew():
+    # a bump to 11% of the swing at 10 ps, back to 0 by 20 ps, then the edge 0..100% over 100..200 ps:
+    # 10% at 110 ps, 90% at 190 ps -> 80 ps (the bump's own 10% crossing at ~9 ps is not the edge's)
+    t = np.linspace(0, 400 * PS, 4001)
+    bump = 0.11 * np.clip(1 - np.abs(t - 10 * PS) / (10 * PS), 0, 1)
+    edge = np.clip((t - 100 * PS) / (100 * PS), 0, 1)
+    v = VDD * np.maximum(bump, edge)
+    assert measure.slew(t, v, VDD, True, KIT) == pytest.approx(80 * PS, rel=1e-6, abs=0)
+    # the same mirrored: a dip to 89% before a falling edge
+    assert measure.slew(t, VDD - v, VDD, False, KIT) == pytest.approx(80 * PS, rel=1e-6, abs=0)

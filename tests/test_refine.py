@@ -59,3 +59,11 @@ def test_budget_stops_it_and_worst_goes_first_in_either_order():
 def test_refined_index_inserts_middles():
     assert refine.refined([10.0, 40.0, 160.0], [1]) == [10.0, 40.0, 100.0, 160.0]
     assert refine.refined([10.0, 40.0, 160.0], [0, 1]) == [10.0, 25.0, 40.0, 100.0, 160.0]
+
+
+def test_band_covers_first_loads_and_last_slews():
+    cells = refine.band(7, 7)
+    assert len(cells) == 6 * 6 - 4 * 4        # 36 cells less the 4x4 block away from both edges
+    assert (0, 0) in cells and (5, 5) in cells and (5, 1) in cells and (0, 1) in cells
+    assert (3, 2) not in cells and (0, 5) not in cells
+    assert (4, 3) in cells                    # slew interval 4 is one of the last two

@@ -82,10 +82,21 @@ def delay(t, vin, vout, vdd: float, in_rising: bool, out_rising: bool, thr: Thre
 def slew(t, v, vdd: float, rising: bool, thr: Thresholds, after: float = -np.inf,
          before: float = np.inf) -> float:
     """t(upper) - t(lower) on a rise, t(lower) - t(upper) on a fall, divided by the derate (the
-    library's slew times the derate is the trip-point slew). A non-positive slew is refused."""
+    library's slew times the derate is the trip-point slew). A non-positive slew is refused.
+
+    The edge is found by its first crossing of the level halfway between the two thresholds; the
+    threshold it meets first is taken at its last crossing before that point and the other at its
+    first crossing after it, so that a glitch before the edge (feedthrough of the input onto the
+    output, as FAx1's SN shows at small slews and loads) does not stretch the slew."""
     lower, upper = thr.slew_points(rising)
-    t_lower = crossing(t, v, lower * vdd, rising, after, before)
-    t_upper = crossing(t, v, upper * vdd, rising, after, before)
+    if not upper > lower:
+        raise MeasureError(f"non-positive {'rise' if rising else 'fall'} slew: upper threshold {upper:.0%} is not"
+                           f" above lower {lower:.0%}")
+    t_mid = crossing(t, v, (lower + upper) / 2 * vdd, rising, after, before)
+    first, second = (lower, upper) if rising else (upper, lower)
+    t_first = crossing(t, v, first * vdd, rising, after, t_mid + 1e-18, last=True)
+    t_second = crossing(t, v, second * vdd, rising, t_mid - 1e-18, before)
+    t_lower, t_upper = (t_first, t_second) if rising else (t_second, t_first)
     s = (t_upper - t_lower) if rising else (t_lower - t_upper)
     if not s > 0:
         raise MeasureError(f"non-positive {'rise' if rising else 'fall'} slew {s:.4g} s"

@@ -1,7 +1,8 @@
 """Grid refinement (architecture, section 6; DR10): where a table's bilinear interpolation misses a
 direct run at the centre of a grid cell by more than half the bound of section 11, both intervals
 of that cell get their middle as a new grid point, worst cell first, as far as the cell's size
-budget allows. The sweep checks the centre of every grid cell, one round.
+budget allows. The sweep checks the centre of each grid cell of a band (the small loads and the
+large slews, where the tables curve most; see band()), one round.
 
 The centres used here choose the grid; they are never unseen points (those are drawn at random over
 the whole grid by the sweep and are checked after refinement).
@@ -16,6 +17,12 @@ BOUND_PCT, BOUND_PS = 5.0, 2.0
 def mid(a: float, b: float) -> float:
     """The middle of an interval (the point that signoff's between-points check also takes)."""
     return (a + b) / 2
+
+
+def band(n1: int, n2: int, width: int = 2) -> list[tuple[int, int]]:
+    """The grid cells (i, j) checked: every cell in the first `width` load intervals or the last
+    `width` slew intervals, where a table's curvature is greatest (small loads, large slews)."""
+    return [(i, j) for i in range(n1 - 1) for j in range(n2 - 1) if j < width or i >= n1 - 1 - width]
 
 
 def needs_point(table_ps: float, direct_ps: float) -> bool:

@@ -107,8 +107,10 @@ def _worst(values: list[tuple]) -> tuple:
 
 
 def assemble(arc: arcs_mod.Arc, state_ids: list[int], results: dict, idx1: list, idx2: list) -> tuple[dict, dict]:
-    """Tables of one arc: each entry the slowest of the arc's side states at that point; the
-    transition and energy are the winning state's. results[(state, slew ps, load fF)] -> point record."""
+    """Tables of one arc: each delay entry the slowest of the arc's side states at that point, each
+    transition entry the slowest transition of those states (each a maximum, as OpenSTA takes over
+    conditional arcs; a transition taken from the delay's winner would jump where two states' delays
+    cross); the energy is the delay winner's. results[(state, slew ps, load fF)] -> point record."""
     n1, n2 = len(idx1), len(idx2)
     t = {k: [[None] * n2 for _ in range(n1)] for k in
          ("cell_rise", "rise_transition", "rise_power", "cell_fall", "fall_transition", "fall_power")}
@@ -119,10 +121,32 @@ def assemble(arc: arcs_mod.Arc, state_ids: list[int], results: dict, idx1: list,
                 key, _ = _worst([(s, results[(s, x1, x2)][edge]["delay"]) for s in state_ids])
                 r = results[(key, x1, x2)][edge]
                 t[f"cell_{edge}"][i][j] = r["delay"] * lw.TIME_PS
-                t[f"{edge}_transition"][i][j] = r["transition"] * lw.TIME_PS
+                t[f"{edge}_transition"][i][j] = max(results[(s, x1, x2)][edge]["transition"]
+                                                    for s in state_ids) * lw.TIME_PS
                 t[f"{edge}_power"][i][j] = r["energy"] * lw.ENERGY_FJ
                 winners[(edge, i, j)] = key
     return t, winners
+
+
+def payload(k: tuple, c: dict, b: dict, dc: dict, shapes: dict, derate: float) -> tuple[dict, dict]:
+    """The driver waveforms and the cell group's contents of one cell at one step, as written."""
+    fl, name, v = k
+    idx1, idx2, _ = c["grid"][v]
+    table0 = dc[k]["table"]
+    leak_rows = []
+    for vec, w in dc[k]["leak"].items():
+        lits = [(p if bit else f"!{p}") for p, bit in zip(c["inputs"], vec)]
+        lits += [(o if table0[vec][o] else f"!{o}") for o in c["outputs"]]
+        leak_rows.append(("(" + " * ".join(lits) + ")", w * lw.POWER_PW))
+    sh = shapes[(fl, v)]
+    drv = {"index_1": idx1, "levels": sh["rise"]["levels"],
+           "rise": [[t * 1e12 for t in Shape(**sh["rise"]).times(x * 1e-12, derate)] for x in idx1],
+           "fall": [[t * 1e12 for t in Shape(**sh["fall"]).times(x * 1e-12, derate)] for x in idx1]}
+    cell = {"name": name, "area": c["area"], "index_1": idx1, "index_2": idx2,
+            "cell_leakage": sum(w for _, w in leak_rows) / len(leak_rows), "leakage": leak_rows,
+            "pins": {p: b.get("pins", {}).get(p, {"rise": 0.0, "fall": 0.0}) for p in c["inputs"]},
+            "outputs": c["functions"], "arcs": b["arcs"]}
+    return drv, cell
 
 
 def build_arcs(b: dict, c: dict, vdd: float) -> None:
@@ -386,15 +410,16 @@ def run_sweep(opts: Options) -> Outcome:
             idx1, idx2, _ = plan[k]["grid"][k[2]]
             for n, a in enumerate(b["arcs"]):
                 pts = []
-                # the centre of every grid cell, under the side states that won its far corner (the
-                # largest slew and load of the cell) for either edge
-                for i in range(len(idx1) - 1):
-                    for j in range(len(idx2) - 1):
-                        x1 = float(sig5(refine.mid(idx1[i], idx1[i + 1])))
-                        x2 = float(sig5(refine.mid(idx2[j], idx2[j + 1])))
-                        for st in sorted({a["winners_ids"][(e, i + 1, j + 1)] for e in ("rise", "fall")}):
-                            pts.append({"state": st, "slew": x1 * 1e-12, "load": x2 * 1e-15, "x1": x1, "x2": x2,
-                                        "i": i, "j": j})
+                # the centre of each grid cell of the band where the interpolation has missed in our
+                # runs (the first two load intervals and the last two slew intervals: runs
+                # sweep-20261219T221757Z-9854ddd2, sweep-20261219T223153Z-4f9ad518), under every side
+                # state of the arc, so that the direct value is the slowest state's, as a table entry is
+                for i, j in refine.band(len(idx1), len(idx2)):
+                    x1 = float(sig5(refine.mid(idx1[i], idx1[i + 1])))
+                    x2 = float(sig5(refine.mid(idx2[j], idx2[j + 1])))
+                    for st in a["state_ids"]:
+                        pts.append({"state": st, "slew": x1 * 1e-12, "load": x2 * 1e-15, "x1": x1, "x2": x2,
+                                    "i": i, "j": j})
                 spec = {kk: vv for kk, vv in a["spec"].items() if kk != "points"}
                 rspecs.append(dict(spec, points=pts, purpose="refine", arc_index=n))
         rres = _pool_map(pool, jobs.arc_job, rspecs, "refinement mid-points", lambda s: len(s["points"]), tally)
@@ -412,9 +437,9 @@ def run_sweep(opts: Options) -> Outcome:
             direct: dict = {}
             for p, x in zip(s["points"], r):
                 for edge in ("rise", "fall"):
-                    d = direct.setdefault((p["i"], p["j"], p["x1"], p["x2"], edge), (-1.0, None))
-                    if x[edge]["delay"] > d[0]:
-                        direct[(p["i"], p["j"], p["x1"], p["x2"], edge)] = (x[edge]["delay"], x[edge]["transition"])
+                    key = (p["i"], p["j"], p["x1"], p["x2"], edge)
+                    d = direct.get(key, (-1.0, -1.0))
+                    direct[key] = (max(d[0], x[edge]["delay"]), max(d[1], x[edge]["transition"]))
             for (i, j, x1, x2, edge), (dl, tr) in direct.items():
                 for kind, val in ((f"cell_{edge}", dl), (f"{edge}_transition", tr)):
                     b.setdefault("refine_checks", {}).setdefault(kind + str(s["arc_index"]), []).append(
@@ -424,18 +449,36 @@ def run_sweep(opts: Options) -> Outcome:
                 continue
             idx1, idx2, kv = plan[k]["grid"][k[2]]
             miss: dict = {}
+            b["miss_bound"] = {}
             for checks in b["refine_checks"].values():
                 values = checks[0][5]
                 for cell_ij, err in refine.misses(idx1, idx2, values, [c[:5] for c in checks]).items():
-                    miss[cell_ij] = max(miss.get(cell_ij, 0.0), err)
+                    direct = next(c[4] for c in checks if (c[0], c[1]) == cell_ij)
+                    bound = max(BOUND_PCT / 100 * abs(direct), BOUND_PS)
+                    if err / bound > miss.get(cell_ij, 0.0) / b["miss_bound"].get(cell_ij, BOUND_PS):
+                        miss[cell_ij] = err
+                        b["miss_bound"][cell_ij] = bound
             if not miss:
                 continue
-            n_tables = 6 * len(b["arcs"])
-            size = 4000 + 9 * n_tables * len(idx1) * len(idx2)
-            budget = refine.point_budget(size, MAX_BYTES, 9 * n_tables * max(len(idx1), len(idx2)) + 40)
+            # the budget from the file as it would be written now: each added index point adds a row
+            # (slew) or a column (load) to every table of the cell
+            drv, cell = payload(k, plan[k], b, dc, shapes, thr.derate)
+            size = len(lw.library_text("x", plan[k]["header"], thr_d, k[2], temp, drv, "x", cell).encode())
+            table_bytes = sum(len(sig5(x)) + 2 for a in b["arcs"] for t in a["tables"].values() for r in t for x in r)
+            per_point = table_bytes // min(len(idx1), len(idx2)) + 2 * 17 * 8
+            budget = refine.point_budget(size, MAX_BYTES, per_point)
             todo = refine.plan(miss, budget)
             b["refined"] = {"misses": {f"{i},{j}": round(v, 3) for (i, j), v in miss.items()}, "split": todo,
                             "budget": budget}
+            # a grid cell whose centre misses by more than the bound itself and that the budget could
+            # not split leaves the cell out at this step (architecture, section 6)
+            over = {ij: e for ij, e in miss.items() if e > b["miss_bound"].get(ij, BOUND_PS)
+                    and not (ij[0] in todo.get(1, []) and ij[1] in todo.get(2, []))}
+            if over:
+                (wi, wj), we = max(over.items(), key=lambda kv: kv[1])
+                b["budget_spent"] = (f"size budget spent ({budget} index points); the centre of grid cell "
+                                     f"slew {idx1[wi]:g}-{idx1[wi + 1]:g} ps, load {idx2[wj]:g}-{idx2[wj + 1]:g} fF "
+                                     f"misses by {we:.2f} ps, past 5% or 2 ps ({len(over)} cells)")
             if not todo:
                 continue
             new1 = [float(sig5(x)) for x in refine.refined(idx1, todo.get(1, []))]
@@ -521,11 +564,10 @@ def run_sweep(opts: Options) -> Outcome:
         for a in (a for a in built[k]["arcs"] if (a["pin"], a["out"]) == (s["pin"], s["out"])):
             for n, (x1, x2) in enumerate(s["upts"]):
                 for edge in ("rise", "fall"):
-                    cand = [(p["state"], x[edge]["delay"]) for p, x in zip(s["points"], r)
-                            if p["u"] == n and p["state"] in a["state_ids"]]
-                    w, _ = _worst(cand)
-                    x = next(x for p, x in zip(s["points"], r) if p["u"] == n and p["state"] == w)
-                    for kind, direct in ((f"cell_{edge}", x[edge]["delay"]), (f"{edge}_transition", x[edge]["transition"])):
+                    here = [x for p, x in zip(s["points"], r) if p["u"] == n and p["state"] in a["state_ids"]]
+                    _, slowest = _worst([(m, x[edge]["delay"]) for m, x in enumerate(here)])
+                    _, widest = _worst([(m, x[edge]["transition"]) for m, x in enumerate(here)])
+                    for kind, direct in ((f"cell_{edge}", slowest), (f"{edge}_transition", widest)):
                         val = table.lookup(idx1, idx2, a["tables"][kind], x1, x2)
                         err, ok = gate_error(val, direct * lw.TIME_PS)
                         g = gate.setdefault(k, {"worst_pct": 0.0, "worst_ps": 0.0, "misses": [], "count": 0,
@@ -551,6 +593,9 @@ def run_sweep(opts: Options) -> Outcome:
         if b.get("broken"):
             out.left_out.append((fl, opts.corner, v, tname, name, "a point failed (see failures)"))
             continue
+        if b.get("budget_spent"):
+            out.left_out.append((fl, opts.corner, v, tname, name, b["budget_spent"]))
+            continue
         g = gate.get(k)
         if g is None or g["count"] == 0:
             out.left_out.append((fl, opts.corner, v, tname, name, "no unseen-point result"))
@@ -560,22 +605,7 @@ def run_sweep(opts: Options) -> Outcome:
                                  f"unseen-point gate missed, worst {g['worst_pct']:.1f}%: " + "; ".join(g["misses"][:3])))
             continue
         idx1, idx2, kv = c["grid"][v]
-        leak = dc[k]["leak"]
-        table0 = dc[k]["table"]
-        leak_rows = []
-        for vec, w in leak.items():
-            lits = [(p if bit else f"!{p}") for p, bit in zip(c["inputs"], vec)]
-            lits += [(o if table0[vec][o] else f"!{o}") for o in c["outputs"]]
-            leak_rows.append(("(" + " * ".join(lits) + ")", w * lw.POWER_PW))
-        sh = shapes[(fl, v)]
-        drv = {"index_1": idx1, "levels": sh["rise"]["levels"],
-               "rise": [Shape(**sh["rise"]).times(x * 1e-12, thr.derate) for x in idx1],
-               "fall": [Shape(**sh["fall"]).times(x * 1e-12, thr.derate) for x in idx1]}
-        drv["rise"] = [[t * 1e12 for t in row] for row in drv["rise"]]
-        drv["fall"] = [[t * 1e12 for t in row] for row in drv["fall"]]
-        cell = {"name": name, "area": c["area"], "index_1": idx1, "index_2": idx2,
-                "cell_leakage": sum(w for _, w in leak_rows) / len(leak_rows), "leakage": leak_rows,
-                "pins": {p: b["pins"][p] for p in c["inputs"]}, "outputs": c["functions"], "arcs": b["arcs"]}
+        drv, cell = payload(k, c, b, dc, shapes, thr.derate)
         lib = lw.library_name(fl, opts.corner, v, tname)
         folder = stage / fl / opts.corner / vdd_name(v) / tname
         folder.mkdir(parents=True, exist_ok=True)

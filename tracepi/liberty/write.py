@@ -142,10 +142,14 @@ def cell_lines(c: dict) -> list[str]:
     return L
 
 
+def library_text(name: str, h, thr: dict, vdd: float, temp: float, driver: dict, run_id: str, cell: dict) -> str:
+    return "\n".join(header_lines(name, h, thr, vdd, temp, driver, run_id) + cell_lines(cell) + ["}"]) + "\n"
+
+
 def write_cell(path, name: str, h, thr: dict, vdd: float, temp: float, driver: dict, run_id: str,
                cell: dict) -> int:
     """Write one cell's library; returns its size in bytes."""
-    text = "\n".join(header_lines(name, h, thr, vdd, temp, driver, run_id) + cell_lines(cell) + ["}"]) + "\n"
+    text = library_text(name, h, thr, vdd, temp, driver, run_id, cell)
     with open(path, "w") as f:
         f.write(text)
     return len(text.encode())
