@@ -138,3 +138,12 @@ def test_glitch_before_the_edge_does_not_stretch_the_slew():
     assert measure.slew(t, v, VDD, True, KIT) == pytest.approx(80 * PS, rel=1e-6, abs=0)
     # the same mirrored: a dip to 89% before a falling edge
     assert measure.slew(t, VDD - v, VDD, False, KIT) == pytest.approx(80 * PS, rel=1e-6, abs=0)
+
+
+def test_static_power_weights_each_state_by_its_time():
+    # 1 uW for the first 10 ps, 3 uW for the next 90 ps: (10 + 270) / 100 = 2.8 uW, not the ends' mean 2
+    assert measure.static_power(1e-6, 3e-6, 0.0, 10e-12, 100e-12) == pytest.approx(2.8e-6, rel=1e-9, abs=0)
+    # the other order
+    assert measure.static_power(3e-6, 1e-6, 0.0, 10e-12, 100e-12) == pytest.approx(1.2e-6, rel=1e-9, abs=0)
+    with pytest.raises(MeasureError):
+        measure.static_power(1e-6, 3e-6, 0.0, 200e-12, 100e-12)

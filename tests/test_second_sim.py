@@ -24,6 +24,7 @@ THR = dict(input_rise=0.5, input_fall=0.5, output_rise=0.5, output_fall=0.5, sle
 
 SYNTH = "SWBUF_SYNTH"
 CINT = 1e-15      # its internal capacitor on Y (tests/cases/swbuf.sp)
+RLEAK = 1e6       # its steady leak from VDD to VSS (tests/cases/swbuf.sp)
 CA = 0.7e-15      # its only load on A
 LEAKY = "SWBUF_LEAKY"   # tests/cases/swbuf_leaky.sp: 10 Mohm VDD to VSS, 1 Mohm A to VSS
 # A straight edge: level f of the swing is reached at f / 0.8 of the 10-90% time
@@ -48,9 +49,21 @@ def synth(tmp_path_factory):
         mp.setattr(jobs.kit, "cell_netlist", lambda fl, cell, floor=None: texts[cell] if cell in texts else real(fl, cell, floor))
         job = synth_job(tmp_path_factory.mktemp("synth"))
         arcs = jobs.arc_job(dict(job, points=[{"state": 0, "slew": 20e-12, "load": c} for c in LOADS]))
+        # the sweep's path: the static power of each state from DC runs (here RLEAK's V^2 / R in both)
+        static = {"0": VDD ** 2 / RLEAK, "1": VDD ** 2 / RLEAK}
+        arcs_dc = jobs.arc_job(dict(job, static=static, points=[{"state": 0, "slew": 20e-12, "load": c} for c in LOADS]))
         pin = jobs.pincap_job(dict(job, point={"state": 0, "slew": 20e-12, "load": LOADS[0]}))
         dc = jobs.dc_job(dict(job, cell=LEAKY, outputs=["Y"], vectors=[[0], [1]]))
-    return arcs, pin, dc
+    return arcs, pin, dc, arcs_dc
+
+
+@pytest.mark.parametrize("k", range(len(LOADS)))
+def test_rise_power_with_static_power_from_dc(synth, k):
+    # the same C_INT V^2 when the leakage taken out comes from the states' DC static power
+    rec = synth[3][k]
+    assert "error" not in rec, rec
+    assert rec["rise"]["energy"] == pytest.approx(CINT * VDD ** 2, rel=0.03, abs=0)
+    assert abs(rec["fall"]["energy"]) < 0.1 * CINT * VDD ** 2
 
 
 @pytest.mark.parametrize("k", range(len(LOADS)))

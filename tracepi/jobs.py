@@ -191,7 +191,7 @@ def dc_job(job: dict) -> list[dict]:
         # source's own current carries the rounding of the supply net's small resistors
         i_vdd = -(i_vss + sum(i for _, i in i_in))
         return {"vector": list(vec), "volts": outs, "leakage_w": measure.leakage_power([(vdd, i_vdd)] + i_in),
-                "supply_balance_a": vals["i(vdd)"] - i_vdd}
+                "vdd_static_w": -vdd * i_vdd, "supply_balance_a": vals["i(vdd)"] - i_vdd}
     res, _ = _session(job, folder, "truth", text, [kit.model_path(job["corner"]), kit.osdi_path(), net],
                       len(points), meas)
     return res
@@ -268,8 +268,20 @@ def arc_job(job: dict) -> list[dict]:
                 if not measure.settled(t, vout, vdd, out_rise, b, SETTLE):
                     raise Retry(f"point {idx}: output not within {SETTLE:.0%} of its rail by {b:.4g} s")
                 e_sup = measure.supply_energy(t, ivdd, vdd, a, b)
-                i0, i1 = float(np.interp(a, t, ivdd)), float(np.interp(b, t, ivdd))
-                leak = -vdd * (i0 + i1) / 2
+                t_switch = measure.crossing(t, vout, (thr.output_rise if out_rise else thr.output_fall) * vdd,
+                                            out_rise, a, b)
+                if "static" in job:
+                    # the VDD source's static power in the states before and after the edge, from the
+                    # DC runs: the supply current at the window's end still carries the tail of the edge
+                    # (BUFx4 at SS, 100 C: 4.6 uW there against 3.4 nW of leakage)
+                    side = job["states"][pt["state"]]
+                    vec = lambda bit: "".join(str(bit if q == pin else side[q]) for q in job["inputs"])
+                    p0, p1 = job["static"][vec(0 if in_rise else 1)], job["static"][vec(1 if in_rise else 0)]
+                else:
+                    # a job without DC runs (the benchmark, synthetic cells in the tests): the supply's
+                    # own current at the two ends of the window
+                    p0, p1 = -vdd * float(np.interp(a, t, ivdd)), -vdd * float(np.interp(b, t, ivdd))
+                leak = measure.static_power(p0, p1, a, t_switch, b)
                 e_int = measure.internal_energy(e_sup, leak, b - a, pt["load"], vdd, out_rise)
                 rec["rise" if out_rise else "fall"] = {"delay": dl, "transition": sl, "energy": e_int}
             return rec

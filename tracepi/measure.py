@@ -129,6 +129,16 @@ def supply_energy(t, i_branch, vdd: float, t0: float, t1: float) -> float:
     return -vdd * integral(t, i_branch, t0, t1)
 
 
+def static_power(p_before: float, p_after: float, t0: float, t_switch: float, t1: float) -> float:
+    """The mean static power over [t0, t1] of a cell that leaks p_before until its output switches
+    at t_switch and p_after from then on (W). Averaging the two ends instead over-counts the state that
+    holds the shorter time: at SS and 100 C, where the states' leakages differ most, that halved
+    BUFx4's rise plus fall energy."""
+    if not t0 <= t_switch <= t1 or not t1 > t0:
+        raise MeasureError(f"switching time {t_switch:.4g} s outside the window [{t0:.4g}, {t1:.4g}] s")
+    return (p_before * (t_switch - t0) + p_after * (t1 - t_switch)) / (t1 - t0)
+
+
 def internal_energy(e_supply: float, leak_power: float, window: float, c_load: float, vdd: float,
                     out_rising: bool) -> float:
     """rise_power / fall_power (J): supply energy less leakage over the window, less C_load V^2 on

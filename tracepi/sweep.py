@@ -272,7 +272,8 @@ def run_sweep(opts: Options) -> Outcome:
             volts = {(tuple(p["vector"]), o): p["volts"][o] for p in r for o in s["outputs"]}
             try:
                 dc[key] = {"table": arcs_mod.truth_table(s["inputs"], s["outputs"], volts, s["vdd"], s["cell"]),
-                           "leak": {tuple(p["vector"]): p["leakage_w"] for p in r}}
+                           "leak": {tuple(p["vector"]): p["leakage_w"] for p in r},
+                           "static": {tuple(p["vector"]): p["vdd_static_w"] for p in r}}
             except arcs_mod.ArcError as e:
                 note_floor(floors, s["flavour"], s["cell"], s["vdd"], f"does not work (DC): {e}")
         # function and arcs from nominal; every other step must give the same truth table
@@ -327,7 +328,8 @@ def run_sweep(opts: Options) -> Outcome:
             c.setdefault("ref_point", {})[v] = (idx1[figures.REF[0]], idx2[figures.REF[1]])
             shape = {"rise": {k: sh["rise"][k] for k in ("levels", "tau", "slew")},
                      "fall": {k: sh["fall"][k] for k in ("levels", "tau", "slew")}}
-            common = dict(base, flavour=fl, vdd=v, cell=name, ports=c["ports"], inputs=c["inputs"],
+            static = {"".join(str(b_) for b_ in vec): w for vec, w in dc[(fl, name, v)]["static"].items()}
+            common = dict(base, flavour=fl, vdd=v, cell=name, ports=c["ports"], inputs=c["inputs"], static=static,
                           shape=shape, kv=kv, load_scale=idx2[-1] / 23.04 * 1e-15)
             pairs = {}
             for a in c["arcs"]:

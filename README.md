@@ -50,7 +50,7 @@ a floor.
 
 How each number is made: the two-inverter driver waveform (rising and falling shapes written as named
 `normalized_driver_waveform`s), deck templates in `tracepi/decks/` looping over points in one ngspice
-session, measurement in `tracepi/measure.py`, tables the slowest side state at each entry (non-unate pin
+session, measurement in `tracepi/measure.py`, delay entries the slowest side state's delay and transition entries the slowest transition (non-unate pin
 pairs split by sense under `when`), grid refinement at the centre of each grid cell
 (`tracepi/refine.py`), and the unseen-point gate: fixed-seed off-grid points simulated directly, each
 within 5% or 2 ps of the table's interpolation, or the cell is left out at that step.

@@ -18,7 +18,7 @@ each open part also stands as a row of `signoff/pending`.
 | DR7 | CI cannot pay for every library | Built: CI characterises a fixed sample (the Makefile's `sample` target); `tests/test_ci_budget.py` reads that target, counts its points per cell from the kit's Verilog truth tables and the grid, measures the time a point per cell, and holds the product under 40 minutes on 2 workers; the looping session is measured in reports/bench.md. |
 | DR8 | the in-session loop keeps every transient | Built: `save` of the input, output and VDD current only, `destroy all` after each point (`tracepi/decks/arc.point.sp`); the peak memory of a 100-point job is bounded by `tests/test_budgets.py`. |
 | DR9 | when-less non-unate arcs break the path bound | Built: non-unate pin pairs are split into `positive_unate` and `negative_unate` arcs under `when`/`sdf_cond`, each the slowest of its own states (`arcs.derive_arcs`, tested on XNOR2 and a full adder in `tests/test_arcs.py`); XNOR2xp5 signed off at both steps. |
-| DR10 | FAx1 has almost no room for added grid points | Built: the per-cell `lu_table_template` carries the index (no index lines per table); `refine.py` checks mid-points along both axes at two lines each, adds the mid-point of each interval whose interpolation misses by more than half the bound, worst first, as far as the point budget from the 50 KB size budget allows (`tests/test_refine.py`); a file of 50 KB or more is left out (`sweep.MAX_BYTES`, `tests/test_liberty_files.py`). FAx1's file is 43 KB on the kit's 7x7 grid. |
+| DR10 | FAx1 has almost no room for added grid points | Built: the per-cell `lu_table_template` carries the index (no index lines per table); `refine.py` checks the centre of each grid cell of a band (the first two load intervals and the last two slew intervals, where our runs found misses) under every side state, and adds the middle of both intervals of each cell that misses by more than half the bound, worst first, as far as the point budget allows; the budget comes from the size of the cell's file as it would be written now (`sweep.payload`, `liberty.write.library_text`); a cell whose centre still misses by more than the bound once the budget is spent is left out at that step (`tests/test_refine.py`). A file of 50 KB or more is left out (`sweep.MAX_BYTES`, `tests/test_liberty_files.py`). FAx1's file is 43 KB on the kit's 7x7 grid at 0.70 V; its first refinement runs spent the budget on a false miss, see the note below. |
 | DR11 | five digits cannot hold 1 pW; FF and SS are not at 0.7 V | Partly built: leakage is written in pW with two decimals from DC runs; each corner's supply and temperature come from its own header (`tests/test_header.py` reads TT, FF and SS). Measured deviation: the architecture's `reltol=1e-7` does not converge in ngspice 45 on these netlists, so the DC runs use reltol=1e-4, abstol=1e-14, gmin=1e-15 (`jobs.DC_OPTIONS`); the 1 pW check against a second simulation is `tests/test_second_sim.py`. Open: FF and SS (pending `plan:corners:FF`, `plan:corners:SS`). |
 
 ## Second review (cases 1 to 5)
@@ -30,3 +30,21 @@ each open part also stands as a row of `signoff/pending`.
 | 3 | the path check compares worst-side-state STA with an arbitrary vector | Not built yet (`paths`): the rule is carried in pending `plan:paths:vector`; the side state that won each table entry is already kept in the run record (`winners` in `record.json`) for it. |
 | 4 | a later sweep of other cells silently drops earlier cells from the merged library | Fixed: every manifest lists each attempted cell as written or left out; `tracepi merge` takes each cell's newest record across complete manifests and leaves it out only if that record is a failure. Kept as `tests/test_merge.py` (later run of other cells; newer left-out record in either order; incomplete manifest; differing headers). |
 | 5 | FF and SS below nominal are put off | Not built yet; kept as pending rows `plan:corners:FF` and `plan:corners:SS`, each from its corner's nominal to its floor. |
+
+## Notes from the runs
+
+- A glitch before an edge: at small slews and loads, FAx1's SN output first rises to 11% of the supply by
+  feedthrough of the input, falls back, then makes its edge. Taking the first crossing of 10% stretched
+  the rise transition from about 30 ps to 42 ps at one grid point and not at its neighbour, so the table
+  jumped and refinement spent the whole size budget on it. The slew is now measured on the edge itself
+  (`measure.slew`: the first threshold at its last crossing before the halfway level, the other at its
+  first crossing after; `tests/test_measure.py::test_glitch_before_the_edge_does_not_stretch_the_slew`);
+  FAx1 at 0.70 V then needs no refinement and signoff's arcs check passed it (probe run
+  sweep-20261219T233630Z-c628b855).
+- Transition entries are the slowest transition over the arc's side states, delay entries the slowest
+  delay: a transition taken from the delay's winning state jumps where two states' delays cross.
+- The kit's micro-ohm resistors: every deck raises extracted resistors under 1 milliohm to 1 milliohm
+  (`kit.cell_netlist`); the DC operating points of FAx1 did not converge at all without it, and the VDD
+  current of BUFx4 carried 25 pA of rounding (leakage 196.7 pW against 178.9 pW by a second simulation,
+  `tests/test_second_sim.py`). Leakage is summed from the VSS side.
+
