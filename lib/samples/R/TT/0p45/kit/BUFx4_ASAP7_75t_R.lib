@@ -1,4 +1,4 @@
-/* Written by trace-pi (tracepi/liberty/write.py) from its own ngspice runs, run sweep-20261219T222446Z-702e39a4. */
+/* Written by trace-pi (tracepi/liberty/write.py) from its own ngspice runs, run sweep-20261220T003259Z-8d334cfa. */
 library (tracepi_R_TT_0p45_kit) {
   delay_model : table_lookup;
   time_unit : "1ps";
@@ -163,24 +163,24 @@ library (tracepi_R_TT_0p45_kit) {
         related_pin : "A";
         rise_power (tracepi_BUFx4_ASAP7_75t_R_power) {
           values ( \
-            "0.27106, 0.27844, 0.26829, 0.21184, 0.069676, -0.24103, -1.0266", \
-            "0.27313, 0.28141, 0.28367, 0.25141, 0.11411, -0.19561, -0.85997", \
-            "0.26923, 0.27761, 0.28478, 0.2812, 0.20235, -0.06279, -0.6978", \
-            "0.26315, 0.27137, 0.28037, 0.28794, 0.26862, 0.10689, -0.42643", \
-            "0.25959, 0.26666, 0.27521, 0.28376, 0.28926, 0.24795, -0.066458", \
-            "0.25513, 0.26158, 0.26986, 0.27838, 0.28575, 0.28865, 0.21278", \
-            "0.25063, 0.25648, 0.26329, 0.27118, 0.28018, 0.28629, 0.28611" \
+            "0.27453, 0.28365, 0.2895, 0.28354, 0.25442, 0.18401, 0.035769", \
+            "0.27358, 0.28223, 0.29001, 0.28972, 0.26783, 0.20322, 0.058596", \
+            "0.26934, 0.27727, 0.28608, 0.29191, 0.28249, 0.23189, 0.098126", \
+            "0.2637, 0.27135, 0.28043, 0.28882, 0.29075, 0.26492, 0.15874", \
+            "0.25952, 0.26673, 0.27517, 0.28382, 0.29053, 0.28773, 0.23267", \
+            "0.25509, 0.26164, 0.26983, 0.27844, 0.28568, 0.29053, 0.2816", \
+            "0.25066, 0.25652, 0.26332, 0.27116, 0.28022, 0.28627, 0.28918" \
           );
         }
         fall_power (tracepi_BUFx4_ASAP7_75t_R_power) {
           values ( \
-            "0.37166, 0.40725, 0.41788, 0.38129, 0.29207, 0.091209, -0.49879", \
-            "0.40371, 0.42223, 0.43129, 0.4106, 0.31895, 0.093145, -0.40893", \
-            "0.41265, 0.42361, 0.43273, 0.43263, 0.37624, 0.18213, -0.305", \
-            "0.40885, 0.41886, 0.42897, 0.4371, 0.42411, 0.30601, -0.092118", \
-            "0.40501, 0.41336, 0.42309, 0.4323, 0.43802, 0.40834, 0.17641", \
-            "0.39987, 0.40731, 0.41636, 0.42564, 0.43374, 0.43747, 0.38159", \
-            "0.39566, 0.40207, 0.40988, 0.41873, 0.42735, 0.43437, 0.43621" \
+            "0.4123, 0.42857, 0.44238, 0.45497, 0.46684, 0.47605, 0.482", \
+            "0.41653, 0.42805, 0.43894, 0.45004, 0.46387, 0.47767, 0.48789", \
+            "0.41391, 0.42375, 0.43407, 0.44338, 0.45621, 0.47508, 0.49362", \
+            "0.40957, 0.41884, 0.42907, 0.43793, 0.44627, 0.46393, 0.49276", \
+            "0.40498, 0.41339, 0.42308, 0.43234, 0.43932, 0.448, 0.47535", \
+            "0.39985, 0.40738, 0.41631, 0.42566, 0.43369, 0.43936, 0.4503", \
+            "0.39567, 0.40211, 0.40988, 0.41869, 0.42736, 0.43434, 0.43926" \
           );
         }
       }

@@ -48,3 +48,9 @@ each open part also stands as a row of `signoff/pending`.
   current of BUFx4 carried 25 pA of rounding (leakage 196.7 pW against 178.9 pW by a second simulation,
   `tests/test_second_sim.py`). Leakage is summed from the VSS side.
 
+- Energy at a hot corner: the supply current at the end of an edge's window still carries the tail of
+  the edge (BUFx4 at SS, 100 C: 4.6 uW there against 3.4 nW of leakage), so taking leakage from it
+  halved the cell's rise plus fall energy (0.74 fJ against signoff's 1.38 fJ, CI run of commit
+  9dd57c1 failed signoff's energy item). Leakage is now each state's static power from the DC runs,
+  weighted by the time each state holds in the window (`measure.static_power`); the same item gives
+  1.26 fJ against 1.38 fJ. The remaining 9% is the tail of the edge after the window, not counted.
