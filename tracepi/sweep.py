@@ -212,7 +212,8 @@ def run_sweep(opts: Options) -> Outcome:
     rundir = build / "runs" / rid
     stage = rundir / "lib"
     stage.mkdir(parents=True)
-    shutil.rmtree(build / "run", ignore_errors=True)
+    # worker folders are build/run/w<pid>, one a process: another sweep on the same build folder may be
+    # running, so none is removed here
     t_start = time.time()
     out = Outcome()
     tname = thr_name(opts)
