@@ -46,7 +46,9 @@ def signoff_errors(folder: Path) -> dict:
     out: dict = {"arcs": {}, "reference": {}}
     for it in rep["checks"].get("arcs", {}).get("items", []):
         if "table_ps" in it and it.get("ngspice_ps"):
-            ng = sum(it["ngspice_ps"]) / len(it["ngspice_ps"])
+            # an item lists one or more ngspice values (FAx1's split SN arcs list two, one near the
+            # table and one far from it, and signoff passes them); the nearest is the one it matched
+            ng = min(it["ngspice_ps"], key=lambda x: abs(x - it["table_ps"]))
             corner = it["name"].split("/")[1]
             out["arcs"].setdefault(corner, []).append(100 * (it["table_ps"] - ng) / ng)
     for f in sorted((folder / "models").glob("reference.*.csv")):
@@ -74,7 +76,7 @@ def run_summary(record: dict) -> list[str]:
     written: dict = {}
     for c in record["report"].get("cells", []):
         written.setdefault((c["cell"], c["flavour"], c["corner"], c["thr"]), []).append(c["vdd"])
-    L += ["", "| cell | flavour | corner | thresholds | steps written | last working step | floor (not written) |",
+    L += ["", "| cell | flavour | corner | thresholds | steps written | lowest step written | floor (not written) |",
           "|---|---|---|---|---|---|---|"]
     floors = {(f["cell"], f["flavour"], f["corner"]): f for f in record.get("floors", [])}
     for (cell, fl, corner, thr), vs in sorted(written.items()):
@@ -124,9 +126,11 @@ def render(record: dict, signoff_dirs: list[Path]) -> str:
     for d in signoff_dirs:
         se = signoff_errors(d)
         for corner, vals in sorted(se["arcs"].items()):
-            L += text_histogram(f"signoff arcs items, table against ngspice, corner {corner} ({d})", vals)
+            L += text_histogram(f"signoff arcs items, table against the nearest of the item's ngspice values, corner {corner} "
+                                f"(signoff configuration {d.name})", vals)
         for corner, vals in sorted(se["reference"].items()):
-            L += text_histogram(f"signoff reference, own table against the kit's, corner {corner} ({d})", vals)
+            L += text_histogram(f"signoff reference, own table against the kit's, corner {corner} "
+                                f"(signoff configuration {d.name})", vals)
     return "\n".join(L) + "\n"
 
 
