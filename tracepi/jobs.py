@@ -308,6 +308,18 @@ def arc_job(job: dict) -> list[dict]:
 
 # ---------------------------------------------------------------- pin capacitance
 
+def _one_point(job: dict, folder: Path, name: str, includes: list, deck_for, measure_for) -> dict:
+    """A one-point session, its settling window doubled (at most HOLD_DOUBLINGS times) while the
+    measurement raises Retry. deck_for(tm) writes the deck for the timing tm; measure_for(tm) measures."""
+    pt = job["point"]
+    for n in range(HOLD_DOUBLINGS + 1):
+        tm = _timing(job, pt["slew"], pt["load"], 2.0 ** n)
+        res, _ = _session(job, folder, name, deck_for(tm), includes, 1, lambda k, p, tm=tm: measure_for(tm))
+        if "error" not in res[0] or not res[0].get("retry"):
+            break
+    return res[0]
+
+
 def pincap_job(job: dict) -> dict:
     """rise_capacitance and fall_capacitance of one input pin (F): charge over swing."""
     folder = run_folder(job["build"])
@@ -315,13 +327,11 @@ def pincap_job(job: dict) -> dict:
     net = _netlist_copy(folder, job["flavour"], cell)
     includes = [kit.model_path(job["corner"]), kit.osdi_path(), net]
     pt = job["point"]
-    hold = 1.0
-    for _ in range(HOLD_DOUBLINGS + 1):
-        tm = _timing(job, pt["slew"], pt["load"], hold)
-        side = "\n".join(f"alter v{p.lower()} dc = {b * vdd:g}" for p, b in job["states"][pt["state"]].items())
-        srcs = [_source(p, 0) for p in job["inputs"] if p != pin]
-        srcs.append(f"V{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)")
-        text = spice.deck("pincap", dict(
+    side = "\n".join(f"alter v{p.lower()} dc = {b * vdd:g}" for p, b in job["states"][pt["state"]].items())
+    srcs = [_source(p, 0) for p in job["inputs"] if p != pin] + [f"V{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)"]
+
+    def deck_for(tm):
+        return spice.deck("pincap", dict(
             title=f"{cell} {pin} {job['flavour']} {job['corner']} {vdd:g} V", models=includes[0],
             netlist=net.name, temp=job["temp"], reltol=RELTOL, vdd=f"{vdd:g}", sources="\n".join(srcs),
             ports=_ports_line(job["ports"]), cell=cell, pin=pin.lower(), out=out.lower(),
@@ -329,33 +339,28 @@ def pincap_job(job: dict) -> dict:
             [dict(pwl=tm["pwl"], side=side, tstep=f"{tm['tmax']:.4e}", tstop=f"{tm['tstop']:.6e}",
                   tmax=f"{tm['tmax']:.4e}", wave="pincap.dat", pin=pin.lower(), out=out.lower())])
 
-        def meas(k, p):
-            d = _wave(folder, "pincap.dat", float(f"{tm['tstop']:.6e}"))
-            t, vin, vout, iin = d[:, 0], d[:, 1], d[:, 2], d[:, 3]
-            rec = {}
-            for name, (a, b), rising in (("rise", (T0 * 0.5, tm["t_fall"]), True),
-                                          ("fall", (tm["t_fall"], float(f"{tm['tstop']:.6e}")), False)):
-                if not measure.settled(t, vin, vdd, rising, b, 1e-3):
-                    raise measure.MeasureError(f"{cell} {pin}: input did not reach its rail")
-                i0, i1 = float(np.interp(a, t, iin)), float(np.interp(b, t, iin))
-                q_static = (i0 + i1) / 2 * (b - a)
-                q = measure.integral(t, iin, a, b) - q_static
-                rec[name] = abs(q) / vdd
-                if not rec[name] > 0:
-                    raise measure.MeasureError(f"{cell} {pin}: no charge drawn on the {name}")
-            return rec
-        res, _ = _session(job, folder, f"pincap_{pin}", text, includes, 1, meas)
-        if "error" not in res[0] or not res[0].get("retry"):
-            return res[0]
-        hold *= 2
-    return res[0]
+    def measure_for(tm):
+        tstop = float(f"{tm['tstop']:.6e}")
+        d = _wave(folder, "pincap.dat", tstop)
+        t, vin, iin = d[:, 0], d[:, 1], d[:, 3]
+        rec = {}
+        for name, (a, b), rising in (("rise", (T0 * 0.5, tm["t_fall"]), True), ("fall", (tm["t_fall"], tstop), False)):
+            if not measure.settled(t, vin, vdd, rising, b, 1e-3):
+                raise measure.MeasureError(f"{cell} {pin}: input did not reach its rail")
+            i0, i1 = float(np.interp(a, t, iin)), float(np.interp(b, t, iin))
+            q = measure.integral(t, iin, a, b) - (i0 + i1) / 2 * (b - a)    # less the gate's static current
+            rec[name] = abs(q) / vdd
+            if not rec[name] > 0:
+                raise measure.MeasureError(f"{cell} {pin}: no charge drawn on the {name}")
+        return rec
+    return _one_point(job, folder, f"pincap_{pin}", includes, deck_for, measure_for)
 
 
 # ---------------------------------------------------------------- literal inverter pair
 
 def literal_job(job: dict) -> dict:
-    """One point of an arc driven through the literal inverter pair: the pin's own slew and the
-    delay of the edge named by job['edge'] ('rise' or 'fall' of the output)."""
+    """One point of an arc driven through the literal inverter pair: for each output edge, the pin's
+    own slew and the delay."""
     folder = run_folder(job["build"])
     cell, pin, out, vdd = job["cell"], job["pin"], job["out"], job["vdd"]
     inv = kit.full_name("INVx1", job["flavour"])
@@ -364,34 +369,29 @@ def literal_job(job: dict) -> dict:
     thr = measure.Thresholds(**job["thr"])
     includes = [kit.model_path(job["corner"]), kit.osdi_path(), net, invnet]
     pt = job["point"]
-    hold = 1.0
-    for _ in range(HOLD_DOUBLINGS + 1):
-        tm = _timing(job, pt["slew"], pt["load"], hold)
-        t_fall = tm["t_fall"]
-        pwl = _pwl([(0, 0), (T0, 0), (T0 + drv.RAMP, vdd), (t_fall, vdd), (t_fall + drv.RAMP, 0)])
-        side = [f"V{p.lower()} {p.lower()} 0 dc {b * vdd:g}" for p, b in job["states"][pt["state"]].items()]
-        text = spice.fill(spice.template("literal.sp"), dict(
+    side = [f"V{p.lower()} {p.lower()} 0 dc {b * vdd:g}" for p, b in job["states"][pt["state"]].items()]
+
+    def deck_for(tm):
+        pwl = _pwl([(0, 0), (T0, 0), (T0 + drv.RAMP, vdd), (tm["t_fall"], vdd), (tm["t_fall"] + drv.RAMP, 0)])
+        return spice.fill(spice.template("literal.sp"), dict(
             title=f"{cell} {pin}->{out} literal driver {vdd:g} V", models=includes[0], netlist=net.name,
             invnetlist=invnet.name, temp=job["temp"], reltol=RELTOL, vdd=f"{vdd:g}", pwl=pwl, inv=inv,
             pin=pin.lower(), out=out.lower(), sources="\n".join(side), ports=_ports_line(job["ports"]),
             cell=cell, cload=f"{pt['load']:.6e}", tstep=f"{tm['tmax']:.4e}", tstop=f"{tm['tstop']:.6e}",
             tmax=f"{tm['tmax']:.4e}", wave="literal.dat"))
 
-        def meas(k, p):
-            d = _wave(folder, "literal.dat", float(f"{tm['tstop']:.6e}"))
-            t, vin, vout = d[:, 0], d[:, 1], d[:, 2]
-            rec = {}
-            # the ramp rises first, so the pin (behind two inversions) rises first
-            for (in_rise, out_rise), (a, b) in zip(_edges(job, pt["state"]), [(0, t_fall), (t_fall, float(f"{tm['tstop']:.6e}"))]):
-                try:
-                    rec["rise" if out_rise else "fall"] = {
-                        "in_slew": measure.slew(t, vin, vdd, in_rise, thr, a, b),
-                        "delay": measure.delay(t, vin, vout, vdd, in_rise, out_rise, thr, a, b)}
-                except measure.MeasureError as e:
-                    raise Retry(str(e))
-            return rec
-        res, _ = _session(job, folder, f"literal_{pin}", text, includes, 1, meas)
-        if "error" not in res[0] or not res[0].get("retry"):
-            return res[0]
-        hold *= 2
-    return res[0]
+    def measure_for(tm):
+        tstop = float(f"{tm['tstop']:.6e}")
+        d = _wave(folder, "literal.dat", tstop)
+        t, vin, vout = d[:, 0], d[:, 1], d[:, 2]
+        rec = {}
+        # the ramp rises first, so the pin (behind two inversions) rises first
+        for (in_rise, out_rise), (a, b) in zip(_edges(job, pt["state"]), [(0, tm["t_fall"]), (tm["t_fall"], tstop)]):
+            try:
+                rec["rise" if out_rise else "fall"] = {
+                    "in_slew": measure.slew(t, vin, vdd, in_rise, thr, a, b),
+                    "delay": measure.delay(t, vin, vout, vdd, in_rise, out_rise, thr, a, b)}
+            except measure.MeasureError as e:
+                raise Retry(str(e))
+        return rec
+    return _one_point(job, folder, f"literal_{pin}", includes, deck_for, measure_for)
