@@ -14,7 +14,7 @@ each open part also stands as a row of `signoff/pending`.
 | DR3 | planted fault 3 cannot fail as stated | Built: the patch `tests/faults/swapped_4080_slew.patch` (its first lines say it is a deliberate test bug) and the `[[fault]]` entry in `signoff/tracepi.toml`, whose command runs the project's measurement test on a hand-computed rising 40-80 edge (`tests/test_measure.py::test_rising_slew_4080`) and must print its failure; signoff's faults check passes it. A failed point fails its arc, not the build. The CI sample holds a `t4080` library one step below nominal (`signoff/tracepi_t4080.toml`). |
 | DR4 | a cell or arc left out below nominal breaks `paths` | Open: `paths` is not built (pending `plan:paths`). |
 | DR5 | CharLib cannot load the ASAP7 devices | Open: `peer` is not built (pending `plan:peer`). |
-| DR6 | the floor only asks for a 50% crossing; logic only at nominal | Built: the DC truth table runs at every step with the 10%-of-rail rule (`arcs.truth_table`); a step whose table differs from nominal's, or at which every failed point is an output that never completed its edge within the counted doublings of its window, or at which the driver's inverter pair never completes its edge, is the cell's floor: reported with its reason and not written, and no step below it is characterised (`sweep.classify`, `sweep.working_steps`, `sweep.note_floor`, `tests/test_floor.py`). Any other failed point is a tool failure: the command names it and exits non-zero. Open: the separate adaptive `minvdd` command (pending `plan:minvdd`). |
+| DR6 | the floor only asks for a 50% crossing; logic only at nominal | Built: the DC truth table runs at every step with the 10%-of-rail rule (`arcs.truth_table`); a step whose table differs from nominal's, or at which every failed point is an output that never completed its edge within the counted doublings of its window, or at which the driver's inverter pair never completes its edge, is the cell's floor: reported with its reason and not written, and no step below it is characterised (`sweep.classify`, `sweep.working_steps`, `sweep.note_floor`, `tests/test_floor.py`). Any other failed point is a tool failure: the command names it and exits non-zero. `tracepi minvdd` bisects over the steps with the same rules (`tests/test_minvdd.py`); it has been run on BUFx4_R only (pending `plan:minvdd`). |
 | DR7 | CI cannot pay for every library | Built: CI characterises a fixed sample (the Makefile's `sample` target); `tests/test_ci_budget.py` reads that target, counts its points per cell from the kit's Verilog truth tables and the grid, measures the time a point per cell, and holds the product under 40 minutes on 2 workers; the looping session is measured in reports/bench.md. |
 | DR8 | the in-session loop keeps every transient | Built: `save` of the input, output and VDD current only, `destroy all` after each point (`tracepi/decks/arc.point.sp`); the peak memory of a 100-point job is bounded by `tests/test_budgets.py`. |
 | DR9 | when-less non-unate arcs break the path bound | Built: non-unate pin pairs are split into `positive_unate` and `negative_unate` arcs under `when`/`sdf_cond`, each the slowest of its own states (`arcs.derive_arcs`, tested on XNOR2 and a full adder in `tests/test_arcs.py`); XNOR2xp5 signed off at both steps. |
