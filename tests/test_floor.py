@@ -4,8 +4,8 @@ from tracepi import sweep
 
 def test_classify():
     ok = {"rise": {}, "fall": {}}
-    no_edge = {"error": "point 3: no rising crossing of 0.315 V (after 4 doublings of the window)", "retry": True}
-    tool = {"error": "ngspice: doAnalyses: TRAN:  Timestep too small", "retry": False}
+    no_edge = {"error": "point 3: no rising crossing of 0.315 V (after 4 doublings of the window)", "no_switch": True}
+    tool = {"error": "ngspice: doAnalyses: TRAN:  Timestep too small"}
     assert sweep.classify([ok, ok]) == "ok"
     assert sweep.classify([ok, no_edge]) == "no_switch"
     # one tool failure among non-switching points is a tool failure, in either order

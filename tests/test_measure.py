@@ -147,3 +147,47 @@ def test_static_power_weights_each_state_by_its_time():
     assert measure.static_power(3e-6, 1e-6, 0.0, 10e-12, 100e-12) == pytest.approx(1.2e-6, rel=1e-9, abs=0)
     with pytest.raises(MeasureError):
         measure.static_power(1e-6, 3e-6, 0.0, 200e-12, 100e-12)
+
+
+def test_negative_delay_when_the_output_crosses_before_the_input():
+    # input rises 400..800 ps (50% at 600 ps), output rises 450..550 ps (50% at 500 ps): -100 ps
+    t, vin = ramp(400 * PS, 800 * PS, True, n=4001, end=1000 * PS)
+    _, vout = ramp(450 * PS, 550 * PS, True, n=4001, end=1000 * PS)
+    assert measure.delay(t, vin, vout, VDD, True, True, KIT) == pytest.approx(-100 * PS, rel=1e-6, abs=0)
+
+
+def test_output_crossing_after_the_input_wins_over_one_before():
+    # a glitch of the output through 50% at 20 ps (before the input's 50% at 50 ps), then its edge
+    # with 50% at 110 ps: the delay is 60 ps, as without the glitch
+    t, vin = ramp(0, 100 * PS, True)
+    _, vout = ramp(60 * PS, 160 * PS, True)
+    glitch = 0.6 * VDD * np.clip(1 - np.abs(t - 20 * PS) / (5 * PS), 0, 1)
+    assert measure.delay(t, vin, np.maximum(vout, glitch), VDD, True, True, KIT) == pytest.approx(60 * PS, rel=1e-6,
+                                                                                                  abs=0)
+
+
+def test_no_output_crossing_either_side_raises_no_crossing():
+    t, vin = ramp(0, 100 * PS, True)
+    with pytest.raises(measure.NoCrossing, match="no rising output crossing"):
+        measure.delay(t, vin, 0 * t, VDD, True, True, KIT)
+
+
+def test_integral_window_limits():
+    # y = 1 over [0, 10]: the whole waveform integrates to 10; a window past either end is refused
+    t = np.linspace(0.0, 10.0, 11)
+    y = np.ones_like(t)
+    assert measure.integral(t, y, 0.0, 10.0) == pytest.approx(10.0, rel=1e-12, abs=0)
+    for t0, t1 in ((-1e-9, 10.0), (0.0, 10.0 + 1e-9), (5.0, 5.0), (6.0, 5.0)):
+        with pytest.raises(MeasureError, match="integration window"):
+            measure.integral(t, y, t0, t1)
+
+
+def test_static_power_window_limits():
+    # the switching time at either end of the window is inside it; a hair past either end is not
+    assert measure.static_power(1e-6, 3e-6, 0.0, 0.0, 100e-12) == pytest.approx(3e-6, rel=1e-12, abs=0)
+    assert measure.static_power(1e-6, 3e-6, 0.0, 100e-12, 100e-12) == pytest.approx(1e-6, rel=1e-12, abs=0)
+    for t_switch in (-1e-18, 100e-12 + 1e-18):
+        with pytest.raises(MeasureError, match="outside the window"):
+            measure.static_power(1e-6, 3e-6, 0.0, t_switch, 100e-12)
+    with pytest.raises(MeasureError):
+        measure.static_power(1e-6, 3e-6, 100e-12, 100e-12, 100e-12)

@@ -28,9 +28,26 @@ def test_curved_table_gets_points_where_it_misses():
     f = lambda s, c: 30 + s * s / 4 + 5 * c
     values = [[f(s, c) for c in I2] for s in I1]
     m = refine.misses(I1, I2, values, centres(f))
-    assert m[(2, 0)] == pytest.approx(100.0, abs=1e-9)
-    assert m[(1, 1)] == pytest.approx(25.0, abs=1e-9)
-    assert m[(0, 0)] == pytest.approx(6.25, abs=1e-9)
+    assert m[(2, 0)].error == pytest.approx(100.0, abs=1e-9)
+    assert m[(1, 1)].error == pytest.approx(25.0, abs=1e-9)
+    assert m[(0, 0)].error == pytest.approx(6.25, abs=1e-9)
+    # the bound at each centre: 5% of the direct value, or 2 ps
+    assert m[(2, 0)].bound == pytest.approx(0.05 * f(60, 1.5))
+    assert m[(0, 0)].bound == pytest.approx(0.05 * f(15, 1.5))
+
+
+def test_a_cell_keeps_its_largest_share_over_checks_in_either_order():
+    # two checks of one grid cell: 6 ps against a 10 ps bound (direct 200 ps), 3 ps against 2 ps
+    # (direct 20 ps); both need a point, and the second is the larger share of its bound
+    one = (0, 0, 15.0, 1.5, 200.0)
+    two = (0, 0, 15.0, 1.5, 20.0)
+    flat_200 = [[206.0] * len(I2) for _ in I1]
+    flat_20 = [[23.0] * len(I2) for _ in I1]
+    for order in ((one, flat_200, two, flat_20), (two, flat_20, one, flat_200)):
+        found = {}
+        assert refine.misses(I1, I2, order[1], [order[0]], found)
+        refine.misses(I1, I2, order[3], [order[2]], found)
+        assert found[(0, 0)] == refine.Miss(3.0, 2.0)
 
 
 def test_just_inside_and_just_past_half_bound():
@@ -43,7 +60,7 @@ def test_just_inside_and_just_past_half_bound():
 
 
 def test_budget_stops_it_and_worst_goes_first_in_either_order():
-    miss = {(0, 0): 3.0, (2, 1): 9.0, (1, 1): 5.0}
+    miss = {(0, 0): refine.Miss(3.0, 10.0), (2, 1): refine.Miss(9.0, 10.0), (1, 1): refine.Miss(5.0, 10.0)}
     assert refine.plan(miss, 0) == {}
     assert refine.plan(miss, 1) == {}                       # a cell needs its two intervals
     assert refine.plan(miss, 2) == {1: [2], 2: [1]}         # the worst cell first
@@ -54,6 +71,26 @@ def test_budget_stops_it_and_worst_goes_first_in_either_order():
     assert refine.point_budget(51_300, 51_200, 5_000) == 0
     with pytest.raises(ValueError):
         refine.point_budget(1, 2, 0)
+
+
+def test_budget_goes_by_share_of_the_bound_not_by_picoseconds():
+    # 3 ps against a 2 ps bound (1.5 of it) goes before 4 ps against a 10 ps bound (0.4 of it)
+    small = {(0, 0): refine.Miss(3.0, 2.0)}
+    large = {(2, 1): refine.Miss(4.0, 10.0)}
+    for miss in ({**small, **large}, {**large, **small}):
+        assert refine.plan(miss, 2) == {1: [0], 2: [0]}
+        assert refine.unsplit_over_bound(miss, refine.plan(miss, 2)) == {}
+        assert refine.plan(miss, 4) == {1: [0, 2], 2: [0, 1]}
+
+
+def test_whole_bound_leaves_out_only_what_is_not_split():
+    just_past = refine.Miss(2.01, 2.0)
+    just_inside = refine.Miss(2.0, 2.0)
+    assert refine.unsplit_over_bound({(0, 0): just_past}, {}) == {(0, 0): just_past}
+    assert refine.unsplit_over_bound({(0, 0): just_inside}, {}) == {}
+    assert refine.unsplit_over_bound({(0, 0): just_past}, {1: [0], 2: [0]}) == {}
+    # split in one axis only is not a split of that cell
+    assert refine.unsplit_over_bound({(0, 0): just_past}, {1: [0], 2: [1]}) == {(0, 0): just_past}
 
 
 def test_refined_index_inserts_middles():

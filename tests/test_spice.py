@@ -5,6 +5,10 @@ The parser is fed small outputs written here (their lines copied from our own ng
 real ngspice sessions on the tiny decks in tests/cases/.
 """
 import os
+import signal
+import subprocess
+import sys
+import time
 from pathlib import Path
 
 import pytest
@@ -93,6 +97,100 @@ def test_convergence_failure_fails_its_point(line):
     points = spice.parse_output(session(ok_point(0), point_with(1, line)), 2)
     assert [p.ok for p in points] == [True, False]
     assert any(line.strip() in e for e in points[1].errors)
+
+
+# An operating point of FAx1_ASAP7_75t_R at FF, 0.77 V, 0 C (A=B=CI=1) as ngspice 45 prints it: both
+# gmin steppings fail, source stepping completes, and the solution follows.
+STEPPING = """\
+Doing analysis at TEMP = 0.000000 and TNOM = 27.000000
+
+Using SPARSE 1.3 as Direct Linear Solver
+Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Note: Source stepping completed
+ Reference value :  0.00000e+00
+No. of Data Rows : 1
+v(con) = 1.997883909634e-08
+v(sn) = 2.357005758580e-07
+point = {k}
+"""
+
+
+def test_gmin_failed_then_source_stepping_completed_is_a_solution():
+    points = spice.parse_output(session(ok_point(0), STEPPING.format(k=1)), 2)
+    assert [p.ok for p in points] == [True, True], [p.errors for p in points]
+    assert points[1].values == {"v(con)": 1.997883909634e-08, "v(sn)": 2.357005758580e-07}
+
+
+def test_gmin_failed_then_source_stepping_failed_fails():
+    out = STEPPING.format(k=1).replace("Note: Source stepping completed", "Warning: source stepping failed")
+    points = spice.parse_output(session(ok_point(0), out), 2)
+    assert [p.ok for p in points] == [True, False]
+    assert any("source stepping failed" in e for e in points[1].errors)
+    assert any("True gmin stepping failed" in e for e in points[1].errors)
+
+
+def test_gmin_failed_without_a_solution_printed_fails():
+    out = STEPPING.format(k=1).replace("No. of Data Rows : 1\nv(con) = 1.997883909634e-08\nv(sn) = 2.357005758580e-07\n", "")
+    points = spice.parse_output(session(ok_point(0), out), 2)
+    assert [p.ok for p in points] == [True, False]
+    assert any("no solution was printed" in e for e in points[1].errors)
+
+
+def test_source_stepping_completed_before_a_gmin_failure_does_not_rescue_it():
+    out = STEPPING.format(k=1).replace("Note: Source stepping completed\n", "")
+    out = out.replace("Note: Starting dynamic gmin stepping\n",
+                      "Note: Source stepping completed\nNote: Starting dynamic gmin stepping\n")
+    points = spice.parse_output(session(ok_point(0), out), 2)
+    assert [p.ok for p in points] == [True, False]
+    assert any("Dynamic gmin stepping failed" in e for e in points[1].errors)
+
+
+def test_source_stepping_of_one_point_does_not_rescue_the_next():
+    # point 0 completes its source stepping; point 1's gmin failure has none of its own
+    rescued = STEPPING.format(k=0)
+    failed = STEPPING.format(k=1).replace("Note: Source stepping completed\n", "")
+    points = spice.parse_output(session(rescued, failed), 2)
+    assert [p.ok for p in points] == [True, False]
+
+
+# The operating point before a transient of FAx1_ASAP7_75t_R's SN arcs at FF, 0.77 V, 0 C: dynamic gmin
+# stepping fails, true gmin stepping completes, and the transient's data rows follow.
+TRAN_STEPPING = """\
+Doing analysis at TEMP = 0.000000 and TNOM = 27.000000
+
+Using SPARSE 1.3 as Direct Linear Solver
+Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Note: True gmin stepping completed
+ Reference value :  0.00000e+00
+No. of Data Rows : 293
+point = {k}
+"""
+
+
+def test_dynamic_gmin_failed_then_true_gmin_completed_before_a_transient_is_a_solution():
+    points = spice.parse_output(session(ok_point(0), TRAN_STEPPING.format(k=1)), 2)
+    assert [p.ok for p in points] == [True, True], [p.errors for p in points]
+
+
+def test_dynamic_gmin_failed_then_true_gmin_completed_without_data_rows_fails():
+    out = TRAN_STEPPING.format(k=1).replace("No. of Data Rows : 293\n", "")
+    points = spice.parse_output(session(ok_point(0), out), 2)
+    assert [p.ok for p in points] == [True, False]
+    assert any("no solution was printed" in e for e in points[1].errors)
+
+
+def test_true_gmin_completed_does_not_rescue_a_later_true_gmin_failure():
+    out = TRAN_STEPPING.format(k=1).replace("Note: True gmin stepping completed\n",
+                                            "Note: True gmin stepping completed\nWarning: True gmin stepping failed\n")
+    points = spice.parse_output(session(ok_point(0), out), 2)
+    assert [p.ok for p in points] == [True, False]
+    assert any("True gmin stepping failed" in e for e in points[1].errors)
 
 
 def test_missing_last_marker_fails_that_point():
@@ -185,6 +283,65 @@ def test_real_clean_run(run_dir):
     points, _ = spice.run(run_dir, (CASES / "rc_one.sp").read_text(), 1, "rc_one")
     # 0.7 V over two equal resistors
     assert points[0].ok and points[0].values["v(mid)"] == pytest.approx(0.35, rel=1e-9, abs=0)
+
+
+def _children(pid: int) -> list[int]:
+    """The processes whose parent is pid."""
+    found = []
+    for stat in Path("/proc").glob("[0-9]*/stat"):
+        try:
+            fields = stat.read_text().rsplit(")", 1)[1].split()
+        except (FileNotFoundError, ProcessLookupError, IndexError):
+            continue
+        if int(fields[1]) == pid:
+            found.append(int(stat.parent.name))
+    return found
+
+
+def _name(pid: int) -> str:
+    try:
+        return (Path("/proc") / str(pid) / "comm").read_text().strip()
+    except (FileNotFoundError, ProcessLookupError):
+        return ""
+
+
+def _running(pid: int) -> bool:
+    """Whether pid is a live process (a zombie has died and only waits to be reaped)."""
+    try:
+        return (Path("/proc") / str(pid) / "stat").read_text().rsplit(")", 1)[1].split()[0] != "Z"
+    except (FileNotFoundError, ProcessLookupError):
+        return False
+
+
+def test_ngspice_dies_when_its_worker_is_killed(run_dir):
+    # A worker process runs a long transient through spice.run and is killed with SIGKILL, as a pool
+    # worker can be: its ngspice must not keep running.
+    script = ("import sys\nfrom pathlib import Path\nfrom tracepi import spice\n"
+              "spice.run(Path(sys.argv[1]), Path(sys.argv[2]).read_text(), 1, 'long')\n")
+    worker = subprocess.Popen([sys.executable, "-c", script, str(run_dir), str(CASES / "long_tran.sp")])
+    ngspice = None
+    try:
+        for _ in range(1000):
+            ngspice = next((c for c in _children(worker.pid) if _name(c) == "ngspice"), None)
+            if ngspice or worker.poll() is not None:
+                break
+            time.sleep(0.01)
+        assert ngspice, "the worker never started ngspice"
+        time.sleep(0.2)
+        assert _running(ngspice), "ngspice ended before its worker was killed: the deck is too short"
+        os.kill(worker.pid, signal.SIGKILL)
+        worker.wait(timeout=60)
+        for _ in range(1000):
+            if not _running(ngspice):
+                break
+            time.sleep(0.01)
+        assert not _running(ngspice), "ngspice outlived its killed worker"
+    finally:
+        if worker.poll() is None:
+            worker.kill()
+            worker.wait(timeout=60)
+        if ngspice and _running(ngspice):
+            os.kill(ngspice, signal.SIGKILL)
 
 
 # ---------------------------------------------------------------- fill

@@ -63,3 +63,34 @@ def test_steps_vmin_above_nominal_fails():
 def test_steps_non_positive_step_fails(step):
     with pytest.raises(ValueError, match="must be positive"):
         units.steps(0.70, step, 0.45)
+
+
+@pytest.mark.parametrize("nominal, step, lowest", [
+    (0.70, 0.05, 0.05),     # 700 - 13 x 50 = 50 mV
+    (0.77, 0.05, 0.02),     # 770 - 15 x 50 = 20 mV
+    (0.70, 0.60, 0.10),     # 700 - 600 = 100 mV: the ladder is 700, 100
+    (0.70, 0.35, 0.35),     # 700 - 350 = 350 mV; 700 - 2 x 350 = 0 V is not above 0 V
+    (0.70, 0.349, 0.002),   # 700 - 2 x 349 = 2 mV
+    (0.70, 0.70, 0.70),     # 700 - 700 = 0 V is not above 0 V: nominal only
+    (0.70, 0.701, 0.70),    # a step past nominal: nominal only
+    (0.70, 0.001, 0.001),   # the finest step ends at 1 mV
+])
+def test_lowest_step(nominal, step, lowest):
+    assert units.lowest_step(nominal, step) == lowest
+    assert units.steps(nominal, step, units.lowest_step(nominal, step))[-1] == lowest
+
+
+@pytest.mark.parametrize("step", [0.0, -0.05])
+def test_lowest_step_non_positive_step_fails(step):
+    with pytest.raises(ValueError, match="must be positive"):
+        units.lowest_step(0.70, step)
+
+
+def test_lowest_step_fractional_millivolts_fails():
+    with pytest.raises(ValueError, match="whole number of millivolts"):
+        units.lowest_step(0.70, 0.0505)
+
+
+def test_lowest_step_of_no_nominal_fails():
+    with pytest.raises(ValueError, match="nominal supply 0.0 V must be positive"):
+        units.lowest_step(0.0, 0.05)

@@ -1,82 +1,205 @@
-"""The `tracepi` command (architecture, section 1). Commands only; the work is in the modules."""
+"""The `tracepi` command: options and their checks; the work is in the modules."""
 from __future__ import annotations
 
 import argparse
 import os
+import re
 import shlex
 import sys
+from importlib import resources
+from pathlib import Path
 
 from . import kit
+from .liberty import header as hdr
 from .liberty.parse import LibertyError
-from .units import parse_si
+from .units import millivolts, parse_si
+
+STUDY_CELLS = str(resources.files("tracepi") / "cells" / "scaling.txt")
+INTERRUPTED = 130      # the shell's status for a command ended by SIGINT
 
 
-def _thresholds(text: str | None):
-    if text is None or text == "kit":
+class UsageError(Exception):
+    pass
+
+
+class Parser(argparse.ArgumentParser):
+    def __init__(self, *args, **kwargs):
+        super().__init__(*args, **kwargs)
+        # Read -50m as a value, as argparse reads -0.05, so that the error names the sign and not
+        # a missing argument.
+        self._negative_number_matcher = re.compile(r"^-(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?[fpnum]?[Vs]?$")
+
+    # One line on stderr and status 2 for every usage error, instead of argparse's usage block.
+    def error(self, message):
+        raise UsageError(f"{message} (see {self.prog} --help)")
+
+
+# option types
+
+def _flavours(text: str) -> list:
+    names = text.split(",")
+    for name in names:
+        if name not in kit.FLAVOURS:
+            raise argparse.ArgumentTypeError(f"unknown flavour {name!r}; ASAP7 cells come in {', '.join(kit.FLAVOURS)}")
+    if len(set(names)) < len(names):
+        raise argparse.ArgumentTypeError(f"{text!r} names a flavour twice")
+    return names
+
+
+def _volts(text: str) -> float:
+    try:
+        value = parse_si(text)
+        millivolts(value)
+    except ValueError as e:
+        raise argparse.ArgumentTypeError(str(e)) from None
+    return value
+
+
+def _supply(text: str) -> float:
+    value = _volts(text)
+    if value <= 0:
+        raise argparse.ArgumentTypeError(f"a supply must be above 0 V, not {text}")
+    return value
+
+
+def _step(text: str) -> float:
+    value = _volts(text)
+    if value <= 0:
+        raise argparse.ArgumentTypeError(f"a supply step must be above 0 V, not {text}")
+    return value
+
+
+def _workers(text: str) -> int:
+    try:
+        count = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"takes a whole number of workers, not {text!r}") from None
+    if count < 1:
+        raise argparse.ArgumentTypeError(f"needs at least 1 worker, not {count}")
+    return count
+
+
+def _thresholds(text: str):
+    if text == "kit":
         return None
     try:
-        lo, hi = (int(x) for x in text.split("-"))
+        lower, upper = (int(x) for x in text.split("-"))
     except ValueError:
-        raise SystemExit(f"tracepi: --thresholds takes LOWER-UPPER in percent, such as 40-80, not {text!r}")
-    if not 0 < lo < hi < 100:
-        raise SystemExit(f"tracepi: --thresholds {text}: need 0 < lower < upper < 100")
-    return (lo, hi)
+        raise argparse.ArgumentTypeError(f"takes LOWER-UPPER in percent, such as 40-80, or kit, not {text!r}") from None
+    if not 0 < lower < upper < 100:
+        raise argparse.ArgumentTypeError(f"{text}: needs 0 < lower < upper < 100")
+    return (lower, upper)
+
+
+def _cells_file(text: str) -> str:
+    try:
+        kit.read_cell_list(text)
+    except kit.KitError as e:
+        raise argparse.ArgumentTypeError(str(e)) from None
+    return text
+
+
+# commands
+
+def nominal_supply(flavour: str, corner: str, base: str) -> float:
+    """The corner's nominal supply, from the kit header of the first cell."""
+    return hdr.read_header(hdr.find_kit_lib(kit.lib_dir(), flavour, corner, kit.full_name(base, flavour))).nom_voltage
 
 
 def cmd_sweep(a) -> int:
     from . import sweep
-    opts = sweep.Options(
-        flavours=a.flavour.split(","), corner=a.corner, cells=kit.read_cell_list(a.cells),
-        vdd_step=parse_si(a.vdd_step), vdd_min=parse_si(a.vdd_min) if a.vdd_min else None,
-        thresholds=_thresholds(a.thresholds), workers=a.jobs or os.cpu_count() or 1, build=a.build,
-        command=" ".join(shlex.quote(x) for x in sys.argv))
-    for fl in opts.flavours:
-        kit.check_flavour(fl)
-    kit.check_corner(opts.corner)
-    out = sweep.run_sweep(opts)
-    print(sweep.summary(out))
-    return 1 if out.failures else 0
+    cells = kit.read_cell_list(a.cells)
+    if a.vdd_min is not None:
+        nominal = nominal_supply(a.flavour[0], a.corner, cells[0])
+        if millivolts(a.vdd_min) > millivolts(nominal):
+            raise UsageError(f"argument --vdd-min: {a.vdd_min:g} V is above {a.corner}'s nominal supply, "
+                             f"{nominal:g} V (see tracepi sweep --help)")
+    opts = sweep.Options(flavours=a.flavour, corner=a.corner, cells=cells, vdd_step=a.vdd_step,
+                         vdd_min=a.vdd_min, thresholds=a.thresholds, workers=a.jobs, build=a.build,
+                         command=a.command)
+    outcome = sweep.run_sweep(opts)
+    print(sweep.summary(outcome))
+    return 1 if outcome.failures else 0
 
 
 def cmd_minvdd(a) -> int:
     from . import minvdd
-    kit.check_flavour(a.flavour)
-    kit.check_corner(a.corner)
-    a.vdd_step = parse_si(a.vdd_step)
-    a.jobs = a.jobs or os.cpu_count() or 1
     return minvdd.main(a)
 
 
-def main(argv=None) -> int:
-    p = argparse.ArgumentParser(prog="tracepi", description="ASAP7 cell characterisation below nominal supply")
-    sub = p.add_subparsers(dest="cmd", required=True)
-    s = sub.add_parser("sweep", help="characterise cells from nominal supply down in steps")
-    s.add_argument("--flavour", required=True, help="R, L, SL or a comma list")
-    s.add_argument("--corner", required=True, help="TT, FF or SS")
-    s.add_argument("--cells", required=True, help="file of cell base names, one a line")
-    s.add_argument("--vdd-step", required=True, help="supply step, such as 50m")
-    s.add_argument("--vdd-min", help="lowest supply, such as 0.45 (default: nominal only)")
-    s.add_argument("--thresholds", help="slew thresholds LOWER-UPPER in percent (default: the kit's)")
-    s.add_argument("--jobs", type=int, help="workers (default: the machine's cores)")
-    s.add_argument("--build", default="build", help="build folder (default: build)")
+def cmd_merge(a) -> int:
+    from .liberty import merge
+    return merge.main(a.build)
+
+
+def cache_entries(build: str) -> int:
+    folder = Path(build) / "cache"
+    return sum(1 for path in folder.rglob("*.json") if path.is_file()) if folder.is_dir() else 0
+
+
+# the parser
+
+def parser() -> Parser:
+    cores = os.cpu_count() or 1
+    jobs_help = f"worker processes, at least 1 (default: this machine's cores, {cores})"
+    build_help = "build folder of runs, cache and libraries (default: build)"
+    top = Parser(prog="tracepi", description="ASAP7 cell characterisation below nominal supply")
+    commands = top.add_subparsers(dest="cmd", required=True, metavar="COMMAND")
+
+    s = commands.add_parser("sweep", help="characterise cells from nominal supply down in steps")
+    s.add_argument("--flavour", required=True, type=_flavours, metavar="FLAVOURS",
+                   help="R, L or SL, or a comma list of them such as R,L,SL (required)")
+    s.add_argument("--corner", required=True, choices=kit.CORNERS,
+                   help="TT, FF or SS; the sweep starts at the nominal supply of that corner's kit header (required)")
+    s.add_argument("--cells", required=True, type=_cells_file, metavar="FILE",
+                   help="file of cell base names, one a line, '#' starts a comment (required)")
+    s.add_argument("--vdd-step", required=True, type=_step, metavar="VOLTS", help="supply step above 0 V, such as 50m or 0.05 (required)")
+    s.add_argument("--vdd-min", type=_supply, metavar="VOLTS",
+                   help="lowest supply, above 0 V and at most nominal, such as 0.45 (default: each cell goes down "
+                        "by --vdd-step until the step where it stops working, at most to the lowest step above 0 V)")
+    s.add_argument("--thresholds", type=_thresholds, default=None, metavar="LOWER-UPPER",
+                   help="slew thresholds LOWER-UPPER in percent, such as 40-80, or kit (default: kit, the kit header's own)")
+    s.add_argument("--jobs", type=_workers, default=cores, metavar="N", help=jobs_help)
+    s.add_argument("--build", default="build", metavar="FOLDER", help=build_help)
     s.set_defaults(fn=cmd_sweep)
-    mv = sub.add_parser("minvdd", help="the lowest step at which each cell still works, and the library floor")
-    mv.add_argument("--flavour", required=True)
-    mv.add_argument("--corner", default="TT")
-    mv.add_argument("--cells", default="cells/scaling.txt")
-    mv.add_argument("--vdd-step", default="50m")
-    mv.add_argument("--jobs", type=int)
-    mv.add_argument("--build", default="build")
-    mv.set_defaults(fn=cmd_minvdd)
-    m = sub.add_parser("merge", help="merge the published cells into one library per flavour, corner, step, thresholds")
-    m.add_argument("--build", default="build")
-    m.set_defaults(fn=lambda a: __import__("tracepi.liberty.merge", fromlist=["main"]).main(a.build))
-    a = p.parse_args(argv)
+
+    study = ", ".join(kit.read_cell_list(STUDY_CELLS))
+    m = commands.add_parser("minvdd", help="the lowest step at which each cell still works, and the library floor")
+    m.add_argument("--flavour", required=True, choices=kit.FLAVOURS, help="R, L or SL (required)")
+    m.add_argument("--corner", default="TT", choices=kit.CORNERS, help="TT, FF or SS (default: TT)")
+    m.add_argument("--cells", default=STUDY_CELLS, type=_cells_file, metavar="FILE",
+                   help=f"file of cell base names, one a line (default: the study's six cells, {study}, "
+                        "shipped with tracepi)")
+    m.add_argument("--vdd-step", default="50m", type=_step, metavar="VOLTS", help="supply step above 0 V (default: 50m)")
+    m.add_argument("--jobs", type=_workers, default=cores, metavar="N", help=jobs_help)
+    m.add_argument("--build", default="build", metavar="FOLDER", help=build_help)
+    m.set_defaults(fn=cmd_minvdd)
+
+    g = commands.add_parser("merge", help="merge the published cells into one library per flavour, corner, step "
+                                          "and threshold set")
+    g.add_argument("--build", default="build", metavar="FOLDER", help=build_help)
+    g.set_defaults(fn=cmd_merge)
+    return top
+
+
+def main(argv=None) -> int:
+    argv = sys.argv[1:] if argv is None else list(argv)
     try:
-        return a.fn(a)
-    except (kit.KitError, LibertyError, ValueError) as e:
+        a = parser().parse_args(argv)
+    except UsageError as e:
         print(f"tracepi: {e}", file=sys.stderr)
         return 2
+    a.command = shlex.join(["tracepi", *argv])
+    try:
+        return a.fn(a)
+    except (UsageError, kit.KitError, LibertyError, ValueError) as e:
+        print(f"tracepi: {e}", file=sys.stderr)
+        return 2
+    except KeyboardInterrupt:
+        count = cache_entries(a.build)
+        print(f"tracepi: interrupted; nothing was published; {Path(a.build) / 'cache'} holds {count} "
+              f"{'entry' if count == 1 else 'entries'}, kept for the next run", file=sys.stderr)
+        return INTERRUPTED
 
 
 if __name__ == "__main__":

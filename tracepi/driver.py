@@ -59,10 +59,6 @@ def shape_from_edge(t, v, vdd: float, rising: bool, thr: measure.Thresholds, aft
     return Shape(lv, tau, sl)
 
 
-def shape_text(shape: Shape) -> str:
-    return ", ".join(sig5(x) for x in shape.tau)
-
-
 def pwl_pairs(rise: Shape, fall: Shape, slew: float, derate: float, vdd: float, t_rise: float,
               t_fall: float) -> list[tuple[float, float]]:
     """A rising edge starting at t_rise then a falling edge starting at t_fall, each the driver's

@@ -1,12 +1,13 @@
 """Jobs: one ngspice session each, run by a worker in its own run folder (architecture, section 7).
 
-A job is a plain dict (so that it crosses process boundaries and its measurement parameters enter
-the cache key). Each job writes its deck from a template, looks it up in the cache, runs ngspice on a
-miss, measures every point, and returns one record a point. A point that cannot be measured carries
-an `error` naming it; nothing is filled in.
+A job is a plain dict of JSON values (so that it crosses process boundaries and every value of it
+enters the cache key). Each job writes its deck from a template, looks it up in the cache, runs
+ngspice on a miss, measures every point, and returns one record a point. A point that cannot be
+measured carries an `error` naming it; nothing is filled in.
 """
 from __future__ import annotations
 
+import hashlib
 import json
 import os
 import re
@@ -23,18 +24,18 @@ RELTOL = "1e-4"
 # Transients use ngspice's default trapezoidal integration with trtol=1: with method=gear a point of
 # BUFx4_ASAP7_75t_R (slew 320 ps, 184 fF) had not finished after 120 s, stuck at femtosecond steps; with
 # the default trtol=7 its output slew moved 1.7% against trtol=1 (probe, this machine, ngspice 45).
-# DC runs for truth and leakage (section 8, DR11). The architecture asks reltol=1e-7 and abstol=1e-15;
-# in ngspice 45 those operating points do not converge on these netlists (BUFx4_ASAP7_75t_R at 0.7 V,
-# AOI22xp5 at 0.45 V, FAx1 at 0.7 V: gmin and source stepping fail, then a transient op crawls). On the
-# netlist with its micro-ohm resistors raised (kit.cell_netlist), ngspice's own tolerances converge on
-# every vector of FAx1, and leakage is summed from the VSS side (see dc_job), so that the rounding of the
-# VDD source's current does not enter it; the comparison with a second simulation is a test.
+# DC runs for truth and leakage use ngspice's default tolerances, because reltol=1e-7 with
+# abstol=1e-15 fails on 7 of AOI22xp5_ASAP7_75t_R's 16 vectors at 0.45 V and on 6 of FAx1's 8 at 0.7 V.
+# An abstol of 1 pA still meets the 1 pW leakage bound: against a second run at abstol=1e-15, the
+# leakage of every vector of the six study cells (R, TT, 0.70 V) and of BUFx4 (SS, 0.63 V, 100 C) moved
+# by at most 0.13 pW (MAJIxp5); a second run at gmin=1e-15 instead moved it by at most 0.18 pW (FAx1).
 DC_OPTIONS = {"reltol": "1e-3", "abstol": "1e-12", "gmin": "1e-12"}
 HOLD_DOUBLINGS = 4          # doublings of the settling time before a point fails
 STEP_QUARTERINGS = 2        # quarterings of the largest step after ngspice failed to converge
 # ngspice's own word that a transient could not be solved: the point is run again with a finer step
 NO_CONVERGENCE = re.compile(r"Timestep too small|tran simulation\(s\) aborted", re.IGNORECASE)
 SETTLE = 0.02               # output within 2% of its rail before the next edge and at the end
+INPUT_SETTLE = 1e-3         # a pin-capacitance input within 0.1% of its rail at the end of each swing
 T0 = 5e-12                  # the first edge starts here
 
 
@@ -66,45 +67,104 @@ def _pwl(pairs) -> str:
     return " ".join(f"{t:.6e} {v:.6g}" for t, v in pairs)
 
 
-def _session(job: dict, folder: Path, name: str, text: str, includes: list[Path], npoints: int,
-             measure_fn) -> tuple[list, bool]:
-    """Run (or fetch from the cache) one session and measure its points with measure_fn(k, point)."""
-    c = cache_mod.Cache(Path(job["build"]) / "cache")
-    measured_with = json.dumps({"thr": job.get("thr"), "code": _CODE}, sort_keys=True)
-    key = cache_mod.key(text + "\n* measured with: " + measured_with, [str(p) for p in includes],
-                        spice.ngspice_version())
-    hit = c.get(key)
+def _word(rising: bool) -> str:
+    return "rise" if rising else "fall"
+
+
+def _label(job: dict, point: dict, what: str) -> str:
+    """A point's name in an error: cell, what is measured, supply, side state, slew and load."""
+    side = " ".join(f"{p}={b}" for p, b in job["states"][point["state"]].items()) or "no side inputs"
+    return (f"{job['cell']} {what} {job['flavour']} {job['corner']} {job['vdd']:g} V"
+            f" ({side}, slew {point['slew'] * 1e12:.5g} ps, load {point['load'] * 1e15:.5g} fF)")
+
+
+# ---------------------------------------------------------------- sessions, cache and waveforms
+
+class NoSwitch(measure.MeasureError):
+    """An output that never completed its edge after its input did. Once its window has been doubled
+    the counted times, it is the one failure of a point that may set a floor."""
+
+
+class WaveFileError(measure.MeasureError):
+    """A waveform file that ngspice did not write or that does not parse."""
+
+
+def code_digest(paths) -> str:
+    """SHA-256 over the bytes of the given files, each preceded by its length."""
+    digest = hashlib.sha256()
+    for path in paths:
+        data = Path(path).read_bytes()
+        digest.update(len(data).to_bytes(8, "big"))
+        digest.update(data)
+    return digest.hexdigest()
+
+
+# the code that writes, runs, judges and measures a session
+MEASURING_CODE = [Path(m.__file__) for m in (measure, drv, spice, kit)] + [Path(__file__)]
+_CODE = code_digest(MEASURING_CODE)
+
+
+def session_key(job: dict, text: str, includes: list) -> str:
+    """The cache key of one session: its deck, the files it includes, the ngspice version, the
+    measuring code and every value of the job but its build folder (the measurement reads the
+    thresholds, senses, states, static power and points from the job, not from the deck)."""
+    measured_with = json.dumps({"job": {k: v for k, v in job.items() if k != "build"}, "code": _CODE},
+                               sort_keys=True)
+    return cache_mod.key(text + "\n* measured with: " + measured_with, [str(p) for p in includes],
+                         spice.ngspice_version())
+
+
+def _session(job: dict, folder: Path, name: str, text: str, includes: list[Path], labels: list[str],
+             measure_fn) -> list[dict]:
+    """Run (or fetch from the cache) one session and measure its points, one record a point:
+    measure_fn(k, point) measures point k, and labels[k] names it in an error."""
+    store = cache_mod.Cache(Path(job["build"]) / "cache")
+    key = session_key(job, text, includes)
+    hit = store.get(key)
     if hit is not None:
-        return [dict(r, cached=True) for r in hit["points"]], True
+        return [dict(r, cached=True) for r in hit["points"]]
     # each session keeps its own deck and log in the worker's folder until the next sweep
     t0 = time.perf_counter()
-    points, _log = spice.run(folder, text, npoints, f"{name}_{key[:8]}")
-    share = (time.perf_counter() - t0) / max(1, npoints)
-    out = []
-    for k, p in enumerate(points):
-        if not p.ok:
-            out.append({"error": "; ".join(p.errors)})
+    points, _log = spice.run(folder, text, len(labels), f"{name}_{key[:8]}")
+    share = (time.perf_counter() - t0) / max(1, len(labels))
+
+    # A measurement's verdict on a waveform is as repeatable as the waveform and is kept, and so is
+    # ngspice's own refusal of a point; a session with an unparsed line, a missing point (a crash) or
+    # a waveform file that did not parse is never kept, so that it runs again.
+    keep = all(p.ok or all(NO_CONVERGENCE.search(e) or e.startswith("ngspice: ") for e in p.errors)
+               for p in points)
+    records = []
+    for k, point in enumerate(points):
+        if not point.ok:
+            records.append({"error": f"{labels[k]}: {'; '.join(point.errors)}"})
             continue
         try:
-            out.append(measure_fn(k, p))
+            records.append(measure_fn(k, point))
+        except NoSwitch as e:
+            records.append({"error": f"{labels[k]}: {e}", "no_switch": True})
         except measure.MeasureError as e:
-            out.append({"error": str(e), "retry": getattr(e, "retry", False)})
-    # A measurement's verdict on a waveform is as repeatable as the waveform and is kept, and so is
-    # ngspice's own refusal of a point; a session with an unparsed line or a missing point (a crash)
-    # is never kept, so that it runs again.
-    if all(p.ok or all(NO_CONVERGENCE.search(e) or e.startswith("ngspice: ") for e in p.errors)
-           for p in points):
-        c.put(key, {"points": out})
-    return [dict(r, cached=False, ngspice_s=share) for r in out], False
+            records.append({"error": f"{labels[k]}: {e}"})
+            keep = keep and not isinstance(e, WaveFileError)
+    if keep:
+        store.put(key, {"points": records})
+    return [dict(r, cached=False, ngspice_s=share) for r in records]
 
 
-def _wave(folder: Path, name: str, tstop: float | None = None):
-    """A point's waveform; a transient that stopped short of tstop is a failed point."""
+def _wave(folder: Path, name: str, columns: int, tstop: float | None = None):
+    """A point's waveform: time and columns - 1 vectors. A transient that stopped short of tstop is a
+    failed point."""
     path = folder / name
     if not path.is_file():
-        raise measure.MeasureError(f"{name}: waveform file not written")
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    path.unlink()
+        raise WaveFileError(f"{path}: waveform file not written")
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as e:
+        raise WaveFileError(f"{path}: waveform file does not parse: {e}") from None
+    finally:
+        path.unlink()
+    if data.shape[0] < 2 or data.shape[1] != columns:
+        raise WaveFileError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns, expected at least 2"
+                            f" rows of {columns}")
     if tstop is not None:
         if data[-1, 0] < tstop * (1 - 1e-6):
             raise measure.MeasureError(f"{name}: transient stopped at {data[-1, 0]:.4g} s, short of {tstop:.4g} s")
@@ -112,52 +172,55 @@ def _wave(folder: Path, name: str, tstop: float | None = None):
     return data
 
 
-# The measuring code is part of what a cached result depends on.
-_CODE = __import__("hashlib").sha256(b"".join(
-    Path(m.__file__).read_bytes() for m in (measure, drv)) + Path(__file__).read_bytes()).hexdigest()
-
-
-class Retry(measure.MeasureError):
-    retry = True
-
-
 # ---------------------------------------------------------------- driver
 
+def driver_shapes(t, vramp, vpin, vdd: float, thr: measure.Thresholds, t_fall: float) -> dict:
+    """The pin's rising and falling shapes from one driver run. A ramp that never crossed half the
+    supply is a tool failure; a pin that never completed its edge after the ramp did does not switch."""
+    for rising, a, b in ((True, T0, t_fall), (False, t_fall, np.inf)):
+        try:
+            measure.crossing(t, vramp, 0.5 * vdd, rising, a, b)
+        except measure.NoCrossing as e:
+            raise measure.MeasureError(f"ramp {_word(rising)}: the stimulus did not take effect, {e}") from None
+    try:
+        rise = drv.shape_from_edge(t, vpin, vdd, True, thr, T0)
+        fall = drv.shape_from_edge(t, vpin, vdd, False, thr, t_fall)
+    except measure.NoCrossing as e:
+        raise NoSwitch(f"the pin did not complete its edge after the ramp, {e}") from None
+    return {"rise": {"tau": rise.tau, "slew": rise.slew, "levels": rise.levels},
+            "fall": {"tau": fall.tau, "slew": fall.slew, "levels": fall.levels}}
+
+
 def driver_job(job: dict) -> dict:
-    """The pin's rising and falling shape behind two INVx1 at one supply."""
+    """The pin's rising and falling shape behind two INVx1 at one supply, the window doubled (at most
+    MAX_DOUBLINGS times) while the pin does not complete its edges."""
     folder = run_folder(job["build"])
     inv = kit.full_name("INVx1", job["flavour"])
     if kit.subckt_ports(job["flavour"], inv) != ["VSS", "VDD", "A", "Y"]:
         raise kit.KitError(f"{inv}: ports are not VSS VDD A Y as the driver deck expects")
     net = _netlist_copy(folder, job["flavour"], inv)
+    includes = [kit.model_path(job["corner"]), kit.osdi_path(), net]
     vdd, thr = job["vdd"], measure.Thresholds(**job["thr"])
+    label = f"driver {inv} {job['corner']} {vdd:g} V"
     hold = 200e-12
     for _ in range(drv.MAX_DOUBLINGS + 1):
         t_fall = T0 + drv.RAMP + hold
         tstop = t_fall + drv.RAMP + hold
         pwl = _pwl([(0, 0), (T0, 0), (T0 + drv.RAMP, vdd), (t_fall, vdd), (t_fall + drv.RAMP, 0)])
         text = spice.fill(spice.template("driver.sp"), dict(
-            title=f"{inv} {job['corner']} {vdd:g} V", models=kit.model_path(job["corner"]), netlist=net.name,
+            title=f"{inv} {job['corner']} {vdd:g} V", models=includes[0], netlist=net.name,
             temp=job["temp"], reltol=RELTOL, vdd=f"{vdd:g}", pwl=pwl, inv=inv, tstep="0.1p",
             tstop=f"{tstop:.6e}", tmax=f"{max(0.2e-12, hold / 1000):.4e}", wave="driver.dat"))
 
-        def meas(k, p):
-            d = _wave(folder, "driver.dat")
-            t, v = d[:, 0], d[:, 2]
-            try:
-                rise = drv.shape_from_edge(t, v, vdd, True, thr, T0)
-                fall = drv.shape_from_edge(t, v, vdd, False, thr, t_fall)
-            except measure.MeasureError as e:
-                raise Retry(str(e))
-            return {"rise": {"tau": rise.tau, "slew": rise.slew, "levels": rise.levels},
-                    "fall": {"tau": fall.tau, "slew": fall.slew, "levels": fall.levels}}
-        res, _ = _session(job, folder, "driver", text, [kit.model_path(job["corner"]), kit.osdi_path(), net], 1, meas)
-        if "error" not in res[0]:
-            return res[0]
-        if not res[0].get("retry"):
-            break
+        def meas(k, point, t_fall=t_fall, tstop=float(f"{tstop:.6e}")):
+            d = _wave(folder, "driver.dat", 3, tstop)
+            return driver_shapes(d[:, 0], d[:, 1], d[:, 2], vdd, thr, t_fall)
+        record = _session(job, folder, "driver", text, includes, [label], meas)[0]
+        if not record.get("no_switch"):
+            return record
         hold *= 2
-    return {"error": f"driver {inv} {job['corner']} {vdd:g} V: {res[0]['error']}", "retry": bool(res[0].get("retry"))}
+    record["error"] += f" (after {drv.MAX_DOUBLINGS} doublings of the window)"
+    return record
 
 
 # ---------------------------------------------------------------- DC truth and leakage
@@ -177,6 +240,8 @@ def dc_job(job: dict) -> list[dict]:
         title=f"{cell} {job['corner']} {vdd:g} V", models=kit.model_path(job["corner"]), netlist=net.name,
         temp=job["temp"], **DC_OPTIONS, vdd=f"{vdd:g}",
         sources="\n".join(_source(p, 0) for p in inputs), ports=_ports_line(job["ports"]), cell=cell), points)
+    labels = [f"{cell} {job['flavour']} {job['corner']} {vdd:g} V vector "
+              + " ".join(f"{p}={b}" for p, b in zip(inputs, vec)) for vec in job["vectors"]]
 
     def meas(k, p):
         vec = job["vectors"][k]
@@ -186,15 +251,14 @@ def dc_job(job: dict) -> list[dict]:
             i_in = [(b * vdd, vals[f"i(v{q.lower()})"]) for q, b in zip(inputs, vec)]
             i_vss = vals["i(vss)"]
         except KeyError as e:
-            raise measure.MeasureError(f"{cell} vector {vec}: ngspice printed no {e}")
+            raise measure.MeasureError(f"ngspice printed no {e}")
         # VDD's current is the sum of the others (Kirchhoff), taken from VSS and the inputs: the VDD
         # source's own current carries the rounding of the supply net's small resistors
         i_vdd = -(i_vss + sum(i for _, i in i_in))
         return {"vector": list(vec), "volts": outs, "leakage_w": measure.leakage_power([(vdd, i_vdd)] + i_in),
                 "vdd_static_w": -vdd * i_vdd, "supply_balance_a": vals["i(vdd)"] - i_vdd}
-    res, _ = _session(job, folder, "truth", text, [kit.model_path(job["corner"]), kit.osdi_path(), net],
-                      len(points), meas)
-    return res
+    return _session(job, folder, "truth", text, [kit.model_path(job["corner"]), kit.osdi_path(), net],
+                    labels, meas)
 
 
 # ---------------------------------------------------------------- transient arcs
@@ -211,7 +275,7 @@ def _timing(job: dict, slew: float, load: float, hold: float, fine: float = 1.0)
     # The largest step: a twentieth of the slower of the input edge and the expected output, never
     # under 0.2 ps. A probe on BUFx4_ASAP7_75t_R (slew 160 ps, 23 fF) moved delays by under 0.1%
     # between this and a quarter of it.
-    tmax = max(0.2e-12, max(slew, est) / 20) / fine
+    tmax = max(0.2e-12, max(slew, est) / 20) / fine / job.get("step_scale", 1.0)
     pairs = drv.pwl_pairs(rise, fall, slew, derate, job["vdd"], T0, t_fall)
     return {"t_fall": t_fall, "tstop": tstop, "tmax": tmax, "pwl": _pwl(pairs)}
 
@@ -222,102 +286,158 @@ def _edges(job, state):
     return [(True, pos), (False, not pos)]
 
 
+def _edge_delay(t, vin, vout, vdd: float, in_rise: bool, out_rise: bool, thr: measure.Thresholds,
+                a: float, b: float) -> float:
+    """The delay of one edge in the window (a, b). An input that never crossed its threshold is a
+    tool failure (the stimulus did not take effect); an output that never crossed its own does not
+    switch."""
+    level = (thr.input_rise if in_rise else thr.input_fall) * vdd
+    try:
+        measure.crossing(t, vin, level, in_rise, a, b)
+    except measure.NoCrossing as e:
+        raise measure.MeasureError(f"input {_word(in_rise)}: the stimulus did not take effect, {e}") from None
+    try:
+        return measure.delay(t, vin, vout, vdd, in_rise, out_rise, thr, a, b)
+    except measure.NoCrossing as e:
+        raise NoSwitch(f"output {_word(out_rise)}: {e}") from None
+
+
+def _output_slew(t, vout, vdd: float, out_rise: bool, thr: measure.Thresholds, a: float, b: float) -> float:
+    try:
+        return measure.slew(t, vout, vdd, out_rise, thr, a, b)
+    except measure.NoCrossing as e:
+        raise NoSwitch(f"output {_word(out_rise)}: {e}") from None
+
+
+def _internal_energy(job: dict, point: dict, t, vout, ivdd, in_rise: bool, out_rise: bool,
+                     a: float, b: float) -> float:
+    """rise_power or fall_power of one edge over its window (a, b) (J)."""
+    vdd, thr = job["vdd"], measure.Thresholds(**job["thr"])
+    e_supply = measure.supply_energy(t, ivdd, vdd, a, b)
+    t_switch = measure.crossing(t, vout, (thr.output_rise if out_rise else thr.output_fall) * vdd, out_rise, a, b)
+    if "static" in job:
+        # the VDD source's static power in the states before and after the edge, from the
+        # DC runs: the supply current at the window's end still carries the tail of the edge
+        # (BUFx4 at SS, 100 C: 4.6 uW there against 3.4 nW of leakage)
+        side = job["states"][point["state"]]
+        vec = lambda bit: "".join(str(bit if q == job["pin"] else side[q]) for q in job["inputs"])
+        p0, p1 = job["static"][vec(0 if in_rise else 1)], job["static"][vec(1 if in_rise else 0)]
+    else:
+        # a job without DC runs (the benchmark, synthetic cells in the tests): the supply's
+        # own current at the two ends of the window
+        p0, p1 = -vdd * float(np.interp(a, t, ivdd)), -vdd * float(np.interp(b, t, ivdd))
+    leak = measure.static_power(p0, p1, a, t_switch, b)
+    return measure.internal_energy(e_supply, leak, b - a, point["load"], vdd, out_rise)
+
+
+def arc_point(job: dict, point: dict, t, vin, vout, ivdd, t_fall: float, tstop: float) -> dict:
+    """Both edges of one point measured on its waveforms: delay, transition and internal energy.
+    An output that does not cross its thresholds, or is not within SETTLE of its rail at the end of
+    its window, raises NoSwitch; anything else that cannot be measured raises MeasureError."""
+    vdd, thr = job["vdd"], measure.Thresholds(**job["thr"])
+    record = {}
+    windows = [(T0 * 0.5, t_fall), (t_fall, tstop)]
+    for (in_rise, out_rise), (a, b) in zip(_edges(job, point["state"]), windows):
+        delay = _edge_delay(t, vin, vout, vdd, in_rise, out_rise, thr, a, b)
+        transition = _output_slew(t, vout, vdd, out_rise, thr, a, b)
+        if not measure.settled(t, vout, vdd, out_rise, b, SETTLE):
+            raise NoSwitch(f"output {_word(out_rise)}: not within {SETTLE:.0%} of its rail by {b:.4g} s")
+        energy = _internal_energy(job, point, t, vout, ivdd, in_rise, out_rise, a, b)
+        record[_word(out_rise)] = {"delay": delay, "transition": transition, "energy": energy}
+    return record
+
+
+def _arc_plan(job: dict, idx: int, doublings: int, quarterings: int) -> dict:
+    """The deck values of one point, its window doubled and its largest step quartered as counted."""
+    point = job["points"][idx]
+    tm = _timing(job, point["slew"], point["load"], 2.0 ** doublings, 4.0 ** quarterings)
+    side = "\n".join(f"alter v{p.lower()} dc = {b * job['vdd']:g}" for p, b in job["states"][point["state"]].items())
+    return dict(pwl=tm["pwl"], side=side, cload=f"{point['load']:.6e}", tstep=f"{tm['tmax']:.4e}",
+                tstop=f"{tm['tstop']:.6e}", tmax=f"{tm['tmax']:.4e}", wave=f"p{idx}.dat",
+                pin=job["pin"].lower(), out=job["out"].lower(), _t_fall=tm["t_fall"], _idx=idx)
+
+
+def _arc_deck(job: dict, net: Path, plan: list[dict]) -> str:
+    pin, out = job["pin"], job["out"]
+    sources = [_source(p, 0) for p in job["inputs"] if p != pin] + [f"V{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)"]
+    return spice.deck("arc", dict(
+        title=f"{job['cell']} {pin}->{out} {job['flavour']} {job['corner']} {job['vdd']:g} V",
+        models=kit.model_path(job["corner"]), netlist=net.name, temp=job["temp"],
+        reltol=job.get("reltol", RELTOL), vdd=f"{job['vdd']:g}", sources="\n".join(sources),
+        ports=_ports_line(job["ports"]), cell=job["cell"], pin=pin.lower(), out=out.lower()),
+        [{k: v for k, v in p.items() if not k.startswith("_")} for p in plan])
+
+
 def arc_job(job: dict) -> list[dict]:
-    """All points of one input/output pair: each point a (side state, slew, load), both edges."""
+    """All points of one input/output pair: each point a (side state, slew, load), both edges. A point
+    whose output does not switch has its window doubled, at most HOLD_DOUBLINGS times; one that ngspice
+    could not solve has its largest step quartered, at most STEP_QUARTERINGS times."""
     folder = run_folder(job["build"])
-    cell, pin, out, vdd = job["cell"], job["pin"], job["out"], job["vdd"]
-    net = _netlist_copy(folder, job["flavour"], cell)
-    thr = measure.Thresholds(**job["thr"])
+    net = _netlist_copy(folder, job["flavour"], job["cell"])
     includes = [kit.model_path(job["corner"]), kit.osdi_path(), net]
     results: list = [None] * len(job["points"])
     todo = list(range(len(job["points"])))
     doublings = {idx: 0 for idx in todo}     # of the settling window, for an output still moving
     quarterings = {idx: 0 for idx in todo}   # of the largest step, for a point ngspice could not solve
-    for _round in range(HOLD_DOUBLINGS + STEP_QUARTERINGS + 1):
-        plan = []
-        for idx in todo:
-            pt = job["points"][idx]
-            tm = _timing(job, pt["slew"], pt["load"], 2.0 ** doublings[idx], 4.0 ** quarterings[idx])
-            side = "\n".join(f"alter v{p.lower()} dc = {b * vdd:g}" for p, b in job["states"][pt["state"]].items())
-            plan.append(dict(pwl=tm["pwl"], side=side, cload=f"{pt['load']:.6e}", tstep=f"{tm['tmax']:.4e}",
-                             tstop=f"{tm['tstop']:.6e}", tmax=f"{tm['tmax']:.4e}", wave=f"p{idx}.dat",
-                             pin=pin.lower(), out=out.lower(), _tm=tm, _idx=idx))
-        srcs = [_source(p, 0) for p in job["inputs"] if p != pin]
-        srcs.append(f"V{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)")
-        text = spice.deck("arc", dict(
-            title=f"{cell} {pin}->{out} {job['flavour']} {job['corner']} {vdd:g} V", models=includes[0],
-            netlist=net.name, temp=job["temp"], reltol=job.get("reltol", RELTOL), vdd=f"{vdd:g}",
-            sources="\n".join(srcs), ports=_ports_line(job["ports"]), cell=cell, pin=pin.lower(), out=out.lower()),
-            [{k: v for k, v in p.items() if not k.startswith("_")} for p in plan])
+    while todo:
+        plan = [_arc_plan(job, idx, doublings[idx], quarterings[idx]) for idx in todo]
 
-        def meas(k, p, plan=plan):
-            tm, idx = plan[k]["_tm"], plan[k]["_idx"]
-            pt = job["points"][idx]
-            d = _wave(folder, f"p{idx}.dat", float(plan[k]["tstop"]))
-            t, vin, vout, ivdd = d[:, 0], d[:, 1], d[:, 2], d[:, 3]
-            rec = {}
-            windows = [(T0 * 0.5, tm["t_fall"]), (tm["t_fall"], float(plan[k]["tstop"]))]
-            for (in_rise, out_rise), (a, b) in zip(_edges(job, pt["state"]), windows):
-                try:
-                    dl = measure.delay(t, vin, vout, vdd, in_rise, out_rise, thr, a, b)
-                    sl = measure.slew(t, vout, vdd, out_rise, thr, a, b)
-                except measure.MeasureError as e:
-                    if "no " in str(e) and "crossing" in str(e):
-                        raise Retry(f"point {idx}: {e}")
-                    raise
-                if not measure.settled(t, vout, vdd, out_rise, b, SETTLE):
-                    raise Retry(f"point {idx}: output not within {SETTLE:.0%} of its rail by {b:.4g} s")
-                e_sup = measure.supply_energy(t, ivdd, vdd, a, b)
-                t_switch = measure.crossing(t, vout, (thr.output_rise if out_rise else thr.output_fall) * vdd,
-                                            out_rise, a, b)
-                if "static" in job:
-                    # the VDD source's static power in the states before and after the edge, from the
-                    # DC runs: the supply current at the window's end still carries the tail of the edge
-                    # (BUFx4 at SS, 100 C: 4.6 uW there against 3.4 nW of leakage)
-                    side = job["states"][pt["state"]]
-                    vec = lambda bit: "".join(str(bit if q == pin else side[q]) for q in job["inputs"])
-                    p0, p1 = job["static"][vec(0 if in_rise else 1)], job["static"][vec(1 if in_rise else 0)]
-                else:
-                    # a job without DC runs (the benchmark, synthetic cells in the tests): the supply's
-                    # own current at the two ends of the window
-                    p0, p1 = -vdd * float(np.interp(a, t, ivdd)), -vdd * float(np.interp(b, t, ivdd))
-                leak = measure.static_power(p0, p1, a, t_switch, b)
-                e_int = measure.internal_energy(e_sup, leak, b - a, pt["load"], vdd, out_rise)
-                rec["rise" if out_rise else "fall"] = {"delay": dl, "transition": sl, "energy": e_int}
-            return rec
-        res, _ = _session(job, folder, f"arc_{pin}_{out}", text, includes, len(plan), meas)
-        again = []
-        for k, r in enumerate(res):
-            idx = plan[k]["_idx"]
-            results[idx] = r
-            if "error" in r and r.get("retry") and doublings[idx] < HOLD_DOUBLINGS:
-                doublings[idx] += 1
-                again.append(idx)
-            elif "error" in r and NO_CONVERGENCE.search(r["error"]) and quarterings[idx] < STEP_QUARTERINGS:
+        def meas(k, point, plan=plan):
+            p = plan[k]
+            tstop = float(p["tstop"])
+            d = _wave(folder, p["wave"], 4, tstop)
+            return arc_point(job, job["points"][p["_idx"]], d[:, 0], d[:, 1], d[:, 2], d[:, 3], p["_t_fall"], tstop)
+        labels = [_label(job, job["points"][p["_idx"]], f"{job['pin']}->{job['out']} point {p['_idx']}") for p in plan]
+        records = _session(job, folder, f"arc_{job['pin']}_{job['out']}", _arc_deck(job, net, plan), includes,
+                           labels, meas)
+
+        todo = []
+        for p, record in zip(plan, records):
+            idx = p["_idx"]
+            results[idx] = record
+            if record.get("no_switch"):
+                if doublings[idx] < HOLD_DOUBLINGS:
+                    doublings[idx] += 1
+                    todo.append(idx)
+            elif "error" in record and NO_CONVERGENCE.search(record["error"]) and quarterings[idx] < STEP_QUARTERINGS:
                 quarterings[idx] += 1
-                again.append(idx)
-        todo = again
-        if not todo:
-            break
-    for idx, r in enumerate(results):
-        if "error" in r:
-            r["error"] += (f" (after {doublings[idx]} doublings of the window and {quarterings[idx]}"
-                           " quarterings of the largest step)")
+                todo.append(idx)
+    for idx, record in enumerate(results):
+        if "error" in record:
+            record["error"] += (f" (after {doublings[idx]} doublings of the window and {quarterings[idx]}"
+                                " quarterings of the largest step)")
     return results
 
 
 # ---------------------------------------------------------------- pin capacitance
 
-def _one_point(job: dict, folder: Path, name: str, includes: list, deck_for, measure_for) -> dict:
-    """A one-point session, its settling window doubled (at most HOLD_DOUBLINGS times) while the
-    measurement raises Retry. deck_for(tm) writes the deck for the timing tm; measure_for(tm) measures."""
-    pt = job["point"]
+def _one_point(job: dict, folder: Path, name: str, includes: list, label: str, deck_for, measure_for) -> dict:
+    """A one-point session, its settling window doubled (at most HOLD_DOUBLINGS times) while its output
+    does not switch. deck_for(tm) writes the deck for the timing tm; measure_for(tm) measures."""
+    point = job["point"]
     for n in range(HOLD_DOUBLINGS + 1):
-        tm = _timing(job, pt["slew"], pt["load"], 2.0 ** n)
-        res, _ = _session(job, folder, name, deck_for(tm), includes, 1, lambda k, p, tm=tm: measure_for(tm))
-        if "error" not in res[0] or not res[0].get("retry"):
-            break
-    return res[0]
+        tm = _timing(job, point["slew"], point["load"], 2.0 ** n)
+        record = _session(job, folder, name, deck_for(tm), includes, [label],
+                          lambda k, p, tm=tm: measure_for(tm))[0]
+        if not record.get("no_switch"):
+            return record
+    record["error"] += f" (after {HOLD_DOUBLINGS} doublings of the window)"
+    return record
+
+
+def pincap_point(t, vin, iin, vdd: float, t_fall: float, tstop: float) -> dict:
+    """rise_capacitance and fall_capacitance (F) from one point's waveforms: the charge drawn from the
+    input source over each swing, less the gate's static current, divided by the swing."""
+    record = {}
+    for edge, (a, b), rising in (("rise", (T0 * 0.5, t_fall), True), ("fall", (t_fall, tstop), False)):
+        if not measure.settled(t, vin, vdd, rising, b, INPUT_SETTLE):
+            raise measure.MeasureError(f"input {edge}: not within {INPUT_SETTLE:.1%} of its rail by {b:.4g} s")
+        i0, i1 = float(np.interp(a, t, iin)), float(np.interp(b, t, iin))
+        q = measure.integral(t, iin, a, b) - (i0 + i1) / 2 * (b - a)
+        record[edge] = abs(q) / vdd
+        if not record[edge] > 0:
+            raise measure.MeasureError(f"input {edge}: no charge drawn")
+    return record
 
 
 def pincap_job(job: dict) -> dict:
@@ -326,8 +446,8 @@ def pincap_job(job: dict) -> dict:
     cell, pin, out, vdd = job["cell"], job["pin"], job["out"], job["vdd"]
     net = _netlist_copy(folder, job["flavour"], cell)
     includes = [kit.model_path(job["corner"]), kit.osdi_path(), net]
-    pt = job["point"]
-    side = "\n".join(f"alter v{p.lower()} dc = {b * vdd:g}" for p, b in job["states"][pt["state"]].items())
+    point = job["point"]
+    side = "\n".join(f"alter v{p.lower()} dc = {b * vdd:g}" for p, b in job["states"][point["state"]].items())
     srcs = [_source(p, 0) for p in job["inputs"] if p != pin] + [f"V{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)"]
 
     def deck_for(tm):
@@ -335,28 +455,30 @@ def pincap_job(job: dict) -> dict:
             title=f"{cell} {pin} {job['flavour']} {job['corner']} {vdd:g} V", models=includes[0],
             netlist=net.name, temp=job["temp"], reltol=RELTOL, vdd=f"{vdd:g}", sources="\n".join(srcs),
             ports=_ports_line(job["ports"]), cell=cell, pin=pin.lower(), out=out.lower(),
-            cload=f"{pt['load']:.6e}"),
+            cload=f"{point['load']:.6e}"),
             [dict(pwl=tm["pwl"], side=side, tstep=f"{tm['tmax']:.4e}", tstop=f"{tm['tstop']:.6e}",
                   tmax=f"{tm['tmax']:.4e}", wave="pincap.dat", pin=pin.lower(), out=out.lower())])
 
     def measure_for(tm):
         tstop = float(f"{tm['tstop']:.6e}")
-        d = _wave(folder, "pincap.dat", tstop)
-        t, vin, iin = d[:, 0], d[:, 1], d[:, 3]
-        rec = {}
-        for name, (a, b), rising in (("rise", (T0 * 0.5, tm["t_fall"]), True), ("fall", (tm["t_fall"], tstop), False)):
-            if not measure.settled(t, vin, vdd, rising, b, 1e-3):
-                raise measure.MeasureError(f"{cell} {pin}: input did not reach its rail")
-            i0, i1 = float(np.interp(a, t, iin)), float(np.interp(b, t, iin))
-            q = measure.integral(t, iin, a, b) - (i0 + i1) / 2 * (b - a)    # less the gate's static current
-            rec[name] = abs(q) / vdd
-            if not rec[name] > 0:
-                raise measure.MeasureError(f"{cell} {pin}: no charge drawn on the {name}")
-        return rec
-    return _one_point(job, folder, f"pincap_{pin}", includes, deck_for, measure_for)
+        d = _wave(folder, "pincap.dat", 4, tstop)
+        return pincap_point(d[:, 0], d[:, 1], d[:, 3], vdd, tm["t_fall"], tstop)
+    return _one_point(job, folder, f"pincap_{pin}", includes, _label(job, point, f"{pin} pin capacitance"),
+                      deck_for, measure_for)
 
 
 # ---------------------------------------------------------------- literal inverter pair
+
+def literal_point(job: dict, point: dict, t, vin, vout, t_fall: float, tstop: float) -> dict:
+    """For each output edge of a point driven through the literal inverter pair: the pin's own slew
+    and the delay. The ramp rises first, so the pin (behind two inversions) rises first."""
+    vdd, thr = job["vdd"], measure.Thresholds(**job["thr"])
+    record = {}
+    for (in_rise, out_rise), (a, b) in zip(_edges(job, point["state"]), [(0, t_fall), (t_fall, tstop)]):
+        record[_word(out_rise)] = {"in_slew": measure.slew(t, vin, vdd, in_rise, thr, a, b),
+                                   "delay": _edge_delay(t, vin, vout, vdd, in_rise, out_rise, thr, a, b)}
+    return record
+
 
 def literal_job(job: dict) -> dict:
     """One point of an arc driven through the literal inverter pair: for each output edge, the pin's
@@ -366,32 +488,24 @@ def literal_job(job: dict) -> dict:
     inv = kit.full_name("INVx1", job["flavour"])
     net = _netlist_copy(folder, job["flavour"], cell)
     invnet = _netlist_copy(folder, job["flavour"], inv)
-    thr = measure.Thresholds(**job["thr"])
-    includes = [kit.model_path(job["corner"]), kit.osdi_path(), net, invnet]
-    pt = job["point"]
-    side = [f"V{p.lower()} {p.lower()} 0 dc {b * vdd:g}" for p, b in job["states"][pt["state"]].items()]
+    includes = [kit.model_path(job["corner"]), kit.osdi_path(), net] + ([invnet] if inv != cell else [])
+    # the driver's inverter of an INVx1 arc is the cell itself: a second include redefines it
+    inv_include = f".include {invnet.name}" if inv != cell else "* the driver's inverter is the cell above"
+    point = job["point"]
+    side = [f"V{p.lower()} {p.lower()} 0 dc {b * vdd:g}" for p, b in job["states"][point["state"]].items()]
 
     def deck_for(tm):
         pwl = _pwl([(0, 0), (T0, 0), (T0 + drv.RAMP, vdd), (tm["t_fall"], vdd), (tm["t_fall"] + drv.RAMP, 0)])
         return spice.fill(spice.template("literal.sp"), dict(
             title=f"{cell} {pin}->{out} literal driver {vdd:g} V", models=includes[0], netlist=net.name,
-            invnetlist=invnet.name, temp=job["temp"], reltol=RELTOL, vdd=f"{vdd:g}", pwl=pwl, inv=inv,
+            inv_include=inv_include, temp=job["temp"], reltol=RELTOL, vdd=f"{vdd:g}", pwl=pwl, inv=inv,
             pin=pin.lower(), out=out.lower(), sources="\n".join(side), ports=_ports_line(job["ports"]),
-            cell=cell, cload=f"{pt['load']:.6e}", tstep=f"{tm['tmax']:.4e}", tstop=f"{tm['tstop']:.6e}",
+            cell=cell, cload=f"{point['load']:.6e}", tstep=f"{tm['tmax']:.4e}", tstop=f"{tm['tstop']:.6e}",
             tmax=f"{tm['tmax']:.4e}", wave="literal.dat"))
 
     def measure_for(tm):
         tstop = float(f"{tm['tstop']:.6e}")
-        d = _wave(folder, "literal.dat", tstop)
-        t, vin, vout = d[:, 0], d[:, 1], d[:, 2]
-        rec = {}
-        # the ramp rises first, so the pin (behind two inversions) rises first
-        for (in_rise, out_rise), (a, b) in zip(_edges(job, pt["state"]), [(0, tm["t_fall"]), (tm["t_fall"], tstop)]):
-            try:
-                rec["rise" if out_rise else "fall"] = {
-                    "in_slew": measure.slew(t, vin, vdd, in_rise, thr, a, b),
-                    "delay": measure.delay(t, vin, vout, vdd, in_rise, out_rise, thr, a, b)}
-            except measure.MeasureError as e:
-                raise Retry(str(e))
-        return rec
-    return _one_point(job, folder, f"literal_{pin}", includes, deck_for, measure_for)
+        d = _wave(folder, "literal.dat", 4, tstop)
+        return literal_point(job, point, d[:, 0], d[:, 1], d[:, 2], tm["t_fall"], tstop)
+    return _one_point(job, folder, f"literal_{pin}", includes, _label(job, point, f"{pin}->{out} literal driver"),
+                      deck_for, measure_for)

@@ -15,6 +15,10 @@ class MeasureError(Exception):
     """A measurement that cannot be made: no crossing, a non-positive slew, an unsettled output."""
 
 
+class NoCrossing(MeasureError):
+    """A waveform that does not cross a level in the given direction within the given interval."""
+
+
 @dataclass(frozen=True)
 class Thresholds:
     """Fractions of the swing, as the header's *_pct_* attributes divided by 100."""
@@ -65,17 +69,28 @@ def crossing(t: np.ndarray, v: np.ndarray, level: float, rising: bool, after: fl
         tc = t[i] + (level - lo[i]) * (t[i + 1] - t[i]) / (hi[i] - lo[i])
         if after < tc < before:
             return float(tc)
-    raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:.6g} V"
-                       f" between {after:.4g} s and {before:.4g} s")
+    raise NoCrossing(f"no {'rising' if rising else 'falling'} crossing of {level:.6g} V"
+                     f" between {after:.4g} s and {before:.4g} s")
 
 
 def delay(t, vin, vout, vdd: float, in_rising: bool, out_rising: bool, thr: Thresholds,
           after: float = -np.inf, before: float = np.inf) -> float:
-    """Input crossing at input_threshold_pct_* to output crossing at output_threshold_pct_*."""
+    """Input crossing at input_threshold_pct_* to output crossing at output_threshold_pct_*.
+
+    The output crossing is the first after the input's; an output without one that crossed between
+    `after` and the input's crossing gives a negative delay, which Liberty allows (a slow input edge
+    into a fast cell)."""
     fin = thr.input_rise if in_rising else thr.input_fall
     fout = thr.output_rise if out_rising else thr.output_fall
     tin = crossing(t, vin, fin * vdd, in_rising, after, before)
-    tout = crossing(t, vout, fout * vdd, out_rising, tin, before)
+    try:
+        tout = crossing(t, vout, fout * vdd, out_rising, tin, before)
+    except NoCrossing:
+        try:
+            tout = crossing(t, vout, fout * vdd, out_rising, after, np.nextafter(tin, np.inf), last=True)
+        except NoCrossing:
+            raise NoCrossing(f"no {'rising' if out_rising else 'falling'} output crossing of {fout * vdd:.6g} V"
+                             f" between {after:.4g} s and {before:.4g} s") from None
     return tout - tin
 
 
@@ -147,17 +162,6 @@ def internal_energy(e_supply: float, leak_power: float, window: float, c_load: f
     if out_rising:
         e -= c_load * vdd * vdd
     return e
-
-
-def pin_capacitance(t, i_source, swing: float, t0: float, t1: float) -> float:
-    """Charge drawn from the input source over its swing, divided by the swing (F)."""
-    if not swing > 0:
-        raise MeasureError(f"swing {swing} V is not positive")
-    q = -integral(t, i_source, t0, t1)   # charge delivered by the source
-    c = abs(q) / swing
-    if not c > 0:
-        raise MeasureError("no charge drawn by the pin")
-    return c
 
 
 def leakage_power(volts_and_currents: list[tuple[float, float]]) -> float:

@@ -11,13 +11,13 @@ from __future__ import annotations
 
 import json
 import sys
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import arcs as arcs_mod
-from . import jobs, kit, measure
-from .liberty import header as hdr
-from .units import steps, vdd_name
+from . import jobs, kit, measure, sweep
+from . import pool as pool_mod
+from .units import lowest_step, steps, vdd_name
 
 
 class ToolFailure(Exception):
@@ -40,90 +40,81 @@ def bisect(supplies: list, works) -> tuple[float | None, float | None]:
 
 
 def probe(args: dict) -> dict:
-    """Whether one cell works at one supply: {'works': bool, 'reason': str}; raises on a tool failure."""
-    c, v, base = args["cell"], args["vdd"], args["base"]
-    dc = jobs.dc_job(dict(base, flavour=c["flavour"], vdd=v, cell=c["name"], inputs=c["inputs"],
-                          outputs=c["outputs"], ports=c["ports"], vectors=[list(x) for x in arcs_mod.vectors(len(c["inputs"]))]))
-    if any("error" in p for p in dc):
-        raise ToolFailure(f"{c['name']} {v:g} V DC: {next(p['error'] for p in dc if 'error' in p)}")
-    volts = {(tuple(p["vector"]), o): p["volts"][o] for p in dc for o in c["outputs"]}
+    """Whether one cell works at one supply: {'works': bool, 'reason': str}; raises on a tool failure.
+    Its one transient point a pin pair and state is planned as the sweep plans a grid point."""
+    cell, v, base, table0, nominal_shape = args["cell"], args["vdd"], args["base"], args["table"], args["nominal_shape"]
+    records = jobs.dc_job(sweep.dc_spec(base, cell, v))
+    if any("error" in p for p in records):
+        raise ToolFailure(f"{cell.name} {v:g} V DC: {next(p['error'] for p in records if 'error' in p)}")
     try:
-        table = arcs_mod.truth_table(c["inputs"], c["outputs"], volts, v, c["name"])
+        dc = sweep.dc_result(cell, v, records)
     except arcs_mod.ArcError as e:
         return {"works": False, "reason": f"DC: {e}"}
-    if {str(k): x for k, x in table.items()} != c["table"]:
+    if dc["table"] != table0:
         return {"works": False, "reason": "DC: truth table differs from nominal's"}
-    d = jobs.driver_job(dict(base, flavour=c["flavour"], vdd=v))
-    if "error" in d:
-        if d.get("retry"):
-            return {"works": False, "reason": f"driver does not switch: {d['error']}"}
-        raise ToolFailure(d["error"])
-    kv = (d["rise"]["slew"] + d["fall"]["slew"]) / (c["nominal_slews"])
-    shape = {e: {k: d[e][k] for k in ("levels", "tau", "slew")} for e in ("rise", "fall")}
-    slew, load = c["index_1"][3] * kv, c["index_2"][-1]
-    for pin, out, states, senses in c["pairs"]:
-        pts = [{"state": n, "slew": slew * 1e-12, "load": load * 1e-15} for n in range(len(states))]
-        r = jobs.arc_job(dict(base, flavour=c["flavour"], vdd=v, cell=c["name"], ports=c["ports"], inputs=c["inputs"],
-                              shape=shape, kv=kv, load_scale=c["index_2"][-1] / 23.04 * 1e-15, pin=pin, out=out,
-                              states=states, senses=senses, points=pts))
-        for p, x in zip(pts, r):
-            if "error" in x:
-                if x.get("retry"):
-                    return {"works": False, "reason": f"{pin}->{out} state {states[p['state']]}: {x['error']}"}
-                raise ToolFailure(f"{c['name']} {pin}->{out} {v:g} V: {x['error']}")
+    shape = jobs.driver_job(dict(base, flavour=cell.flavour, vdd=v))
+    if "error" in shape:
+        if shape.get("no_switch"):
+            return {"works": False, "reason": f"driver does not switch: {shape['error']}"}
+        raise ToolFailure(shape["error"])
+    kv = sweep.k_of(shape, nominal_shape)
+    grid = sweep.grid_of(cell, kv)
+    common = sweep.step_spec(base, cell, v, shape, kv, dc["static"])
+    for pair in cell.pairs:
+        points = [{"state": n, "slew": grid.index_1[3] * 1e-12, "load": grid.index_2[-1] * 1e-15}
+                  for n in range(len(pair.states))]
+        for point, record in zip(points, jobs.arc_job(sweep.pair_spec(common, pair, points))):
+            if "error" in record:
+                if record.get("no_switch"):
+                    return {"works": False, "reason": f"{pair.pin}->{pair.out} state {pair.states[point['state']]}: "
+                                                      f"{record['error']}"}
+                raise ToolFailure(f"{cell.name} {pair.pin}->{pair.out} {v:g} V: {record['error']}")
     return {"works": True, "reason": ""}
 
 
+def library_floor(lowest: list) -> float | None:
+    """The library floor: the highest of the cells' lowest working steps; None if a cell works at no
+    step."""
+    return None if None in lowest or not lowest else max(lowest)
+
+
 def run(flavour: str, corner: str, bases: list, vdd_step: float, workers: int, build: str) -> dict:
-    cells, base = [], None
-    for b in bases:
-        name = kit.full_name(b, flavour)
-        path = hdr.find_kit_lib(kit.lib_dir(), flavour, corner, name)
-        h = hdr.read_header(path)
-        ci = hdr.cell_index(path, name)
-        ports = kit.subckt_ports(flavour, name)
-        ins = [p for p in ports if ci.pins.get(p) == "input"]
-        outs = [p for p in ports if ci.pins.get(p) == "output"]
-        thr = measure.Thresholds.from_header(h)
-        base = {"build": str(Path(build).resolve()), "corner": corner, "temp": h.nom_temperature, "thr": dict(thr.__dict__)}
-        cells.append({"name": name, "flavour": flavour, "ports": ports, "inputs": ins, "outputs": outs,
-                      "index_1": ci.index_1, "index_2": ci.index_2, "nominal": h.nom_voltage})
-    nominal = cells[0]["nominal"]
-    supplies = steps(nominal, vdd_step, vdd_step)
-    dn = jobs.driver_job(dict(base, flavour=flavour, vdd=nominal))
-    if "error" in dn:
-        raise ToolFailure(dn["error"])
+    cells = [sweep.read_cell(flavour, corner, b) for b in bases]
+    sweep.check_headers({c.name: c for c in cells})
+    header = cells[0].header
+    thr = measure.Thresholds.from_header(header)
+    base = {"build": str(Path(build).resolve()), "corner": corner, "temp": header.nom_temperature,
+            "thr": dict(thr.__dict__)}
+    nominal = header.nom_voltage
+    supplies = steps(nominal, vdd_step, lowest_step(nominal, vdd_step))
+    nominal_shape = jobs.driver_job(dict(base, flavour=flavour, vdd=nominal))
+    if "error" in nominal_shape:
+        raise ToolFailure(nominal_shape["error"])
+    tables = {}
     for c in cells:
-        c["nominal_slews"] = dn["rise"]["slew"] + dn["fall"]["slew"]
-        dc = jobs.dc_job(dict(base, flavour=flavour, vdd=nominal, cell=c["name"], inputs=c["inputs"], outputs=c["outputs"],
-                              ports=c["ports"], vectors=[list(x) for x in arcs_mod.vectors(len(c["inputs"]))]))
-        volts = {(tuple(p["vector"]), o): p["volts"][o] for p in dc for o in c["outputs"]}
-        table = arcs_mod.truth_table(c["inputs"], c["outputs"], volts, nominal, c["name"])
-        c["table"] = {str(k): x for k, x in table.items()}
-        pairs = {}
-        for a in arcs_mod.derive_arcs(c["inputs"], c["outputs"], table):
-            p = pairs.setdefault((a.pin, a.out), ([], []))
-            p[0].extend(a.states)
-            p[1].extend([a.sense] * len(a.states))
-        c["pairs"] = [(pin, out, st, se) for (pin, out), (st, se) in pairs.items()]
+        records = jobs.dc_job(sweep.dc_spec(base, c, nominal))
+        if any("error" in p for p in records):
+            raise ToolFailure(f"{c.name} {nominal:g} V DC: {next(p['error'] for p in records if 'error' in p)}")
+        tables[c.name] = sweep.dc_result(c, nominal, records)["table"]
+        c.arcs = arcs_mod.derive_arcs(c.inputs, c.outputs, tables[c.name])
+        c.pairs = sweep.pairs_of(c.arcs)
     reasons: dict = {}
-    with ProcessPoolExecutor(max_workers=workers) as pool:
+    with pool_mod.workers(workers) as executor:
         def search(c):
             def works(v):
-                r = pool.submit(probe, {"cell": c, "vdd": v, "base": base}).result()
+                r = executor.submit(probe, {"cell": c, "vdd": v, "base": base, "table": tables[c.name],
+                                            "nominal_shape": nominal_shape}).result()
                 if not r["works"]:
-                    reasons[(c["name"], v)] = r["reason"]
+                    reasons[(c.name, v)] = r["reason"]
                 return r["works"]
             return bisect(supplies, works)
-        from concurrent.futures import ThreadPoolExecutor
         with ThreadPoolExecutor(max_workers=len(cells)) as threads:
             found = list(threads.map(search, cells))
     result = {"flavour": flavour, "corner": corner, "nominal": nominal, "cells": []}
     for c, (low, fail) in zip(cells, found):
-        result["cells"].append({"cell": c["name"], "lowest_working": low, "floor": fail,
-                                "reason": reasons.get((c["name"], fail), "no step below works or none was tried")})
-    lows = [x["lowest_working"] for x in result["cells"]]
-    result["library_floor"] = None if None in lows else max(lows)
+        result["cells"].append({"cell": c.name, "lowest_working": low, "floor": fail,
+                                "reason": reasons.get((c.name, fail), "no step below works or none was tried")})
+    result["library_floor"] = library_floor([x["lowest_working"] for x in result["cells"]])
     return result
 
 

@@ -1,17 +1,29 @@
 """Grid refinement (architecture, section 6; DR10): where a table's bilinear interpolation misses a
 direct run at the centre of a grid cell by more than half the bound of section 11, both intervals
-of that cell get their middle as a new grid point, worst cell first, as far as the cell's size
-budget allows. The sweep checks the centre of each grid cell of a band (the small loads and the
-large slews, where the tables curve most; see band()), one round.
+of that cell get their middle as a new grid point, the cell that misses by the largest share of its
+bound first, as far as the cell's size budget allows. The sweep checks the centre of each grid cell
+of a band (the small loads and the large slews, where the tables curve most; see band()), one round.
 
 The centres used here choose the grid; they are never unseen points (those are drawn at random over
 the whole grid by the sweep and are checked after refinement).
 """
 from __future__ import annotations
 
+from dataclasses import dataclass
+
+from .accuracy import bound
 from .table import lookup
 
-BOUND_PCT, BOUND_PS = 5.0, 2.0
+
+@dataclass(frozen=True)
+class Miss:
+    """A grid cell's centre off the interpolation: the error and the bound there (ps)."""
+    error: float
+    bound: float
+
+    @property
+    def share(self) -> float:
+        return self.error / self.bound
 
 
 def mid(a: float, b: float) -> float:
@@ -27,17 +39,20 @@ def band(n1: int, n2: int, width: int = 2) -> list[tuple[int, int]]:
 
 def needs_point(table_ps: float, direct_ps: float) -> bool:
     """Whether the interpolation misses by more than half of 5% or 2 ps, whichever is larger."""
-    return abs(table_ps - direct_ps) > 0.5 * max(BOUND_PCT / 100 * abs(direct_ps), BOUND_PS)
+    return abs(table_ps - direct_ps) > 0.5 * bound(direct_ps)
 
 
-def misses(index_1, index_2, values, checks) -> dict:
-    """checks: [(i, j, x1, x2, direct_ps)] at the centre of grid cell (i, j). Returns {(i, j): error
-    ps} for the cells that need points."""
-    out: dict = {}
+def misses(index_1, index_2, values, checks, found: dict | None = None) -> dict:
+    """checks: [(i, j, x1, x2, direct_ps)] at the centre of grid cell (i, j). Returns {(i, j): Miss}
+    for the cells that need points, each the largest share of its bound over the checks (and over
+    the misses already in `found`, which is updated)."""
+    out: dict = {} if found is None else found
     for i, j, x1, x2, direct in checks:
         got = lookup(index_1, index_2, values, x1, x2)
         if needs_point(got, direct):
-            out[(i, j)] = max(out.get((i, j), 0.0), abs(got - direct))
+            miss = Miss(abs(got - direct), bound(direct))
+            if (i, j) not in out or miss.share > out[(i, j)].share:
+                out[(i, j)] = miss
     return out
 
 
@@ -48,17 +63,24 @@ def point_budget(file_bytes: int, max_bytes: int, bytes_per_point: int) -> int:
     return max(0, (max_bytes - 1 - file_bytes) // bytes_per_point)
 
 
-def plan(miss: dict, budget: int) -> dict:
-    """{1: [slew intervals], 2: [load intervals]} to split, the worst cell first, each cell's two
-    intervals together, at most `budget` new index points in all."""
+def plan(found: dict, budget: int) -> dict:
+    """{1: [slew intervals], 2: [load intervals]} to split, the largest share of the bound first,
+    each cell's two intervals together, at most `budget` new index points in all."""
     out: dict = {1: set(), 2: set()}
-    for (i, j), _err in sorted(miss.items(), key=lambda kv: (-kv[1], kv[0])):
+    for (i, j), _miss in sorted(found.items(), key=lambda kv: (-kv[1].share, kv[0])):
         new = (i not in out[1]) + (j not in out[2])
         if len(out[1]) + len(out[2]) + new > budget:
             break
         out[1].add(i)
         out[2].add(j)
     return {a: sorted(ks) for a, ks in out.items() if ks}
+
+
+def unsplit_over_bound(found: dict, split: dict) -> dict:
+    """The cells whose centre misses by more than the whole bound and that the plan does not split:
+    such a cell leaves its table out at this step."""
+    return {ij: m for ij, m in found.items() if m.error > m.bound
+            and not (ij[0] in split.get(1, []) and ij[1] in split.get(2, []))}
 
 
 def refined(index: list[float], intervals: list[int]) -> list[float]:

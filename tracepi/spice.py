@@ -7,8 +7,11 @@ message. A point whose marker `point = k` never comes has failed. Nothing here i
 """
 from __future__ import annotations
 
+import ctypes
+import os
 import re
 import shutil
+import signal
 import subprocess
 from dataclasses import dataclass, field
 from functools import lru_cache
@@ -87,9 +90,7 @@ CHATTER = [re.compile(p) for p in (
     r"^Note: Starting dynamic gmin stepping$",
     r"^Note: Dynamic gmin stepping completed$",
     r"^Note: Starting true gmin stepping$",
-    r"^Note: True gmin stepping completed$",
     r"^Note: Starting source stepping$",
-    r"^Note: Source stepping completed$",
     # The kit's BSIM-CMG cards name parameters that the compiled model does not take; ngspice says so
     # once per card when it loads them. These lines are the kit's, not a failure of a point.
     r"^Warning: Model issue on line \d+ :$",
@@ -98,6 +99,14 @@ CHATTER = [re.compile(p) for p in (
 )]
 FAILURE = re.compile(r"error|fail|timestep too small|singular|converge|abort|trouble|warning",
                      re.IGNORECASE)
+# ngspice tries dynamic gmin stepping, then true gmin stepping, then source stepping: a stage that
+# fails and a later stage that completes is a converged operating point, provided the point then
+# prints its solution (a value, or a transient's data rows). FAx1_ASAP7_75t_R at FF, 0.77 V, 0 C: its
+# A=B=CI=1 vector needs source stepping, and the operating point of its SN transients true gmin.
+STEPPING_FAILED = re.compile(r"^Warning: (Dynamic gmin|True gmin) stepping failed$")
+STEPPING_COMPLETED = re.compile(r"^Note: (True gmin|Source) stepping completed$")
+LADDER = ("Dynamic gmin", "True gmin", "Source")
+SOLUTION = re.compile(r"^No\. of Data Rows : \d+$")
 
 
 @dataclass
@@ -116,6 +125,8 @@ def parse_output(text: str, npoints: int) -> list[Point]:
     points = [Point() for _ in range(npoints)]
     bucket = Point()
     seen = set()
+    gmin_failed: list = []     # (stage, line) of failed steppings not yet rescued by a later stage
+    rescued: list = []         # rescued ones still waiting for the solution
     for raw in text.splitlines():
         for line in raw.split("\r"):
             m = VALUE_LINE.match(line)
@@ -124,23 +135,57 @@ def parse_output(text: str, npoints: int) -> list[Point]:
                 if not 0 <= k < npoints or k in seen:
                     bucket.errors.append(f"unexpected marker {line.strip()!r}")
                     continue
+                bucket.errors.extend(_unrescued(gmin_failed, rescued))
+                gmin_failed, rescued = [], []
                 seen.add(k)
                 points[k] = bucket
                 bucket = Point()
             elif m:
                 bucket.values[m.group(1).lower()] = float(m.group(2))
+                rescued = []
+            elif SOLUTION.match(line):
+                rescued = []
+            elif (failed := STEPPING_FAILED.match(line)):
+                gmin_failed.append((LADDER.index(failed.group(1)), line.strip()))
+            elif (completed := STEPPING_COMPLETED.match(line)):
+                stage = LADDER.index(completed.group(1))
+                rescued += [(k, text) for k, text in gmin_failed if k < stage]
+                gmin_failed = [(k, text) for k, text in gmin_failed if k >= stage]
             elif any(c.match(line) for c in CHATTER):
                 continue
             elif FAILURE.search(line):
                 bucket.errors.append(f"ngspice: {line.strip()}")
             else:
                 bucket.errors.append(f"unparsed line: {line.strip()!r}")
+    bucket.errors.extend(_unrescued(gmin_failed, rescued))
     for k in range(npoints):
         if k not in seen:
             points[k].errors.append("no output: the session ended before this point finished")
     if bucket.errors:   # lines after the last marker belong to no point: they fail the last one
         points[-1].errors.extend(bucket.errors)
     return points
+
+
+def _unrescued(gmin_failed: list, rescued: list) -> list[str]:
+    """The errors of a point's failed steppings that no later completed stepping and printed solution
+    followed."""
+    return ([f"ngspice: {line}" for _, line in gmin_failed]
+            + [f"ngspice: {line}, then a later stepping completed but no solution was printed" for _, line in rescued])
+
+
+PR_SET_PDEATHSIG = 1
+_LIBC = ctypes.CDLL(None, use_errno=True)
+
+
+def _die_with_parent(parent: int):
+    """Run in the forked child before ngspice starts: the kernel sends it SIGKILL when the thread
+    that started it dies, so that a worker killed with SIGKILL leaves no ngspice running."""
+    def arm():
+        if _LIBC.prctl(PR_SET_PDEATHSIG, signal.SIGKILL, 0, 0, 0) != 0:
+            raise OSError(ctypes.get_errno(), "prctl(PR_SET_PDEATHSIG) failed")
+        if os.getppid() != parent:     # the parent died before the signal was armed
+            os.kill(os.getpid(), signal.SIGKILL)
+    return arm
 
 
 def run(folder: Path, deck_text: str, npoints: int, name: str = "deck") -> tuple[list[Point], str]:
@@ -155,7 +200,8 @@ def run(folder: Path, deck_text: str, npoints: int, name: str = "deck") -> tuple
         # One stream for both, stdout line-buffered, so that a message on stderr never lands in the
         # middle of a printed value and stays between the point markers it belongs to.
         proc = subprocess.run(_line_buffered() + [ngspice_exe(), "-b", deck_path.name], cwd=folder,
-                              stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+                              stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                              preexec_fn=_die_with_parent(os.getpid()))
     text = log_path.read_text(errors="replace")
     points = parse_output(text, npoints)
     if proc.returncode != 0:

@@ -9,13 +9,24 @@ from __future__ import annotations
 import argparse
 import csv
 import json
+import re
 import sys
 from pathlib import Path
 
 from . import figures
 from .units import vdd_name
 
+# The name of a timing item of signoff's arcs check: cell/corner/kind/related-pin[@when][~sense]/edge,
+# then /between for the point between grid points and /bendN for a sharp bend
+ITEM_NAME = re.compile(r"^(?P<cell>[^/]+)/(?P<corner>[^/]+)/(?P<kind>delay|slew)/(?P<related>[^/@~-]+)-(?P<pin>[^/@~]+)"
+                       r"(?:@(?P<when>[^/~]+))?(?:~(?P<sense>pos|neg|non))?/(?P<edge>rise|fall)"
+                       r"(?P<between>/between)?(?:/bend(?P<bend>\d+))?$")
+RECORD_KEYS = ("run_id", "command", "threshold_set", "wall_s", "options", "report")
 BINS = [-10, -5, -4, -3, -2, -1, 0, 1, 2, 3, 4, 5, 10]
+
+
+class StudyError(Exception):
+    pass
 
 
 def histogram(values: list[float]) -> list[tuple[str, int]]:
@@ -39,24 +50,77 @@ def text_histogram(title: str, values: list[float]) -> list[str]:
     return L + ["```", ""]
 
 
+def arc_items(report: dict, where: Path) -> list[dict]:
+    """The timing items of signoff's arcs check, each with its arc's fields from its name.
+
+    An item carries name, status, text, gate, table_ps and ngspice_ps; ngspice_ps is the least and
+    the greatest time over the side states that signoff simulated for the item's arc, each taken at
+    the first and at the last crossing of its thresholds. The arc, its `when`, its sense (only where two arcs share a name), the output edge and the
+    point are only in the name. An item whose name or values cannot be read, or whose arc is named
+    twice, is an error: it is never matched to a value of another item."""
+    arcs = report.get("checks", {}).get("arcs")
+    if not arcs or not isinstance(arcs.get("items"), list):
+        raise StudyError(f"{where}: no items of signoff's arcs check")
+    found, seen = [], {}
+    for it in arcs["items"]:
+        if "table_ps" not in it:
+            continue
+        m = ITEM_NAME.match(it.get("name", ""))
+        if not m:
+            raise StudyError(f"{where}: arcs item {it.get('name')!r}: its name does not give cell, corner, kind, arc and edge")
+        values = it.get("ngspice_ps")
+        if not (isinstance(values, list) and len(values) == 2 and all(isinstance(x, (int, float)) and x > 0 for x in values)):
+            raise StudyError(f"{where}: arcs item {it['name']}: no ngspice time to pair its table with ({values!r}; {it.get('text', '')})")
+        key = tuple(m.groupdict().values())
+        if key in seen:
+            raise StudyError(f"{where}: arcs items {seen[key]} and {it['name']} name one arc")
+        seen[key] = it["name"]
+        found.append(dict(m.groupdict(), name=it["name"], table_ps=float(it["table_ps"]),
+                          least_ps=float(values[0]), greatest_ps=float(values[1])))
+    return found
+
+
 def signoff_errors(folder: Path) -> dict:
-    """Signed errors (%) from one signoff run: arcs items (table_ps against ngspice_ps) by corner, and
-    the reference tables (own_ps against kit_ps) by corner."""
-    rep = json.loads((folder / "report.json").read_text())
-    out: dict = {"arcs": {}, "reference": {}}
-    for it in rep["checks"].get("arcs", {}).get("items", []):
-        if "table_ps" in it and it.get("ngspice_ps"):
-            # an item lists one or more ngspice values (FAx1's split SN arcs list two, one near the
-            # table and one far from it, and signoff passes them); the nearest is the one it matched
-            ng = min(it["ngspice_ps"], key=lambda x: abs(x - it["table_ps"]))
-            corner = it["name"].split("/")[1]
-            out["arcs"].setdefault(corner, []).append(100 * (it["table_ps"] - ng) / ng)
+    """Signed errors (%) from one signoff run, by corner: each arcs item whose arc gave one ngspice
+    time, table against it; the items whose times span several side states or crossings, apart (the
+    report does not say which time is the arc's slowest side state); the reference tables (own_ps
+    against kit_ps)."""
+    path = folder / "report.json"
+    try:
+        report = json.loads(path.read_text())
+    except (OSError, ValueError) as e:
+        raise StudyError(f"{path}: no signoff report ({e})")
+    out: dict = {"arcs": {}, "spans": {}, "reference": {}}
+    for it in arc_items(report, path):
+        if it["least_ps"] == it["greatest_ps"]:
+            out["arcs"].setdefault(it["corner"], []).append(100 * (it["table_ps"] - it["least_ps"]) / it["least_ps"])
+        else:
+            out["spans"].setdefault(it["corner"], []).append(it)
     for f in sorted((folder / "models").glob("reference.*.csv")):
         corner = f.name[len("reference."):-len(".csv")]
-        with open(f) as fh:
-            out["reference"][corner] = [100 * (float(r["own_ps"]) - float(r["kit_ps"])) / float(r["kit_ps"])
-                                        for r in csv.DictReader(fh)]
+        try:
+            with open(f) as fh:
+                out["reference"][corner] = [100 * (float(r["own_ps"]) - float(r["kit_ps"])) / float(r["kit_ps"])
+                                            for r in csv.DictReader(fh)]
+        except (KeyError, TypeError, ValueError, ZeroDivisionError) as e:
+            raise StudyError(f"{f}: a row without numbers own_ps and kit_ps ({e!r})")
     return out
+
+
+def span_lines(title: str, items: list[dict], named: int = 5) -> list[str]:
+    """Where each table lies against the span of its own arc's ngspice times: how many inside, and
+    how far beyond the nearer end the others are (the least their error can be)."""
+    beyond = []
+    for it in items:
+        if it["table_ps"] < it["least_ps"]:
+            beyond.append((100 * (it["table_ps"] - it["least_ps"]) / it["least_ps"], it["name"]))
+        elif it["table_ps"] > it["greatest_ps"]:
+            beyond.append((100 * (it["table_ps"] - it["greatest_ps"]) / it["greatest_ps"], it["name"]))
+    L = [f"{title}: {len(items)} items, {len(items) - len(beyond)} tables inside their span, {len(beyond)} outside", ""]
+    if beyond:
+        L += text_histogram("Outside their span, table against the nearer end", [pct for pct, _ in beyond])
+        L += [f"- {name}: {pct:+.2f}%" for pct, name in sorted(beyond, key=lambda b: -abs(b[0]))[:named]] + [""]
+    return L
 
 
 def run_summary(record: dict) -> list[str]:
@@ -126,8 +190,11 @@ def render(record: dict, signoff_dirs: list[Path]) -> str:
     for d in signoff_dirs:
         se = signoff_errors(d)
         for corner, vals in sorted(se["arcs"].items()):
-            L += text_histogram(f"signoff arcs items, table against the nearest of the item's ngspice values, corner {corner} "
+            L += text_histogram(f"signoff arcs items with one ngspice time, table against it, corner {corner} "
                                 f"(signoff configuration {d.name})", vals)
+        for corner, items in sorted(se["spans"].items()):
+            L += span_lines(f"signoff arcs items whose ngspice times span several side states or crossings, corner "
+                            f"{corner} (signoff configuration {d.name})", items)
         for corner, vals in sorted(se["reference"].items()):
             L += text_histogram(f"signoff reference, own table against the kit's, corner {corner} "
                                 f"(signoff configuration {d.name})", vals)
@@ -161,6 +228,31 @@ def plots(record: dict, folder: Path) -> list[Path]:
     return out
 
 
+def load_record(runs: Path, run_id: str) -> dict:
+    """A completed run's record; a run that is missing, unfinished or garbled is an error naming it."""
+    folder = runs / run_id
+    if not folder.is_dir():
+        raise StudyError(f"run {run_id}: no folder {folder}")
+    path = folder / "record.json"
+    if not path.is_file():
+        raise StudyError(f"run {run_id} is unfinished: {path} is missing (a sweep writes it when it completes)")
+    try:
+        record = json.loads(path.read_text())
+    except ValueError as e:
+        raise StudyError(f"run {run_id}: {path} is not JSON ({e})")
+    missing = [k for k in RECORD_KEYS if k not in record]
+    if missing:
+        raise StudyError(f"run {run_id}: {path} has no {', '.join(missing)}")
+    return record
+
+
+def newest_run(runs: Path) -> str:
+    done = sorted(d.name for d in runs.iterdir() if (d / "record.json").is_file()) if runs.is_dir() else []
+    if not done:
+        raise StudyError(f"no completed run under {runs}")
+    return done[-1]
+
+
 def main(argv=None) -> int:
     p = argparse.ArgumentParser(prog="python -m tracepi.study")
     p.add_argument("--build", default="build")
@@ -169,10 +261,15 @@ def main(argv=None) -> int:
     p.add_argument("--plots", help="folder for PNG plots (under build/)")
     a = p.parse_args(argv)
     runs = Path(a.build) / "runs"
-    rids = a.run or [sorted(d.name for d in runs.iterdir() if (d / "record.json").is_file())[-1]]
-    for rid in rids:
-        record = json.loads((runs / rid / "record.json").read_text())
-        sys.stdout.write(render(record, [Path(x) for x in a.signoff]))
+    try:
+        rids = a.run or [newest_run(runs)]
+        records = [load_record(runs, rid) for rid in rids]
+        texts = [render(record, [Path(x) for x in a.signoff]) for record in records]
+    except StudyError as e:
+        print(f"python -m tracepi.study: {e}", file=sys.stderr)
+        return 1
+    for record, text in zip(records, texts):
+        sys.stdout.write(text)
         if a.plots:
             for f in plots(record, Path(a.plots)):
                 print(f"plot: {f}", file=sys.stderr)

@@ -1,5 +1,10 @@
-"""`tracepi sweep`: plans the jobs of a sweep, runs them on a pool of workers, assembles the tables,
-holds them to the unseen-point gate, writes and publishes the Liberty (architecture, sections 1 to 11).
+"""`tracepi sweep`: each cell, flavour and supply step of a sweep, from DC runs to published Liberty.
+
+Each (flavour, cell, supply) of a sweep is one `Step` whose status is explicit: planned while its
+phases run, then written, left out (with its reason and measured error), floor (the cell does not
+work there, or a step above it did not) or tool failure (a point that ngspice or the measurement
+could not give). Each phase submits the jobs of every planned step to one pool of workers, so that
+the workers stay busy across cells; a step that ends in one phase is skipped by the next.
 """
 from __future__ import annotations
 
@@ -7,28 +12,34 @@ import hashlib
 import json
 import os
 import random
-import shutil
 import subprocess
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from datetime import datetime, timezone
 from pathlib import Path
 
+from . import accuracy, figures, jobs, kit, measure, refine, table, verilog
 from . import arcs as arcs_mod
-from . import figures, jobs, kit, measure, refine, table, verilog
+from . import pool as pool_mod
 from .driver import Shape
 from .liberty import header as hdr
+from .liberty import publish as publish_mod
 from .liberty import write as lw
-from .units import sig5, steps, vdd_name
+from .units import lowest_step, sig5, steps, vdd_name
 
-NUMERICS_RELTOL = "1e-3"         # signoff's re-simulation tolerance (architecture, section 7)
-MAX_BYTES = 50 * 1024          # one Liberty file (cell, flavour, corner, supply): under 50 KB
+NUMERICS_RELTOL = "1e-3"     # signoff's re-simulation tolerance (architecture, section 7)
+MAX_BYTES = 50 * 1024        # one Liberty file (cell, flavour, corner, supply): under 50 KB
 CHUNK = 25                   # points a job at most, so that one pin pair spreads over the workers
 SEED = 20261219              # fixed seed of the unseen points, written into the run record
 UNSEEN_RANDOM = 2            # random off-grid points a pin pair, besides one in the last interval
-BOUND_PCT, BOUND_PS = 5.0, 2.0   # architecture, section 11: 5% or 2 ps, whichever is larger
+REFERENCE_LOAD_FF = 23.04    # the kit's last load index of an x1 cell: the jobs' window scales with it
+
+PLANNED, WRITTEN, LEFT_OUT, FLOOR, TOOL_FAILURE = "planned", "written", "left_out", "floor", "tool_failure"
+
+
+class SweepError(Exception):
+    """A step that cannot be written from what was measured (a missing measurement)."""
 
 
 @dataclass
@@ -45,12 +56,107 @@ class Options:
 
 
 @dataclass
+class Pair:
+    """One input/output pin pair with the side states of every arc on it, and each state's sense."""
+    pin: str
+    out: str
+    states: list
+    senses: list
+
+
+@dataclass
+class Cell:
+    flavour: str
+    name: str
+    header: hdr.Header
+    index_1: list
+    index_2: list
+    ports: list
+    inputs: list
+    outputs: list
+    area: float
+    functions: dict = field(default_factory=dict)
+    arcs: list = field(default_factory=list)       # arcs_mod.Arc, from nominal's truth table
+    pairs: list = field(default_factory=list)      # Pair
+
+
+@dataclass
+class Grid:
+    index_1: list      # ps
+    index_2: list      # fF
+    kv: float          # the driver's slowdown k(V)
+
+
+@dataclass
+class Step:
+    cell: Cell
+    vdd: float
+    status: str = PLANNED
+    reason: str = ""
+    dc: dict | None = None          # truth table, leakage and VDD static power per vector
+    grid: Grid | None = None
+    shape: dict | None = None       # the driver's rise and fall shapes at this step
+    results: dict = field(default_factory=dict)    # (pin, out) -> {(state, x1, x2): point record}
+    arcs: list = field(default_factory=list)       # assembled arcs, as written
+    pins: dict = field(default_factory=dict)       # input pin -> {"rise", "fall"} fF
+    refined: dict | None = None
+    gate: dict | None = None
+    literal: dict = field(default_factory=dict)
+    numerics: dict = field(default_factory=dict)
+    path: str | None = None
+    bytes: int = 0
+
+    @property
+    def key(self) -> tuple:
+        return (self.cell.flavour, self.cell.name, self.vdd)
+
+    @property
+    def planned(self) -> bool:
+        return self.status == PLANNED
+
+    def end(self, status: str, reason: str) -> None:
+        """The first phase that ends a step decides its status; later ones do not change it."""
+        if self.status == PLANNED:
+            self.status, self.reason = status, reason
+
+
+@dataclass
 class Outcome:
     written: list = field(default_factory=list)     # (flavour, corner, vdd, thr, cell, path)
     left_out: list = field(default_factory=list)    # (flavour, corner, vdd, thr, cell, reason)
     failures: list = field(default_factory=list)    # tool failures: (what, message)
     floors: list = field(default_factory=list)      # each cell's first step that does not work
     report: dict = field(default_factory=dict)
+    build: str = "build"
+
+
+@dataclass
+class Run:
+    """What every phase of one sweep shares."""
+    opts: Options
+    run_id: str
+    build: Path
+    thr: measure.Thresholds
+    thr_name: str
+    nominal: float
+    temp: float
+    supplies: list
+    cells: dict                      # (flavour, name) -> Cell
+    steps: dict                      # (flavour, name, vdd) -> Step
+    base: dict                       # what every job carries
+    executor: object = None
+    floors: dict = field(default_factory=dict)     # (flavour, name) -> (vdd, reason)
+    failures: list = field(default_factory=list)
+    tally: dict = field(default_factory=dict)
+    shapes: dict = field(default_factory=dict)     # (flavour, vdd) -> driver result
+
+    def planned(self) -> list:
+        return [s for s in self.steps.values() if s.planned]
+
+    def fail(self, step: Step | None, what: str, message: str) -> None:
+        self.failures.append((what, message))
+        if step is not None:
+            step.end(TOOL_FAILURE, f"a point failed: {what}: {message[:200]}")
 
 
 def thr_name(opts: Options) -> str:
@@ -59,8 +165,8 @@ def thr_name(opts: Options) -> str:
 
 def run_id(opts: Options) -> str:
     stamp = datetime.now(timezone.utc).strftime("%Y%m%dT%H%M%SZ")
-    h = hashlib.sha256((json.dumps(opts.__dict__, sort_keys=True, default=str) + str(time.time_ns())).encode())
-    return f"sweep-{stamp}-{h.hexdigest()[:8]}"
+    digest = hashlib.sha256((json.dumps(opts.__dict__, sort_keys=True, default=str) + str(time.time_ns())).encode())
+    return f"sweep-{stamp}-{digest.hexdigest()[:8]}"
 
 
 class Progress:
@@ -75,24 +181,23 @@ class Progress:
             print(f"  {self.label}: {self.done} of {self.planned} points", end=end, file=sys.stderr, flush=True)
 
 
-def _pool_map(pool, fn, specs: list, label: str, count, tally: dict | None = None) -> list:
+def pool_map(run: Run, fn, specs: list, label: str, count) -> list:
     """Run the jobs on the pool in order of submission; tally points run, cached and failed per
     (flavour, cell, supply)."""
-    prog = Progress(label, sum(count(s) for s in specs))
-    futures = [pool.submit(fn, s) for s in specs]
-    out = []
-    for s, f in zip(specs, futures):
-        r = f.result()
-        out.append(r)
-        prog.add(count(s))
-        if tally is not None:
-            t = tally.setdefault((s["flavour"], s.get("cell", "driver"), s["vdd"]),
-                                 {"run": 0, "cached": 0, "failed": 0, "ngspice_s": 0.0})
-            for x in (r if isinstance(r, list) else [r]):
-                t["cached" if x.get("cached") else "run"] += 1
-                t["failed"] += "error" in x
-                t["ngspice_s"] += x.get("ngspice_s", 0.0)
-    return out
+    progress = Progress(label, sum(count(s) for s in specs))
+    futures = [run.executor.submit(fn, s) for s in specs]
+    results = []
+    for spec, future in zip(specs, futures):
+        result = future.result()
+        results.append(result)
+        progress.add(count(spec))
+        tally = run.tally.setdefault((spec["flavour"], spec.get("cell", "driver"), spec["vdd"]),
+                                     {"run": 0, "cached": 0, "failed": 0, "ngspice_s": 0.0})
+        for point in (result if isinstance(result, list) else [result]):
+            tally["cached" if point.get("cached") else "run"] += 1
+            tally["failed"] += "error" in point
+            tally["ngspice_s"] += point.get("ngspice_s", 0.0)
+    return results
 
 
 def _commit() -> str:
@@ -102,97 +207,16 @@ def _commit() -> str:
         return "none"
 
 
-def _worst(values: list[tuple]) -> tuple:
-    return arcs_mod.worst_side_state(values)
-
-
-def assemble(arc: arcs_mod.Arc, state_ids: list[int], results: dict, idx1: list, idx2: list) -> tuple[dict, dict]:
-    """Tables of one arc: each delay entry the slowest of the arc's side states at that point, each
-    transition entry the slowest transition of those states (each a maximum, as OpenSTA takes over
-    conditional arcs; a transition taken from the delay's winner would jump where two states' delays
-    cross); the energy is the delay winner's. results[(state, slew ps, load fF)] -> point record."""
-    n1, n2 = len(idx1), len(idx2)
-    t = {k: [[None] * n2 for _ in range(n1)] for k in
-         ("cell_rise", "rise_transition", "rise_power", "cell_fall", "fall_transition", "fall_power")}
-    winners = {}
-    for i, x1 in enumerate(idx1):
-        for j, x2 in enumerate(idx2):
-            for edge in ("rise", "fall"):
-                key, _ = _worst([(s, results[(s, x1, x2)][edge]["delay"]) for s in state_ids])
-                r = results[(key, x1, x2)][edge]
-                t[f"cell_{edge}"][i][j] = r["delay"] * lw.TIME_PS
-                t[f"{edge}_transition"][i][j] = max(results[(s, x1, x2)][edge]["transition"]
-                                                    for s in state_ids) * lw.TIME_PS
-                t[f"{edge}_power"][i][j] = r["energy"] * lw.ENERGY_FJ
-                winners[(edge, i, j)] = key
-    return t, winners
-
-
-def payload(k: tuple, c: dict, b: dict, dc: dict, shapes: dict, derate: float) -> tuple[dict, dict]:
-    """The driver waveforms and the cell group's contents of one cell at one step, as written."""
-    fl, name, v = k
-    idx1, idx2, _ = c["grid"][v]
-    table0 = dc[k]["table"]
-    leak_rows = []
-    for vec, w in dc[k]["leak"].items():
-        lits = [(p if bit else f"!{p}") for p, bit in zip(c["inputs"], vec)]
-        lits += [(o if table0[vec][o] else f"!{o}") for o in c["outputs"]]
-        leak_rows.append(("(" + " * ".join(lits) + ")", w * lw.POWER_PW))
-    sh = shapes[(fl, v)]
-    drv = {"index_1": idx1, "levels": sh["rise"]["levels"],
-           "rise": [[t * 1e12 for t in Shape(**sh["rise"]).times(x * 1e-12, derate)] for x in idx1],
-           "fall": [[t * 1e12 for t in Shape(**sh["fall"]).times(x * 1e-12, derate)] for x in idx1]}
-    cell = {"name": name, "area": c["area"], "index_1": idx1, "index_2": idx2,
-            "cell_leakage": sum(w for _, w in leak_rows) / len(leak_rows), "leakage": leak_rows,
-            "pins": {p: b.get("pins", {}).get(p, {"rise": 0.0, "fall": 0.0}) for p in c["inputs"]},
-            "outputs": c["functions"], "arcs": b["arcs"]}
-    return drv, cell
-
-
-def build_arcs(b: dict, c: dict, vdd: float) -> None:
-    """(Re)assemble every arc of a cell at one step from its pin pairs' results on the current grid."""
-    idx1, idx2, _ = c["grid"][vdd]
-    b["arcs"] = []
-    for s, res in b["pairs"]:
-        for a in (a for a in c["arcs"] if (a.pin, a.out) == (s["pin"], s["out"])):
-            ids = [n for n, (st, se) in enumerate(zip(s["states"], s["senses"])) if se == a.sense and st in a.states]
-            tables, winners = assemble(a, ids, res, idx1, idx2)
-            b["arcs"].append({"pin": a.pin, "out": a.out, "sense": a.sense, "when": a.when, "sdf_cond": a.sdf_cond,
-                              "tables": tables, "winners_ids": winners,
-                              "winners": {f"{e}:{i}:{j}": str(s["states"][w]) for (e, i, j), w in winners.items()},
-                              "state_ids": ids, "spec": s})
-
-
-def _grid_points(states: int, idx1: list, idx2: list) -> list[dict]:
-    return [{"state": st, "slew": x1 * 1e-12, "load": x2 * 1e-15, "x1": x1, "x2": x2}
-            for st in range(states) for x1 in idx1 for x2 in idx2]
-
-
-def unseen_points(index_1: list, index_2: list, rng: random.Random) -> list[tuple]:
-    """Off-grid points: UNSEEN_RANDOM drawn over the grid, one in the last interval of both axes."""
-    pts = []
-    for _ in range(UNSEEN_RANDOM):
-        i, j = rng.randrange(len(index_1) - 1), rng.randrange(len(index_2) - 1)
-        pts.append((rng.uniform(index_1[i], index_1[i + 1]), rng.uniform(index_2[j], index_2[j + 1])))
-    pts.append((rng.uniform(index_1[-2], index_1[-1]), rng.uniform(index_2[-2], index_2[-1])))
-    return [(float(sig5(a)), float(sig5(b))) for a, b in pts]
-
-
-def gate_error(table_value: float, direct: float) -> tuple[float, bool]:
-    """Error (ps) of a table's interpolation against a direct run, and whether it is within
-    5% or 2 ps, whichever is larger."""
-    err = abs(table_value - direct)
-    return err, err <= max(BOUND_PCT / 100 * abs(direct), BOUND_PS)
-
+# ---------------------------------------------------------------- rules, each on its own
 
 def classify(results: list[dict]) -> str:
-    """'ok'; 'no_switch' when every failed point is an output that never completed its edge within
-    the counted doublings of its window (the cell does not switch: a floor, DR6); 'failed' when any
-    point failed otherwise (ngspice, a measurement): a tool failure, never a floor."""
+    """'ok'; 'no_switch' when every failed point is an output that never completed its edge after
+    its input did (the cell does not switch: a floor, DR6); 'failed' when any point failed otherwise
+    (ngspice, a measurement): a tool failure, never a floor."""
     bad = [x for x in results if "error" in x]
     if not bad:
         return "ok"
-    return "no_switch" if all(x.get("retry") for x in bad) else "failed"
+    return "no_switch" if all(x.get("no_switch") for x in bad) else "failed"
 
 
 def working_steps(supplies: list, floor) -> list:
@@ -206,494 +230,685 @@ def note_floor(floors: dict, flavour: str, cell: str, vdd: float, reason: str) -
         floors[(flavour, cell)] = (vdd, reason)
 
 
-def run_sweep(opts: Options) -> Outcome:
-    rid = run_id(opts)
-    build = Path(opts.build).resolve()
-    rundir = build / "runs" / rid
-    stage = rundir / "lib"
-    stage.mkdir(parents=True)
-    # worker folders are build/run/w<pid>, one a process: another sweep on the same build folder may be
-    # running, so none is removed here
-    t_start = time.time()
-    out = Outcome()
-    tname = thr_name(opts)
-    tally: dict = {}
-    floors: dict = {}
-    record = {"run_id": rid, "command": opts.command, "commit": _commit(), "seed": SEED,
-              "ngspice": jobs.spice.ngspice_version(), "options": {k: v for k, v in opts.__dict__.items()},
-              "threshold_set": tname}
+def last_working(supplies: list, floor: float) -> float | None:
+    """The lowest supply above the floor, or None when the floor is the highest supply."""
+    return min((v for v in supplies if v > floor), default=None)
 
-    # ---- the kit's header and each cell's index grid
-    cells = {}
-    for fl in opts.flavours:
-        for base in opts.cells:
-            name = kit.full_name(base, fl)
-            path = hdr.find_kit_lib(kit.lib_dir(), fl, opts.corner, name)
-            h = hdr.read_header(path)
-            ci = hdr.cell_index(path, name)
-            ports = kit.subckt_ports(fl, name)
-            cells[(fl, name)] = {"header": h, "index": ci, "ports": ports,
-                                 "inputs": [p for p in ports if ci.pins.get(p) == "input"],
-                                 "outputs": [p for p in ports if ci.pins.get(p) == "output"],
-                                 "area": hdr.lef_area(kit.lef_dir(), fl, name)}
-            if sorted(cells[(fl, name)]["inputs"] + cells[(fl, name)]["outputs"]) != sorted(ci.pins):
-                raise kit.KitError(f"{name}: netlist ports {ports} and Liberty pins {sorted(ci.pins)} differ")
-    first = next(iter(cells.values()))["header"]
-    for (fl, name), c in cells.items():
-        h = c["header"]
-        if (h.nom_voltage, h.nom_temperature, h.thresholds) != (first.nom_voltage, first.nom_temperature, first.thresholds):
-            raise hdr.LibertyError(f"{name}: its kit header ({h.path}) differs from {first.path} in supply, "
+
+def gate_error(table_value: float, direct: float) -> tuple[float, bool]:
+    """Error (ps) of a table's interpolation against a direct run, and whether it is within the
+    bound of architecture section 11."""
+    return accuracy.error(table_value, direct)
+
+
+def fits(size: int) -> bool:
+    """Whether a Liberty file of `size` bytes is within the budget of architecture section 10."""
+    return size < MAX_BYTES
+
+
+def check_ports(name: str, ports: list, pins: dict) -> None:
+    """The netlist's ports, less the supplies, must be the Liberty cell's input and output pins."""
+    signal = [p for p in ports if pins.get(p) in ("input", "output")]
+    if sorted(signal) != sorted(pins):
+        raise kit.KitError(f"{name}: netlist ports {ports} and Liberty pins {sorted(pins)} differ")
+
+
+def check_headers(cells: dict) -> None:
+    """Every cell of a sweep must come with the same nominal supply, temperature and thresholds."""
+    first = next(iter(cells.values())).header
+    for cell in cells.values():
+        h = cell.header
+        if (h.nom_voltage, h.nom_temperature, h.thresholds) != (first.nom_voltage, first.nom_temperature,
+                                                                 first.thresholds):
+            raise hdr.LibertyError(f"{cell.name}: its kit header ({h.path}) differs from {first.path} in supply, "
                                    "temperature or thresholds")
-    nominal, temp = first.nom_voltage, first.nom_temperature
-    thr = measure.Thresholds.from_header(first)
+
+
+def unseen_points(index_1: list, index_2: list, rng: random.Random) -> list[tuple]:
+    """Off-grid points: UNSEEN_RANDOM drawn over the grid, one in the last interval of both axes."""
+    points = []
+    for _ in range(UNSEEN_RANDOM):
+        i, j = rng.randrange(len(index_1) - 1), rng.randrange(len(index_2) - 1)
+        points.append((rng.uniform(index_1[i], index_1[i + 1]), rng.uniform(index_2[j], index_2[j + 1])))
+    points.append((rng.uniform(index_1[-2], index_1[-1]), rng.uniform(index_2[-2], index_2[-1])))
+    return [(float(sig5(a)), float(sig5(b))) for a, b in points]
+
+
+def assemble(state_ids: list[int], results: dict, index_1: list, index_2: list) -> tuple[dict, dict]:
+    """Tables of one arc: each delay entry the slowest of the arc's side states at that point, each
+    transition entry the slowest transition of those states (each a maximum, as OpenSTA takes over
+    conditional arcs; a transition taken from the delay's winner would jump where two states' delays
+    cross); the energy is the delay winner's. results[(state, slew ps, load fF)] -> point record."""
+    tables = {k: [[None] * len(index_2) for _ in index_1] for k in
+              ("cell_rise", "rise_transition", "rise_power", "cell_fall", "fall_transition", "fall_power")}
+    winners = {}
+    for i, x1 in enumerate(index_1):
+        for j, x2 in enumerate(index_2):
+            for edge in ("rise", "fall"):
+                state, _ = arcs_mod.worst_side_state([(s, results[(s, x1, x2)][edge]["delay"]) for s in state_ids])
+                _, widest = arcs_mod.worst_side_state([(s, results[(s, x1, x2)][edge]["transition"])
+                                                       for s in state_ids])
+                tables[f"cell_{edge}"][i][j] = results[(state, x1, x2)][edge]["delay"] * lw.TIME_PS
+                tables[f"{edge}_transition"][i][j] = widest * lw.TIME_PS
+                tables[f"{edge}_power"][i][j] = results[(state, x1, x2)][edge]["energy"] * lw.ENERGY_FJ
+                winners[(edge, i, j)] = state
+    return tables, winners
+
+
+def slowest_direct(points: list[dict], records: list[dict], state_ids: list[int]) -> dict:
+    """The direct value of a table at each checked point: the slowest delay and the slowest
+    transition over the arc's side states. points carry `x1`, `x2` and `state`; returns
+    {(x1, x2, edge): (delay s, transition s)}."""
+    direct: dict = {}
+    for point, record in zip(points, records):
+        if point["state"] not in state_ids:
+            continue
+        for edge in ("rise", "fall"):
+            key = (point["x1"], point["x2"], edge)
+            delay, transition = direct.get(key, (None, None))
+            d, t = record[edge]["delay"], record[edge]["transition"]
+            direct[key] = (d if delay is None or d > delay else delay, t if transition is None or t > transition else transition)
+    return direct
+
+
+def gate_comparisons(arc: dict, grid: Grid, direct: dict) -> list[dict]:
+    """Each table of an arc against the slowest direct values at the unseen points."""
+    rows = []
+    for (x1, x2, edge), (delay, transition) in sorted(direct.items()):
+        for kind, value in ((f"cell_{edge}", delay), (f"{edge}_transition", transition)):
+            direct_ps = value * lw.TIME_PS
+            table_ps = table.lookup(grid.index_1, grid.index_2, arc["tables"][kind], x1, x2)
+            err, ok = gate_error(table_ps, direct_ps)
+            rows.append({"arc": f"{arc['pin']}->{arc['out']} {arc['sense']}", "kind": kind, "x1": x1, "x2": x2,
+                         "table_ps": table_ps, "direct_ps": direct_ps, "error_ps": err, "ok": ok,
+                         "pct": 100 * (table_ps - direct_ps) / abs(direct_ps)})
+    return rows
+
+
+def gate_summary(rows: list[dict]) -> dict:
+    """The gate's verdict on a step: the worst error in % and in ps, and every miss."""
+    if not rows:
+        raise SweepError("no unseen-point comparison to judge")
+    worst = max(rows, key=lambda r: abs(r["pct"]))
+    misses = [r for r in rows if not r["ok"]]
+    return {"count": len(rows), "worst_pct": abs(worst["pct"]), "worst_ps": max(r["error_ps"] for r in rows),
+            "errors": [round(r["pct"], 4) for r in rows],
+            "misses": [f"{r['arc']} {r['kind']} at slew {r['x1']:g} ps, load {r['x2']:g} fF: table "
+                       f"{r['table_ps']:.4g} ps, ngspice {r['direct_ps']:.4g} ps ({abs(r['pct']):.1f}%)" for r in
+                       sorted(misses, key=lambda r: -r["error_ps"] / accuracy.bound(r["direct_ps"]))]}
+
+
+# ---------------------------------------------------------------- job specs, shared with minvdd
+
+def read_cell(flavour: str, corner: str, base: str) -> Cell:
+    name = kit.full_name(base, flavour)
+    path = hdr.find_kit_lib(kit.lib_dir(), flavour, corner, name)
+    index = hdr.cell_index(path, name)
+    ports = kit.subckt_ports(flavour, name)
+    check_ports(name, ports, index.pins)
+    return Cell(flavour=flavour, name=name, header=hdr.read_header(path), index_1=list(index.index_1),
+                index_2=list(index.index_2), ports=ports,
+                inputs=[p for p in ports if index.pins.get(p) == "input"],
+                outputs=[p for p in ports if index.pins.get(p) == "output"],
+                area=hdr.lef_area(kit.lef_dir(), flavour, name))
+
+
+def dc_spec(base: dict, cell: Cell, vdd: float) -> dict:
+    return dict(base, flavour=cell.flavour, vdd=vdd, cell=cell.name, inputs=cell.inputs, outputs=cell.outputs,
+                ports=cell.ports, vectors=[list(x) for x in arcs_mod.vectors(len(cell.inputs))])
+
+
+def dc_result(cell: Cell, vdd: float, records: list[dict]) -> dict:
+    """Truth table, leakage and VDD static power of every vector; raises ArcError for an output off
+    both rails."""
+    volts = {(tuple(p["vector"]), o): p["volts"][o] for p in records for o in cell.outputs}
+    return {"table": arcs_mod.truth_table(cell.inputs, cell.outputs, volts, vdd, cell.name),
+            "leak": {tuple(p["vector"]): p["leakage_w"] for p in records},
+            "static": {"".join(str(b) for b in p["vector"]): p["vdd_static_w"] for p in records}}
+
+
+def pairs_of(arcs: list) -> list[Pair]:
+    """The pin pairs of a cell's arcs, each with the states of every arc on it."""
+    pairs: dict = {}
+    for arc in arcs:
+        pair = pairs.setdefault((arc.pin, arc.out), Pair(arc.pin, arc.out, [], []))
+        pair.states.extend(arc.states)
+        pair.senses.extend([arc.sense] * len(arc.states))
+    return list(pairs.values())
+
+
+def k_of(shape: dict, nominal_shape: dict) -> float:
+    """k(V): the driver's own slew at this supply over its slew at nominal, rise and fall summed."""
+    return (shape["rise"]["slew"] + shape["fall"]["slew"]) / (nominal_shape["rise"]["slew"] + nominal_shape["fall"]["slew"])
+
+
+def grid_of(cell: Cell, kv: float) -> Grid:
+    """The kit cell's slew axis times k(V); its load axis as it is (architecture, section 6)."""
+    return Grid([float(sig5(x * kv)) for x in cell.index_1], list(cell.index_2), kv)
+
+
+def step_spec(base: dict, cell: Cell, vdd: float, shape: dict, kv: float, static: dict) -> dict:
+    """What every transient job of one cell at one step carries."""
+    return dict(base, flavour=cell.flavour, vdd=vdd, cell=cell.name, ports=cell.ports, inputs=cell.inputs,
+                static=static, kv=kv, load_scale=cell.index_2[-1] / REFERENCE_LOAD_FF * 1e-15,
+                shape={e: {k: shape[e][k] for k in ("levels", "tau", "slew")} for e in ("rise", "fall")})
+
+
+def pair_spec(common: dict, pair: Pair, points: list[dict], **extra) -> dict:
+    return dict(common, pin=pair.pin, out=pair.out, states=pair.states, senses=pair.senses, points=points, **extra)
+
+
+def one_point_spec(common: dict, pair: Pair, slew_ps: float, load_ff: float) -> dict:
+    """A one-point job (pin capacitance, literal driver) under the pair's first side state."""
+    return dict(common, pin=pair.pin, out=pair.out, states=pair.states[:1], senses=pair.senses[:1],
+                point={"state": 0, "slew": slew_ps * 1e-12, "load": load_ff * 1e-15})
+
+
+def grid_points(states: int, index_1: list, index_2: list) -> list[dict]:
+    return [{"state": st, "slew": x1 * 1e-12, "load": x2 * 1e-15, "x1": x1, "x2": x2}
+            for st in range(states) for x1 in index_1 for x2 in index_2]
+
+
+def chunks(spec_of, points: list) -> list[dict]:
+    return [spec_of(points[n:n + CHUNK]) for n in range(0, len(points), CHUNK)]
+
+
+def common_spec(run: Run, step: Step) -> dict:
+    return step_spec(run.base, step.cell, step.vdd, step.shape, step.grid.kv, step.dc["static"])
+
+
+# ---------------------------------------------------------------- phase 1: the kit's cells
+
+def read_cells(opts: Options) -> dict:
+    cells = {}
+    for flavour in opts.flavours:
+        for base in opts.cells:
+            cell = read_cell(flavour, opts.corner, base)
+            cells[(flavour, cell.name)] = cell
+    check_headers(cells)
+    return cells
+
+
+# ---------------------------------------------------------------- phase 2: DC truth table and leakage
+
+def run_truth(run: Run) -> None:
+    """DC runs at every step; an output off both rails, or a table unlike nominal's, is a floor."""
+    steps_ = run.planned()
+    specs = [dc_spec(run.base, s.cell, s.vdd) for s in steps_]
+    results = pool_map(run, jobs.dc_job, specs, "truth and leakage", lambda s: len(s["vectors"]))
+    for step, records in zip(steps_, results):
+        bad = [p["error"] for p in records if "error" in p]
+        if bad:
+            run.fail(step, f"{step.cell.name} {step.vdd:g} V DC", bad[0])
+            continue
+        try:
+            step.dc = dc_result(step.cell, step.vdd, records)
+        except arcs_mod.ArcError as e:
+            note_floor(run.floors, step.cell.flavour, step.cell.name, step.vdd, f"does not work (DC): {e}")
+
+
+def derive_function(run: Run) -> None:
+    """Function, arcs and pin pairs of each cell from nominal's truth table; every other step must
+    give the same table."""
+    for (flavour, name), cell in run.cells.items():
+        cell_steps = [run.steps[(flavour, name, v)] for v in run.supplies]
+        nominal = cell_steps[0]
+        if nominal.dc is None:
+            for step in cell_steps:
+                step.end(TOOL_FAILURE if nominal.status == TOOL_FAILURE else FLOOR,
+                         "no truth table at nominal supply")
+            continue
+        table0 = nominal.dc["table"]
+        try:
+            verilog.check(name, cell.inputs, cell.outputs, table0)
+        except verilog.VerilogError as e:
+            for step in cell_steps:
+                step.end(LEFT_OUT, f"function differs from the kit's Verilog: {e}")
+            continue
+        cell.functions = {o: arcs_mod.function(cell.inputs, table0, o) for o in cell.outputs}
+        cell.arcs = arcs_mod.derive_arcs(cell.inputs, cell.outputs, table0)
+        cell.pairs = pairs_of(cell.arcs)
+        idle = [p for p in cell.inputs if not any(a.pin == p for a in cell.arcs)]
+        if idle:
+            for step in cell_steps:
+                step.end(LEFT_OUT, f"input {', '.join(idle)} has no timing arc: no output depends on it")
+            continue
+        for step in cell_steps[1:]:
+            if step.dc is not None and step.dc["table"] != table0:
+                note_floor(run.floors, flavour, name, step.vdd, "does not work (DC): truth table differs from nominal's")
+
+
+def apply_floors(run: Run) -> None:
+    """End every planned step at or below its cell's floor."""
+    for step in run.planned():
+        floor = run.floors.get((step.cell.flavour, step.cell.name))
+        if floor is not None and step.vdd <= floor[0]:
+            step.end(FLOOR, floor[1] if step.vdd == floor[0] else f"below the floor at {vdd_name(floor[0])}")
+
+
+# ---------------------------------------------------------------- phase 3: the driver
+
+def run_driver(run: Run) -> None:
+    """The two-inverter driver at nominal and at each step still planned; its grid for each step."""
+    wanted = sorted({(s.cell.flavour, s.vdd) for s in run.planned()} |
+                    {(fl, run.nominal) for fl in run.opts.flavours if any(s.cell.flavour == fl for s in run.planned())})
+    specs = [dict(run.base, flavour=fl, vdd=v) for fl, v in wanted]
+    results = pool_map(run, jobs.driver_job, specs, "driver", lambda s: 1)
+    for spec, result in zip(specs, results):
+        flavour, vdd = spec["flavour"], spec["vdd"]
+        if "error" not in result:
+            run.shapes[(flavour, vdd)] = result
+        elif result.get("no_switch"):
+            for (fl, name) in run.cells:
+                if fl == flavour:
+                    note_floor(run.floors, fl, name, vdd, f"the driver's inverter pair does not switch: {result['error']}")
+        else:
+            run.failures.append((f"driver {flavour} {vdd:g} V", result["error"]))
+    apply_floors(run)
+    for step in run.planned():
+        fl = step.cell.flavour
+        if (fl, run.nominal) not in run.shapes or (fl, step.vdd) not in run.shapes:
+            step.end(TOOL_FAILURE, f"no driver waveform for flavour {fl} at {step.vdd:g} V or nominal")
+            continue
+        step.shape = run.shapes[(fl, step.vdd)]
+        step.grid = grid_of(step.cell, k_of(step.shape, run.shapes[(fl, run.nominal)]))
+
+
+# ---------------------------------------------------------------- phase 4: arcs, pin capacitance, literal driver
+
+def run_arcs(run: Run) -> None:
+    arc_specs, pin_specs, literal_specs = [], [], []
+    for step in run.planned():
+        common = common_spec(run, step)
+        g = step.grid
+        for pair in step.cell.pairs:
+            arc_specs += chunks(lambda pts, pair=pair: pair_spec(common, pair, pts),
+                                grid_points(len(pair.states), g.index_1, g.index_2))
+        for pin in step.cell.inputs:
+            pair = next(p for p in step.cell.pairs if p.pin == pin)
+            pin_specs.append(one_point_spec(common, pair, g.index_1[3], g.index_2[0]))
+        literal_specs.append(one_point_spec(common, step.cell.pairs[0], g.index_1[3], g.index_2[3]))
+    arc_results = pool_map(run, jobs.arc_job, arc_specs, "arcs", lambda s: len(s["points"]))
+    pin_results = pool_map(run, jobs.pincap_job, pin_specs, "pin capacitance", lambda s: 1)
+    literal_results = pool_map(run, jobs.literal_job, literal_specs, "literal driver", lambda s: 1)
+    take_arc_results(run, arc_specs, arc_results)
+    take_pin_results(run, pin_specs, pin_results)
+    take_literal_results(run, literal_specs, literal_results)
+    apply_floors(run)
+    for step in run.planned():
+        build_arcs(step)
+
+
+def take_arc_results(run: Run, specs: list, results: list) -> None:
+    """A pin pair's chunks joined again; a pair that does not switch is a floor, any other failed
+    point a tool failure."""
+    joined: dict = {}
+    for spec, records in zip(specs, results):
+        key = (spec["flavour"], spec["cell"], spec["vdd"], spec["pin"], spec["out"])
+        points, recs = joined.setdefault(key, ([], []))
+        points.extend(spec["points"])
+        recs.extend(records)
+    for (flavour, name, vdd, pin, out), (points, records) in joined.items():
+        step = run.steps[(flavour, name, vdd)]
+        bad = [(p, x["error"]) for p, x in zip(points, records) if "error" in x]
+        verdict = classify(records)
+        if verdict == "no_switch":
+            p, message = bad[0]
+            note_floor(run.floors, flavour, name, vdd, f"does not switch: {pin}->{out} slew {p['slew'] * 1e12:.4g} ps "
+                       f"load {p['load'] * 1e15:.4g} fF: {message} ({len(bad)} points)")
+        elif verdict == "failed":
+            p, message = next((p, m) for p, x in zip(points, records) if "error" in x and not x.get("no_switch")
+                              for m in [x["error"]])
+            pair = next(q for q in step.cell.pairs if (q.pin, q.out) == (pin, out))
+            run.fail(step, f"{name} {pin}->{out} {vdd:g} V slew {p['slew'] * 1e12:.4g} ps load "
+                     f"{p['load'] * 1e15:.4g} fF state {pair.states[p['state']]}", f"{message} ({len(bad)} points failed)")
+        else:
+            step.results[(pin, out)] = {(p["state"], p["x1"], p["x2"]): x for p, x in zip(points, records)}
+
+
+def take_pin_results(run: Run, specs: list, results: list) -> None:
+    for spec, result in zip(specs, results):
+        step = run.steps[(spec["flavour"], spec["cell"], spec["vdd"])]
+        if "error" in result:
+            run.fail(step, f"{spec['cell']} {spec['pin']} {spec['vdd']:g} V pin capacitance", result["error"])
+        else:
+            step.pins[spec["pin"]] = {"rise": result["rise"] * lw.CAP_FF, "fall": result["fall"] * lw.CAP_FF}
+
+
+def take_literal_results(run: Run, specs: list, results: list) -> None:
+    """The literal inverter pair is a check of the method, not a table: its failure is named and fails
+    the command, and the step is still judged by its own tables."""
+    for spec, result in zip(specs, results):
+        step = run.steps[(spec["flavour"], spec["cell"], spec["vdd"])]
+        if "error" in result:
+            run.failures.append((f"{spec['cell']} {spec['vdd']:g} V literal driver", result["error"]))
+        else:
+            step.literal = {"spec": spec, "result": result}
+
+
+def build_arcs(step: Step) -> None:
+    """(Re)assemble every arc of a step from its pin pairs' results on its current grid."""
+    step.arcs = []
+    for pair in step.cell.pairs:
+        results = step.results[(pair.pin, pair.out)]
+        for arc in (a for a in step.cell.arcs if (a.pin, a.out) == (pair.pin, pair.out)):
+            ids = [n for n, (st, se) in enumerate(zip(pair.states, pair.senses)) if se == arc.sense and st in arc.states]
+            tables, winners = assemble(ids, results, step.grid.index_1, step.grid.index_2)
+            step.arcs.append({"pin": arc.pin, "out": arc.out, "sense": arc.sense, "when": arc.when,
+                              "sdf_cond": arc.sdf_cond, "tables": tables, "state_ids": ids, "pair": pair,
+                              "winners": {f"{e}:{i}:{j}": str(pair.states[w]) for (e, i, j), w in winners.items()}})
+
+
+# ---------------------------------------------------------------- phase 5: refinement
+
+def run_refinement(run: Run) -> None:
+    """Check the centres of a band of grid cells; split the worst within the size budget; run the
+    added grid points; a cell whose centre still misses by the whole bound is left out."""
+    specs = []
+    for step in run.planned():
+        g = step.grid
+        for n, arc in enumerate(step.arcs):
+            # the centre of each grid cell of the band where the interpolation has missed in our
+            # runs (the first two load intervals and the last two slew intervals: runs
+            # sweep-20261219T221757Z-9854ddd2, sweep-20261219T223153Z-4f9ad518), under every side
+            # state of the arc, so that the direct value is the slowest state's, as a table entry is
+            points = []
+            for i, j in refine.band(len(g.index_1), len(g.index_2)):
+                x1 = float(sig5(refine.mid(g.index_1[i], g.index_1[i + 1])))
+                x2 = float(sig5(refine.mid(g.index_2[j], g.index_2[j + 1])))
+                points += [{"state": st, "slew": x1 * 1e-12, "load": x2 * 1e-15, "x1": x1, "x2": x2, "i": i, "j": j}
+                           for st in arc["state_ids"]]
+            specs.append(pair_spec(common_spec(run, step), arc["pair"], points, purpose="refine", arc_index=n))
+    results = pool_map(run, jobs.arc_job, specs, "refinement mid-points", lambda s: len(s["points"]))
+    found: dict = {}
+    for spec, records in zip(specs, results):
+        step = run.steps[(spec["flavour"], spec["cell"], spec["vdd"])]
+        bad = [x["error"] for x in records if "error" in x]
+        if bad:
+            run.fail(step, f"{spec['cell']} {spec['pin']}->{spec['out']} {spec['vdd']:g} V refinement mid-point", bad[0])
+            continue
+        arc = step.arcs[spec["arc_index"]]
+        centre = {(p["x1"], p["x2"]): (p["i"], p["j"]) for p in spec["points"]}
+        direct = slowest_direct(spec["points"], records, arc["state_ids"])
+        for edge in ("rise", "fall"):
+            for n, kind in enumerate((f"cell_{edge}", f"{edge}_transition")):
+                checks = [(*centre[(x1, x2)], x1, x2, values[n] * lw.TIME_PS)
+                          for (x1, x2, e), values in direct.items() if e == edge]
+                refine.misses(step.grid.index_1, step.grid.index_2, arc["tables"][kind], checks,
+                              found.setdefault(step.key, {}))
+    added = []
+    for step in run.planned():
+        added += plan_refinement(run, step, found.get(step.key, {}))
+    results = pool_map(run, jobs.arc_job, added, "refined grid points", lambda s: len(s["points"]))
+    for spec, records in zip(added, results):
+        step = run.steps[(spec["flavour"], spec["cell"], spec["vdd"])]
+        bad = [x["error"] for x in records if "error" in x]
+        if bad:
+            run.fail(step, f"{spec['cell']} {spec['pin']}->{spec['out']} {spec['vdd']:g} V refined grid point", bad[0])
+            continue
+        step.results[(spec["pin"], spec["out"])].update({(p["state"], p["x1"], p["x2"]): x
+                                                          for p, x in zip(spec["points"], records)})
+    for step in run.planned():
+        if step.refined and step.refined["split"]:
+            build_arcs(step)
+
+
+def plan_refinement(run: Run, step: Step, found: dict) -> list[dict]:
+    """The split of one step's grid within its size budget; returns the jobs of the added points."""
+    if not found:
+        return []
+    g = step.grid
+    # the budget from the file as it would be written now: each added index point adds a row
+    # (slew) or a column (load) to every table of the cell
+    driver, cell = payload(step, run.thr.derate)
+    size = len(lw.library_text("x", step.cell.header, dict(run.thr.__dict__), step.vdd, run.temp, driver, "x",
+                               cell).encode())
+    table_bytes = sum(len(sig5(x)) + 2 for a in step.arcs for t in a["tables"].values() for row in t for x in row)
+    per_point = table_bytes // min(len(g.index_1), len(g.index_2)) + 2 * 17 * 8
+    budget = refine.point_budget(size, MAX_BYTES, per_point)
+    split = refine.plan(found, budget)
+    step.refined = {"misses": {f"{i},{j}": round(m.error, 3) for (i, j), m in found.items()}, "split": split,
+                    "budget": budget}
+    over = refine.unsplit_over_bound(found, split)
+    if over:
+        (wi, wj), worst = max(over.items(), key=lambda kv: (kv[1].share, kv[0]))
+        step.end(LEFT_OUT, f"size budget spent ({budget} index points); the centre of grid cell slew "
+                 f"{g.index_1[wi]:g}-{g.index_1[wi + 1]:g} ps, load {g.index_2[wj]:g}-{g.index_2[wj + 1]:g} fF "
+                 f"misses by {worst.error:.2f} ps, past 5% or 2 ps ({worst.bound:.2f} ps; {len(over)} cells)")
+        return []
+    if not split:
+        return []
+    index_1 = [float(sig5(x)) for x in refine.refined(g.index_1, split.get(1, []))]
+    index_2 = [float(sig5(x)) for x in refine.refined(g.index_2, split.get(2, []))]
+    step.grid = Grid(index_1, index_2, g.kv)
+    common = common_spec(run, step)
+    jobs_ = []
+    for pair in step.cell.pairs:
+        results = step.results[(pair.pin, pair.out)]
+        points = [p for p in grid_points(len(pair.states), index_1, index_2) if (p["state"], p["x1"], p["x2"]) not in results]
+        jobs_ += chunks(lambda pts, pair=pair: pair_spec(common, pair, pts), points)
+    return jobs_
+
+
+# ---------------------------------------------------------------- phase 6: unseen points and the method's checks
+
+def run_gate(run: Run) -> None:
+    """Fixed-seed off-grid points against each table; at one point a step, signoff's reltol against
+    ours and the normalised driver against the literal inverter pair."""
+    specs = []
+    for step in run.planned():
+        g = step.grid
+        common = common_spec(run, step)
+        for pair in step.cell.pairs:
+            rng = random.Random(f"{SEED}:{step.cell.flavour}:{run.opts.corner}:{step.cell.name}:{vdd_name(step.vdd)}:"
+                                f"{run.thr_name}:{pair.pin}:{pair.out}")
+            points = [{"state": st, "slew": x1 * 1e-12, "load": x2 * 1e-15, "x1": x1, "x2": x2}
+                      for x1, x2 in unseen_points(g.index_1, g.index_2, rng) for st in range(len(pair.states))]
+            specs.append(pair_spec(common, pair, points, purpose="unseen"))
+        point = [{"state": 0, "slew": g.index_1[3] * 1e-12, "load": g.index_2[3] * 1e-15}]
+        specs.append(pair_spec(common, step.cell.pairs[0], point, purpose="numerics", reltol=NUMERICS_RELTOL))
+        specs.append(pair_spec(common, step.cell.pairs[0], point, purpose="numerics_ref"))
+        if step.literal:
+            spec, result = step.literal["spec"], step.literal["result"]
+            points = [{"state": 0, "slew": result[e]["in_slew"], "load": spec["point"]["load"], "edge": e}
+                      for e in ("rise", "fall")]
+            specs.append(dict({k: v for k, v in spec.items() if k != "point"}, points=points, purpose="literal"))
+    results = pool_map(run, jobs.arc_job, specs, "unseen points and literal comparison", lambda s: len(s["points"]))
+    rows: dict = {}
+    for spec, records in zip(specs, results):
+        step = run.steps[(spec["flavour"], spec["cell"], spec["vdd"])]
+        bad = [x["error"] for x in records if "error" in x]
+        if bad:
+            run.fail(step, f"{spec['cell']} {spec['pin']}->{spec['out']} {spec['vdd']:g} V {spec['purpose']} run", bad[0])
+            continue
+        if spec["purpose"] in ("numerics", "numerics_ref"):
+            step.numerics[spec["purpose"]] = records[0]
+        elif spec["purpose"] == "literal":
+            literal = step.literal["result"]
+            step.literal["report"] = {e: {"literal_ps": literal[e]["delay"] * 1e12, "shape_ps": x[e]["delay"] * 1e12,
+                                          "in_slew_ps": literal[e]["in_slew"] * 1e12}
+                                      for e, x in zip(("rise", "fall"), records) if e in x}
+        else:
+            for arc in (a for a in step.arcs if (a["pin"], a["out"]) == (spec["pin"], spec["out"])):
+                direct = slowest_direct(spec["points"], records, arc["state_ids"])
+                rows.setdefault(step.key, []).extend(gate_comparisons(arc, step.grid, direct))
+    for step in run.planned():
+        if step.key not in rows:
+            step.end(TOOL_FAILURE, "no unseen-point result")
+            continue
+        step.gate = gate_summary(rows[step.key])
+        if step.gate["misses"]:
+            step.end(LEFT_OUT, f"unseen-point gate missed, worst {step.gate['worst_pct']:.1f}%: "
+                     + "; ".join(step.gate["misses"][:3]))
+
+
+# ---------------------------------------------------------------- phase 7: write
+
+def payload(step: Step, derate: float) -> tuple[dict, dict]:
+    """The driver waveforms and the cell group's contents of one step, as written."""
+    cell, g = step.cell, step.grid
+    table0 = step.dc["table"]
+    leakage = []
+    for vector, watts in step.dc["leak"].items():
+        literals = [(p if bit else f"!{p}") for p, bit in zip(cell.inputs, vector)]
+        literals += [(o if table0[vector][o] else f"!{o}") for o in cell.outputs]
+        leakage.append(("(" + " * ".join(literals) + ")", watts * lw.POWER_PW))
+    missing = [p for p in cell.inputs if p not in step.pins]
+    if missing:
+        raise SweepError(f"{cell.name} {step.vdd:g} V: no pin capacitance measured for pin {', '.join(missing)}")
+    # the driver block is the library's, shared by every cell of the step: it is written on the grid
+    # before refinement, and its times, linear in the slew, interpolate exactly at a refined slew
+    slews = grid_of(cell, g.kv).index_1
+    driver = {"index_1": slews, "levels": step.shape["rise"]["levels"],
+              "rise": [[t * 1e12 for t in Shape(**step.shape["rise"]).times(x * 1e-12, derate)] for x in slews],
+              "fall": [[t * 1e12 for t in Shape(**step.shape["fall"]).times(x * 1e-12, derate)] for x in slews]}
+    group = {"name": cell.name, "area": cell.area, "index_1": g.index_1, "index_2": g.index_2,
+             "cell_leakage": sum(w for _, w in leakage) / len(leakage), "leakage": leakage,
+             "pins": {p: step.pins[p] for p in cell.inputs}, "outputs": cell.functions, "arcs": step.arcs}
+    return driver, group
+
+
+def write_steps(run: Run, stage: Path) -> None:
+    for step in run.planned():
+        try:
+            driver, group = payload(step, run.thr.derate)
+        except SweepError as e:
+            run.fail(step, f"{step.cell.name} {step.vdd:g} V", str(e))
+            continue
+        fl = step.cell.flavour
+        folder = stage / fl / run.opts.corner / vdd_name(step.vdd) / run.thr_name
+        folder.mkdir(parents=True, exist_ok=True)
+        path = folder / f"{step.cell.name}.lib"
+        size = lw.write_cell(path, lw.library_name(fl, run.opts.corner, step.vdd, run.thr_name), step.cell.header,
+                             dict(run.thr.__dict__), step.vdd, run.temp, driver, run.run_id, group)
+        if not fits(size):
+            path.unlink()
+            step.end(LEFT_OUT, f"Liberty file of {size} bytes, over the {MAX_BYTES}-byte budget (architecture, section 10)")
+            continue
+        step.path, step.bytes = str(path), size
+        step.status = WRITTEN
+
+
+# ---------------------------------------------------------------- the run
+
+def plan_run(opts: Options) -> Run:
+    cells = read_cells(opts)
+    header = next(iter(cells.values())).header
+    thr = measure.Thresholds.from_header(header)
     if opts.thresholds:
         thr = thr.with_slew(*opts.thresholds)
-    thr_d = dict(thr.__dict__)
+    nominal, temp = header.nom_voltage, header.nom_temperature
     # without --vdd-min a sweep goes down to its last step above 0 V; each cell's floor ends it
-    vmin = opts.vdd_min if opts.vdd_min is not None else opts.vdd_step
+    vmin = opts.vdd_min if opts.vdd_min is not None else lowest_step(nominal, opts.vdd_step)
     supplies = steps(nominal, opts.vdd_step, vmin)
-    base = {"build": str(build), "corner": opts.corner, "temp": temp, "thr": thr_d}
-    record.update({"nominal": nominal, "temperature": temp, "supplies": supplies})
+    build = Path(opts.build).resolve()
+    steps_ = {(c.flavour, c.name, v): Step(c, v) for c in cells.values() for v in supplies}
+    return Run(opts=opts, run_id=run_id(opts), build=build, thr=thr, thr_name=thr_name(opts), nominal=nominal,
+               temp=temp, supplies=supplies, cells=cells, steps=steps_,
+               base={"build": str(build), "corner": opts.corner, "temp": temp, "thr": dict(thr.__dict__)})
 
-    with ProcessPoolExecutor(max_workers=opts.workers) as pool:
-        # ---- phase 1: DC truth table and leakage of every cell at every supply
-        cspecs = []
-        for (fl, name), c in cells.items():
-            for v in supplies:
-                cspecs.append(dict(base, flavour=fl, vdd=v, cell=name, inputs=c["inputs"], outputs=c["outputs"],
-                                   ports=c["ports"], vectors=[list(x) for x in arcs_mod.vectors(len(c["inputs"]))]))
-        cres = _pool_map(pool, jobs.dc_job, cspecs, "truth and leakage", lambda s: len(s["vectors"]), tally)
-        dc = {}
-        for s, r in zip(cspecs, cres):
-            key = (s["flavour"], s["cell"], s["vdd"])
-            bad = [p["error"] for p in r if "error" in p]
-            if bad:
-                out.failures.append((f"{s['cell']} {s['vdd']:g} V DC", bad[0]))
-                continue
-            volts = {(tuple(p["vector"]), o): p["volts"][o] for p in r for o in s["outputs"]}
-            try:
-                dc[key] = {"table": arcs_mod.truth_table(s["inputs"], s["outputs"], volts, s["vdd"], s["cell"]),
-                           "leak": {tuple(p["vector"]): p["leakage_w"] for p in r},
-                           "static": {tuple(p["vector"]): p["vdd_static_w"] for p in r}}
-            except arcs_mod.ArcError as e:
-                note_floor(floors, s["flavour"], s["cell"], s["vdd"], f"does not work (DC): {e}")
-        # function and arcs from nominal; every other step must give the same truth table
-        plan = {}
-        for (fl, name), c in cells.items():
-            nomkey = (fl, name, supplies[0])
-            if nomkey not in dc:
-                continue
-            table0 = dc[nomkey]["table"]
-            try:
-                c["verilog"] = verilog.check(name, c["inputs"], c["outputs"], table0)
-            except verilog.VerilogError as e:
-                for v in supplies:
-                    out.left_out.append((fl, opts.corner, v, tname, name, f"function differs from the kit's Verilog: {e}"))
-                continue
-            c["functions"] = {o: arcs_mod.function(c["inputs"], table0, o) for o in c["outputs"]}
-            c["arcs"] = arcs_mod.derive_arcs(c["inputs"], c["outputs"], table0)
-            for v in supplies:
-                k = (fl, name, v)
-                if k not in dc:
-                    continue
-                if dc[k]["table"] != table0:
-                    note_floor(floors, fl, name, v, "does not work (DC): truth table differs from nominal's")
-                if v not in working_steps(supplies, floors.get((fl, name))):
-                    continue
-                plan[k] = c
-        # ---- phase 2: the driver at nominal and at every supply where some cell works
-        dspecs = [dict(base, flavour=fl, vdd=v) for fl, v in
-                  sorted({(fl, v) for fl, _, v in plan} | {(fl, nominal) for fl in opts.flavours})]
-        dres = _pool_map(pool, jobs.driver_job, dspecs, "driver", lambda s: 1, tally)
-        shapes = {}
-        for s, r in zip(dspecs, dres):
-            if "error" not in r:
-                shapes[(s["flavour"], s["vdd"])] = r
-            elif r.get("retry"):
-                # the inverter pair itself never completes its edge: no cell can be driven here
-                for (fl, name) in cells:
-                    if fl == s["flavour"]:
-                        note_floor(floors, fl, name, s["vdd"], f"the driver's inverter pair does not switch: {r['error']}")
-            else:
-                out.failures.append((f"driver {s['flavour']} {s['vdd']:g} V", r["error"]))
-        plan = {k: c for k, c in plan.items() if (k[0], k[2]) in shapes and (k[0], nominal) in shapes
-                and k[2] in working_steps(supplies, floors.get((k[0], k[1])))}
-        # ---- phase 3: transient arcs, pin capacitance, literal driver check
-        aspecs, pspecs, lspecs = [], [], []
-        for (fl, name, v), c in plan.items():
-            sh, shn = shapes[(fl, v)], shapes[(fl, nominal)]
-            kv = (sh["rise"]["slew"] + sh["fall"]["slew"]) / (shn["rise"]["slew"] + shn["fall"]["slew"])
-            idx1 = [float(sig5(x * kv)) for x in c["index"].index_1]
-            idx2 = list(c["index"].index_2)
-            c.setdefault("grid", {})[v] = (idx1, idx2, kv)
-            c.setdefault("ref_point", {})[v] = (idx1[figures.REF[0]], idx2[figures.REF[1]])
-            shape = {"rise": {k: sh["rise"][k] for k in ("levels", "tau", "slew")},
-                     "fall": {k: sh["fall"][k] for k in ("levels", "tau", "slew")}}
-            static = {"".join(str(b_) for b_ in vec): w for vec, w in dc[(fl, name, v)]["static"].items()}
-            common = dict(base, flavour=fl, vdd=v, cell=name, ports=c["ports"], inputs=c["inputs"], static=static,
-                          shape=shape, kv=kv, load_scale=idx2[-1] / 23.04 * 1e-15)
-            pairs = {}
-            for a in c["arcs"]:
-                pairs.setdefault((a.pin, a.out), []).append(a)
-            for (pin, o), alist in pairs.items():
-                states, senses = [], []
-                for a in alist:
-                    for st in a.states:
-                        states.append(st)
-                        senses.append(a.sense)
-                pts = _grid_points(len(states), idx1, idx2)
-                for n in range(0, len(pts), CHUNK):
-                    aspecs.append(dict(common, pin=pin, out=o, states=states, senses=senses, points=pts[n:n + CHUNK]))
-            for pin in c["inputs"]:
-                a = next(a for a in c["arcs"] if a.pin == pin)
-                pspecs.append(dict(common, pin=pin, out=a.out, states=[a.states[0]], senses=[a.sense],
-                                   point={"state": 0, "slew": idx1[3] * 1e-12, "load": idx2[0] * 1e-15}))
-            a = c["arcs"][0]
-            lspecs.append(dict(common, pin=a.pin, out=a.out, states=[a.states[0]], senses=[a.sense],
-                               point={"state": 0, "slew": idx1[3] * 1e-12, "load": idx2[3] * 1e-15}))
-        ares = _pool_map(pool, jobs.arc_job, aspecs, "arcs", lambda s: len(s["points"]), tally)
-        pres = _pool_map(pool, jobs.pincap_job, pspecs, "pin capacitance", lambda s: 1, tally)
-        lres = _pool_map(pool, jobs.literal_job, lspecs, "literal driver", lambda s: 1, tally)
 
-        # ---- assemble the tables (a pin pair's chunks joined again)
-        joined = {}
-        for s, r in zip(aspecs, ares):
-            key = (s["flavour"], s["cell"], s["vdd"], s["pin"], s["out"])
-            if key in joined:
-                joined[key][0]["points"] = joined[key][0]["points"] + s["points"]
-                joined[key][1].extend(r)
-            else:
-                joined[key] = (dict(s), list(r))
-        built = {}
-        for s, r in joined.values():
-            k = (s["flavour"], s["cell"], s["vdd"])
-            bad = [(p, x["error"]) for p, x in zip(s["points"], r) if "error" in x]
-            if classify(r) == "no_switch":
-                # every failed point is an output that never completed its edge: the cell does not
-                # switch at this step (DR6), which ends its sweep; not a tool failure
-                p, msg = bad[0]
-                note_floor(floors, s["flavour"], s["cell"], s["vdd"],
-                           f"does not switch: {s['pin']}->{s['out']} slew {p['slew'] * 1e12:.4g} ps load "
-                           f"{p['load'] * 1e15:.4g} fF: {msg} ({len(bad)} points)")
-                built.setdefault(k, {})["no_switch"] = True
-                continue
-            if bad:
-                p, msg = bad[0]
-                out.failures.append((f"{s['cell']} {s['pin']}->{s['out']} {s['vdd']:g} V slew "
-                                     f"{p['slew'] * 1e12:.4g} ps load {p['load'] * 1e15:.4g} fF state {s['states'][p['state']]}",
-                                     f"{msg} ({len(bad)} points failed)"))
-                built.setdefault(k, {})["broken"] = True
-                continue
-            res = {(p["state"], p["x1"], p["x2"]): x for p, x in zip(s["points"], r)}
-            built.setdefault(k, {}).setdefault("pairs", []).append((s, res))
-        for k, b in built.items():
-            if not (b.get("broken") or b.get("no_switch")):
-                build_arcs(b, plan[k], k[2])
-        for s, r in zip(pspecs, pres):
-            k = (s["flavour"], s["cell"], s["vdd"])
-            if "error" in r:
-                out.failures.append((f"{s['cell']} {s['pin']} {s['vdd']:g} V pin capacitance", r["error"]))
-                built.setdefault(k, {})["broken"] = True
-            else:
-                built.setdefault(k, {}).setdefault("pins", {})[s["pin"]] = {"rise": r["rise"] * lw.CAP_FF,
-                                                                           "fall": r["fall"] * lw.CAP_FF}
-        literal = {}
-        for s, r in zip(lspecs, lres):
-            k = (s["flavour"], s["cell"], s["vdd"])
-            if "error" in r:
-                out.failures.append((f"{s['cell']} {s['vdd']:g} V literal driver", r["error"]))
-            else:
-                literal[k] = (s, r)
-
-        # ---- phase 3b: refinement where a mid-point misses the interpolation (refine.py)
-        rspecs = []
-        for k, b in built.items():
-            if b.get("broken") or b.get("no_switch") or "arcs" not in b:
-                continue
-            idx1, idx2, _ = plan[k]["grid"][k[2]]
-            for n, a in enumerate(b["arcs"]):
-                pts = []
-                # the centre of each grid cell of the band where the interpolation has missed in our
-                # runs (the first two load intervals and the last two slew intervals: runs
-                # sweep-20261219T221757Z-9854ddd2, sweep-20261219T223153Z-4f9ad518), under every side
-                # state of the arc, so that the direct value is the slowest state's, as a table entry is
-                for i, j in refine.band(len(idx1), len(idx2)):
-                    x1 = float(sig5(refine.mid(idx1[i], idx1[i + 1])))
-                    x2 = float(sig5(refine.mid(idx2[j], idx2[j + 1])))
-                    for st in a["state_ids"]:
-                        pts.append({"state": st, "slew": x1 * 1e-12, "load": x2 * 1e-15, "x1": x1, "x2": x2,
-                                    "i": i, "j": j})
-                spec = {kk: vv for kk, vv in a["spec"].items() if kk != "points"}
-                rspecs.append(dict(spec, points=pts, purpose="refine", arc_index=n))
-        rres = _pool_map(pool, jobs.arc_job, rspecs, "refinement mid-points", lambda s: len(s["points"]), tally)
-        respecs = []
-        for s, r in zip(rspecs, rres):
-            k = (s["flavour"], s["cell"], s["vdd"])
-            b = built[k]
-            if any("error" in x for x in r):
-                out.failures.append((f"{s['cell']} {s['pin']}->{s['out']} {s['vdd']:g} V refinement mid-point",
-                                     next(x["error"] for x in r if "error" in x)))
-                b["broken"] = True
-                continue
-            a = b["arcs"][s["arc_index"]]
-            idx1, idx2, _ = plan[k]["grid"][k[2]]
-            direct: dict = {}
-            for p, x in zip(s["points"], r):
-                for edge in ("rise", "fall"):
-                    key = (p["i"], p["j"], p["x1"], p["x2"], edge)
-                    d = direct.get(key, (-1.0, -1.0))
-                    direct[key] = (max(d[0], x[edge]["delay"]), max(d[1], x[edge]["transition"]))
-            for (i, j, x1, x2, edge), (dl, tr) in direct.items():
-                for kind, val in ((f"cell_{edge}", dl), (f"{edge}_transition", tr)):
-                    b.setdefault("refine_checks", {}).setdefault(kind + str(s["arc_index"]), []).append(
-                        (i, j, x1, x2, val * lw.TIME_PS, a["tables"][kind]))
-        for k, b in built.items():
-            if "refine_checks" not in b or b.get("broken"):
-                continue
-            idx1, idx2, kv = plan[k]["grid"][k[2]]
-            miss: dict = {}
-            b["miss_bound"] = {}
-            for checks in b["refine_checks"].values():
-                values = checks[0][5]
-                for cell_ij, err in refine.misses(idx1, idx2, values, [c[:5] for c in checks]).items():
-                    direct = next(c[4] for c in checks if (c[0], c[1]) == cell_ij)
-                    bound = max(BOUND_PCT / 100 * abs(direct), BOUND_PS)
-                    if err / bound > miss.get(cell_ij, 0.0) / b["miss_bound"].get(cell_ij, BOUND_PS):
-                        miss[cell_ij] = err
-                        b["miss_bound"][cell_ij] = bound
-            if not miss:
-                continue
-            # the budget from the file as it would be written now: each added index point adds a row
-            # (slew) or a column (load) to every table of the cell
-            drv, cell = payload(k, plan[k], b, dc, shapes, thr.derate)
-            size = len(lw.library_text("x", plan[k]["header"], thr_d, k[2], temp, drv, "x", cell).encode())
-            table_bytes = sum(len(sig5(x)) + 2 for a in b["arcs"] for t in a["tables"].values() for r in t for x in r)
-            per_point = table_bytes // min(len(idx1), len(idx2)) + 2 * 17 * 8
-            budget = refine.point_budget(size, MAX_BYTES, per_point)
-            todo = refine.plan(miss, budget)
-            b["refined"] = {"misses": {f"{i},{j}": round(v, 3) for (i, j), v in miss.items()}, "split": todo,
-                            "budget": budget}
-            # a grid cell whose centre misses by more than the bound itself and that the budget could
-            # not split leaves the cell out at this step (architecture, section 6)
-            over = {ij: e for ij, e in miss.items() if e > b["miss_bound"].get(ij, BOUND_PS)
-                    and not (ij[0] in todo.get(1, []) and ij[1] in todo.get(2, []))}
-            if over:
-                (wi, wj), we = max(over.items(), key=lambda kv: kv[1])
-                b["budget_spent"] = (f"size budget spent ({budget} index points); the centre of grid cell "
-                                     f"slew {idx1[wi]:g}-{idx1[wi + 1]:g} ps, load {idx2[wj]:g}-{idx2[wj + 1]:g} fF "
-                                     f"misses by {we:.2f} ps, past 5% or 2 ps ({len(over)} cells)")
-            if not todo:
-                continue
-            new1 = [float(sig5(x)) for x in refine.refined(idx1, todo.get(1, []))]
-            new2 = [float(sig5(x)) for x in refine.refined(idx2, todo.get(2, []))]
-            plan[k]["grid"][k[2]] = (new1, new2, kv)
-            for s, res in b["pairs"]:
-                pts = [p for p in _grid_points(len(s["states"]), new1, new2) if (p["state"], p["x1"], p["x2"]) not in res]
-                for n in range(0, len(pts), CHUNK):
-                    respecs.append(dict({kk: vv for kk, vv in s.items() if kk != "points"}, points=pts[n:n + CHUNK]))
-        reres = _pool_map(pool, jobs.arc_job, respecs, "refined grid points", lambda s: len(s["points"]), tally)
-        for s, r in zip(respecs, reres):
-            k = (s["flavour"], s["cell"], s["vdd"])
-            if any("error" in x for x in r):
-                out.failures.append((f"{s['cell']} {s['pin']}->{s['out']} {s['vdd']:g} V refined grid point",
-                                     next(x["error"] for x in r if "error" in x)))
-                built[k]["broken"] = True
-                continue
-            for sp, res in built[k]["pairs"]:
-                if (sp["pin"], sp["out"]) == (s["pin"], s["out"]):
-                    res.update({(p["state"], p["x1"], p["x2"]): x for p, x in zip(s["points"], r)})
-        for k, b in built.items():
-            if b.get("refined", {}).get("split") and not b.get("broken"):
-                build_arcs(b, plan[k], k[2])
-
-        # ---- phase 4: unseen points, and the direct runs that compare the literal driver
-        uspecs = []
-        for k, b in built.items():
-            if b.get("broken") or b.get("no_switch") or "arcs" not in b:
-                continue
-            fl, name, v = k
-            idx1, idx2, _ = plan[k]["grid"][v]
-            seen = set()
-            for a in b["arcs"]:
-                s = a["spec"]
-                if (s["pin"], s["out"]) in seen:
-                    continue
-                seen.add((s["pin"], s["out"]))
-                rng = random.Random(f"{SEED}:{fl}:{opts.corner}:{name}:{vdd_name(v)}:{tname}:{s['pin']}:{s['out']}")
-                upts = unseen_points(idx1, idx2, rng)
-                pts = [{"state": st, "slew": x1 * 1e-12, "load": x2 * 1e-15, "u": n}
-                       for n, (x1, x2) in enumerate(upts) for st in range(len(s["states"]))]
-                uspecs.append(dict({kk: vv for kk, vv in s.items() if kk != "points"}, points=pts, upts=upts,
-                                   purpose="unseen"))
-        # the numerics check: one grid point per cell and step at signoff's looser reltol and at ours
-        for k, b in built.items():
-            if b.get("broken") or b.get("no_switch") or "arcs" not in b:
-                continue
-            s = b["arcs"][0]["spec"]
-            idx1, idx2, _ = plan[k]["grid"][k[2]]
-            pt = [{"state": 0, "slew": idx1[3] * 1e-12, "load": idx2[3] * 1e-15}]
-            base_spec = {kk: vv for kk, vv in s.items() if kk != "points"}
-            uspecs.append(dict(base_spec, points=pt, purpose="numerics", reltol=NUMERICS_RELTOL))
-            uspecs.append(dict(base_spec, points=pt, purpose="numerics_ref"))
-        for k, (s, r) in literal.items():
-            if k in built and not built[k].get("broken") and not built[k].get("no_switch"):
-                sp = dict({kk: vv for kk, vv in s.items() if kk != "point"}, purpose="literal")
-                sp["points"] = [{"state": 0, "slew": r[e]["in_slew"], "load": s["point"]["load"], "edge": e}
-                                for e in ("rise", "fall")]
-                uspecs.append(sp)
-        ures = _pool_map(pool, jobs.arc_job, uspecs, "unseen points and literal comparison", lambda s: len(s["points"]), tally)
-
-    # ---- the unseen-point gate and the literal-driver difference
-    gate = {}
-    lit_report = {}
-    numerics = {}
-    for s, r in zip(uspecs, ures):
-        k = (s["flavour"], s["cell"], s["vdd"])
-        bad = [x["error"] for x in r if "error" in x]
-        if bad:
-            out.failures.append((f"{s['cell']} {s['pin']}->{s['out']} {s['vdd']:g} V {s['purpose']} run", bad[0]))
-            built[k]["broken"] = True
-            continue
-        if s["purpose"] in ("numerics", "numerics_ref"):
-            numerics.setdefault(k, {})[s["purpose"]] = r[0]
-            continue
-        if s["purpose"] == "literal":
-            lit = literal[k][1]
-            lit_report[k] = {e: {"literal_ps": lit[e]["delay"] * 1e12, "shape_ps": x[e]["delay"] * 1e12,
-                                 "in_slew_ps": lit[e]["in_slew"] * 1e12}
-                             for e, x in zip(("rise", "fall"), r) if e in x}
-            continue
-        idx1, idx2, _ = plan[k]["grid"][s["vdd"]]
-        for a in (a for a in built[k]["arcs"] if (a["pin"], a["out"]) == (s["pin"], s["out"])):
-            for n, (x1, x2) in enumerate(s["upts"]):
-                for edge in ("rise", "fall"):
-                    here = [x for p, x in zip(s["points"], r) if p["u"] == n and p["state"] in a["state_ids"]]
-                    _, slowest = _worst([(m, x[edge]["delay"]) for m, x in enumerate(here)])
-                    _, widest = _worst([(m, x[edge]["transition"]) for m, x in enumerate(here)])
-                    for kind, direct in ((f"cell_{edge}", slowest), (f"{edge}_transition", widest)):
-                        val = table.lookup(idx1, idx2, a["tables"][kind], x1, x2)
-                        err, ok = gate_error(val, direct * lw.TIME_PS)
-                        g = gate.setdefault(k, {"worst_pct": 0.0, "worst_ps": 0.0, "misses": [], "count": 0,
-                                                "errors": []})
-                        g["count"] += 1
-                        pct = 100 * err / abs(direct * lw.TIME_PS)
-                        g["errors"].append(round(100 * (val - direct * lw.TIME_PS) / abs(direct * lw.TIME_PS), 4))
-                        g["worst_pct"] = max(g["worst_pct"], pct)
-                        g["worst_ps"] = max(g["worst_ps"], err)
-                        if not ok:
-                            g["misses"].append(f"{a['pin']}->{a['out']} {a['sense']} {kind} at slew {x1:g} ps, "
-                                               f"load {x2:g} fF: table {val:.4g} ps, ngspice {direct * 1e12:.4g} ps "
-                                               f"({pct:.1f}%)")
-
-    # ---- write, leave out, publish
-    for k, c in plan.items():
-        fl, name, v = k
-        b = built.get(k, {})
-        if (fl, name) in floors and v < floors[(fl, name)][0]:
-            continue     # below the floor: not written, named once with the floor below
-        if (fl, name) in floors and v == floors[(fl, name)][0]:
-            continue
-        if b.get("broken"):
-            out.left_out.append((fl, opts.corner, v, tname, name, "a point failed (see failures)"))
-            continue
-        if b.get("budget_spent"):
-            out.left_out.append((fl, opts.corner, v, tname, name, b["budget_spent"]))
-            continue
-        g = gate.get(k)
-        if g is None or g["count"] == 0:
-            out.left_out.append((fl, opts.corner, v, tname, name, "no unseen-point result"))
-            continue
-        if g["misses"]:
-            out.left_out.append((fl, opts.corner, v, tname, name,
-                                 f"unseen-point gate missed, worst {g['worst_pct']:.1f}%: " + "; ".join(g["misses"][:3])))
-            continue
-        idx1, idx2, kv = c["grid"][v]
-        drv, cell = payload(k, c, b, dc, shapes, thr.derate)
-        lib = lw.library_name(fl, opts.corner, v, tname)
-        folder = stage / fl / opts.corner / vdd_name(v) / tname
-        folder.mkdir(parents=True, exist_ok=True)
-        path = folder / f"{name}.lib"
-        size = lw.write_cell(path, lib, c["header"], thr_d, v, temp, drv, rid, cell)
-        if size >= MAX_BYTES:
-            path.unlink()
-            out.left_out.append((fl, opts.corner, v, tname, name, f"Liberty file of {size} bytes, over the "
-                                 f"{MAX_BYTES}-byte budget (architecture, section 10)"))
-            continue
-        out.written.append((fl, opts.corner, v, tname, name, str(path)))
-        lit = lit_report.get(k, {})
-        nm = numerics.get(k, {})
-        num = {}
-        if "numerics" in nm and "numerics_ref" in nm:
-            for e in ("rise", "fall"):
-                a_, b_ = nm["numerics"][e]["delay"], nm["numerics_ref"][e]["delay"]
-                num[e] = {"loose_ps": a_ * 1e12, "ours_ps": b_ * 1e12, "pct": 100 * (a_ - b_) / b_}
-        ref = c["ref_point"][v]
-        fig = figures.cell_figures(b["arcs"], cell["cell_leakage"], ref[1], v, (idx1, idx2), ref)
-        out.report.setdefault("cells", []).append({
-            "flavour": fl, "corner": opts.corner, "vdd": v, "thr": tname, "cell": name, "bytes": size, "k_v": kv,
-            "unseen_worst_pct": g["worst_pct"], "unseen_worst_ps": g["worst_ps"], "unseen_count": g["count"],
-            "points": tally.get(k, {}), "literal": lit, "numerics": num, "figures": fig,
-            "unseen_errors": gate[k]["errors"], "refined": b.get("refined"),
-            "grid": {"index_1": idx1, "index_2": idx2}, "winners": {f"{a['pin']}->{a['out']}:{a['sense']}": a["winners"] for a in b["arcs"]}})
-    for (fl, name), (v, reason) in sorted(floors.items()):
-        below = [x for x in supplies if x < v]
-        out.left_out.append((fl, opts.corner, v, tname, name, f"floor: {reason}"
-                             + (f"; the {len(below)} steps below are not characterised" if below else "")))
-        out.floors.append({"flavour": fl, "corner": opts.corner, "cell": name, "floor": v,
-                           "last_working": min((x for x in supplies if x > v), default=None), "reason": reason})
-    publish(build, rid, stage, out, opts, tname, supplies)
-    record.update({"wall_s": time.time() - t_start, "written": [w[4:5] + [vdd_name(w[2])] for w in map(list, out.written)],
-                   "left_out": [list(x) for x in out.left_out], "failures": [list(x) for x in out.failures],
-                   "report": out.report, "cache": _cache_counts(build), "floors": out.floors,
-                   "points": [{"flavour": k[0], "cell": k[1], "vdd": k[2], **v} for k, v in tally.items()],
-                   "ngspice_s": sum(v["ngspice_s"] for v in tally.values())})
-    (rundir / "record.json").write_text(json.dumps(record, indent=1, default=str))
-    out.report["run_id"] = rid
+def run_sweep(opts: Options) -> Outcome:
+    run = plan_run(opts)
+    started = time.time()
+    # worker folders are build/run/w<pid>, one a process: another sweep on the same build folder may be
+    # running, so none is removed here
+    with pool_mod.workers(opts.workers) as executor:
+        run.executor = executor
+        run_truth(run)
+        derive_function(run)
+        apply_floors(run)
+        run_driver(run)
+        run_arcs(run)
+        run_refinement(run)
+        run_gate(run)
+    rundir = run.build / "runs" / run.run_id
+    write_steps(run, rundir / "lib")
+    apply_floors(run)
+    out = outcome(run)
+    publish_mod.publish(run.build, run.run_id, out.written, out.left_out)
+    write_record(run, out, rundir, time.time() - started)
     return out
 
 
-def _cache_counts(build: Path) -> dict:
-    n = sum(1 for _ in (build / "cache").rglob("*.json")) if (build / "cache").is_dir() else 0
-    return {"entries": n}
+def outcome(run: Run) -> Outcome:
+    """The steps by status: written, left out (a floor named once, at the floor), failures."""
+    out = Outcome(failures=list(run.failures), build=run.opts.build)
+    corner, thr = run.opts.corner, run.thr_name
+    for step in run.steps.values():
+        fl, name, v = step.key
+        if step.status == WRITTEN:
+            out.written.append((fl, corner, v, thr, name, step.path))
+            out.report.setdefault("cells", []).append(step_report(run, step))
+        elif step.status in (LEFT_OUT, TOOL_FAILURE):
+            out.left_out.append((fl, corner, v, thr, name, step.reason))
+    for (fl, name), (v, reason) in sorted(run.floors.items()):
+        below = [x for x in run.supplies if x < v]
+        out.left_out.append((fl, corner, v, thr, name, f"floor: {reason}"
+                             + (f"; the {len(below)} steps below are not characterised" if below else "")))
+        out.floors.append({"flavour": fl, "corner": corner, "cell": name, "floor": v,
+                           "last_working": last_working(run.supplies, v), "reason": reason})
+    out.report["run_id"] = run.run_id
+    return out
 
 
-def publish(build: Path, rid: str, stage: Path, out: Outcome, opts: Options, tname: str, supplies: list):
-    """Move the run's files into build/lib/cells and write its manifest: every cell attempted, as
-    written or left out, so that a later run of other cells never hides this one's (issue 5, case 4)."""
-    cells_root = build / "lib" / "cells"
-    entries = []
-    for fl, corner, v, t, name, path in out.written:
-        dest = cells_root / fl / corner / vdd_name(v) / t / f"{name}.lib"
-        dest.parent.mkdir(parents=True, exist_ok=True)
-        shutil.move(path, dest)
-        entries.append({"flavour": fl, "corner": corner, "vdd": vdd_name(v), "thr": t, "cell": name,
-                        "status": "written", "file": str(dest.relative_to(build))})
-    for fl, corner, v, t, name, reason in out.left_out:
-        entries.append({"flavour": fl, "corner": corner, "vdd": vdd_name(v), "thr": t, "cell": name,
-                        "status": "left_out", "reason": reason})
-    manifests = build / "lib" / "manifests"
-    manifests.mkdir(parents=True, exist_ok=True)
-    tmp = manifests / f".{rid}.json.tmp"
-    tmp.write_text(json.dumps({"run_id": rid, "complete": True, "cells": entries}, indent=1))
-    os.replace(tmp, manifests / f"{rid}.json")
+def step_report(run: Run, step: Step) -> dict:
+    g = step.grid
+    numerics = {}
+    if "numerics" in step.numerics and "numerics_ref" in step.numerics:
+        for e in ("rise", "fall"):
+            loose, ours = step.numerics["numerics"][e]["delay"], step.numerics["numerics_ref"][e]["delay"]
+            numerics[e] = {"loose_ps": loose * 1e12, "ours_ps": ours * 1e12, "pct": 100 * (loose - ours) / ours}
+    # the reference point on the grid before refinement, the same for every step of a cell
+    reference = (float(sig5(step.cell.index_1[figures.REF[0]] * g.kv)), step.cell.index_2[figures.REF[1]])
+    _, group = payload(step, run.thr.derate)
+    return {"flavour": step.cell.flavour, "corner": run.opts.corner, "vdd": step.vdd, "thr": run.thr_name,
+            "cell": step.cell.name, "bytes": step.bytes, "k_v": g.kv, "unseen_worst_pct": step.gate["worst_pct"],
+            "unseen_worst_ps": step.gate["worst_ps"], "unseen_count": step.gate["count"],
+            "points": run.tally.get(step.key, {}), "literal": step.literal.get("report", {}), "numerics": numerics,
+            "figures": figures.cell_figures(step.arcs, group["cell_leakage"], reference[1], step.vdd,
+                                            (g.index_1, g.index_2), reference),
+            "unseen_errors": step.gate["errors"], "refined": step.refined,
+            "grid": {"index_1": g.index_1, "index_2": g.index_2},
+            "winners": {f"{a['pin']}->{a['out']}:{a['sense']}": a["winners"] for a in step.arcs}}
+
+
+def write_record(run: Run, out: Outcome, rundir: Path, wall: float) -> None:
+    record = {"run_id": run.run_id, "command": run.opts.command, "commit": _commit(), "seed": SEED,
+              "ngspice": jobs.spice.ngspice_version(), "options": dict(run.opts.__dict__),
+              "threshold_set": run.thr_name, "nominal": run.nominal, "temperature": run.temp,
+              "supplies": run.supplies, "wall_s": wall,
+              "written": [[w[4], vdd_name(w[2])] for w in out.written],
+              "left_out": [list(x) for x in out.left_out], "failures": [list(x) for x in out.failures],
+              "steps": [{"flavour": s.cell.flavour, "cell": s.cell.name, "vdd": s.vdd, "status": s.status,
+                         "reason": s.reason} for s in run.steps.values()],
+              "report": out.report, "floors": out.floors,
+              "points": [{"flavour": k[0], "cell": k[1], "vdd": k[2], **v} for k, v in run.tally.items()],
+              "ngspice_s": sum(v["ngspice_s"] for v in run.tally.values())}
+    rundir.mkdir(parents=True, exist_ok=True)
+    temporary = rundir / ".record.json.tmp"
+    temporary.write_text(json.dumps(record, indent=1, default=str))
+    os.replace(temporary, rundir / "record.json")
 
 
 def summary(out: Outcome) -> str:
     """One screen: per cell and flavour the steps written and the worst unseen error, each floor, what
     was left out and every failure."""
-    L = [f"run {out.report.get('run_id')}: {len(out.written)} Liberty files written, "
-         f"{len(out.left_out)} left out, {len(out.failures)} failures"]
+    lines = [f"run {out.report.get('run_id')}: {len(out.written)} Liberty files written, "
+             f"{len(out.left_out)} left out, {len(out.failures)} failures"]
     groups: dict = {}
     for c in out.report.get("cells", []):
         groups.setdefault((c["cell"], c["flavour"], c["corner"], c["thr"]), []).append(c)
     for (cell, fl, corner, thr), cs in groups.items():
-        worst = max(cs, key=lambda c: c["unseen_worst_pct"])
-        L.append(f"  written  {cell} {fl} {corner} {thr} at {', '.join(vdd_name(c['vdd']) for c in cs)}: "
-                 f"unseen worst {worst['unseen_worst_pct']:.2f}% at {vdd_name(worst['vdd'])}, "
-                 f"largest file {max(c['bytes'] for c in cs)} bytes")
+        worst = max(cs, key=lambda c: (c["unseen_worst_pct"], -c["vdd"]))
+        lines.append(f"  written  {cell} {fl} {corner} {thr} at {', '.join(vdd_name(c['vdd']) for c in cs)}: "
+                     f"unseen worst {worst['unseen_worst_pct']:.2f}% at {vdd_name(worst['vdd'])}, "
+                     f"largest file {max(c['bytes'] for c in cs)} bytes")
     for fl, corner, v, t, name, reason in out.left_out:
-        L.append(f"  left out {name} {fl} {corner} {vdd_name(v)} {t}: {reason[:300]}")
-    for what, msg in out.failures:
-        L.append(f"  FAILED   {what}: {msg[:300]}")
-    L.append("files: build/lib/cells/..., manifest build/lib/manifests/<run>.json, record build/runs/<run>/record.json")
-    return "\n".join(L)
+        lines.append(f"  left out {name} {fl} {corner} {vdd_name(v)} {t}: {reason[:300]}")
+    for what, message in out.failures:
+        lines.append(f"  FAILED   {what}: {message[:300]}")
+    build = out.build
+    lines.append(f"files: {build}/lib/cells/..., manifest {build}/lib/manifests/<run>.json, "
+                 f"record {build}/runs/<run>/record.json")
+    return "\n".join(lines)

@@ -37,6 +37,16 @@ def steps(nominal: float, step: float, vmin: float) -> list[float]:
     return [mv / 1000 for mv in range(nom, lo - 1, -st)]
 
 
+def lowest_step(nominal: float, step: float) -> float:
+    """The lowest supply of the ladder nominal, nominal - step, ... that is above 0 V, in whole millivolts."""
+    nom, st = millivolts(nominal), millivolts(step)
+    if st <= 0:
+        raise ValueError(f"supply step {step!r} V must be positive")
+    if nom <= 0:
+        raise ValueError(f"nominal supply {nominal!r} V must be positive")
+    return (nom - (nom - 1) // st * st) / 1000
+
+
 def sig5(x: float) -> str:
     """Five significant digits, as Liberty numbers are written (architecture, section 8)."""
     return f"{float(x):.5g}"

@@ -4,7 +4,7 @@
 * waveform of the tables leaves out (architecture, section 5).
 .include {models}
 .include {netlist}
-.include {invnetlist}
+{inv_include}
 .temp {temp}
 .option reltol={reltol} trtol=1 noinit
 VDD vdd 0 {vdd}

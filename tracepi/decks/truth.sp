@@ -1,6 +1,6 @@
 * trace-pi truth and leakage deck: {title}
-* Written from the template tracepi/decks/truth.sp. One DC operating point per input vector, at
-* tight tolerances so that leakage (pW) is resolved (architecture, section 8).
+* Written from the template tracepi/decks/truth.sp. One DC operating point per input vector, at the
+* tolerances of jobs.DC_OPTIONS, which resolve each vector's leakage to well under 1 pW.
 .include {models}
 .include {netlist}
 .temp {temp}

@@ -1,18 +1,21 @@
-"""`make lib`: one library per flavour, corner, supply and threshold set, from the published cells
-(architecture, sections 7 and 9).
+"""`make lib`: one library per flavour, corner, supply and threshold set, from the published cells.
 
 Every manifest records each cell its run attempted, written or left out. For each cell the newest
-record across complete manifests decides: a written cell's file is merged, a left-out cell is not,
-so a later run of other cells never drops this run's (issue 5, case 4). Cells whose library headers
-differ are refused.
+record across complete manifests decides: a written cell's file is merged, a left-out cell is not, so
+a later run of other cells never drops this run's. A written record names the run's own file and its
+SHA-256; a file that no longer matches is refused. The header, with the driver template and both
+driver waveforms, must be the same for every cell of a library.
 """
 from __future__ import annotations
 
 import json
+import re
 import sys
 from pathlib import Path
 
-CELL_START = "  lu_table_template (tracepi_"
+from .publish import sha256, write_atomic
+
+CELL_LINE = re.compile(r"^  cell \((\S+)\) \{$", re.M)
 
 
 class MergeError(Exception):
@@ -20,68 +23,108 @@ class MergeError(Exception):
 
 
 def split(text: str, path: Path) -> tuple[str, str]:
-    """(header, cell part) of a per-cell file written by liberty/write.py."""
-    at = text.find(CELL_START)
-    end = text.rstrip().rfind("}")
-    if at < 0 or end < at:
-        raise MergeError(f"{path}: not a per-cell library written by trace-pi")
-    head = text[:at]
-    body = text[at:end]
-    lines = head.splitlines()
+    """(header, cell part) of a per-cell file written by liberty/write.py. The header runs up to the
+    cell's own templates, so it holds the driver template and both driver waveforms."""
+    lines = text.splitlines()
     if not lines or not lines[0].startswith("/* Written by trace-pi"):
         raise MergeError(f"{path}: first line is not trace-pi's comment")
-    return "\n".join(lines[1:]) + "\n", body
+    names = CELL_LINE.findall(text)
+    if len(names) != 1:
+        raise MergeError(f"{path}: {len(names)} cell groups; a per-cell library written by trace-pi has one")
+    at = text.find(f"\n  lu_table_template (tracepi_{names[0]}_")
+    end = text.rstrip().rfind("}")
+    if at < 0 or end < at:
+        raise MergeError(f"{path}: no lu_table_template of {names[0]} before its cell group")
+    return "\n".join(text[:at + 1].splitlines()[1:]) + "\n", text[at + 1:end]
+
+
+ENTRY_KEYS = ("flavour", "corner", "vdd", "thr", "cell", "status")
+
+
+def read_manifest(path: Path) -> dict:
+    try:
+        data = json.loads(path.read_text())
+    except ValueError as e:
+        raise MergeError(f"{path}: not a manifest written by `tracepi sweep` ({e})")
+    if not isinstance(data, dict) or not isinstance(data.get("run_id"), str) or not isinstance(data.get("cells"), list):
+        raise MergeError(f"{path}: not a manifest written by `tracepi sweep` (no run_id or cells)")
+    for e in data["cells"]:
+        missing = [k for k in ENTRY_KEYS + (("file",) if e.get("status") == "written" else ()) if k not in e]
+        if missing:
+            raise MergeError(f"{path}: an entry without {', '.join(missing)}: {e}")
+    return data
 
 
 def newest_records(build: Path) -> dict:
     """{(flavour, corner, vdd, thr): {cell: record}} from the newest complete manifest naming each cell."""
-    mdir = build / "lib" / "manifests"
-    if not mdir.is_dir():
-        raise MergeError(f"{mdir}: no manifests; run `tracepi sweep` first")
+    folder = build / "lib" / "manifests"
+    if not folder.is_dir():
+        raise MergeError(f"{folder}: no manifests; run `tracepi sweep` first")
     found: dict = {}
-    for m in sorted(mdir.glob("*.json")):
-        data = json.loads(m.read_text())
+    for path in sorted(folder.glob("*.json")):
+        data = read_manifest(path)
         if not data.get("complete"):
             continue
-        rid = data["run_id"]
+        run_id = data["run_id"]
         for e in data["cells"]:
             key = (e["flavour"], e["corner"], e["vdd"], e["thr"])
-            prev = found.setdefault(key, {}).get(e["cell"])
-            if prev is None or rid > prev["run_id"]:
-                found[key][e["cell"]] = dict(e, run_id=rid)
+            previous = found.setdefault(key, {}).get(e["cell"])
+            if previous is None or run_id > previous["run_id"]:
+                found[key][e["cell"]] = dict(e, run_id=run_id, manifest=str(path))
     return found
 
 
+def cell_text(build: Path, record: dict) -> str:
+    """The run's own file that a written record names, whole and unchanged since its manifest."""
+    if "sha256" not in record:
+        raise MergeError(f"{record['manifest']}: written before manifests named each file's SHA-256; "
+                         f"rerun the sweep of {record['cell']} ({record['flavour']} {record['corner']} "
+                         f"{record['vdd']} {record['thr']})")
+    path = build / record["file"]
+    if not path.is_file():
+        raise MergeError(f"{path}: named by {record['manifest']} but missing")
+    data = path.read_bytes()
+    if sha256(data) != record["sha256"]:
+        raise MergeError(f"{path}: changed since {record['manifest']} was written (SHA-256 differs); "
+                         f"refusing to merge it")
+    return data.decode()
+
+
 def merge(build: str | Path) -> list[Path]:
+    """Write each merged library once every one has been read and checked; a library whose every
+    cell is now left out is removed."""
     build = Path(build)
-    written = []
-    for (fl, corner, vdd, thr), cells in sorted(newest_records(build).items()):
+    texts, empty = {}, []
+    for (flavour, corner, vdd, thr), cells in sorted(newest_records(build).items()):
+        out = build / "lib" / f"tracepi_{flavour}_{corner}_{vdd}_{thr}.lib"
         parts, header, first = [], None, None
-        for cell, rec in sorted(cells.items()):
-            if rec["status"] != "written":
+        for cell, record in sorted(cells.items()):
+            if record["status"] != "written":
                 continue
-            path = build / rec["file"]
-            head, body = split(path.read_text(), path)
+            path = build / record["file"]
+            head, body = split(cell_text(build, record), path)
             if header is None:
                 header, first = head, path
             elif head != header:
                 raise MergeError(f"{path}: library header differs from {first}'s; refusing to merge")
             parts.append(body)
         if not parts:
+            empty.append(out)
             continue
         runs = sorted({r["run_id"] for r in cells.values() if r["status"] == "written"})
-        out = build / "lib" / f"tracepi_{fl}_{corner}_{vdd}_{thr}.lib"
-        text = (f"/* Merged by trace-pi (tracepi/liberty/merge.py) from runs {', '.join(runs)}. */\n"
-                + header + "".join(parts) + "}\n")
-        out.write_text(text)
-        written.append(out)
-    return written
+        texts[out] = (f"/* Merged by trace-pi (tracepi/liberty/merge.py) from runs {', '.join(runs)}. */\n"
+                      + header + "".join(parts) + "}\n")
+    for out, text in texts.items():
+        write_atomic(out, text.encode())
+    for out in empty:
+        out.unlink(missing_ok=True)
+    return list(texts)
 
 
 def main(build: str = "build") -> int:
     try:
-        for p in merge(build):
-            print(p)
+        for path in merge(build):
+            print(path)
     except MergeError as e:
         print(f"tracepi merge: {e}", file=sys.stderr)
         return 1

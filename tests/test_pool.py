@@ -1,0 +1,168 @@
+"""The run's process pool: Ctrl-C leaves it at once, and a killed parent takes its workers with it."""
+import os
+import signal
+import subprocess
+import sys
+import textwrap
+import time
+from concurrent.futures.process import BrokenProcessPool
+from pathlib import Path
+
+import pytest
+
+from tracepi import pool
+
+ROOT = Path(__file__).resolve().parents[1]
+NAPS = 600             # a job's naps of 0.1 s: a minute, far longer than any wait below
+POLLS = 200            # polls of 0.05 s for a worker to start or to go
+HANG_SECONDS = 60      # fails a hung test; no result depends on it
+
+
+@pytest.fixture
+def hang_guard():
+    def hung(signum, frame):
+        raise AssertionError(f"the test hung for {HANG_SECONDS} s")
+    previous = signal.signal(signal.SIGALRM, hung)
+    signal.alarm(HANG_SECONDS)
+    yield
+    signal.alarm(0)
+    signal.signal(signal.SIGALRM, previous)
+
+
+def _nap_loop(folder: str) -> int:
+    Path(folder, f"{os.getpid()}.started").write_text("")
+    for _ in range(NAPS):
+        time.sleep(0.1)
+    return os.getpid()
+
+
+def _alive(pid: int) -> bool:
+    try:
+        fields = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
+    except FileNotFoundError:
+        return False
+    return fields[0] not in ("Z", "X")
+
+
+def _children(pid: int) -> set:
+    found = set()
+    for entry in Path("/proc").iterdir():
+        if entry.name.isdigit():
+            try:
+                fields = (entry / "stat").read_text().rsplit(")", 1)[1].split()
+            except (FileNotFoundError, ProcessLookupError):
+                continue
+            if int(fields[1]) == pid:
+                found.add(int(entry.name))
+    return found
+
+
+def _started(folder: Path, count: int) -> set:
+    for _ in range(POLLS):
+        pids = {int(p.stem) for p in folder.glob("*.started")}
+        if len(pids) >= count:
+            return pids
+        time.sleep(0.05)
+    raise AssertionError(f"only {len(pids)} of {count} jobs started after {POLLS} polls")
+
+
+def _gone(pids: set) -> set:
+    for _ in range(POLLS):
+        alive = {pid for pid in pids if _alive(pid)}
+        if not alive:
+            return alive
+        time.sleep(0.05)
+    return alive
+
+
+def test_results_come_back_on_a_normal_exit():
+    with pool.workers(2) as executor:
+        futures = [executor.submit(pow, 2, n) for n in range(5)]
+    assert [f.result() for f in futures] == [1, 2, 4, 8, 16]
+
+
+def test_ctrl_c_leaves_at_once_and_kills_the_workers(tmp_path, hang_guard):
+    before = _children(os.getpid())
+    started = None
+    with pytest.raises(KeyboardInterrupt):
+        with pool.workers(2) as executor:
+            workers = _children(os.getpid()) - before
+            futures = [executor.submit(_nap_loop, str(tmp_path)) for _ in range(8)]
+            _started(tmp_path, 2)
+            started = time.monotonic()
+            raise KeyboardInterrupt
+    left = time.monotonic() - started
+    assert left < 2.0, f"leaving the block took {left:.2f} s"
+    assert len(workers) == 2
+    assert not {pid for pid in workers if _alive(pid)}, "a worker outlived the block"
+    # A queued job ends cancelled, or broken if the executor had moved it to its call queue. Polled by
+    # done(): concurrent.futures.wait never counts a future cancelled before it was queued as done.
+    for _ in range(POLLS):
+        if all(f.done() for f in futures):
+            break
+        time.sleep(0.05)
+    assert all(f.cancelled() or isinstance(f.exception(), BrokenProcessPool) for f in futures)
+    assert len(list(tmp_path.glob("*.started"))) == 2, "a queued job started after the interrupt"
+
+
+def test_another_exception_also_kills_the_workers(tmp_path, hang_guard):
+    before = _children(os.getpid())
+    with pytest.raises(RuntimeError, match="tool failure"):
+        with pool.workers(2) as executor:
+            workers = _children(os.getpid()) - before
+            executor.submit(_nap_loop, str(tmp_path))
+            _started(tmp_path, 1)
+            raise RuntimeError("tool failure")
+    assert len(workers) == 2
+    assert not {pid for pid in workers if _alive(pid)}
+
+
+def test_workers_ignore_sigint(tmp_path, hang_guard):
+    with pool.workers(1) as executor:
+        future = executor.submit(_nap_loop, str(tmp_path))
+        (pid,) = _started(tmp_path, 1)
+        os.kill(pid, signal.SIGINT)
+        time.sleep(0.3)
+        assert _alive(pid) and future.running()
+        os.kill(pid, signal.SIGKILL)
+
+
+@pytest.mark.parametrize("count", [0, -1, 1.5, "2", True])
+def test_a_pool_of_no_workers_fails(count):
+    with pytest.raises(ValueError, match="at least 1 worker"):
+        with pool.workers(count):
+            pass
+
+
+def test_a_pool_of_one_worker_runs():
+    with pool.workers(1) as executor:
+        assert executor.submit(pow, 3, 2).result() == 9
+
+
+PARENT = textwrap.dedent("""
+    import sys, time
+    from tracepi import pool
+    with pool.workers(2) as executor:
+        futures = [executor.submit(time.sleep, 60) for _ in range(4)]
+        print("ready", flush=True)
+        futures[0].result()
+""")
+
+
+def test_sigkill_of_the_parent_leaves_no_worker(tmp_path, hang_guard):
+    parent = subprocess.Popen([sys.executable, "-c", PARENT], cwd=ROOT, stdout=subprocess.PIPE, text=True)
+    try:
+        assert parent.stdout.readline().strip() == "ready"
+        workers = set()
+        for _ in range(POLLS):
+            workers = _children(parent.pid)
+            if len(workers) >= 2:
+                break
+            time.sleep(0.05)
+        assert len(workers) == 2, f"found workers {workers}"
+        parent.kill()
+        parent.wait()
+        assert not _gone(workers), "a worker outlived its killed parent"
+    finally:
+        parent.kill()
+        parent.wait()

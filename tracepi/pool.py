@@ -1,0 +1,60 @@
+"""The process pool of a run: workers that leave Ctrl-C to the main process and die with it.
+
+Each worker ignores SIGINT, so a Ctrl-C on the terminal reaches only the main process, and asks the
+kernel for SIGKILL when its parent dies (PR_SET_PDEATHSIG), so a killed run leaves no worker behind.
+Leaving the block on an exception cancels the queued jobs and kills the workers at once, instead of
+waiting for the queue to drain as ProcessPoolExecutor's own exit does.
+"""
+from __future__ import annotations
+
+import ctypes
+import multiprocessing
+import os
+import signal
+from concurrent.futures import ProcessPoolExecutor
+from contextlib import contextmanager
+
+PR_SET_PDEATHSIG = 1      # from <linux/prctl.h>
+JOIN_SECONDS = 5.0        # a SIGKILLed worker is reaped within this; only a hung kernel waits longer
+
+
+def _worker_setup(parent: int) -> None:
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+    libc = ctypes.CDLL(None, use_errno=True)
+    if libc.prctl(PR_SET_PDEATHSIG, signal.SIGKILL, 0, 0, 0) != 0:
+        raise OSError(ctypes.get_errno(), "prctl(PR_SET_PDEATHSIG) failed")
+    # the parent may have died before the prctl call, which would then never fire
+    if os.getppid() != parent:
+        os.kill(os.getpid(), signal.SIGKILL)
+
+
+def _noop() -> None:
+    return None
+
+
+def _stop(executor: ProcessPoolExecutor, processes: list) -> None:
+    executor.shutdown(wait=False, cancel_futures=True)
+    for process in processes:
+        process.kill()
+    for process in processes:
+        process.join(JOIN_SECONDS)
+
+
+@contextmanager
+def workers(count: int):
+    """A concurrent.futures executor of `count` worker processes (see the module's opening)."""
+    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+        raise ValueError(f"a pool needs at least 1 worker, not {count!r}")
+    executor = ProcessPoolExecutor(max_workers=count, mp_context=multiprocessing.get_context("fork"),
+                                   initializer=_worker_setup, initargs=(os.getpid(),))
+    # Fork every worker now, from the calling thread: PR_SET_PDEATHSIG fires when the thread that
+    # forked a worker ends, and a fork-started pool forks all its workers on the first submit.
+    processes = []
+    try:
+        executor.submit(_noop)
+        processes = list(executor._processes.values())
+        yield executor
+    except BaseException:
+        _stop(executor, processes)
+        raise
+    executor.shutdown(wait=True)

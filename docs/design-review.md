@@ -19,7 +19,7 @@ each open part also stands as a row of `signoff/pending`.
 | DR8 | the in-session loop keeps every transient | Built: `save` of the input, output and VDD current only, `destroy all` after each point (`tracepi/decks/arc.point.sp`); the peak memory of a 100-point job is bounded by `tests/test_budgets.py`. |
 | DR9 | when-less non-unate arcs break the path bound | Built: non-unate pin pairs are split into `positive_unate` and `negative_unate` arcs under `when`/`sdf_cond`, each the slowest of its own states (`arcs.derive_arcs`, tested on XNOR2 and a full adder in `tests/test_arcs.py`); XNOR2xp5 signed off at both steps. |
 | DR10 | FAx1 has almost no room for added grid points | Built: the per-cell `lu_table_template` carries the index (no index lines per table); `refine.py` checks the centre of each grid cell of a band (the first two load intervals and the last two slew intervals, where our runs found misses) under every side state, and adds the middle of both intervals of each cell that misses by more than half the bound, worst first, as far as the point budget allows; the budget comes from the size of the cell's file as it would be written now (`sweep.payload`, `liberty.write.library_text`); a cell whose centre still misses by more than the bound once the budget is spent is left out at that step (`tests/test_refine.py`). A file of 50 KB or more is left out (`sweep.MAX_BYTES`, `tests/test_liberty_files.py`). FAx1's file is 43 KB on the kit's 7x7 grid at 0.70 V; its first refinement runs spent the budget on a false miss, see the note below. |
-| DR11 | five digits cannot hold 1 pW; FF and SS are not at 0.7 V | Partly built: leakage is written in pW with two decimals from DC runs; each corner's supply and temperature come from its own header (`tests/test_header.py` reads TT, FF and SS). Measured deviation: the architecture's `reltol=1e-7` does not converge in ngspice 45 on these netlists, so the DC runs use reltol=1e-4, abstol=1e-14, gmin=1e-15 (`jobs.DC_OPTIONS`); the 1 pW check against a second simulation is `tests/test_second_sim.py`. Open: FF and SS (pending `plan:corners:FF`, `plan:corners:SS`). |
+| DR11 | five digits cannot hold 1 pW; FF and SS are not at 0.7 V | Partly built. Leakage is written in pW with two decimals from DC runs at ngspice's default tolerances (`jobs.DC_OPTIONS`, reltol 1e-3, abstol 1e-12 and gmin 1e-12), because the architecture's reltol 1e-7 and abstol 1e-15 fail on AOI22xp5 at 0.45 V and on FAx1 at 0.70 V in ngspice 45. We ran `jobs.dc_job` on every vector of the six study cells (R, TT, 0.70 V) and of BUFx4 (SS, 0.63 V, 100 C) once with these options and once with abstol 1e-15, and no leakage moved by more than 0.13 pW (MAJIxp5), or 0.18 pW (FAx1) with gmin 1e-15 instead, well inside the 1 pW bound that `tests/test_second_sim.py` holds at one point. Each corner's supply and temperature come from its own header (`tests/test_header.py`), and the FF and SS sweeps beyond the CI sample are open (pending `plan:corners:FF`, `plan:corners:SS`). |
 
 ## Second review (cases 1 to 5)
 
