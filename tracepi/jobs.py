@@ -34,6 +34,7 @@ HOLD_DOUBLINGS = 4          # doublings of the settling time before a point fail
 STEP_QUARTERINGS = 2        # quarterings of the largest step after ngspice failed to converge
 # ngspice's own word that a transient could not be solved: the point is run again with a finer step
 NO_CONVERGENCE = re.compile(r"Timestep too small|tran simulation\(s\) aborted", re.IGNORECASE)
+STEP_DIVISOR = 64          # the largest step, a share of the expected output (see _timing)
 SETTLE = 0.02               # output within 2% of its rail before the next edge and at the end
 INPUT_SETTLE = 1e-3         # a pin-capacitance input within 0.1% of its rail at the end of each swing
 T0 = 5e-12                  # the first edge starts here
@@ -272,10 +273,12 @@ def _timing(job: dict, slew: float, load: float, hold: float, fine: float = 1.0)
     est = job["kv"] * (12e-12 + 12e-12 * load / job["load_scale"])
     t_fall = T0 + full + hold * (3 * est + slew)
     tstop = t_fall + full + hold * (3 * est + slew)
-    # The largest step: a twentieth of the slower of the input edge and the expected output, never
-    # under 0.2 ps. A probe on BUFx4_ASAP7_75t_R (slew 160 ps, 23 fF) moved delays by under 0.1%
-    # between this and a quarter of it.
-    tmax = max(0.2e-12, max(slew, est) / 20) / fine / job.get("step_scale", 1.0)
+    # The largest step follows the output edge alone: the expected output over STEP_DIVISOR. A step
+    # that followed the slower of the input and the output left a fast output edge in a slow input
+    # unresolved (XNOR2xp5 at 0.45 V, 733.81 ps into 0.36 fF: fall_transition 35% high). At the
+    # expected output over 64, two further halvings moved no delay or transition by more than 0.1% at
+    # the grid corners of the six study cells (time-step study, run timestep-20261220T023643Z).
+    tmax = est / STEP_DIVISOR / fine / job.get("step_scale", 1.0)
     pairs = drv.pwl_pairs(rise, fall, slew, derate, job["vdd"], T0, t_fall)
     return {"t_fall": t_fall, "tstop": tstop, "tmax": tmax, "pwl": _pwl(pairs)}
 

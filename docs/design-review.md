@@ -31,6 +31,25 @@ each open part also stands as a row of `signoff/pending`.
 | 4 | a later sweep of other cells silently drops earlier cells from the merged library | Fixed: every manifest lists each attempted cell as written or left out; `tracepi merge` takes each cell's newest record across complete manifests and leaves it out only if that record is a failure. Kept as `tests/test_merge.py` (later run of other cells; newer left-out record in either order; incomplete manifest; differing headers). |
 | 5 | FF and SS below nominal are put off | Not built yet; kept as pending rows `plan:corners:FF` and `plan:corners:SS`, each from its corner's nominal to its floor. |
 
+## Repairs from the first review of the code
+
+The findings of the first review of the landed code, each with the test that fails on the code before the
+repair, or the run that settled it.
+
+| finding | where it stands |
+|---|---|
+| the cache key missed inputs of the measurement | Fixed. The key holds the whole job but its build folder, and the code of `jobs.py`, `measure.py`, `driver.py`, `spice.py` and `kit.py` (`jobs._session`). Tests: `tests/test_jobs_cache.py` (a change of each input is a miss; the static power times 100 reruns the arc and moves its energy). |
+| a tool or measurement failure could set a floor | Fixed. Only an output that never completes its edge after its input did carries `no_switch` and can end a cell's sweep; an input that never moves, a non-positive slew, a driver edge that is not monotonic and a transient stopped short are tool failures; a negative delay is measured and written (`measure.delay`). Tests: `tests/test_jobs_failures.py`, `tests/test_floor.py`. |
+| merge did not compare the driver waveforms | Fixed. The driver template and both waveforms belong to the compared header (`liberty/merge.py`), and the sweep writes them on the grid before refinement, so that every cell of a step carries the same block. Test: `tests/test_merge.py` refuses two runs whose waveforms differ, in both orders. |
+| refinement spent its budget by picoseconds | Fixed. Misses are ranked by their share of the bound (`refine.Miss`, `refine.plan`). Tests: `tests/test_refine.py` (3 ps against 2 ps goes before 4 ps against 10 ps, in both orders). FAx1_ASAP7_75t_R at TT 0.40 V is now written, worst unseen error 2.31%, and a one-off signoff probe passed it (run sweep-20261220T022847Z-3f4d6155). |
+| FAx1 at FF was left out for a reason that is not true | Fixed. A failed stepping that a later stepping completes, followed by the solution, is a converged operating point (`spice.parse_output`); the operating points before FAx1's SN transients at FF need true gmin stepping the same way. Tests: `tests/test_spice.py`, `tests/test_jobs_dc.py` (the A=B=CI=1 vector on the kit netlist). FAx1_ASAP7_75t_R at FF nominal is written (run sweep-20261220T024303Z-2462126f) and a one-off signoff probe passed it. |
+| a silent default and a crash | Fixed. A missing pin capacitance fails naming the pin (`sweep.payload`); an input with no arc leaves the cell out with its reason (`sweep.derive_function`); a garbled waveform file fails its point naming the file. Tests: `tests/test_sweep_rules.py`, `tests/test_jobs_failures.py`. |
+| the histogram took the nearest value | Fixed. signoff's arcs items carry no field naming the arc, so `study.signoff_errors` reads the arc, `when`, sense and edge from the item's name and refuses an item it cannot pair; an item whose ngspice value is a span (several side states or crossings) is reported apart, never matched to its nearer end. Tests: `tests/test_study.py`. |
+| the pickers and limits had no tests | Fixed: `tests/test_sweep_rules.py` (assemble, the direct values, the gate's worst, the last working step, the summary, the library floor, the file budget, ports against pins, headers, a truth table unlike nominal's), `tests/test_refine.py`, `tests/test_jobs_failures.py` (`SETTLE`, the pin-capacitance settling test, `HOLD_DOUBLINGS`, `STEP_QUARTERINGS`, `driver.MAX_DOUBLINGS`, a transient stopped short, the energy window), `tests/test_cli.py` (the bounds of every option). |
+| what a user meets first | Fixed in `tracepi/cli.py`, `tracepi/pool.py` and `units.lowest_step`: every usage error exits 2 with one line, `--vdd-min` must be above 0 V, a sweep without `--vdd-min` goes down to each floor, every option has help with its real default, minvdd's default cell list ships with the package, Ctrl-C leaves within a second with exit 130 and says what the cache holds, and the workers and their ngspice die with a killed sweep. Tests: `tests/test_cli.py`, `tests/test_pool.py`, `tests/test_units.py`. The summary names the build folder it was given; a run folder is made only when a run writes; `tracepi.study` on an unfinished run is one line. Publishing copies each file by rename and writes a manifest with each file's SHA-256 last; merge writes by rename and refuses a file that differs from its manifest (`tests/test_publish.py`). |
+| the sweep's structure | Rebuilt as one function a phase (`sweep.run_truth`, `derive_function`, `run_driver`, `run_arcs`, `run_refinement`, `run_gate`, `write_steps`) over one `Step` record per flavour, cell, corner, supply and threshold set, whose status is explicit (planned, written, left out, floor, tool failure); the first phase that ends a step decides. The bound is defined once (`tracepi/accuracy.py`); `minvdd` plans its point with the sweep's own job specs. The CI sample rebuilt after the change (make sample into a fresh build folder, runs sweep-20261220T025105Z-a70c9d88 to sweep-20261220T025532Z-9c10ebdc) gave the same tables in all 22 files as the sample of the code before it; only the driver block of the refined cells changed (the grid before refinement), and signoff passed all five configurations. |
+| text that was not true | Fixed: DR11 above, the truth deck's comment, the fault patch's opening lines, and the citations of the second review's cases. |
+
 ## Notes from the runs
 
 - A glitch before an edge: at small slews and loads, FAx1's SN output first rises to 11% of the supply by
