@@ -21,9 +21,17 @@ from . import driver as drv
 from . import kit, measure, spice
 
 RELTOL = "1e-4"
-# Transients use ngspice's default trapezoidal integration with trtol=1: with method=gear a point of
-# BUFx4_ASAP7_75t_R (slew 320 ps, 184 fF) had not finished after 120 s, stuck at femtosecond steps; with
-# the default trtol=7 its output slew moved 1.7% against trtol=1 (probe, this machine, ngspice 45).
+# Truncation-error control of the transients. ngspice's default chgtol (1e-14 C) is ten thousand times the
+# charge of a 0.36 fF load at 0.45 V, so its error control never acted on the output edge, and a fast
+# output under a slow input was stepped at the input's pace (XNOR2xp5 at 0.45 V, 733.81 ps into 0.36 fF:
+# fall_transition 35% high). With chgtol 1e-18 and trtol 0.1 the steps gather on the output edge: that
+# point came within 0.07% of a run at a twentieth of the step, at half the cost of a step fine enough
+# everywhere (time-step study).
+TRTOL = "0.1"
+CHGTOL = "1e-18"
+# Transients use ngspice's default trapezoidal integration: with method=gear a point of
+# BUFx4_ASAP7_75t_R (slew 320 ps, 184 fF) had not finished after 120 s, stuck at femtosecond steps
+# (probe, this machine, ngspice 45).
 # DC runs for truth and leakage use ngspice's default tolerances, because reltol=1e-7 with
 # abstol=1e-15 fails on 7 of AOI22xp5_ASAP7_75t_R's 16 vectors at 0.45 V and on 6 of FAx1's 8 at 0.7 V.
 # An abstol of 1 pA still meets the 1 pW leakage bound: against a second run at abstol=1e-15, the
@@ -34,7 +42,6 @@ HOLD_DOUBLINGS = 4          # doublings of the settling time before a point fail
 STEP_QUARTERINGS = 2        # quarterings of the largest step after ngspice failed to converge
 # ngspice's own word that a transient could not be solved: the point is run again with a finer step
 NO_CONVERGENCE = re.compile(r"Timestep too small|tran simulation\(s\) aborted", re.IGNORECASE)
-STEP_DIVISOR = 64          # the largest step, a share of the expected output (see _timing)
 SETTLE = 0.02               # output within 2% of its rail before the next edge and at the end
 INPUT_SETTLE = 1e-3         # a pin-capacitance input within 0.1% of its rail at the end of each swing
 T0 = 5e-12                  # the first edge starts here
@@ -273,12 +280,10 @@ def _timing(job: dict, slew: float, load: float, hold: float, fine: float = 1.0)
     est = job["kv"] * (12e-12 + 12e-12 * load / job["load_scale"])
     t_fall = T0 + full + hold * (3 * est + slew)
     tstop = t_fall + full + hold * (3 * est + slew)
-    # The largest step follows the output edge alone: the expected output over STEP_DIVISOR. A step
-    # that followed the slower of the input and the output left a fast output edge in a slow input
-    # unresolved (XNOR2xp5 at 0.45 V, 733.81 ps into 0.36 fF: fall_transition 35% high). At the
-    # expected output over 64, two further halvings moved no delay or transition by more than 0.1% at
-    # the grid corners of the six study cells (time-step study, run timestep-20261220T023643Z).
-    tmax = est / STEP_DIVISOR / fine / job.get("step_scale", 1.0)
+    # The largest step: a twentieth of the slower of the input edge and the expected output. Within it
+    # ngspice's truncation-error control places the steps, which TRTOL and CHGTOL make resolve the
+    # output edge (see TRTOL).
+    tmax = max(0.2e-12, max(slew, est) / 20) / fine / job.get("step_scale", 1.0)
     pairs = drv.pwl_pairs(rise, fall, slew, derate, job["vdd"], T0, t_fall)
     return {"t_fall": t_fall, "tstop": tstop, "tmax": tmax, "pwl": _pwl(pairs)}
 
@@ -366,7 +371,7 @@ def _arc_deck(job: dict, net: Path, plan: list[dict]) -> str:
     return spice.deck("arc", dict(
         title=f"{job['cell']} {pin}->{out} {job['flavour']} {job['corner']} {job['vdd']:g} V",
         models=kit.model_path(job["corner"]), netlist=net.name, temp=job["temp"],
-        reltol=job.get("reltol", RELTOL), vdd=f"{job['vdd']:g}", sources="\n".join(sources),
+        reltol=job.get("reltol", RELTOL), trtol=TRTOL, chgtol=CHGTOL, vdd=f"{job['vdd']:g}", sources="\n".join(sources),
         ports=_ports_line(job["ports"]), cell=job["cell"], pin=pin.lower(), out=out.lower()),
         [{k: v for k, v in p.items() if not k.startswith("_")} for p in plan])
 
@@ -456,7 +461,7 @@ def pincap_job(job: dict) -> dict:
     def deck_for(tm):
         return spice.deck("pincap", dict(
             title=f"{cell} {pin} {job['flavour']} {job['corner']} {vdd:g} V", models=includes[0],
-            netlist=net.name, temp=job["temp"], reltol=RELTOL, vdd=f"{vdd:g}", sources="\n".join(srcs),
+            netlist=net.name, temp=job["temp"], reltol=RELTOL, trtol=TRTOL, chgtol=CHGTOL, vdd=f"{vdd:g}", sources="\n".join(srcs),
             ports=_ports_line(job["ports"]), cell=cell, pin=pin.lower(), out=out.lower(),
             cload=f"{point['load']:.6e}"),
             [dict(pwl=tm["pwl"], side=side, tstep=f"{tm['tmax']:.4e}", tstop=f"{tm['tstop']:.6e}",
@@ -501,7 +506,7 @@ def literal_job(job: dict) -> dict:
         pwl = _pwl([(0, 0), (T0, 0), (T0 + drv.RAMP, vdd), (tm["t_fall"], vdd), (tm["t_fall"] + drv.RAMP, 0)])
         return spice.fill(spice.template("literal.sp"), dict(
             title=f"{cell} {pin}->{out} literal driver {vdd:g} V", models=includes[0], netlist=net.name,
-            inv_include=inv_include, temp=job["temp"], reltol=RELTOL, vdd=f"{vdd:g}", pwl=pwl, inv=inv,
+            inv_include=inv_include, temp=job["temp"], reltol=RELTOL, trtol=TRTOL, chgtol=CHGTOL, vdd=f"{vdd:g}", pwl=pwl, inv=inv,
             pin=pin.lower(), out=out.lower(), sources="\n".join(side), ports=_ports_line(job["ports"]),
             cell=cell, cload=f"{point['load']:.6e}", tstep=f"{tm['tmax']:.4e}", tstop=f"{tm['tstop']:.6e}",
             tmax=f"{tm['tmax']:.4e}", wave="literal.dat"))

@@ -5,7 +5,7 @@
 .include {models}
 .include {netlist}
 .temp {temp}
-.option reltol={reltol} trtol=1 noinit
+.option reltol={reltol} trtol={trtol} chgtol={chgtol} noinit
 VDD vdd 0 {vdd}
 VSS vss 0 0
 {sources}

@@ -6,7 +6,7 @@
 .include {netlist}
 {inv_include}
 .temp {temp}
-.option reltol={reltol} trtol=1 noinit
+.option reltol={reltol} trtol={trtol} chgtol={chgtol} noinit
 VDD vdd 0 {vdd}
 VSS vss 0 0
 VRAMP ramp 0 pwl({pwl})

@@ -90,6 +90,27 @@ def cell_text(build: Path, record: dict) -> str:
     return data.decode()
 
 
+def library_text(build: Path, cells: dict) -> str | None:
+    """One library from the written records of {cell: record}, under their common header; None when
+    no record is written."""
+    parts, header, first = [], None, None
+    for cell, record in sorted(cells.items()):
+        if record["status"] != "written":
+            continue
+        path = build / record["file"]
+        head, body = split(cell_text(build, record), path)
+        if header is None:
+            header, first = head, path
+        elif head != header:
+            raise MergeError(f"{path}: library header differs from {first}'s; refusing to merge")
+        parts.append(body)
+    if not parts:
+        return None
+    runs = sorted({r["run_id"] for r in cells.values() if r["status"] == "written"})
+    return (f"/* Merged by trace-pi (tracepi/liberty/merge.py) from runs {', '.join(runs)}. */\n"
+            + header + "".join(parts) + "}\n")
+
+
 def merge(build: str | Path) -> list[Path]:
     """Write each merged library once every one has been read and checked; a library whose every
     cell is now left out is removed."""
@@ -97,23 +118,11 @@ def merge(build: str | Path) -> list[Path]:
     texts, empty = {}, []
     for (flavour, corner, vdd, thr), cells in sorted(newest_records(build).items()):
         out = build / "lib" / f"tracepi_{flavour}_{corner}_{vdd}_{thr}.lib"
-        parts, header, first = [], None, None
-        for cell, record in sorted(cells.items()):
-            if record["status"] != "written":
-                continue
-            path = build / record["file"]
-            head, body = split(cell_text(build, record), path)
-            if header is None:
-                header, first = head, path
-            elif head != header:
-                raise MergeError(f"{path}: library header differs from {first}'s; refusing to merge")
-            parts.append(body)
-        if not parts:
+        text = library_text(build, cells)
+        if text is None:
             empty.append(out)
-            continue
-        runs = sorted({r["run_id"] for r in cells.values() if r["status"] == "written"})
-        texts[out] = (f"/* Merged by trace-pi (tracepi/liberty/merge.py) from runs {', '.join(runs)}. */\n"
-                      + header + "".join(parts) + "}\n")
+        else:
+            texts[out] = text
     for out, text in texts.items():
         write_atomic(out, text.encode())
     for out in empty:
