@@ -8,7 +8,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 TRACEPI := $(VENV)/bin/tracepi
 
-.PHONY: setup sample lib sweep test bench signoff
+.PHONY: setup sample mapping-sample paths lib sweep test bench signoff
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -31,6 +31,27 @@ sample: $(VENV)/.installed
 	$(SWEEP) --flavour R --corner SS --cells cells/ci_one.txt --vdd-step 50m --vdd-min 0.63
 	$(SWEEP) --flavour R --corner TT --cells cells/ci_one.txt --vdd-step 50m --vdd-min 0.65 --thresholds 40-80
 	$(MAKE) lib
+	$(MAKE) mapping-sample
+
+# The mapping cells at 0.70 V and 0.55 V in a build folder of their own, so that their merged libraries
+# hold just them (a signoff configuration judges every cell of its libraries), sharing the cache of the
+# sample; the adder mapped, placed and timed at both steps; OpenSTA reads every library written.
+MAPPING = $(BUILD)/mapping
+mapping-sample: $(VENV)/.installed
+	mkdir -p $(MAPPING) $(BUILD)/cache
+	ln -sfn ../cache $(MAPPING)/cache
+	$(SWEEP) --build $(MAPPING) --flavour R --corner TT --cells cells/mapping.txt --vdd-step 150m --vdd-min 0.55
+	$(TRACEPI) merge --build $(MAPPING)
+	$(TRACEPI) paths --design tests/cases/ks8.v --vdd-drop 150m --vdd-step 150m --build $(MAPPING)
+	$(PY) -m tracepi.paths.readcheck $(BUILD)/readcheck $(BUILD)/lib/*.lib $(MAPPING)/lib/*.lib $(MAPPING)/lib/mapping/*.lib
+
+# The adder at every 50 mV step from 0.70 V to 0.55 V, and its committed report.
+paths: $(VENV)/.installed
+	mkdir -p $(MAPPING) $(BUILD)/cache
+	ln -sfn ../cache $(MAPPING)/cache
+	$(SWEEP) --build $(MAPPING) --flavour R --corner TT --cells cells/mapping.txt --vdd-step 50m --vdd-min 0.55
+	$(TRACEPI) merge --build $(MAPPING)
+	$(TRACEPI) paths --design tests/cases/ks8.v --vdd-drop 150m --build $(MAPPING) --report reports/paths.md
 
 lib: $(VENV)/.installed
 	$(TRACEPI) merge --build $(BUILD)
@@ -46,6 +67,6 @@ test: $(VENV)/.installed
 bench: $(VENV)/.installed
 	$(PY) -m tracepi.bench --build $(BUILD)
 
-SIGNOFF_CONFIGS = signoff/tracepi.toml signoff/tracepi_0p45.toml signoff/tracepi_lsl.toml signoff/tracepi_ffss.toml signoff/tracepi_t4080.toml
+SIGNOFF_CONFIGS = signoff/tracepi.toml signoff/tracepi_0p45.toml signoff/tracepi_lsl.toml signoff/tracepi_ffss.toml signoff/tracepi_t4080.toml signoff/tracepi_mapping.toml
 signoff:
 	@rc=0; for c in $(SIGNOFF_CONFIGS); do signoff run $$c || rc=1; done; exit $$rc

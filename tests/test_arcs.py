@@ -209,8 +209,10 @@ def test_full_adder_sum_arcs_split_both_senses():
     assert sorted(neg.states, key=lambda s: s["B"]) == [{"B": 0, "CI": 0}, {"B": 1, "CI": 1}]
     assert terms(pos.when) == {frozenset({"!B", "CI"}), frozenset({"B", "!CI"})}
     assert terms(neg.when) == {frozenset({"!B", "!CI"}), frozenset({"B", "CI"})}
-    # sdf_cond: the same terms in Verilog syntax
-    assert {frozenset(t.strip("() ").split(" & ")) for t in pos.sdf_cond.split(" | ")} == {
+    # sdf_cond: the same terms in Verilog syntax, without blanks (OpenSTA cannot read back an SDF
+    # condition with blanks that it wrote itself)
+    assert " " not in pos.sdf_cond + neg.sdf_cond
+    assert {frozenset(t.strip("()").split("&")) for t in pos.sdf_cond.split("|")} == {
         frozenset({"~B", "CI"}), frozenset({"B", "~CI"})}
     assert "!" not in pos.sdf_cond + neg.sdf_cond and "*" not in pos.sdf_cond + neg.sdf_cond
     ci = by_sense(arc_list, "CI", "SN")

@@ -23,8 +23,10 @@ REFINED = 0.4       # grid points added by refinement, as a share of the grid (X
 
 
 def sample_sweeps():
+    """Every sweep of the Makefile's sample target and of the target it makes after it, mapping-sample."""
     text = (ROOT / "Makefile").read_text()
-    body = text.split("\nsample:", 1)[1].split("\n\n", 1)[0]
+    body = "\n".join(text.split(f"\n{target}:", 1)[1].split("\n\n", 1)[0] for target in ("sample", "mapping-sample"))
+    assert "$(MAKE) mapping-sample" in text.split("\nsample:", 1)[1].split("\n\n", 1)[0]
     out = []
     for line in body.splitlines():
         if "$(SWEEP)" in line:

@@ -134,7 +134,7 @@ def derive_arcs(inputs: list[str], outputs: list[str], table: dict) -> list[Arc]
             for s in senses:
                 terms = minimal_cover([tuple(st[p] for p in side) for st in by_sense[s]], len(side))
                 arcs.append(Arc(pin, out, s, by_sense[s],
-                                when=sop(side, terms), sdf_cond=sop(side, terms, "~", " & ", " | "),
+                                when=sop(side, terms), sdf_cond=sop(side, terms, "~", "&", "|"),
                                 side=side))
     return arcs
 

@@ -15,6 +15,7 @@ from .liberty.parse import LibertyError
 from .units import millivolts, parse_si
 
 STUDY_CELLS = str(resources.files("tracepi") / "cells" / "scaling.txt")
+MAPPING_CELLS = str(resources.files("tracepi") / "cells" / "mapping.txt")
 INTERRUPTED = 130      # the shell's status for a command ended by SIGINT
 
 
@@ -132,6 +133,51 @@ def cmd_merge(a) -> int:
     return merge.main(a.build)
 
 
+def cmd_paths(a) -> int:
+    from .liberty.merge import MergeError
+    from .paths import run
+    from .paths.library import LibraryError
+    from .paths.mapping import PathsError
+    if not Path(a.design).is_file():
+        raise UsageError(f"argument --design: {a.design}: no such file (see tracepi paths --help)")
+    opts = run.Options(design=a.design, top=a.top or Path(a.design).stem, vdd_drop=a.vdd_drop, vdd_step=a.vdd_step,
+                       flavour=a.flavour, corner=a.corner, thresholds=_threshold_name(a.thresholds),
+                       cells=kit.read_cell_list(a.cells), paths=a.paths, build=a.build, report=a.report,
+                       command=a.command)
+    try:
+        record = run.run_paths(opts)
+    except (PathsError, LibraryError, MergeError) as e:
+        print(f"tracepi paths: {e}", file=sys.stderr)
+        return 1
+    print(run.summary(record))
+    return 0
+
+
+def _threshold_name(thresholds) -> str:
+    return "kit" if thresholds is None else f"t{thresholds[0]}{thresholds[1]}"
+
+
+def _paths_count(text: str) -> int:
+    try:
+        n = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number")
+    if n < 1:
+        raise argparse.ArgumentTypeError(f"{n}: at least one path")
+    return n
+
+
+def _drop(text: str) -> float:
+    try:
+        v = parse_si(text)
+        millivolts(v)
+    except ValueError as e:
+        raise argparse.ArgumentTypeError(str(e))
+    if v < 0:
+        raise argparse.ArgumentTypeError(f"{text}: a drop below nominal cannot be negative")
+    return v
+
+
 def cache_entries(build: str) -> int:
     folder = Path(build) / "cache"
     return sum(1 for path in folder.rglob("*.json") if path.is_file()) if folder.is_dir() else 0
@@ -179,6 +225,26 @@ def parser() -> Parser:
                                           "and threshold set")
     g.add_argument("--build", default="build", metavar="FOLDER", help=build_help)
     g.set_defaults(fn=cmd_merge)
+
+    mapping = ", ".join(kit.read_cell_list(MAPPING_CELLS))
+    p = commands.add_parser("paths", help="map a design onto the written library, place it with wire RC and time "
+                                          "it in OpenSTA at each step")
+    p.add_argument("--design", required=True, metavar="FILE", help="Verilog of the design, without flops (required)")
+    p.add_argument("--top", metavar="NAME", help="top module (default: the design file's name without .v)")
+    p.add_argument("--vdd-drop", required=True, type=_drop, metavar="VOLTS",
+                   help="lowest step below nominal, such as 150m (required)")
+    p.add_argument("--vdd-step", default="50m", type=_step, metavar="VOLTS", help="supply step above 0 V (default: 50m)")
+    p.add_argument("--flavour", default="R", choices=kit.FLAVOURS, help="R, L or SL (default: R)")
+    p.add_argument("--corner", default="TT", choices=kit.CORNERS, help="TT, FF or SS (default: TT)")
+    p.add_argument("--thresholds", type=_thresholds, default=None, metavar="LOWER-UPPER",
+                   help="the threshold set of the libraries, such as 40-80, or kit (default: kit)")
+    p.add_argument("--cells", default=MAPPING_CELLS, type=_cells_file, metavar="FILE",
+                   help=f"the cells to map onto (default: the mapping cells, {mapping}, shipped with tracepi)")
+    p.add_argument("--paths", default=10, type=_paths_count, metavar="N",
+                   help="worst paths reported, one an endpoint, at least 1 (default: 10)")
+    p.add_argument("--build", default="build", metavar="FOLDER", help=build_help)
+    p.add_argument("--report", metavar="FILE", help="the short markdown report to write (default: none)")
+    p.set_defaults(fn=cmd_paths)
     return top
 
 

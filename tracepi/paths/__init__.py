@@ -1,0 +1,1 @@
+"""Mapping, placement and timing of a design on the written libraries."""

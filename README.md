@@ -25,13 +25,18 @@ XNOR2xp5, FAx1, BUFx4) in flavour R at TT 0.70 V and 0.65 V; BUFx4, AOI22xp5 and
 BUFx4 in flavours L and SL at 0.70 V and 0.65 V, in R at FF (0.77 V, 0 C) and SS (0.63 V, 100 C)
 nominal, and in R with 40-80 slew thresholds at 0.70 V and 0.65 V. It writes one Liberty file per cell,
 flavour, corner, supply and threshold set under `build/lib/cells/`, and the merged libraries
-`build/lib/tracepi_<flavour>_<corner>_<supply>_<thresholds>.lib`.
+`build/lib/tracepi_<flavour>_<corner>_<supply>_<thresholds>.lib`. Then (the Makefile's `mapping-sample`)
+the eleven mapping cells of `cells/mapping.txt` in R at TT 0.70 V and 0.55 V, in `build/mapping` (a build
+folder of their own that shares the cache), the 8-bit Kogge-Stone adder `tests/cases/ks8.v` mapped onto
+them, placed and timed at both steps, and a read of every library written by OpenSTA with no warning.
 
 ## Commands
 
     tracepi sweep --flavour R,L,SL --corner TT --cells cells/scaling.txt --vdd-step 50m [--vdd-min V] [--thresholds 40-80] [--jobs N]
     tracepi minvdd --flavour SL [--corner TT] [--cells cells/scaling.txt]
     tracepi merge [--build build]          # what `make lib` runs
+    tracepi paths --design tests/cases/ks8.v --vdd-drop 150m [--vdd-step 50m] [--build build/mapping] [--report FILE]
+    make paths                             # the mapping cells at every 50 mV step to 0.55 V, the adder timed, reports/paths.md
     make sweep                             # the whole sweep: six cells, R, L and SL, TT, 50 mV steps to each floor
     make bench                             # the looping session against one ngspice process per point
     make signoff                           # signoff run on every configuration of the sample
@@ -55,6 +60,17 @@ pairs split by sense under `when`), grid refinement at the centre of each grid c
 (`tracepi/refine.py`), and the unseen-point gate: fixed-seed off-grid points simulated directly, each
 within 5% or 2 ps of the table's interpolation, or the cell is left out at that step.
 
+`tracepi paths` maps a design onto the written library of each step from nominal down to nominal minus
+`--vdd-drop`: the cells of `cells/mapping.txt` that are written at every step of that range (the others
+are listed and not mapped onto). Yosys maps it (`synth -flatten -noabc`, then ABC with a script that maps
+without restructuring, so that the adder keeps its prefix tree) and proves the mapped netlist equal to the
+RTL with the kit's Verilog models of the cells; OpenROAD places it on the ASAP7 platform and writes the
+SPEF of its wire RC (one SPEF for every step); OpenSTA times it at each step with a virtual clock, writes
+SDF, reports the worst paths stage by stage with `report_dcalc` of every stage, and reads the library,
+netlist, SPEF and SDF back with no warning. A cell or arc missing at a step, or an output without its
+timed path, fails the command, naming them. It prints the worst paths per step with the slowdown
+against nominal; the ngspice rebuild of those paths is not built yet (`signoff/pending`).
+
 ## Sign-off
 
 trace-pi needs the machine's `signoff` command: `signoff run signoff/<config>.toml` re-simulates the
@@ -66,12 +82,13 @@ signed off. CI (`.ci/run`) runs it whole on every configuration of the sample it
 ## What was measured
 
 See [reports/first-cells.md](reports/first-cells.md) (the sample, generated from named runs),
-[reports/scaling.md](reports/scaling.md) (the whole sweep, where it has been run) and
-[reports/bench.md](reports/bench.md).
+[reports/scaling.md](reports/scaling.md) (the whole sweep, where it has been run),
+[reports/timestep.md](reports/timestep.md) (the transient's time step), [reports/paths.md](reports/paths.md)
+(the adder timed at each step) and [reports/bench.md](reports/bench.md).
 
 ## Packages
 
 Python 3.11 with numpy and matplotlib (the study's plots); pytest for the tests; all installed from PyPI
 into `.venv` by the Makefile. The
-tools (ngspice, OpenSTA, Yosys, signoff) and the kit come with this machine kind; `.ci/run` checks that
+tools (ngspice, OpenSTA, OpenROAD, Yosys, signoff) and the kit come with this machine kind; `.ci/run` checks that
 they are there and installs the few Debian packages it uses (make, coreutils' stdbuf, time) when missing.

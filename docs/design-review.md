@@ -12,7 +12,7 @@ each open part also stands as a row of `signoff/pending`.
 | DR1 | threshold set in no name; run-ids collide; stale cells merged | Built. The threshold set (`kit`, `t4080`) is in every folder, library and corner name (`tracepi/liberty/write.py`, `tracepi/sweep.py`, `signoff/tracepi.toml`); a run-id is the command, UTC second and a hash of the options and the clock (`sweep.run_id`); a run writes into its own folder and publishes with a manifest on completion; `tracepi merge` refuses differing headers. Tests: `tests/test_merge.py`. |
 | DR2 | one driver waveform in Liberty, two in the decks | Built. Two named `normalized_driver_waveform`s (`tracepi_driver:rise`, `tracepi_driver:fall`), named on every input pin by `driver_waveform_rise`/`_fall`; the decks use the very numbers written (rounded to five digits in `Shape.times`). Signoff's arcs check passed on all six sample libraries with them (see reports/first-cells.md). |
 | DR3 | planted fault 3 cannot fail as stated | Built: the patch `tests/faults/swapped_4080_slew.patch` (its first lines say it is a deliberate test bug) and the `[[fault]]` entry in `signoff/tracepi.toml`, whose command runs the project's measurement test on a hand-computed rising 40-80 edge (`tests/test_measure.py::test_rising_slew_4080`) and must print its failure; signoff's faults check passes it. A failed point fails its arc, not the build. The CI sample holds a `t4080` library one step below nominal (`signoff/tracepi_t4080.toml`). |
-| DR4 | a cell or arc left out below nominal breaks `paths` | Open: `paths` is not built (pending `plan:paths`). |
+| DR4 | a cell or arc left out below nominal breaks `paths` | Built for the first half of `paths`. The mapping library of each step holds only the cells of `cells/mapping.txt` written at every step of the range, and the others are listed (`paths.library.usable_cells`, `tests/test_mapping_library.py`). At each step every mapped cell and every stage's arc must be in that step's library, and every output of the design must have its timed path, or the command fails naming the cell, arc and step (`paths.run.check_stages`, `check_endpoints`, `tests/test_paths_run.py`). The ngspice half of `paths` is open (pending `plan:paths`). |
 | DR5 | CharLib cannot load the ASAP7 devices | Open: `peer` is not built (pending `plan:peer`). |
 | DR6 | the floor only asks for a 50% crossing; logic only at nominal | Built: the DC truth table runs at every step with the 10%-of-rail rule (`arcs.truth_table`); a step whose table differs from nominal's, or at which every failed point is an output that never completed its edge within the counted doublings of its window, or at which the driver's inverter pair never completes its edge, is the cell's floor: reported with its reason and not written, and no step below it is characterised (`sweep.classify`, `sweep.working_steps`, `sweep.note_floor`, `tests/test_floor.py`). Any other failed point is a tool failure: the command names it and exits non-zero. `tracepi minvdd` bisects over the steps with the same rules (`tests/test_minvdd.py`); it has been run on BUFx4_R only (pending `plan:minvdd`). |
 | DR7 | CI cannot pay for every library | Built: CI characterises a fixed sample (the Makefile's `sample` target); `tests/test_ci_budget.py` reads that target, counts its points per cell from the kit's Verilog truth tables and the grid, measures the time a point per cell, and holds the product under 40 minutes on 2 workers; the looping session is measured in reports/bench.md. |
@@ -41,10 +41,11 @@ repair, or the run that settled it.
 | the cache key missed inputs of the measurement | Fixed. The key holds the whole job but its build folder, and the code of `jobs.py`, `measure.py`, `driver.py`, `spice.py` and `kit.py` (`jobs._session`). Tests: `tests/test_jobs_cache.py` (a change of each input is a miss; the static power times 100 reruns the arc and moves its energy). |
 | a tool or measurement failure could set a floor | Fixed. Only an output that never completes its edge after its input did carries `no_switch` and can end a cell's sweep; an input that never moves, a non-positive slew, a driver edge that is not monotonic and a transient stopped short are tool failures; a negative delay is measured and written (`measure.delay`). Tests: `tests/test_jobs_failures.py`, `tests/test_floor.py`. |
 | merge did not compare the driver waveforms | Fixed. The driver template and both waveforms belong to the compared header (`liberty/merge.py`), and the sweep writes them on the grid before refinement, so that every cell of a step carries the same block. Test: `tests/test_merge.py` refuses two runs whose waveforms differ, in both orders. |
-| refinement spent its budget by picoseconds | Fixed. Misses are ranked by their share of the bound (`refine.Miss`, `refine.plan`). Tests: `tests/test_refine.py` (3 ps against 2 ps goes before 4 ps against 10 ps, in both orders). FAx1_ASAP7_75t_R at TT 0.40 V is now written, worst unseen error 2.31%, and a one-off signoff probe passed it (run sweep-20261220T022847Z-3f4d6155). |
-| FAx1 at FF was left out for a reason that is not true | Fixed. A failed stepping that a later stepping completes, followed by the solution, is a converged operating point (`spice.parse_output`); the operating points before FAx1's SN transients at FF need true gmin stepping the same way. Tests: `tests/test_spice.py`, `tests/test_jobs_dc.py` (the A=B=CI=1 vector on the kit netlist). FAx1_ASAP7_75t_R at FF nominal is written (run sweep-20261220T024303Z-2462126f) and a one-off signoff probe passed it. |
+| refinement spent its budget by picoseconds | Fixed. Misses are ranked by their share of the bound (`refine.Miss`, `refine.plan`). Tests: `tests/test_refine.py` (3 ps against 2 ps goes before 4 ps against 10 ps, in both orders). FAx1_ASAP7_75t_R at TT 0.40 V is now written, worst unseen error 2.31%, and a one-off signoff probe passed it (run sweep-20261220T022847Z-3f4d6155, made before the time-step change below). |
+| FAx1 at FF was left out for a reason that is not true | Fixed. A failed stepping that a later stepping completes, followed by the solution, is a converged operating point (`spice.parse_output`); the operating points before FAx1's SN transients at FF need true gmin stepping the same way. Tests: `tests/test_spice.py`, `tests/test_jobs_dc.py` (the A=B=CI=1 vector on the kit netlist). FAx1_ASAP7_75t_R at FF nominal is written (run sweep-20261220T024303Z-2462126f, made before the time-step change below) and a one-off signoff probe passed it. |
 | a silent default and a crash | Fixed. A missing pin capacitance fails naming the pin (`sweep.payload`); an input with no arc leaves the cell out with its reason (`sweep.derive_function`); a garbled waveform file fails its point naming the file. Tests: `tests/test_sweep_rules.py`, `tests/test_jobs_failures.py`. |
 | the histogram took the nearest value | Fixed. signoff's arcs items carry no field naming the arc, so `study.signoff_errors` reads the arc, `when`, sense and edge from the item's name and refuses an item it cannot pair; an item whose ngspice value is a span (several side states or crossings) is reported apart, never matched to its nearer end. Tests: `tests/test_study.py`. |
+| the time step inflated transitions at large slew into a small load | Fixed. The largest step is the expected output over 64 (`jobs._timing`), chosen by `tracepi/timestep.py`: every arc of the six study cells at the four corners of its grid (R, TT 0.70 V and 0.45 V; BUFx4 and XNOR2xp5 at SS), the step halved until no figure moved by 0.1% (run timestep-20261220T023643Z, reports/timestep.md). The old step left transitions up to 35% high (XNOR2xp5 at 0.45 V, 733.81 ps into 0.36 fF); at the new one two halvings move no delay or transition by more than 0.1%, and 41 of 390 points still move a power figure by more than 0.1% (at most 0.2 aJ, pending `plan:timestep:power`). A point costs about 5 times the ngspice time it did. |
 | the pickers and limits had no tests | Fixed: `tests/test_sweep_rules.py` (assemble, the direct values, the gate's worst, the last working step, the summary, the library floor, the file budget, ports against pins, headers, a truth table unlike nominal's), `tests/test_refine.py`, `tests/test_jobs_failures.py` (`SETTLE`, the pin-capacitance settling test, `HOLD_DOUBLINGS`, `STEP_QUARTERINGS`, `driver.MAX_DOUBLINGS`, a transient stopped short, the energy window), `tests/test_cli.py` (the bounds of every option). |
 | what a user meets first | Fixed in `tracepi/cli.py`, `tracepi/pool.py` and `units.lowest_step`: every usage error exits 2 with one line, `--vdd-min` must be above 0 V, a sweep without `--vdd-min` goes down to each floor, every option has help with its real default, minvdd's default cell list ships with the package, Ctrl-C leaves within a second with exit 130 and says what the cache holds, and the workers and their ngspice die with a killed sweep. Tests: `tests/test_cli.py`, `tests/test_pool.py`, `tests/test_units.py`. The summary names the build folder it was given; a run folder is made only when a run writes; `tracepi.study` on an unfinished run is one line. Publishing copies each file by rename and writes a manifest with each file's SHA-256 last; merge writes by rename and refuses a file that differs from its manifest (`tests/test_publish.py`). |
 | the sweep's structure | Rebuilt as one function a phase (`sweep.run_truth`, `derive_function`, `run_driver`, `run_arcs`, `run_refinement`, `run_gate`, `write_steps`) over one `Step` record per flavour, cell, corner, supply and threshold set, whose status is explicit (planned, written, left out, floor, tool failure); the first phase that ends a step decides. The bound is defined once (`tracepi/accuracy.py`); `minvdd` plans its point with the sweep's own job specs. The CI sample rebuilt after the change (make sample into a fresh build folder, runs sweep-20261220T025105Z-a70c9d88 to sweep-20261220T025532Z-9c10ebdc) gave the same tables in all 22 files as the sample of the code before it; only the driver block of the refined cells changed (the grid before refinement), and signoff passed all five configurations. |
