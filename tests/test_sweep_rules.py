@@ -46,7 +46,7 @@ def test_slowest_direct_in_either_order_and_only_the_arc_states():
     a, b, other = record(30.0, 10.0, 1.0), record(20.0, 15.0, 2.0), record(99.0, 99.0, 9.0)
     for recs in ([a, b, other], [b, a, other]):
         direct = sweep.slowest_direct(points, recs, [0, 1])
-        assert direct[(15.0, 1.5, "rise")] == pytest.approx((30e-12, 15e-12))
+        assert direct[(15.0, 1.5, "rise")] == pytest.approx((30e-12, 15e-12), rel=1e-9, abs=0)
 
 
 # ---------------------------------------------------------------- the unseen-point gate
