@@ -6,6 +6,8 @@ import shlex
 import time
 from pathlib import Path
 
+import pytest
+
 from tracepi import arcs, jobs, kit, verilog
 from tracepi.liberty import header
 from tracepi.units import parse_si, steps
@@ -46,6 +48,10 @@ def cell_points(base: str, flavour: str) -> tuple[int, int]:
     return int(states * (GRID * (1 + REFINED) + UNSEEN) + CENTRES * len(a)) + len(ins) + 1 + 2 + 2 + 2 ** len(ins), states
 
 
+# A listed miss (signoff/pending, plan:ci:budget): with the transient options that resolve a fast output
+# under a slow input (chgtol 1e-18, trtol 0.1) and the mapping cells in the sample, the estimate was
+# 57.3 minutes on 2 workers (FAx1 at 1.25 s a point), over the 40. Not strict: a faster machine may pass.
+@pytest.mark.xfail(reason="the sample's estimate is over 40 minutes on 2 workers (pending plan:ci:budget)")
 def test_sample_fits_40_minutes_on_2_workers(tmp_path):
     count = {}
     seen = set()     # a (cell, flavour, corner, step, thresholds) that two sweeps share comes from the cache

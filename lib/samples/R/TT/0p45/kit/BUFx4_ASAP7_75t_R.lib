@@ -1,4 +1,4 @@
-/* Written by trace-pi (tracepi/liberty/write.py) from its own ngspice runs, run sweep-20261220T003259Z-8d334cfa. */
+/* Written by trace-pi (tracepi/liberty/write.py) from its own ngspice runs, run sweep-20261220T042131Z-912bbc70. */
 library (tracepi_R_TT_0p45_kit) {
   delay_model : table_lookup;
   time_unit : "1ps";
@@ -98,9 +98,9 @@ library (tracepi_R_TT_0p45_kit) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.49415;
-      rise_capacitance : 0.49298;
-      fall_capacitance : 0.49532;
+      capacitance : 0.49428;
+      rise_capacitance : 0.49377;
+      fall_capacitance : 0.49478;
       driver_waveform_rise : "tracepi_driver:rise";
       driver_waveform_fall : "tracepi_driver:fall";
     }
@@ -116,46 +116,46 @@ library (tracepi_R_TT_0p45_kit) {
         timing_type : combinational;
         cell_rise (tracepi_BUFx4_ASAP7_75t_R_delay) {
           values ( \
-            "70.818, 81.389, 100.02, 135.11, 203.91, 340.77, 614.12", \
-            "77.292, 87.847, 106.47, 141.58, 210.39, 347.32, 620.66", \
-            "90.227, 100.76, 119.4, 154.56, 223.44, 360.36, 633.76", \
-            "114.91, 125.47, 144.11, 179.26, 248.15, 385.07, 658.45", \
-            "150.99, 162.28, 181.26, 216.32, 284.89, 421.52, 694.9", \
-            "199.34, 211.41, 231.23, 266.69, 335.46, 471.75, 744.39", \
-            "279.51, 292.32, 312.67, 348.49, 417.43, 554.03, 826.77" \
+            "70.823, 81.391, 100.02, 135.12, 203.93, 340.82, 614.23", \
+            "77.301, 87.854, 106.49, 141.6, 210.42, 347.31, 620.73", \
+            "90.232, 100.77, 119.41, 154.55, 223.43, 360.34, 633.74", \
+            "114.91, 125.46, 144.11, 179.27, 248.16, 385.12, 658.53", \
+            "151.06, 162.3, 181.26, 216.35, 284.95, 421.7, 695.03", \
+            "199.26, 211.37, 231.11, 266.69, 335.49, 471.79, 744.56", \
+            "279.95, 292.67, 312.9, 348.74, 417.71, 554.41, 827.14" \
           );
         }
         rise_transition (tracepi_BUFx4_ASAP7_75t_R_delay) {
           values ( \
-            "35.661, 52.252, 85.344, 152.35, 287.8, 560.13, 1105.5", \
-            "35.708, 52.272, 85.356, 152.33, 287.75, 560.13, 1105.4", \
-            "35.756, 52.282, 85.384, 152.34, 287.82, 560.22, 1105.6", \
-            "37.225, 53.084, 85.894, 152.52, 287.76, 560.19, 1105.4", \
-            "44.984, 59.597, 90.364, 155.06, 288.71, 560.38, 1105.4", \
-            "53.314, 67.937, 97.232, 160.16, 291.97, 561.79, 1106", \
-            "60.121, 73.776, 102.56, 165.69, 296.42, 564.71, 1107.8" \
+            "35.648, 52.201, 85.315, 152.29, 287.79, 560.07, 1105.5", \
+            "35.662, 52.23, 85.326, 152.36, 287.81, 560.14, 1105.5", \
+            "35.734, 52.258, 85.333, 152.37, 287.82, 560.22, 1105.6", \
+            "36.847, 52.996, 85.721, 152.51, 287.85, 560.11, 1105.4", \
+            "44.042, 58.867, 89.884, 154.71, 288.66, 560.37, 1105.6", \
+            "50.714, 65.471, 95.966, 159.78, 291.88, 561.74, 1106.2", \
+            "57.266, 71.331, 100.86, 163.79, 295.56, 564.54, 1107.7" \
           );
         }
         cell_fall (tracepi_BUFx4_ASAP7_75t_R_delay) {
           values ( \
-            "86.554, 96.337, 112.3, 140.33, 193.12, 296.58, 502.38", \
-            "93.953, 103.71, 119.69, 147.82, 200.78, 304.43, 510.28", \
-            "108.59, 118.35, 134.37, 162.59, 215.84, 320.01, 526.36", \
-            "134.79, 144.8, 160.92, 189.14, 242.47, 347.01, 553.84", \
-            "171.63, 182.29, 199.16, 227.98, 281.51, 386.06, 594.04", \
-            "231.5, 242.61, 260.02, 289.33, 343.18, 448.08, 656.32", \
-            "330.69, 343, 361.43, 391.46, 445.54, 550.37, 758.74" \
+            "86.56, 96.345, 112.31, 140.34, 193.15, 296.67, 502.44", \
+            "93.963, 103.72, 119.71, 147.84, 200.83, 304.56, 510.51", \
+            "108.6, 118.36, 134.38, 162.61, 215.84, 319.94, 526.3", \
+            "134.82, 144.82, 160.94, 189.17, 242.51, 347.08, 554.21", \
+            "171.64, 182.3, 199.17, 228.01, 281.54, 386.03, 593.91", \
+            "231.61, 242.74, 260.09, 289.37, 343.26, 448.18, 656.5", \
+            "331.08, 343.27, 361.63, 391.62, 445.75, 550.59, 759.08" \
           );
         }
         fall_transition (tracepi_BUFx4_ASAP7_75t_R_delay) {
           values ( \
-            "37.664, 50.1, 74.107, 121.69, 217.83, 412.42, 803.7", \
-            "37.731, 50.173, 74.11, 121.65, 217.85, 412.55, 804.08", \
-            "37.838, 50.232, 74.152, 121.67, 217.87, 412.21, 804.04", \
-            "40.983, 52.646, 75.757, 122.52, 218.21, 412.68, 803.77", \
-            "47.632, 58.633, 81.578, 126.84, 220.71, 413.74, 804.2", \
-            "54.167, 64.041, 85.879, 131.7, 225.35, 416.35, 805.71", \
-            "63.399, 74.035, 94.862, 138.37, 230.65, 420.78, 808.43" \
+            "37.65, 50.089, 74.013, 121.63, 217.86, 412.54, 803.98", \
+            "37.673, 50.116, 74.047, 121.61, 217.78, 412.52, 803.9", \
+            "37.764, 50.191, 74.068, 121.6, 217.74, 412.45, 804", \
+            "40.67, 52.411, 75.591, 122.45, 218.06, 412.56, 803.84", \
+            "46.091, 57.9, 80.747, 126.65, 220.67, 413.72, 803.94", \
+            "51.101, 62.597, 85.084, 130.63, 224.33, 416.3, 805.58", \
+            "61.266, 72.138, 93.463, 137.41, 229.32, 420.05, 808.13" \
           );
         }
       }
@@ -163,24 +163,24 @@ library (tracepi_R_TT_0p45_kit) {
         related_pin : "A";
         rise_power (tracepi_BUFx4_ASAP7_75t_R_power) {
           values ( \
-            "0.27453, 0.28365, 0.2895, 0.28354, 0.25442, 0.18401, 0.035769", \
-            "0.27358, 0.28223, 0.29001, 0.28972, 0.26783, 0.20322, 0.058596", \
-            "0.26934, 0.27727, 0.28608, 0.29191, 0.28249, 0.23189, 0.098126", \
-            "0.2637, 0.27135, 0.28043, 0.28882, 0.29075, 0.26492, 0.15874", \
-            "0.25952, 0.26673, 0.27517, 0.28382, 0.29053, 0.28773, 0.23267", \
-            "0.25509, 0.26164, 0.26983, 0.27844, 0.28568, 0.29053, 0.2816", \
-            "0.25066, 0.25652, 0.26332, 0.27116, 0.28022, 0.28627, 0.28918" \
+            "0.27457, 0.28369, 0.28953, 0.2836, 0.25461, 0.1842, 0.035878", \
+            "0.27364, 0.2823, 0.2901, 0.28987, 0.26796, 0.20329, 0.058639", \
+            "0.26937, 0.2773, 0.28611, 0.29192, 0.2825, 0.23192, 0.098172", \
+            "0.26383, 0.27151, 0.2806, 0.28912, 0.29153, 0.26553, 0.15929", \
+            "0.25961, 0.26683, 0.27544, 0.28423, 0.29098, 0.28843, 0.23345", \
+            "0.25509, 0.26153, 0.26931, 0.27779, 0.28543, 0.29053, 0.28171", \
+            "0.25047, 0.25608, 0.2629, 0.27071, 0.27867, 0.28529, 0.28924" \
           );
         }
         fall_power (tracepi_BUFx4_ASAP7_75t_R_power) {
           values ( \
-            "0.4123, 0.42857, 0.44238, 0.45497, 0.46684, 0.47605, 0.482", \
-            "0.41653, 0.42805, 0.43894, 0.45004, 0.46387, 0.47767, 0.48789", \
-            "0.41391, 0.42375, 0.43407, 0.44338, 0.45621, 0.47508, 0.49362", \
-            "0.40957, 0.41884, 0.42907, 0.43793, 0.44627, 0.46393, 0.49276", \
-            "0.40498, 0.41339, 0.42308, 0.43234, 0.43932, 0.448, 0.47535", \
-            "0.39985, 0.40738, 0.41631, 0.42566, 0.43369, 0.43936, 0.4503", \
-            "0.39567, 0.40211, 0.40988, 0.41869, 0.42736, 0.43434, 0.43926" \
+            "0.41226, 0.42852, 0.44233, 0.45491, 0.46673, 0.47575, 0.48146", \
+            "0.41651, 0.42804, 0.43893, 0.45005, 0.4639, 0.47762, 0.48778", \
+            "0.4139, 0.42374, 0.43405, 0.44333, 0.45612, 0.47497, 0.49355", \
+            "0.40958, 0.41885, 0.42907, 0.43793, 0.44628, 0.46385, 0.49247", \
+            "0.40492, 0.41334, 0.42306, 0.43234, 0.43933, 0.44804, 0.47537", \
+            "0.39998, 0.40742, 0.41631, 0.42565, 0.43367, 0.43933, 0.45026", \
+            "0.39519, 0.40152, 0.40937, 0.41829, 0.42709, 0.43417, 0.43912" \
           );
         }
       }
