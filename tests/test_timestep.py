@@ -327,3 +327,20 @@ def test_a_record_of_failed_points_only_renders_and_fails():
     text = timestep.render(record([row(error="scale 1: ngspice: no convergence")]))
     assert "Halving: 0 of 1 points" in text
     assert "failed, scale 1: ngspice: no convergence" in text
+
+
+def test_every_scale_is_held_against_the_reference():
+    moving = row([0.002, 0.0, 0.0, 0.0])
+    moving["reference"]["series"] = {f: [v[0], v[-1]] for f, v in moving["series"].items()}
+    scales = timestep.summarise([row(), moving])["reference"]["scales"]
+    assert scales[1][:2] == (1, 1)
+    assert scales[1][2]["cell_rise"] == pytest.approx(0.002)
+    assert scales[2][:2] == (2, 2)
+    assert "| 1 | 1 of 2 | 1 of 2 |" in timestep.render(record([row(), moving]))
+
+
+def test_a_timing_miss_of_the_reference_is_named_in_the_result():
+    text = timestep.render(record([row(), row(shift=0.0011, shifted="rise_transition", state={"B": 0})]))
+    assert "The timing figures miss at XNOR2xp5_ASAP7_75t_R TT 0p45 A->Y (B=0)" in text
+    assert "(rise_transition +0.110%)" in text
+    assert "The timing figures miss at" not in timestep.render(record([row(shift=0.002, shifted="fall_power")]))

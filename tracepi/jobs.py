@@ -21,12 +21,13 @@ from . import driver as drv
 from . import kit, measure, spice
 
 RELTOL = "1e-4"
-# Truncation-error control of the transients. ngspice's default chgtol (1e-14 C) is ten thousand times the
+# Truncation-error control of the transients. ngspice's default chgtol (1e-14 C) is about 60 times the
 # charge of a 0.36 fF load at 0.45 V, so its error control never acted on the output edge, and a fast
 # output under a slow input was stepped at the input's pace (XNOR2xp5 at 0.45 V, 733.81 ps into 0.36 fF:
-# fall_transition 35% high). With chgtol 1e-18 and trtol 0.1 the steps gather on the output edge: that
-# point came within 0.07% of a run at a twentieth of the step, at half the cost of a step fine enough
-# everywhere (time-step study).
+# fall_transition 35% high). With chgtol 1e-18 and trtol 0.1 the steps gather on the output edges: at the
+# grid corners of the six study cells, halving the largest step moved no delay or transition by more than
+# 0.1%, and all but one (0.106%) were within 0.1% of a run at the expected output over 256 (time-step
+# study, run timestep-20261220T034603Z).
 TRTOL = "0.1"
 CHGTOL = "1e-18"
 # Transients use ngspice's default trapezoidal integration: with method=gear a point of

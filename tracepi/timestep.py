@@ -269,8 +269,8 @@ def run_reference(planned: list[dict], pool) -> None:
                 points = [job["points"][k] for k in indices]
                 for label, scale in (("product", 1.0), ("reference", first["today_s"] / first["reference_s"])):
                     runs.append(((group, label), dict(job, points=points, step_scale=scale)))
-    described = [(f"{job_label} at {g['reference_s' if job_label == 'reference' else 'today_s'] * 1e12:.3g} ps", spec)
-                 for (g, job_label), spec in runs]
+    described = [(f"{label} at {group['reference_s' if label == 'reference' else 'today_s'] * 1e12:.3g} ps", spec)
+                 for (group, label), spec in runs]
     for ((group, label), _), outcome in zip(runs, _run(pool, described, "reference")):
         group["outcomes"][label] = outcome
 
@@ -369,7 +369,7 @@ def summarise_reference(rows: list[dict]) -> dict:
             r = max(compared, key=lambda r: abs(r["reference"]["differences"][f]))
             figures[f] = (r["reference"]["differences"][f], r)
     runs = [r["reference"] for r in compared]
-    return {"compared": compared, "failed": [r for r in rows if "error" in r["reference"]],
+    return {"scales": reference_by_scale(compared),"compared": compared, "failed": [r for r in rows if "error" in r["reference"]],
             "meets": [r for r in compared if abs(r["reference"]["worst"][1]) <= LIMIT],
             "timing_meets": [r for r in compared
                              if all(abs(r["reference"]["differences"][f]) <= LIMIT for f in TIMING)],
@@ -378,6 +378,24 @@ def summarise_reference(rows: list[dict]) -> dict:
             "cost": [_mean_cost([(run["ngspice_s"][n], run["cached"][n]) for run in runs]) for n in (0, 1)],
             "steps_ps": (min((run["reference_ps"] for run in runs), default=None),
                          max((run["reference_ps"] for run in runs), default=None))}
+
+
+def reference_by_scale(compared: list[dict]) -> dict:
+    """Per scale of the halving: the points within 0.1% of the reference in the timing figures and in all
+    six, and the worst difference per figure."""
+    scales = {}
+    for n, s in enumerate(SCALES):
+        timing = six = 0
+        worst_of = {f: 0.0 for f in FIGURES}
+        for r in compared:
+            differences = {f: difference(r["series"][f][n], r["reference"]["series"][f][1]) for f in FIGURES}
+            timing += all(abs(differences[f]) <= LIMIT for f in TIMING)
+            six += all(abs(d) <= LIMIT for d in differences.values())
+            for f, d in differences.items():
+                if abs(d) > abs(worst_of[f]):
+                    worst_of[f] = d
+        scales[s] = (timing, six, worst_of)
+    return scales
 
 
 def summarise_cases(rows: list[dict]) -> dict:
@@ -477,11 +495,11 @@ def largest_power_miss(summary: dict) -> tuple[float, float]:
     return size, share
 
 
-def _reference_misses(r: dict) -> str:
+def _reference_misses(r: dict, figures: tuple = FIGURES) -> str:
     reference = r["reference"]
     parts = []
     for f, d in reference["differences"].items():
-        if abs(d) > LIMIT:
+        if abs(d) > LIMIT and f in figures:
             value, fine = r["series"][f][0], reference["series"][f][1]
             size = f" ({_energy_text(r, value - fine, fine)})" if f.endswith("power") else ""
             parts.append(f"{f} {100 * d:+.3f}%{size}")
@@ -556,6 +574,8 @@ def render_result(summary: dict) -> list[str]:
         text += f" The others ({_names(halving['misses'])}) are at {_where(halving['misses'])}"
         text += (f", and {len(halving['unsettled'])} of them do not settle within {HALVINGS} halvings."
                  if halving["unsettled"] else ".")
+        missed = sorted({f for r in halving["misses"] for f, s in r["figures"].items() if s != 1})
+        text += f" The figures that move are {', '.join(missed)}."
     L.append(text)
     if reference["failed"]:
         L.append(f"- {len(reference['failed'])} points have no reference comparison, because a run failed.")
@@ -564,6 +584,10 @@ def render_result(summary: dict) -> list[str]:
     if reference["figures"]:
         text += " The worst differences are " + ", ".join(
             f"{100 * d:+.3f}% in {f}" for f, (d, _) in reference["figures"].items()) + "."
+    timing_misses = [r for r in reference["compared"] if r not in reference["timing_meets"]]
+    if 0 < len(timing_misses) <= LISTED:
+        text += " The timing figures miss at " + "; ".join(
+            f"{_case_name(r)} {_point_name(r)} ({_reference_misses(r, TIMING)})" for r in timing_misses) + "."
     L.append(text)
     size, share = largest_power_miss(summary)
     if size:
@@ -627,8 +651,17 @@ def render_reference(summary: dict) -> list[str]:
         L += ["", f"ngspice time a point, in sessions of one slew and load: {today[0]:.3f} s at the product's step and "
               f"{fine[0]:.3f} s at the reference, over {fine[1]} points."]
     if reference["sessions"] is not None:
-        L += ["", "Each point ran at scale 1 twice, in its whole job and in a session of one slew and load; the two "
-              f"differ by at most {100 * reference['sessions']:.2g}% in any figure."]
+        agree = ("give the same figures" if reference["sessions"] == 0
+                 else f"differ by at most {100 * reference['sessions']:.2g}% in any figure")
+        L += ["", f"Each point ran at scale 1 twice, in its whole job and in a session of one slew and load, and the two "
+              f"{agree}."]
+    if reference["scales"]:
+        L += ["", "Every scale of the halving held against the same reference, with the worst difference per figure:", "",
+              "| scale | within 0.1%, timing | within 0.1%, all six | " + " | ".join(FIGURES) + " |",
+              "|---" * (len(FIGURES) + 3) + "|"]
+        for s, (timing, six, worst_of) in reference["scales"].items():
+            L.append(f"| {s} | {timing} of {len(reference['compared'])} | {six} of {len(reference['compared'])} | "
+                     + " | ".join(f"{100 * worst_of[f]:+.3f}%" for f in FIGURES) + " |")
     if reference["misses"] or reference["failed"]:
         L += ["", f"Points that differ from the reference by more than 0.1%: {len(reference['misses'])}. "
               f"Without a comparison: {len(reference['failed'])}.", ""]

@@ -45,7 +45,7 @@ repair, or the run that settled it.
 | FAx1 at FF was left out for a reason that is not true | Fixed. A failed stepping that a later stepping completes, followed by the solution, is a converged operating point (`spice.parse_output`); the operating points before FAx1's SN transients at FF need true gmin stepping the same way. Tests: `tests/test_spice.py`, `tests/test_jobs_dc.py` (the A=B=CI=1 vector on the kit netlist). FAx1_ASAP7_75t_R at FF nominal is written (run sweep-20261220T024303Z-2462126f, made before the time-step change below) and a one-off signoff probe passed it. |
 | a silent default and a crash | Fixed. A missing pin capacitance fails naming the pin (`sweep.payload`); an input with no arc leaves the cell out with its reason (`sweep.derive_function`); a garbled waveform file fails its point naming the file. Tests: `tests/test_sweep_rules.py`, `tests/test_jobs_failures.py`. |
 | the histogram took the nearest value | Fixed. signoff's arcs items carry no field naming the arc, so `study.signoff_errors` reads the arc, `when`, sense and edge from the item's name and refuses an item it cannot pair; an item whose ngspice value is a span (several side states or crossings) is reported apart, never matched to its nearer end. Tests: `tests/test_study.py`. |
-| the time step inflated transitions at large slew into a small load | Fixed. The largest step is the expected output over 64 (`jobs._timing`), chosen by `tracepi/timestep.py`: every arc of the six study cells at the four corners of its grid (R, TT 0.70 V and 0.45 V; BUFx4 and XNOR2xp5 at SS), the step halved until no figure moved by 0.1% (run timestep-20261220T023643Z, reports/timestep.md). The old step left transitions up to 35% high (XNOR2xp5 at 0.45 V, 733.81 ps into 0.36 fF); at the new one two halvings move no delay or transition by more than 0.1%, and 41 of 390 points still move a power figure by more than 0.1% (at most 0.2 aJ, pending `plan:timestep:power`). A point costs about 5 times the ngspice time it did. |
+| the time step inflated transitions at large slew into a small load | Fixed at its cause. ngspice's default chgtol (1e-14 C) is far above the charge of a fF load, so its truncation-error control never acted on the output edge, and a fast output under a slow input was stepped at the input's pace: the first time-step study (run timestep-20261220T023643Z) found transitions up to 35% high (XNOR2xp5 at 0.45 V, 733.81 ps into 0.36 fF). The transient decks now run with chgtol 1e-18 and trtol 0.1 (`jobs.TRTOL`, `jobs.CHGTOL`) at the old largest step. The second study (`tracepi/timestep.py`, run timestep-20261220T034603Z, reports/timestep.md) halved that step at the grid corners of every arc of the six study cells: every delay and transition of the 390 points moved by 0.1% or less, and against a run at the expected output over 256, 389 of 390 were within 0.1% (BUFx4 at 0.70 V, 5 ps into 2.88 fF: rise_transition +0.106%). Power figures still move at some points, by at most 1.28 aJ (pending `plan:timestep:power`). A point costs about 2.8 times the ngspice time it did, which puts the CI sample past its 2-core budget (pending `plan:ci:budget`). |
 | the pickers and limits had no tests | Fixed: `tests/test_sweep_rules.py` (assemble, the direct values, the gate's worst, the last working step, the summary, the library floor, the file budget, ports against pins, headers, a truth table unlike nominal's), `tests/test_refine.py`, `tests/test_jobs_failures.py` (`SETTLE`, the pin-capacitance settling test, `HOLD_DOUBLINGS`, `STEP_QUARTERINGS`, `driver.MAX_DOUBLINGS`, a transient stopped short, the energy window), `tests/test_cli.py` (the bounds of every option). |
 | what a user meets first | Fixed in `tracepi/cli.py`, `tracepi/pool.py` and `units.lowest_step`: every usage error exits 2 with one line, `--vdd-min` must be above 0 V, a sweep without `--vdd-min` goes down to each floor, every option has help with its real default, minvdd's default cell list ships with the package, Ctrl-C leaves within a second with exit 130 and says what the cache holds, and the workers and their ngspice die with a killed sweep. Tests: `tests/test_cli.py`, `tests/test_pool.py`, `tests/test_units.py`. The summary names the build folder it was given; a run folder is made only when a run writes; `tracepi.study` on an unfinished run is one line. Publishing copies each file by rename and writes a manifest with each file's SHA-256 last; merge writes by rename and refuses a file that differs from its manifest (`tests/test_publish.py`). |
 | the sweep's structure | Rebuilt as one function a phase (`sweep.run_truth`, `derive_function`, `run_driver`, `run_arcs`, `run_refinement`, `run_gate`, `write_steps`) over one `Step` record per flavour, cell, corner, supply and threshold set, whose status is explicit (planned, written, left out, floor, tool failure); the first phase that ends a step decides. The bound is defined once (`tracepi/accuracy.py`); `minvdd` plans its point with the sweep's own job specs. The CI sample rebuilt after the change (make sample into a fresh build folder, runs sweep-20261220T025105Z-a70c9d88 to sweep-20261220T025532Z-9c10ebdc) gave the same tables in all 22 files as the sample of the code before it; only the driver block of the refined cells changed (the grid before refinement), and signoff passed all five configurations. |
