@@ -20,17 +20,6 @@ PROGRESS = re.compile(r"^\s+.+: \d+ of \d+ points$")
 
 
 @pytest.fixture
-def hang_guard():
-    def hung(signum, frame):
-        raise AssertionError(f"the test hung for {HANG_SECONDS} s")
-    previous = signal.signal(signal.SIGALRM, hung)
-    signal.alarm(HANG_SECONDS)
-    yield
-    signal.alarm(0)
-    signal.signal(signal.SIGALRM, previous)
-
-
-@pytest.fixture
 def cells(tmp_path):
     path = tmp_path / "cells.txt"
     path.write_text("BUFx4\n")

@@ -63,3 +63,31 @@ def test_library_arcs_and_driver_slews_of_a_written_library(tmp_path):
     assert run.driver_slews(library)[run.REFERENCE_SLEW] == 40.0
     with pytest.raises(PathsError, match="no tracepi_driver_template"):
         run.driver_slews(CASES / "sta_cells.lib")
+
+
+# the command line
+
+@pytest.fixture
+def stubbed(monkeypatch):
+    calls = []
+    monkeypatch.setattr(run, "run_paths", lambda opts: calls.append(opts) or {
+        "run_id": "r", "top": opts.top, "steps": [], "excluded": []})
+    return calls
+
+
+@pytest.mark.parametrize("option, value, ok", [("--vdd-drop", "-50m", False), ("--vdd-drop", "0", True),
+                                                ("--paths", "0", False), ("--paths", "1", True)])
+def test_paths_options_just_past_and_inside_their_limits(stubbed, option, value, ok, capsys):
+    from tracepi import cli
+    argv = ["paths", "--design", str(CASES / "ks8.v"), "--vdd-drop", "150m", option, value]
+    assert cli.main(argv) == (0 if ok else 2)
+    if ok:
+        assert stubbed[-1].top == "ks8"
+    else:
+        assert option in capsys.readouterr().err
+
+
+def test_a_missing_design_is_a_usage_error(stubbed, tmp_path, capsys):
+    from tracepi import cli
+    assert cli.main(["paths", "--design", str(tmp_path / "none.v"), "--vdd-drop", "150m"]) == 2
+    assert "none.v" in capsys.readouterr().err and not stubbed

@@ -18,17 +18,6 @@ POLLS = 200            # polls of 0.05 s for a worker to start or to go
 HANG_SECONDS = 60      # fails a hung test; no result depends on it
 
 
-@pytest.fixture
-def hang_guard():
-    def hung(signum, frame):
-        raise AssertionError(f"the test hung for {HANG_SECONDS} s")
-    previous = signal.signal(signal.SIGALRM, hung)
-    signal.alarm(HANG_SECONDS)
-    yield
-    signal.alarm(0)
-    signal.signal(signal.SIGALRM, previous)
-
-
 def _nap_loop(folder: str) -> int:
     Path(folder, f"{os.getpid()}.started").write_text("")
     for _ in range(NAPS):

@@ -168,14 +168,10 @@ def _paths_count(text: str) -> int:
 
 
 def _drop(text: str) -> float:
-    try:
-        v = parse_si(text)
-        millivolts(v)
-    except ValueError as e:
-        raise argparse.ArgumentTypeError(str(e))
-    if v < 0:
-        raise argparse.ArgumentTypeError(f"{text}: a drop below nominal cannot be negative")
-    return v
+    value = _volts(text)
+    if value < 0:
+        raise argparse.ArgumentTypeError(f"a drop below nominal cannot be negative, not {text}")
+    return value
 
 
 def cache_entries(build: str) -> int:
