@@ -8,7 +8,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 TRACEPI := $(VENV)/bin/tracepi
 
-.PHONY: setup sample mapping-sample paths lib sweep test bench signoff
+.PHONY: setup sample mapping-sample paths rc lib sweep test bench signoff
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -52,6 +52,11 @@ paths: $(VENV)/.installed
 	$(SWEEP) --build $(MAPPING) --flavour R --corner TT --cells cells/mapping.txt --vdd-step 50m --vdd-min 0.55
 	$(TRACEPI) merge --build $(MAPPING)
 	$(TRACEPI) paths --design tests/cases/ks8.v --vdd-drop 150m --build $(MAPPING) --report reports/paths.md
+
+# The wire RC checked three ways on the adder's nets and the resistive tree, and its report. Not in CI:
+# its comparisons miss today (signoff/pending, plan:rc:ceff).
+rc: $(VENV)/.installed
+	$(PY) -m tracepi.rc.check --build $(MAPPING) --report reports/rc.md
 
 lib: $(VENV)/.installed
 	$(TRACEPI) merge --build $(BUILD)

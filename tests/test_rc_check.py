@@ -1,0 +1,427 @@
+"""The three-way wire RC check: its pickers, its comparison at the bound, its library reader, OpenSTA's
+figures on the resistive tree, the report, and the inputs that must fail naming the net."""
+import json
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from tracepi import accuracy, table
+from tracepi.paths.timing import Stage, TimedPath
+from tracepi.rc import check, pi as pi_mod, spef
+
+CASES = Path(__file__).parent / "cases"
+LIBRARY = CASES / "sta_cells.lib"
+PS, FF = 1e-12, 1e-15
+
+
+def net(name, sinks, ohms=100.0, farads=1 * FF, driver=None):
+    """A star: the driver, then one resistor and one capacitor to each sink."""
+    driver = driver or f"{name}_d:Y"
+    return spef.Net(name, driver, list(sinks), {s: farads for s in sinks}, [(driver, s, ohms) for s in sinks])
+
+
+def design_of(nets, instances=None):
+    instances = instances or {}
+    for n in nets:
+        for node in [n.driver] + n.sinks:
+            instance, _, pin = node.partition(":")
+            if pin:
+                instances.setdefault(instance, ("INVx1_ASAP7_75t_R", {}))
+    parsed = spef.Spef("made.spef", "made", 1e-12, 1e-15, 1.0, {n.name: n for n in nets}, 0)
+    return check.Design("made", Path("made.v"), Path("made.spef"), parsed, instances, "R", "TT")
+
+
+def stage(instance, to_pin="Y"):
+    return Stage(instance, "INVx1_ASAP7_75t_R", "A", to_pin, "rise", "fall", 10.0, 5.0, 0.0, 1.0)
+
+
+def timed(endpoint, *instances):
+    return TimedPath("a", endpoint, 20.0, 80.0, stages=[stage(i) for i in instances])
+
+
+# ---------------------------------------------------------------- pickers
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_highest_fanout_takes_most_sinks_then_the_first_name(reverse):
+    wide = net("n_b", ["x:A", "y:A", "z:A"])
+    tied = [net("n_c", ["p:A", "q:A"]), net("n_a", ["r:A", "s:A"])]
+    order = [wide] + tied if not reverse else tied[::-1] + [wide]
+    assert check.highest_fanout(order).name == "n_b"
+    assert check.highest_fanout(tied[::-1] if reverse else tied).name == "n_a"
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_longest_takes_the_greatest_elmore_then_the_first_name(reverse):
+    # Elmore delays: 100 ohm x 1 fF = 0.1 ps, 101 ohm x 1 fF = 0.101 ps
+    short, far = net("n_a", ["x:A"], ohms=100.0), net("n_z", ["y:A"], ohms=101.0)
+    pair = [short, far] if not reverse else [far, short]
+    assert check.longest(pair).name == "n_z"
+    tied = [net("n_c", ["p:A"]), net("n_b", ["q:A"])]
+    assert check.longest(tied[::-1] if reverse else tied).name == "n_b"
+    assert check.wire_elmore(far) == pytest.approx(101.0 * FF)
+
+
+def test_no_driven_net_cannot_be_picked():
+    with pytest.raises(check.CheckError, match="no net driven by a cell"):
+        check.highest_fanout([])
+    with pytest.raises(check.CheckError, match="no net driven by a cell"):
+        check.longest([])
+
+
+def test_a_net_driven_by_a_port_is_not_a_candidate():
+    port = net("b[1]", ["u1:A", "u2:A", "u3:A"], driver="b[1]")
+    cell = net("n_1", ["u4:A"], driver="u1:Y")
+    assert [n.name for n in check.driven_nets(design_of([port, cell]))] == ["n_1"]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_cover_paths_takes_the_net_on_most_paths_then_the_first_name(reverse):
+    # u1 drives n_1 (on the paths to y1 and y2), u2 n_2 (y2 and y3), u3 n_3 (y3 only), u4 n_4 (y4 only)
+    nets = [net("n_1", ["u2:A"], driver="u1:Y"), net("n_2", ["u3:A"], driver="u2:Y"),
+            net("n_3", ["u4:A"], driver="u3:Y"), net("n_4", ["o:A"], driver="u4:Y")]
+    design = design_of(nets[::-1] if reverse else nets)
+    paths = [timed("y1", "u1"), timed("y2", "u1", "u2"), timed("y3", "u2", "u3"), timed("y4", "u4")]
+    added = check.cover_paths(design, paths[::-1] if reverse else paths, [])
+    # n_1 and n_2 each lie on two paths, and n_1 sorts first; then n_2, n_3 and n_4 each on one
+    assert [(name, sorted(covered)) for name, covered in added] == [("n_1", ["y1", "y2"]), ("n_2", ["y3"]),
+                                                                    ("n_4", ["y4"])]
+    # a net already chosen covers its paths
+    assert check.cover_paths(design, paths, ["n_2", "n_1", "n_4"]) == []
+
+
+def test_a_stage_without_its_net_in_the_spef_fails_naming_it():
+    design = design_of([net("n_1", ["u2:A"], driver="u1:Y")])
+    with pytest.raises(check.CheckError, match=r"no net driven by u9/Y .* path to y9"):
+        check.stage_nets(design, timed("y9", "u9"))
+
+
+def test_a_net_missing_from_the_spef_fails_naming_it():
+    with pytest.raises(check.CheckError, match=r"net n_gone is not in the SPEF"):
+        design_of([net("n_1", ["u2:A"])]).net("n_gone")
+
+
+# ---------------------------------------------------------------- the comparison at the bound
+
+def result_with(project_ps, opensta_ps, ngspice_ps, name="n_1"):
+    case = check.Case(name, "u1", "INVx1_ASAP7_75t_R", "A", "Y", "negative_unate", ("made",))
+    result = check.NetResult("0p70", case, ["u1:Y"])
+    figures = {"project": {"u1:Y": (project_ps * PS, ngspice_ps * PS)},
+               "opensta": {"u1:Y": (opensta_ps * PS, ngspice_ps * PS)},
+               "ngspice": {"u1:Y": (ngspice_ps * PS, ngspice_ps * PS)},
+               "pins": {"u1:Y": ((ngspice_ps + 1) * PS, (ngspice_ps + 2) * PS)}}
+    result.edges["rise"] = check.EdgeResult("rise", 40 * PS, (), None, 0.0, 0.0, 0, "", 0.0, figures, 0.0)
+    return result
+
+
+@pytest.mark.parametrize("direct, inside, past", [(100.0, 4.999, 5.001), (20.0, 1.999, 2.001)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_comparison_just_inside_and_just_past_five_percent_or_two_ps(direct, inside, past, sign):
+    assert accuracy.bound(direct) == pytest.approx(max(inside, past) - 0.001, abs=1e-9)
+    passed = check.failures([result_with(direct + sign * inside, direct + sign * inside, direct)])
+    assert passed == []
+    missed = check.failures([result_with(direct + sign * past, direct, direct)])
+    assert len(missed) == 1 and missed[0].startswith("FAILED 0p70 net n_1 rise u1:Y delay: trace-pi")
+    missed = check.failures([result_with(direct, direct + sign * past, direct)])
+    assert len(missed) == 1 and "delay: OpenSTA" in missed[0]
+
+
+def test_a_selection_counts_only_its_comparisons_but_never_the_moments():
+    result = result_with(110.0, 110.0, 100.0)
+    assert len(check.failures([result])) == 2
+    assert len(check.failures([result], quantities=("slew",))) == 0
+    assert len(check.failures([result], sources=("trace-pi",))) == 1
+    result.edges["rise"].moment_error = "net n_1: the pi's y2 differs"
+    assert check.failures([result], quantities=("slew",)) == ["FAILED 0p70 net n_1 rise moments: net n_1: the pi's "
+                                                              "y2 differs"]
+
+
+def test_a_node_ngspice_did_not_measure_fails():
+    result = result_with(100.0, 100.0, 100.0)
+    result.nodes.append("u2:A")
+    assert check.failures([result]) == ["FAILED 0p70 net n_1 rise: ngspice has no figure at u2:A"]
+
+
+# ---------------------------------------------------------------- our library, functions and side states
+
+def test_the_library_reader_takes_tables_and_capacitance_of_a_written_library():
+    library = check.read_library(LIBRARY)
+    assert library.vdd == 0.7 and library.thresholds.slew_lower_rise == pytest.approx(0.1)
+    inverter = library.cells["INVx1_ASAP7_75t_R"]
+    assert inverter.inputs == {"A": {"rise": pytest.approx(0.53 * FF), "fall": pytest.approx(0.53 * FF)}}
+    arc = check.find_arc(inverter, "A", "Y", "negative_unate", library)
+    assert arc.tables["cell_rise"].index_1_ps == [12, 48, 192]
+    assert arc.tables["cell_rise"].values_ps[1] == [19.66, 29.98, 81.58]
+    assert check.find_arc(library.cells["NAND2xp33_ASAP7_75t_R"], "B", "Y", "negative_unate", library)
+
+
+def test_a_missing_arc_or_cell_fails_naming_it():
+    library = check.read_library(LIBRARY)
+    with pytest.raises(check.CheckError, match=r"0 arcs B->Y negative_unate of INVx1_ASAP7_75t_R"):
+        check.find_arc(library.cells["INVx1_ASAP7_75t_R"], "B", "Y", "negative_unate", library)
+    with pytest.raises(check.CheckError, match=r"0 arcs A->Y positive_unate"):
+        check.find_arc(library.cells["INVx1_ASAP7_75t_R"], "A", "Y", "positive_unate", library)
+    with pytest.raises(check.CheckError, match=r"cell XOR2xp5_ASAP7_75t_R is not in the library"):
+        check.library_cell(library, "XOR2xp5_ASAP7_75t_R")
+
+
+def test_a_garbled_or_foreign_library_fails(tmp_path):
+    text = LIBRARY.read_text()
+    cut = tmp_path / "cut.lib"
+    cut.write_text(text[:text.index("cell_fall")])
+    with pytest.raises(check.CheckError, match=r"cut.lib: line \d+: the file ends inside"):
+        check.read_library(cut)
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text(text.replace('"19.66, 29.98, 81.58"', '"19.66, 29.98"'))
+    with pytest.raises(check.CheckError, match=r"values are not 3 rows of 3"):
+        check.read_library(garbled)
+    foreign = tmp_path / "foreign.lib"
+    foreign.write_text(text.replace("library (tracepi_sta_cells)", "library (nokit_cells)"))
+    with pytest.raises(check.CheckError, match="not written by trace-pi"):
+        check.read_library(foreign)
+    with pytest.raises(check.CheckError, match="cannot read"):
+        check.read_library(tmp_path / "nothing.lib")
+
+
+@pytest.mark.parametrize("function, levels, value", [
+    ("(!A1 * !B) + (!A2 * !B)", {"A1": 1, "A2": 0, "B": 0}, 1),
+    ("(!A1 * !B) + (!A2 * !B)", {"A1": 1, "A2": 1, "B": 0}, 0),
+    ("!(A B)", {"A": 1, "B": 1}, 0),
+    ("!(A B)", {"A": 1, "B": 0}, 1),
+    ("(A ^ B)'", {"A": 1, "B": 0}, 0),
+    ("A | B & C", {"A": 0, "B": 1, "C": 0}, 0),
+])
+def test_liberty_functions(function, levels, value):
+    assert check.evaluate(function, levels) == value
+
+
+def test_a_garbled_function_fails():
+    for function, message in (("(A * B", "not closed"), ("A * C", "'C' is not a pin"), ("A %", "unparsed")):
+        with pytest.raises(check.CheckError, match=message):
+            check.evaluate(function, {"A": 1, "B": 0})
+
+
+def test_side_states_follow_the_sense_and_the_when():
+    tables = {}
+    xnor = check.LibraryCell("XNOR2xp5_ASAP7_75t_R", {"A": {}, "B": {}}, {"Y": "(!A * !B) + (A * B)"}, [])
+    positive = check.TimingArc("A", "Y", "positive_unate", "(B)", tables)
+    negative = check.TimingArc("A", "Y", "negative_unate", "(!B)", tables)
+    assert check.side_states(xnor, positive) == [{"B": 1}]
+    assert check.side_states(xnor, negative) == [{"B": 0}]
+    aoi = check.LibraryCell("AOI21xp33_ASAP7_75t_R", {"A1": {}, "A2": {}, "B": {}},
+                            {"Y": "(!A1 * !B) + (!A2 * !B)"}, [])
+    assert check.side_states(aoi, check.TimingArc("A1", "Y", "negative_unate", None, tables)) == [{"A2": 1, "B": 0}]
+    assert check.side_states(aoi, check.TimingArc("B", "Y", "negative_unate", None, tables)) == [
+        {"A1": 0, "A2": 0}, {"A1": 0, "A2": 1}, {"A1": 1, "A2": 0}]
+    with pytest.raises(check.CheckError, match="no side state sensitises A1->Y positive_unate"):
+        check.side_states(aoi, check.TimingArc("A1", "Y", "positive_unate", None, tables))
+
+
+# ---------------------------------------------------------------- OpenSTA and trace-pi on the resistive tree
+
+@pytest.fixture(scope="module")
+def tree():
+    design = check.read_design(CASES / "resistive_tree.v", CASES / "resistive_tree.spef", "resistive_tree", "R", "TT")
+    library = check.read_library(LIBRARY)
+    case = check.case_of(design, "n_tree", [], library, ("the resistive tree",))
+    return design, library, case
+
+
+def test_opensta_gives_the_arc_its_table_delay_at_its_own_ceff(tree, tmp_path):
+    design, library, case = tree
+    step = check.Step("made 0p70", 0.7, LIBRARY, 40.0, tmp_path)
+    nodes = ["u_drv:Y", "u_r1:A", "u_r2:A", "u_r3:A"]
+    figures = check.opensta_net(design, step, library, case, nodes)
+    arc = check.find_arc(library.cells["INVx1_ASAP7_75t_R"], "A", "Y", "negative_unate", library)
+    for edge in ("rise", "fall"):
+        found = figures[edge]
+        assert found["input_slew"] == pytest.approx(40 * PS)
+        # the tables are linear in slew and load, so a lookup at OpenSTA's Ceff (printed to 1e-6 fF) is its
+        # delay, to OpenSTA's single precision
+        direct = table.lookup(*arc.tables[f"cell_{edge}"], 40.0, found["ceff"] / FF)
+        assert found["delay"] / PS == pytest.approx(direct, abs=1e-4)
+        # shielded: less than the tree and the three pins (0.53 fF each)
+        assert found["ceff"] < (13.84065 + 3 * 0.53) * FF
+        delays = [found["sinks"][s][0] for s in nodes[1:]]
+        assert found["delay"] < delays[0] < delays[1] < delays[2], edge
+
+
+def test_the_project_adds_the_pins_and_keeps_the_moments(tree):
+    design, library, case = tree
+    found = check.EdgeResult("rise", 40 * PS, (), None, 0.0, 0.0, 0, "", 0.0, {}, 0.0)
+    step = check.Step("made 0p70", 0.7, LIBRARY, 40.0, Path("."))
+    check.project_edge(design, step, library, case, "rise", 40 * PS, found)
+    assert found.c_total == pytest.approx((13.84065 + 3 * 0.53) * FF, rel=1e-9)
+    assert found.moment_error == ""
+    assert found.ceff < found.c_total
+    figures = found.figures["project"]
+    assert figures["u_drv:Y"][0] < figures["u_r1:A"][0] < figures["u_r2:A"][0] < figures["u_r3:A"][0]
+    # C_total in place of Ceff reads a greater delay from the same table
+    assert found.lumped_delay > figures["u_drv:Y"][0]
+
+
+def test_a_missing_library_is_a_failed_check_not_a_pass(tree, tmp_path):
+    design, _, case = tree
+    step = check.Step("made 0p70", 0.7, tmp_path / "nothing.lib", 40.0, tmp_path)
+    result = check.check_case(design, step, case, tmp_path)
+    assert result.errors and not result.edges
+    missed = check.failures([result])
+    assert len(missed) == 1 and missed[0].startswith("FAILED made 0p70 net n_tree: cannot check: ")
+
+
+def test_a_library_at_another_supply_is_refused(tree, tmp_path):
+    design, _, case = tree
+    result = check.check_case(design, check.Step("made 0p55", 0.55, LIBRARY, 40.0, tmp_path), case, tmp_path)
+    assert "nom_voltage 0.7 V is not the step's 0.55 V" in result.errors[0]
+
+
+# ---------------------------------------------------------------- OpenSTA's files
+
+def dcalc_case():
+    return check.Case("n_1", "u1", "INVx1_ASAP7_75t_R", "A", "Y", "negative_unate", ())
+
+
+DCALC = """Library: tracepi_sta_cells
+Cell: INVx1_ASAP7_75t_R
+A ^ -> Y v
+Pi model C2=0.100000 Rpi=0.200000 C1=1.000000, Ceff=1.050000
+Delay = 12.500000
+Slew = 20.000000
+A v -> Y ^
+Pi model C2=0.100000 Rpi=0.200000 C1=1.000000, Ceff=1.060000
+Delay = 14.250000
+Slew = 22.000000
+"""
+
+
+def test_read_dcalc_takes_each_edge_of_the_arc(tmp_path):
+    path = tmp_path / "dcalc.txt"
+    path.write_text(DCALC)
+    found = check.read_dcalc(path, dcalc_case())
+    assert found["fall"][0] == 12.5 and found["rise"][0] == 14.25 and found["rise"][2] == 1.06
+    assert found["rise"][1] == "C_near 0.1 fF, R 200 ohm, C_far 1 fF"
+
+
+def test_read_dcalc_refuses_a_net_without_parasitics_or_a_missing_edge(tmp_path):
+    path = tmp_path / "dcalc.txt"
+    path.write_text(DCALC.replace("Pi model C2=0.100000 Rpi=0.200000 C1=1.000000, Ceff=1.060000\n", ""))
+    with pytest.raises(check.CheckError, match="no pi model in the rise arc"):
+        check.read_dcalc(path, dcalc_case())
+    path.write_text(DCALC.split("A v -> Y ^")[0])
+    with pytest.raises(check.CheckError, match="with an output rise"):
+        check.read_dcalc(path, dcalc_case())
+    with pytest.raises(check.CheckError, match="not written"):
+        check.read_dcalc(tmp_path / "none.txt", dcalc_case())
+
+
+def test_read_pins_refuses_a_garbled_or_missing_pin(tmp_path):
+    path = tmp_path / "pins.txt"
+    path.write_text("pin u1/A 40.0 41.0 0.0 0.0\npin u1/Y 20.0 21.0 12.5 14.25\n")
+    assert check.read_pins(path, ["u1/A", "u1/Y"])["u1/Y"]["arrival"]["fall"] == 14.25
+    with pytest.raises(check.CheckError, match="no arrival or slew for u2/A"):
+        check.read_pins(path, ["u1/A", "u2/A"])
+    path.write_text("pin u1/A 40.0 41.0 -INF -INF\n")
+    with pytest.raises(check.CheckError, match="not a pin line"):
+        check.read_pins(path, ["u1/A"])
+
+
+# ---------------------------------------------------------------- the report and the command
+
+def test_the_report_gives_each_net_side_by_side():
+    result = result_with(67.88, 71.32, 67.38, name="n_tree")
+    result.where = "resistive tree 0p70"
+    edge = result.edges["rise"]
+    edge.pi = pi_mod.Pi(1.736 * FF, 1263.0, 13.95 * FF)
+    edge.tree_moments = pi_mod.moments(edge.pi)
+    edge.c_total, edge.ceff, edge.opensta_ceff, edge.lumped_delay = 15.686 * FF, 12.34 * FF, 13.18 * FF, 81.48 * PS
+    edge.opensta_pi = "C_near 1.736 fF, R 1263 ohm, C_far 13.95 fF"
+    text = check.render([result], None, None, "python -m tracepi.rc.check --resistive-tree")
+    assert "`python -m tracepi.rc.check --resistive-tree`" in text
+    assert "| resistive tree 0p70 | n_tree | u1 (INVx1_ASAP7_75t_R) | A->Y negative_unate | 0 | made |" in text
+    assert "| resistive tree 0p70 | n_tree | rise | u1:Y | 67.88 | 71.32 | 67.38 | 68.38 | 67.38 | 67.38 | 67.38 | " \
+           "69.38 |" in text
+    # the OpenSTA delay misses by 3.94 ps, 1.17 of the 3.369 ps bound
+    assert "| resistive tree 0p70 | n_tree | 0.50 (0.15) | 0.00 (0.00) | 3.94 (1.17) MISS | 0.00 (0.00) | " \
+           "within 0.1% |" in text
+    assert "Comparisons: 4, of which 1 miss the bound." in text
+    assert "| rise | 12.34 | 15.69 | 0.787 | 67.88 | +0.50 (+0.7%) | 81.48 | +14.10 (+20.9%) | 67.38 |" in text
+
+
+def test_usage_errors_exit_2_and_a_check_that_cannot_run_exits_1(tmp_path, capsys):
+    with pytest.raises(SystemExit) as stop:
+        check.main([])
+    assert stop.value.code == 2
+    with pytest.raises(SystemExit) as stop:
+        check.main(["--build", str(tmp_path / "nothing")])
+    assert stop.value.code == 2
+    with pytest.raises(SystemExit) as stop:
+        check.main(["--build", str(tmp_path), "--run", "paths-none"])
+    assert stop.value.code == 2
+    assert check.main(["--build", str(tmp_path)]) == 1
+    assert "FAILED: cannot check:" in capsys.readouterr().out
+    assert check.main(["--build", str(tmp_path), "--resistive-tree"]) == 1
+    assert "no mapping library for the resistive tree" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_ngspice_keeps_the_slowest_delay_and_transition_over_side_states(monkeypatch, reverse):
+    # AOI21 B->Y has three sensitising states; the slowest delay and the slowest transition come from
+    # different states, and each output edge comes from the run at its input edge's slew
+    grid = check.ceff.Table([10.0, 20.0], [1.0, 2.0], [[1.0, 2.0], [3.0, 4.0]])
+    arc = check.TimingArc("B", "Y", "negative_unate", None, {name: grid for name in check.TABLES})
+    aoi = check.LibraryCell("AOI21xp33_ASAP7_75t_R", {"A1": {}, "A2": {}, "B": {}}, {"Y": "(!A1 * !B) + (!A2 * !B)"},
+                            [arc])
+    library = check.Library(Path("made.lib"), "tracepi_made", {aoi.name: aoi}, None, 0.7)
+    one = net("n_1", ["y"], driver="u1:Y")
+    design = design_of([one], {"u1": (aoi.name, {})})
+    rank = {(0, 0): 0, (0, 1): 1, (1, 0): 2}
+    calls = []
+
+    def simulate(net_, driver, receivers, *, slew, **_):
+        k = rank[(driver.side["A1"], driver.side["A2"])]
+        k = 2 - k if reverse else k
+        calls.append((k, slew))
+        return {edge: {node: {"delay": (10 + k + slew / PS) * PS, "transition": (30 - k) * PS}
+                       for node in [net_.driver] + net_.sinks} for edge in ("rise", "fall")}
+    monkeypatch.setattr(check.netsim, "simulate_net", simulate)
+    case = check.Case("n_1", "u1", aoi.name, "B", "Y", "negative_unate", ())
+    found = check.ngspice_net(design, check.Step("0p70", 0.7, Path("made.lib"), 40.0, Path(".")), library, case,
+                              {"rise": 40 * PS, "fall": 50 * PS}, Path("."))
+    assert len(calls) == 6
+    assert found["rise"]["u1:Y"] == (pytest.approx(52 * PS), pytest.approx(30 * PS))
+    assert found["fall"]["y"] == (pytest.approx(62 * PS), pytest.approx(30 * PS))
+
+
+def test_a_run_without_a_checked_step_or_with_a_garbled_record_fails(tmp_path, capsys):
+    folder = tmp_path / "paths" / "paths-20260101T000000Z-00000000"
+    (folder / "map").mkdir(parents=True)
+    (folder / "place").mkdir()
+    shutil.copy(CASES / "resistive_tree.v", folder / "map" / "resistive_tree_mapped.v")
+    shutil.copy(CASES / "resistive_tree.spef", folder / "place" / "resistive_tree.spef")
+    record = {"run_id": folder.name, "top": "resistive_tree", "flavour": "R", "corner": "TT", "libraries": [],
+              "steps": [{"vdd": 0.7, "library": "made.lib", "input_slew_ps": 40.0}]}
+    (folder / "record.json").write_text(json.dumps(record))
+    with pytest.raises(check.CheckError, match="the run has no step at 0p55"):
+        check.read_run(tmp_path, folder)
+    assert check.newest_run(tmp_path) == folder
+    assert check.main(["--build", str(tmp_path)]) == 1
+    assert "FAILED: cannot check: " in capsys.readouterr().out
+    record["steps"].append({"vdd": 0.55, "library": "made.lib", "input_slew_ps": 50.0})
+    (folder / "record.json").write_text(json.dumps(record))
+    with pytest.raises(check.CheckError, match=r"0p70/paths.txt"):
+        check.read_run(tmp_path, folder)
+    del record["steps"]
+    (folder / "record.json").write_text(json.dumps(record))
+    with pytest.raises(check.CheckError, match="cannot read the run's record"):
+        check.read_run(tmp_path, folder)
+
+
+@pytest.mark.parametrize("name", ["ceff_no_shielding", "pi_swapped"])
+def test_the_planted_faults_apply_to_the_current_files(name):
+    root = Path(__file__).parents[1]
+    patch = root / "tests" / "faults" / f"{name}.patch"
+    assert patch.read_text().startswith("Deliberate test bug (planted fault ")
+    run = subprocess.run(["patch", "-p1", "--dry-run", "--forward", "-i", str(patch)], cwd=root, capture_output=True,
+                         text=True, timeout=60)
+    assert run.returncode == 0, run.stdout + run.stderr

@@ -1,0 +1,1130 @@
+"""Wire RC checked three ways on a fixed list of nets: the pi's own moments against the tree's, and the
+stage's delay and slew at the driver pin and at each sink from the project's pi and Ceff, from OpenSTA's
+report_dcalc on the same SPEF and library, and from ngspice on the net rebuilt from the kit's netlists.
+
+Every figure of a net starts from one input slew, the one OpenSTA propagates to the driver's input pin.
+OpenSTA runs once a net, with every other arc into the driver's output disabled, so that the arrival and
+slew at each pin come from that arc alone. ngspice runs the net once for each side state that sensitises
+the arc and each input slew, and keeps the slowest delay and transition at each node, as the library's
+tables hold the slowest side state.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import re
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+from .. import accuracy, arcs, measure, table
+from ..liberty import header as hdr
+from ..liberty.parse import LibertyError
+from ..liberty.publish import write_atomic
+from ..paths import run as paths_run
+from ..paths import timing
+from ..paths.mapping import PathsError
+from ..units import vdd_name
+from . import ceff, moments, netsim, spef
+from . import pi as pi_mod
+
+PS = 1e-12
+FF = 1e-15
+STEPS = (0.70, 0.55)
+EDGES = ("rise", "fall")
+DCALC_SCRIPT = Path(__file__).parent / "dcalc.tcl"
+ROOT = Path(__file__).resolve().parents[2]
+RESISTIVE_TREE = {"spef": ROOT / "tests" / "cases" / "resistive_tree.spef",
+                  "netlist": ROOT / "tests" / "cases" / "resistive_tree.v", "top": "resistive_tree",
+                  "flavour": "R", "corner": "TT", "thresholds": "kit", "vdd": 0.70}
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+# the arc's own delay and the arrival difference OpenSTA gives for it agree to its printed digits
+ARRIVAL_DIGITS_PS = 1e-3
+
+
+class CheckError(Exception):
+    """An input the check cannot use, or a figure it cannot get; the message names the net where it can."""
+
+
+# ---------------------------------------------------------------- our own library's tables
+
+@dataclass
+class TimingArc:
+    related_pin: str
+    pin: str
+    timing_sense: str
+    when: str | None
+    tables: dict     # cell_rise, cell_fall, rise_transition, fall_transition: ceff.Table
+
+
+@dataclass
+class LibraryCell:
+    name: str
+    inputs: dict     # pin: {"rise": F, "fall": F}
+    functions: dict  # output pin: function
+    arcs: list
+
+
+@dataclass
+class Library:
+    path: Path
+    name: str
+    cells: dict
+    thresholds: measure.Thresholds
+    vdd: float
+
+
+LIBERTY_TOKEN = re.compile(r'/\*.*?\*/|"[^"]*"|[{}();:,]|[^\s{}();:,"]+', re.DOTALL)
+
+
+def read_library(path) -> Library:
+    """The cells, pin capacitances, functions and delay tables of a library trace-pi wrote. A library whose
+    name does not start with tracepi_ is refused, so that no value of a kit's file is ever read."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as exc:
+        raise CheckError(f"{path}: cannot read the library: {exc}") from None
+    try:
+        head = hdr.read_header(path)
+    except LibertyError as exc:
+        raise CheckError(f"{path}: {exc}") from None
+    if not head.library.startswith("tracepi_"):
+        raise CheckError(f"{path}: library {head.library} was not written by trace-pi; its values are not read")
+    if head.time_unit != "1ps" or head.capacitive_load_unit != (1.0, "ff"):
+        raise CheckError(f"{path}: units {head.time_unit} and {head.capacitive_load_unit} are not 1ps and 1 fF")
+    root = _parse_liberty(text, path)
+    library = _one(root["groups"], "library", path)
+    templates = {g["args"][0]: g for g in library["groups"] if g["kind"] == "lu_table_template"}
+    cells = {}
+    for group in library["groups"]:
+        if group["kind"] == "cell":
+            cells[group["args"][0]] = _cell(group, templates, path)
+    return Library(path, head.library, cells, measure.Thresholds.from_header(head), head.nom_voltage)
+
+
+def _parse_liberty(text: str, path: Path) -> dict:
+    text = re.sub(r"\\([ \t\r]*\n)", r" \1", text)
+    tokens = [(m.group(0), m.start()) for m in LIBERTY_TOKEN.finditer(text) if not m.group(0).startswith("/*")]
+    root = {"kind": "", "args": [], "simple": {}, "complex": {}, "groups": []}
+    stack, i = [root], 0
+
+    def fail(message, at):
+        line = text.count("\n", 0, tokens[at][1] if at < len(tokens) else len(text)) + 1
+        return CheckError(f"{path}: line {line}: {message}")
+
+    while i < len(tokens):
+        word = tokens[i][0]
+        if word == "}":
+            if len(stack) == 1:
+                raise fail("a `}` closes no group", i)
+            stack.pop()
+            i += 1
+            continue
+        following = tokens[i + 1][0] if i + 1 < len(tokens) else None
+        if following == ":":
+            if i + 3 >= len(tokens) or tokens[i + 3][0] != ";":
+                raise fail(f"attribute {word} is not `name : value ;`", i)
+            stack[-1]["simple"][word] = tokens[i + 2][0].strip('"')
+            i += 4
+        elif following == "(":
+            args, j = [], i + 2
+            while j < len(tokens) and tokens[j][0] != ")":
+                if tokens[j][0] != ",":
+                    args.append(tokens[j][0].strip('"'))
+                j += 1
+            if j + 1 >= len(tokens):
+                raise fail(f"{word} ( ... ) is not closed", i)
+            if tokens[j + 1][0] == "{":
+                group = {"kind": word, "args": args, "simple": {}, "complex": {}, "groups": []}
+                stack[-1]["groups"].append(group)
+                stack.append(group)
+                i = j + 2
+            elif tokens[j + 1][0] == ";":
+                stack[-1]["complex"].setdefault(word, []).append(args)
+                i = j + 2
+            else:
+                raise fail(f"{word} ( ... ) is followed by neither `{{` nor `;`", j + 1)
+        else:
+            raise fail(f"unparsed token {word!r}", i)
+    if len(stack) != 1:
+        raise fail(f"the file ends inside {stack[-1]['kind']} ({', '.join(stack[-1]['args'])})", len(tokens))
+    return root
+
+
+def _one(groups: list, kind: str, where) -> dict:
+    found = [g for g in groups if g["kind"] == kind]
+    if len(found) != 1:
+        raise CheckError(f"{where}: {len(found)} {kind} groups; one was expected")
+    return found[0]
+
+
+def _cell(group: dict, templates: dict, path: Path) -> LibraryCell:
+    name = group["args"][0]
+    inputs, functions, timing_arcs = {}, {}, []
+    for pin in (g for g in group["groups"] if g["kind"] == "pin"):
+        pin_name, attrs = pin["args"][0], pin["simple"]
+        where = f"{path}: cell {name} pin {pin_name}"
+        direction = attrs.get("direction")
+        if direction == "input":
+            # Liberty: rise_capacitance and fall_capacitance, where given, take the place of capacitance
+            inputs[pin_name] = {edge: _number(attrs.get(f"{edge}_capacitance", attrs.get("capacitance")), where,
+                                              f"{edge}_capacitance") * FF for edge in EDGES}
+        elif direction == "output":
+            if "function" not in attrs:
+                raise CheckError(f"{where}: output without a function")
+            functions[pin_name] = attrs["function"]
+            for arc in (g for g in pin["groups"] if g["kind"] == "timing"):
+                timing_arcs.append(_timing_arc(arc, pin_name, templates, f"{where} timing"))
+        else:
+            raise CheckError(f"{where}: direction {direction!r} is neither input nor output")
+    return LibraryCell(name, inputs, functions, timing_arcs)
+
+
+def _timing_arc(group: dict, pin: str, templates: dict, where: str) -> TimingArc:
+    attrs = group["simple"]
+    for key in ("related_pin", "timing_sense"):
+        if key not in attrs:
+            raise CheckError(f"{where}: no {key}")
+    tables = {}
+    for grid in (g for g in group["groups"] if g["kind"] in TABLES):
+        here = f"{where} ({attrs['related_pin']}) {grid['kind']}"
+        template = templates.get(grid["args"][0] if grid["args"] else "")
+        if template is None:
+            raise CheckError(f"{here}: template {grid['args']} is not in the library")
+        index = [_row(_axis(grid, template, k, here), here) for k in ("index_1", "index_2")]
+        rows = [_row(row, here) for row in (grid["complex"].get("values") or [[]])[0]]
+        if len(rows) != len(index[0]) or any(len(row) != len(index[1]) for row in rows):
+            raise CheckError(f"{here}: values are not {len(index[0])} rows of {len(index[1])}")
+        tables[grid["kind"]] = ceff.Table(index[0], index[1], rows)
+    return TimingArc(attrs["related_pin"], pin, attrs["timing_sense"], attrs.get("when"), tables)
+
+
+def _axis(table: dict, template: dict, key: str, where: str) -> str:
+    for source in (table, template):
+        if key in source["complex"]:
+            return source["complex"][key][0][0]
+    raise CheckError(f"{where}: no {key}")
+
+
+def _row(text: str, where: str) -> list[float]:
+    return [_number(x, where, "a table value") for x in text.split(",")]
+
+
+def _number(text, where: str, what: str) -> float:
+    try:
+        return float(text)
+    except (TypeError, ValueError):
+        raise CheckError(f"{where}: {what} {text!r} is not a number") from None
+
+
+# ---------------------------------------------------------------- functions and side states
+
+FUNCTION_TOKEN = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_]*|[!'*&+|^()01])")
+
+
+def evaluate(function: str, levels: dict) -> int:
+    """A Liberty function (`!`, `'`, `*`, `&`, juxtaposition, `^`, `+`, `|`, parentheses) at the given
+    levels (0 or 1) of its pins."""
+    tokens, position = [], 0
+    while position < len(function.rstrip()):
+        found = FUNCTION_TOKEN.match(function, position)
+        if not found:
+            raise CheckError(f"function {function!r}: unparsed at {function[position:]!r}")
+        tokens.append(found.group(1))
+        position = found.end()
+    value, rest = _or(tokens, function, levels)
+    if rest:
+        raise CheckError(f"function {function!r}: unparsed at {' '.join(rest)!r}")
+    return value
+
+
+def _or(tokens, function, levels):
+    value, tokens = _xor(tokens, function, levels)
+    while tokens and tokens[0] in "+|":
+        other, tokens = _xor(tokens[1:], function, levels)
+        value |= other
+    return value, tokens
+
+
+def _xor(tokens, function, levels):
+    value, tokens = _and(tokens, function, levels)
+    while tokens and tokens[0] == "^":
+        other, tokens = _and(tokens[1:], function, levels)
+        value ^= other
+    return value, tokens
+
+
+def _and(tokens, function, levels):
+    value, tokens = _not(tokens, function, levels)
+    while tokens and tokens[0] not in "+|^)":
+        other, tokens = _not(tokens[1:] if tokens[0] in "*&" else tokens, function, levels)
+        value &= other
+    return value, tokens
+
+
+def _not(tokens, function, levels):
+    if not tokens:
+        raise CheckError(f"function {function!r}: ends where a term was expected")
+    head, tokens = tokens[0], tokens[1:]
+    if head == "!":
+        value, tokens = _not(tokens, function, levels)
+        value = 1 - value
+    elif head == "(":
+        value, tokens = _or(tokens, function, levels)
+        if not tokens or tokens[0] != ")":
+            raise CheckError(f"function {function!r}: a `(` is not closed")
+        tokens = tokens[1:]
+    elif head in ("0", "1"):
+        value = int(head)
+    elif head in levels:
+        value = int(levels[head])
+    else:
+        raise CheckError(f"function {function!r}: {head!r} is not a pin with a level")
+    while tokens and tokens[0] == "'":
+        value, tokens = 1 - value, tokens[1:]
+    return value, tokens
+
+
+def side_states(cell: LibraryCell, arc: TimingArc) -> list[dict]:
+    """The levels of the cell's other inputs under which the arc's pin drives its output with the arc's
+    sense (and the arc's `when` holds), in the order of arcs.vectors."""
+    side = [p for p in cell.inputs if p != arc.related_pin]
+    function = cell.functions[arc.pin]
+    states = []
+    for vector in arcs.vectors(len(side)):
+        state = dict(zip(side, vector))
+        if arc.when and not evaluate(arc.when, state):
+            continue
+        low, high = (evaluate(function, dict(state, **{arc.related_pin: level})) for level in (0, 1))
+        if low != high and (high == 1) == (arc.timing_sense == "positive_unate"):
+            states.append(state)
+    if not states:
+        raise CheckError(f"{cell.name}: no side state sensitises {arc.related_pin}->{arc.pin} {arc.timing_sense}")
+    return states
+
+
+def find_arc(cell: LibraryCell, pin: str, out: str, timing_sense: str, library: Library) -> TimingArc:
+    found = [a for a in cell.arcs if (a.related_pin, a.pin, a.timing_sense) == (pin, out, timing_sense)]
+    if len(found) != 1:
+        raise CheckError(f"{library.path}: {len(found)} arcs {pin}->{out} {timing_sense} of {cell.name}; "
+                         "one was expected")
+    missing = [t for t in TABLES if t not in found[0].tables]
+    if missing:
+        raise CheckError(f"{library.path}: arc {pin}->{out} of {cell.name} has no {', '.join(missing)}")
+    return found[0]
+
+
+def library_cell(library: Library, name: str) -> LibraryCell:
+    if name not in library.cells:
+        raise CheckError(f"{library.path}: cell {name} is not in the library")
+    return library.cells[name]
+
+
+# ---------------------------------------------------------------- the design
+
+@dataclass
+class Design:
+    top: str
+    netlist: Path
+    spef_path: Path
+    spef: spef.Spef
+    instances: dict      # instance: (cell, {pin: net})
+    flavour: str
+    corner: str
+
+    def net(self, name: str) -> spef.Net:
+        if name not in self.spef.nets:
+            raise CheckError(f"{self.spef_path}: net {name} is not in the SPEF")
+        return self.spef.nets[name]
+
+
+INSTANCE = re.compile(r"^\s*([A-Za-z_]\w*)\s+(\S+)\s*\(\s*(\..*?)\)\s*;", re.MULTILINE | re.DOTALL)
+CONNECTION = re.compile(r"\.(\w+)\(\s*([^()]*?)\s*\)")
+
+
+def read_instances(netlist) -> dict:
+    """{instance: (cell, {pin: net})} of a flat structural Verilog netlist."""
+    netlist = Path(netlist)
+    try:
+        text = re.sub(r"/\*.*?\*/|//[^\n]*", "", netlist.read_text(), flags=re.DOTALL)
+    except (OSError, UnicodeDecodeError) as exc:
+        raise CheckError(f"{netlist}: cannot read the netlist: {exc}") from None
+    instances = {}
+    for found in INSTANCE.finditer(text):
+        cell, name, body = found.groups()
+        instances[name] = (cell, dict(CONNECTION.findall(body)))
+    if not instances:
+        raise CheckError(f"{netlist}: no cell instance")
+    return instances
+
+
+def read_design(netlist, spef_path, top: str, flavour: str, corner: str) -> Design:
+    try:
+        parsed = spef.read_spef(spef_path)
+    except spef.RcError as exc:
+        raise CheckError(str(exc)) from None
+    return Design(top, Path(netlist), Path(spef_path), parsed, read_instances(netlist), flavour, corner)
+
+
+def instance_pin(design: Design, node: str) -> tuple[str, str] | None:
+    """(instance, pin) of a SPEF node that is a cell's pin, None for a port."""
+    instance, sep, pin = node.rpartition(":")
+    if not sep or instance not in design.instances:
+        return None
+    return instance, pin
+
+
+# ---------------------------------------------------------------- the nets to check
+
+@dataclass(frozen=True)
+class Case:
+    """One net and its driver's arc: the input pin, output pin and sense, and why the net was picked."""
+    net: str
+    instance: str
+    cell: str
+    pin: str
+    out: str
+    timing_sense: str
+    reasons: tuple
+
+
+def driven_nets(design: Design) -> list[spef.Net]:
+    """The nets a cell drives (a net driven by an input port has no driving cell to check)."""
+    return [net for net in design.spef.nets.values() if instance_pin(design, net.driver)]
+
+
+def highest_fanout(nets: list) -> spef.Net:
+    """The net of most sinks; of equal counts, the one whose name sorts first."""
+    if not nets:
+        raise CheckError("no net driven by a cell to pick the highest fan-out of")
+    return min(nets, key=lambda net: (-len(net.sinks), net.name))
+
+
+def wire_elmore(net: spef.Net) -> float:
+    """The wire's own Elmore delay (s) to its farthest sink, pin capacitances left out."""
+    return max(moments.elmore(net).values(), default=0.0)
+
+
+def longest(nets: list) -> spef.Net:
+    """The net of greatest Elmore delay to a sink; of equal delays, the one whose name sorts first."""
+    if not nets:
+        raise CheckError("no net driven by a cell to pick the longest of")
+    return min(nets, key=lambda net: (-wire_elmore(net), net.name))
+
+
+def stage_nets(design: Design, path) -> list[tuple[str, object]]:
+    """(driven net, stage) for each stage of a timed path, in path order."""
+    drivers = {net.driver: net.name for net in design.spef.nets.values()}
+    found = []
+    for stage in path.stages:
+        node = f"{stage.instance}:{stage.to_pin}"
+        if node not in drivers:
+            raise CheckError(f"{design.spef_path}: no net driven by {stage.instance}/{stage.to_pin} "
+                             f"(a stage of the path to {path.endpoint})")
+        found.append((drivers[node], stage))
+    return found
+
+
+def cover_paths(design: Design, paths: list, chosen: list[str]) -> list[tuple[str, list[str]]]:
+    """Nets that put at least one driven net of every path among the chosen: each time, the net on most
+    of the paths not yet covered; of equal counts, the one whose name sorts first. Returns each added
+    net with the endpoints of the paths it covers."""
+    on_path = {path.endpoint: {net for net, _ in stage_nets(design, path)} for path in paths}
+    uncovered = [p.endpoint for p in paths if not on_path[p.endpoint] & set(chosen)]
+    added = []
+    while uncovered:
+        counts = {}
+        for endpoint in uncovered:
+            for net in on_path[endpoint]:
+                counts[net] = counts.get(net, 0) + 1
+        if not counts:
+            raise CheckError(f"the path to {uncovered[0]} has no stage")
+        net = min(counts, key=lambda n: (-counts[n], n))
+        covered = [e for e in uncovered if net in on_path[e]]
+        added.append((net, covered))
+        uncovered = [e for e in uncovered if e not in covered]
+    return added
+
+
+def pick_cases(design: Design, paths: list, library: Library) -> list[Case]:
+    """The fixed list: the highest fan-out net, the longest net, and nets covering every worst path."""
+    nets = driven_nets(design)
+    reasons: dict[str, list[str]] = {}
+    fanout = highest_fanout(nets)
+    reasons.setdefault(fanout.name, []).append(f"highest fan-out ({len(fanout.sinks)} sinks)")
+    far = longest(nets)
+    reasons.setdefault(far.name, []).append(f"longest (wire Elmore delay {wire_elmore(far) / PS:.4g} ps)")
+    for path in paths:
+        for net, _ in stage_nets(design, path):
+            if net in reasons:
+                reasons[net].append(f"on the path to {path.endpoint}")
+    for net, covered in cover_paths(design, paths, list(reasons)):
+        reasons[net] = [f"on the path to {e}" for e in covered]
+    return [case_of(design, name, paths, library, tuple(why)) for name, why in reasons.items()]
+
+
+def case_of(design: Design, name: str, paths: list, library: Library, reasons: tuple) -> Case:
+    """The net's driver arc: its stage on the first worst path through it, else the arc of the driver's
+    first input pin by name (negative_unate before positive_unate on a pair split by sense)."""
+    net = design.net(name)
+    where = instance_pin(design, net.driver)
+    if where is None:
+        raise CheckError(f"net {name}: driven by the port {net.driver}, not by a cell")
+    instance, out = where
+    cell = design.instances[instance][0]
+    for path in paths:
+        for driven, stage in stage_nets(design, path):
+            if driven == name:
+                sense = "positive_unate" if stage.from_edge == stage.to_edge else "negative_unate"
+                return Case(name, instance, cell, stage.from_pin, out, sense, reasons)
+    candidates = sorted((a.related_pin, a.timing_sense) for a in library_cell(library, cell).arcs if a.pin == out)
+    if not candidates:
+        raise CheckError(f"net {name}: {cell} has no arc to {out} in {library.path}")
+    return Case(name, instance, cell, candidates[0][0], out, candidates[0][1], reasons)
+
+
+# ---------------------------------------------------------------- the three figures
+
+@dataclass
+class EdgeResult:
+    """One output edge of one net: its inputs, the pi and Ceff, and (delay s, slew s) at each node from
+    each source ("project", "opensta", "ngspice", and "pins": ngspice with pin capacitances for receivers)."""
+    edge: str
+    input_slew: float
+    tree_moments: tuple
+    pi: pi_mod.Pi
+    c_total: float
+    ceff: float
+    ceff_iterations: int
+    opensta_pi: str
+    opensta_ceff: float
+    figures: dict
+    lumped_delay: float      # the project's driver delay with C_total in place of Ceff
+    moment_error: str = ""
+
+
+@dataclass
+class NetResult:
+    where: str
+    case: Case
+    nodes: list
+    edges: dict = field(default_factory=dict)
+    errors: list = field(default_factory=list)
+
+
+@dataclass(frozen=True)
+class Step:
+    where: str        # "0p70", or the resistive tree's name
+    vdd: float
+    library: Path
+    input_slew_ps: float
+    folder: Path      # OpenSTA's files
+
+
+def input_edge(output_edge: str, timing_sense: str) -> str:
+    if timing_sense == "positive_unate":
+        return output_edge
+    return "fall" if output_edge == "rise" else "rise"
+
+
+def loaded_net(design: Design, net: spef.Net, library: Library, edge: str) -> spef.Net:
+    """The net with each receiving cell's pin capacitance for the edge added at its sink, as OpenSTA adds
+    it to a SPEF written without pin capacitance."""
+    caps = dict(net.caps)
+    for sink in net.sinks:
+        where = instance_pin(design, sink)
+        if where is None:
+            continue
+        cell = library_cell(library, design.instances[where[0]][0])
+        if where[1] not in cell.inputs:
+            raise CheckError(f"net {net.name}: {where[1]} is not an input of {cell.name}")
+        caps[sink] = caps.get(sink, 0.0) + cell.inputs[where[1]][edge]
+    return replace(net, caps=caps, total_cap=sum(caps.values()))
+
+
+def project_edge(design: Design, step: Step, library: Library, case: Case, edge: str, input_slew: float,
+                 result: EdgeResult) -> None:
+    """The project's pi, Ceff, driver delay and slew, and the sinks by Elmore and PERI."""
+    net = loaded_net(design, design.net(case.net), library, edge)
+    arc = find_arc(library_cell(library, case.cell), case.pin, case.out, case.timing_sense, library)
+    rising = edge == "rise"
+    thresholds = ceff.Edge.from_thresholds(library.thresholds, rising)
+    delay_table, slew_table = arc.tables[f"cell_{edge}"], arc.tables[f"{edge}_transition"]
+
+    pi = pi_mod.reduce(net)
+    result.tree_moments, result.pi, result.c_total = moments.admittance(net), pi, net.total_cap
+    try:
+        pi_mod.check(net, pi)
+    except spef.RcError as exc:
+        result.moment_error = str(exc)
+
+    found = ceff.effective_capacitance(pi, delay_table, slew_table, input_slew, thresholds, library.vdd, net.name)
+    result.ceff, result.ceff_iterations = found.ceff, found.iterations
+    try:
+        result.lumped_delay = table.lookup(*delay_table, input_slew / PS, net.total_cap / FF) * PS
+    except table.TableError as exc:
+        raise CheckError(f"net {net.name}: delay table at C_total: {exc}") from None
+    figures = {net.driver: (found.delay, found.slew)}
+    figures.update(ceff.sink_timing(found, moments.elmore(net), thresholds))
+    result.figures["project"] = figures
+
+
+# OpenSTA's report_dcalc lines
+NUMBER = r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
+DCALC_PI = re.compile(rf"^Pi model C2=({NUMBER}) Rpi=({NUMBER}) C1=({NUMBER}), Ceff=({NUMBER})$")
+DCALC_DELAY = re.compile(rf"^Delay = ({NUMBER})$")
+PIN_VALUES = re.compile(rf"^pin (\S+) ({NUMBER}) ({NUMBER}) ({NUMBER}) ({NUMBER})$")
+EDGE_MARKS = {"^": "rise", "v": "fall"}
+
+
+def opensta_net(design: Design, step: Step, library: Library, case: Case, nodes: list) -> dict:
+    """OpenSTA's figures of the net: {edge: {"input_slew", "delay", "slew", "ceff", "pi", "sinks"}},
+    times in seconds."""
+    find_arc(library_cell(library, case.cell), case.pin, case.out, case.timing_sense, library)
+    folder = step.folder / re.sub(r"[^\w.-]", "_", case.net)
+    folder.mkdir(parents=True, exist_ok=True)
+    pins = [f"{case.instance}/{case.pin}"] + [_sta_name(design, node) for node in nodes]
+    outputs = {"TRACEPI_OUT": folder / "pins.txt", "TRACEPI_DCALC": folder / "dcalc.txt"}
+    for path in outputs.values():
+        path.unlink(missing_ok=True)
+    try:
+        timing.run_tool(timing.STA, DCALC_SCRIPT, folder / "dcalc.log", TRACEPI_LIBERTY=step.library,
+                        TRACEPI_NETLIST=design.netlist, TRACEPI_TOP=design.top, TRACEPI_SPEF=design.spef_path,
+                        TRACEPI_INPUT_SLEW=repr(float(step.input_slew_ps)),
+                        TRACEPI_SENSE=case.timing_sense,
+                        TRACEPI_PINS=" ".join(pins), TRACEPI_FROM=pins[0], TRACEPI_TO=pins[1], **outputs)
+    except PathsError as exc:
+        raise CheckError(f"net {case.net}: OpenSTA: {exc}") from None
+    values = read_pins(outputs["TRACEPI_OUT"], pins)
+    arcs_found = read_dcalc(outputs["TRACEPI_DCALC"], case)
+
+    figures = {}
+    for edge in EDGES:
+        source, target = values[pins[0]], values[pins[1]]
+        edge_in = input_edge(edge, case.timing_sense)
+        delay_ps, pi_text, ceff_ff = arcs_found[edge]
+        through = target["arrival"][edge] - source["arrival"][edge_in]
+        if abs(through - delay_ps) > ARRIVAL_DIGITS_PS:
+            raise CheckError(f"net {case.net} {edge}: OpenSTA's arrival at {pins[1]} is {through:.6g} ps after "
+                             f"{pins[0]}, but report_dcalc gives the arc {delay_ps:.6g} ps: another arc reaches it")
+        sinks = {node: ((delay_ps + values[name]["arrival"][edge] - target["arrival"][edge]) * PS,
+                        values[name]["slew"][edge] * PS) for node, name in zip(nodes[1:], pins[2:])}
+        figures[edge] = {"input_slew": source["slew"][edge_in] * PS, "delay": delay_ps * PS,
+                         "slew": target["slew"][edge] * PS, "ceff": ceff_ff * FF, "pi": pi_text, "sinks": sinks}
+    return figures
+
+
+def _sta_name(design: Design, node: str) -> str:
+    where = instance_pin(design, node)
+    return node if where is None else f"{where[0]}/{where[1]}"
+
+
+def read_pins(path: Path, pins: list) -> dict:
+    """{pin: {"slew": {edge: ps}, "arrival": {edge: ps}}} of dcalc.tcl's pin lines."""
+    values = {}
+    for number, line in enumerate(_read_lines(path), 1):
+        found = PIN_VALUES.match(line)
+        if not found:
+            raise CheckError(f"{path}:{number}: not a pin line: {line[:60]!r}")
+        slew_rise, slew_fall, arrival_rise, arrival_fall = (float(x) for x in found.groups()[1:])
+        values[found.group(1)] = {"slew": {"rise": slew_rise, "fall": slew_fall},
+                                  "arrival": {"rise": arrival_rise, "fall": arrival_fall}}
+    missing = [p for p in pins if p not in values]
+    if missing:
+        raise CheckError(f"{path}: no arrival or slew for {', '.join(missing)}")
+    return values
+
+
+def read_dcalc(path: Path, case: Case) -> dict:
+    """{output edge: (delay ps, pi text, Ceff fF)} of the arc's sections in a report_dcalc text. A section
+    without OpenSTA's pi (a net not annotated from the SPEF) is refused."""
+    found, head, pi_line = {}, None, None
+    for line in _read_lines(path):
+        mark = timing.ARC_HEAD.match(line)
+        if mark:
+            from_pin, from_edge, to_pin, to_edge = mark.group(1), EDGE_MARKS[mark.group(2)], mark.group(3), \
+                EDGE_MARKS[mark.group(4)]
+            ours = (from_pin, to_pin) == (case.pin, case.out) and \
+                from_edge == input_edge(to_edge, case.timing_sense)
+            head, pi_line = (to_edge if ours else None), None
+            continue
+        pi_found = DCALC_PI.match(line)
+        if pi_found and head:
+            pi_line = pi_found
+            continue
+        delay = DCALC_DELAY.match(line)
+        if delay and head:
+            if pi_line is None:
+                raise CheckError(f"{path}: net {case.net}: no pi model in the {head} arc's report_dcalc; "
+                                 "the net has no parasitics from the SPEF")
+            if head in found:
+                raise CheckError(f"{path}: net {case.net}: two {case.pin}->{case.out} arcs of one {head} edge")
+            # OpenSTA's C2 is the driver's side of its pi, C1 the far side
+            near, r, far, value = (float(x) for x in pi_line.groups())
+            found[head] = (float(delay.group(1)), f"C_near {near:.4g} fF, R {r * 1e3:.4g} ohm, C_far {far:.4g} fF",
+                           value)
+            head = None
+    missing = [e for e in EDGES if e not in found]
+    if missing:
+        raise CheckError(f"{path}: net {case.net}: no {case.pin}->{case.out} {case.timing_sense} arc with an "
+                         f"output {' or '.join(missing)} in report_dcalc")
+    return found
+
+
+def _read_lines(path: Path) -> list[str]:
+    if not path.is_file():
+        raise CheckError(f"{path}: not written")
+    return path.read_text(errors="replace").splitlines()
+
+
+def receivers_of(design: Design, net: spef.Net, library: Library) -> dict:
+    """A netsim.Receiver on each sink that is a cell's pin: its first sensitising side state, and on each
+    output the capacitance of the net that output drives (its wire and its receiving pins)."""
+    receivers = {}
+    for sink in net.sinks:
+        where = instance_pin(design, sink)
+        if where is None:
+            receivers[sink] = None
+            continue
+        instance, pin = where
+        cell = library_cell(library, design.instances[instance][0])
+        own = [a for a in cell.arcs if a.related_pin == pin]
+        if not own:
+            raise CheckError(f"net {net.name}: {cell.name} has no arc from {pin} in {library.path}")
+        loads = {}
+        for out in cell.functions:
+            farads = output_load(design, library, design.instances[instance][1].get(out))
+            if farads > 0:
+                loads[out] = farads
+        receivers[sink] = netsim.Receiver(cell.name, pin, side_states(cell, own[0])[0], loads)
+    return receivers
+
+
+def output_load(design: Design, library: Library, name: str | None) -> float:
+    """The capacitance (F) a receiving cell's output sees: its net's wire and the pins the net drives."""
+    if name is None or name not in design.spef.nets:
+        return 0.0
+    net = design.spef.nets[name]
+    farads = net.total_cap
+    for sink in net.sinks:
+        where = instance_pin(design, sink)
+        if where is not None:
+            pins = library_cell(library, design.instances[where[0]][0]).inputs
+            farads += sum(pins[where[1]].values()) / 2
+    return farads
+
+
+def ngspice_net(design: Design, step: Step, library: Library, case: Case, slews: dict, build: Path,
+                pins_as_capacitors: bool = False) -> dict:
+    """{edge: {node: (delay s, slew s)}} from ngspice: the slowest delay and the slowest transition over the
+    side states that sensitise the arc, each output edge from the run whose input edge has its slew. With
+    pins_as_capacitors, each receiving cell is replaced by its library pin capacitance for the edge, which
+    tells the receivers' own share of a difference from the wire's."""
+    net = design.net(case.net)
+    cell = library_cell(library, case.cell)
+    arc = find_arc(cell, case.pin, case.out, case.timing_sense, library)
+    receivers = {sink: None for sink in net.sinks} if pins_as_capacitors else receivers_of(design, net, library)
+    figures = {edge: {} for edge in EDGES}
+    for state in side_states(cell, arc):
+        driver = netsim.Driver(case.cell, case.pin, case.out, state, case.timing_sense)
+        for edge in EDGES:
+            tree = loaded_net(design, net, library, edge) if pins_as_capacitors else net
+            run = netsim.simulate_net(tree, driver, receivers, flavour=design.flavour, corner=design.corner,
+                                      vdd=step.vdd, slew=slews[edge], build=build, thr=library.thresholds)
+            for node, measured in run[edge].items():
+                delay, slew = figures[edge].get(node, (None, None))
+                figures[edge][node] = (measured["delay"] if delay is None else max(delay, measured["delay"]),
+                                       measured["transition"] if slew is None else max(slew, measured["transition"]))
+    return figures
+
+
+def check_case(design: Design, step: Step, case: Case, build: Path) -> NetResult:
+    """The three figures of one net, both output edges; an input that cannot be used is an error of the
+    result, never a pass."""
+    net = design.net(case.net)
+    nodes = [net.driver] + list(net.sinks)
+    result = NetResult(step.where, case, nodes)
+    try:
+        library = read_library(step.library)
+        if abs(library.vdd - step.vdd) > 1e-9:
+            raise CheckError(f"{step.library}: nom_voltage {library.vdd} V is not the step's {step.vdd} V")
+        opensta = opensta_net(design, step, library, case, nodes)
+        for edge in EDGES:
+            figures = opensta[edge]
+            found = EdgeResult(edge, figures["input_slew"], (), None, 0.0, 0.0, 0, figures["pi"], figures["ceff"],
+                               {"opensta": dict({net.driver: (figures["delay"], figures["slew"])},
+                                                **figures["sinks"])}, 0.0)
+            project_edge(design, step, library, case, edge, figures["input_slew"], found)
+            result.edges[edge] = found
+        slews = {edge: result.edges[edge].input_slew for edge in EDGES}
+        simulated = ngspice_net(design, step, library, case, slews, build)
+        pins = ngspice_net(design, step, library, case, slews, build, pins_as_capacitors=True)
+        for edge in EDGES:
+            result.edges[edge].figures["ngspice"] = simulated[edge]
+            result.edges[edge].figures["pins"] = pins[edge]
+    except (CheckError, spef.RcError, LibertyError, PathsError, OSError) as exc:
+        result.errors.append(str(exc))
+    return result
+
+
+# ---------------------------------------------------------------- comparison
+
+@dataclass(frozen=True)
+class Comparison:
+    where: str
+    net: str
+    edge: str
+    node: str
+    quantity: str     # delay or slew
+    source: str       # trace-pi or OpenSTA
+    value_ps: float
+    ngspice_ps: float
+    error_ps: float
+    passed: bool
+
+    def message(self) -> str:
+        word = "ok" if self.passed else "FAILED"
+        return (f"{word} {self.where} net {self.net} {self.edge} {self.node} {self.quantity}: {self.source} "
+                f"{self.value_ps:.4f} ps against ngspice {self.ngspice_ps:.4f} ps (error {self.error_ps:.3f} ps, "
+                f"bound {accuracy.bound(self.ngspice_ps):.3f} ps)")
+
+
+SOURCES = {"project": "trace-pi", "opensta": "OpenSTA"}
+
+
+def compare(result: NetResult) -> list[Comparison]:
+    """Project against ngspice and OpenSTA against ngspice, delay and slew at every node, each within 5%
+    or 2 ps (accuracy.error)."""
+    rows = []
+    for edge, found in result.edges.items():
+        reference = found.figures.get("ngspice", {})
+        for node in result.nodes:
+            if node not in reference:
+                raise CheckError(f"{result.where} net {result.case.net} {edge}: ngspice has no figure at {node}")
+            for source in ("project", "opensta"):
+                for k, quantity in enumerate(("delay", "slew")):
+                    value, direct = found.figures[source][node][k] / PS, reference[node][k] / PS
+                    error, passed = accuracy.error(value, direct)
+                    rows.append(Comparison(result.where, result.case.net, edge, node, quantity, SOURCES[source],
+                                           value, direct, error, passed))
+    return rows
+
+
+QUANTITIES = ("delay", "slew")
+
+
+def failures(results: list[NetResult], quantities=QUANTITIES, sources=tuple(SOURCES.values())) -> list[str]:
+    """Every miss of the moments and of the chosen comparisons, and every check that could not run, one
+    line each, naming the net."""
+    lines = []
+    for result in results:
+        for error in result.errors:
+            lines.append(f"FAILED {result.where} net {result.case.net}: cannot check: {error}")
+        if result.errors:
+            continue
+        for edge, found in result.edges.items():
+            if found.moment_error:
+                lines.append(f"FAILED {result.where} net {result.case.net} {edge} moments: {found.moment_error}")
+        try:
+            lines += [row.message() for row in compare(result)
+                      if not row.passed and row.quantity in quantities and row.source in sources]
+        except CheckError as exc:
+            lines.append(f"FAILED {exc}")
+    return lines
+
+
+# ---------------------------------------------------------------- the runs
+
+@dataclass
+class PathsRun:
+    folder: Path
+    record: dict
+    design: Design
+    steps: list       # (Step, paths)
+
+
+def newest_run(build: Path) -> Path:
+    runs = sorted((build / "paths").glob("paths-*/record.json"))
+    if not runs:
+        raise CheckError(f"{build / 'paths'}: no paths run with a record")
+    return runs[-1].parent
+
+
+def read_run(build: Path, folder: Path) -> PathsRun:
+    """The paths run's design, and its steps at 0.70 V and 0.55 V with their libraries and worst paths."""
+    try:
+        record = json.loads((folder / "record.json").read_text())
+        top, flavour, corner = record["top"], record["flavour"], record["corner"]
+        by_vdd = {vdd_name(s["vdd"]): (Path(s["library"]).name, float(s["input_slew_ps"])) for s in record["steps"]}
+    except (OSError, ValueError, KeyError, TypeError) as exc:
+        raise CheckError(f"{folder / 'record.json'}: cannot read the run's record: {exc!r}") from None
+    design = read_design(folder / "map" / f"{top}_mapped.v", folder / "place" / f"{top}.spef", top, flavour, corner)
+    missing = [vdd_name(vdd) for vdd in STEPS if vdd_name(vdd) not in by_vdd]
+    if missing:
+        raise CheckError(f"{folder}: the run has no step at {', '.join(missing)} (steps {', '.join(by_vdd)})")
+    steps = []
+    for vdd in STEPS:
+        name = vdd_name(vdd)
+        library_name, input_slew_ps = by_vdd[name]
+        library = build / "lib" / "mapping" / library_name
+        try:
+            paths = timing.read_report(folder / name / "paths.txt")
+        except (PathsError, OSError) as exc:
+            raise CheckError(f"{folder / name / 'paths.txt'}: {exc}") from None
+        steps.append((Step(name, vdd, library, input_slew_ps, build / "rc" / folder.name / name), paths))
+    return PathsRun(folder, record, design, steps)
+
+
+def adder_cases(run: PathsRun) -> list[tuple[Step, Case]]:
+    picked = []
+    for step, paths in run.steps:
+        library = read_library(step.library)
+        picked += [(step, case) for case in pick_cases(run.design, paths, library)]
+    return picked
+
+
+def resistive_tree(build: Path) -> tuple[Design, Step, Case]:
+    """The resistive tree at TT 0.70 V on the build's mapping library of that step, its input driven with
+    the library's fourth driver slew index, as the paths run drives the adder's inputs."""
+    tree = RESISTIVE_TREE
+    name = f"tracepi_{tree['flavour']}_{tree['corner']}_{vdd_name(tree['vdd'])}_{tree['thresholds']}_mapping.lib"
+    library_path = build / "lib" / "mapping" / name
+    if not library_path.is_file():
+        raise CheckError(f"{library_path}: no mapping library for the resistive tree")
+    try:
+        slew_ps = paths_run.driver_slews(library_path)[paths_run.REFERENCE_SLEW]
+    except PathsError as exc:
+        raise CheckError(str(exc)) from None
+    design = read_design(tree["netlist"], tree["spef"], tree["top"], tree["flavour"], tree["corner"])
+    library = read_library(library_path)
+    nets = driven_nets(design)
+    if len(nets) != 1:
+        raise CheckError(f"{tree['spef']}: {len(nets)} nets driven by a cell; the tree is one")
+    case = case_of(design, nets[0].name, [], library, ("the resistive tree",))
+    step = Step(f"resistive tree {vdd_name(tree['vdd'])}", tree["vdd"], library_path, slew_ps,
+                build / "rc" / "resistive_tree" / vdd_name(tree["vdd"]))
+    return design, step, case
+
+
+def run_cases(work: list, build: Path, jobs: int) -> list[NetResult]:
+    """check_case on each (design, step, case), `jobs` at a time: one ngspice a worker."""
+    arguments = [(design, step, case, build) for design, step, case in work]
+    if jobs <= 1 or len(arguments) <= 1:
+        return [check_case(*a) for a in arguments]
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        return list(pool.map(_check_case, arguments))
+
+
+def _check_case(arguments):
+    return check_case(*arguments)
+
+
+# ---------------------------------------------------------------- the report
+
+def render(results: list[NetResult], run: PathsRun | None, tree: tuple | None, command: str) -> str:
+    lines = render_head(results, run, tree, command)
+    lines += render_summary(results)
+    lines += render_nets(results)
+    lines += render_moments(results)
+    lines += render_nodes(results)
+    lines += render_shielding(results)
+    return "\n".join(lines) + "\n"
+
+
+def render_head(results: list[NetResult], run: PathsRun | None, tree: tuple | None, command: str) -> list[str]:
+    lines = ["# Wire RC checked three ways", "",
+             f"Generated by `{command}` (tracepi/rc/check.py). Each net's stage is timed from one input slew, the "
+             "one OpenSTA gives at the driver's input pin, in three ways. trace-pi reduces the tree to its pi, "
+             "finds Ceff on the written tables and adds the Elmore delay and the PERI slew at each sink. OpenSTA "
+             "gives report_dcalc and the arrivals on the same SPEF and library. ngspice runs the net rebuilt from "
+             "the kit's netlists, the driving cell under each side state that sensitises the arc (the slowest "
+             "kept) and the receiving cells on the sinks, with the library's driver waveform at its input. "
+             "trace-pi and OpenSTA are each held to ngspice within 5% or 2 ps at the driver pin and at every "
+             "sink. Times are in ps and capacitances in fF.", ""]
+    if run is not None:
+        lines += [f"The adder's nets come from paths run `{run.record['run_id']}` (SPEF "
+                  f"`{run.design.spef_path.name}`), on the mapping libraries characterised by run "
+                  + ", ".join(f"`{x}`" for x in run.record["libraries"]) + ".", ""]
+    if tree is not None:
+        design, step, _ = tree
+        lines += [f"The resistive tree is `{design.spef_path.name}` with its netlist `{design.netlist.name}`, "
+                  f"timed on `{step.library.name}` with an input slew of {step.input_slew_ps:.4g} ps.", ""]
+    total = [row for r in results if not r.errors for row in compare_or_empty(r)]
+    missed = [row for row in total if not row.passed]
+    lines += [f"Comparisons: {len(total)}, of which {len(missed)} miss the bound.", ""]
+    broken = [line for line in failures(results) if " moments: " in line or ": cannot check: " in line
+              or "ngspice has no figure" in line]
+    if broken:
+        lines += ["Moments that miss and checks that could not run:", ""] + [f"- {line}" for line in broken] + [""]
+    return lines
+
+
+def render_summary(results: list[NetResult]) -> list[str]:
+    """Each net's worst error of each comparison, in ps and as a share of its bound."""
+    kinds = [(source, quantity) for source in SOURCES.values() for quantity in QUANTITIES]
+    lines = ["## Worst error of each net", "",
+             "The worst error over both edges and every node, in ps, with its share of the bound (1 is the "
+             "bound).", "", "| step | net | " + " | ".join(f"{s} {q}" for s, q in kinds) + " | moments |",
+             "|---|---|" + "---|" * len(kinds) + "---|"]
+    for r in results:
+        if r.errors:
+            lines.append(f"| {r.where} | {r.case.net} | " + " | ".join("cannot check" for _ in kinds) + " | |")
+            continue
+        rows = compare_or_empty(r)
+        cells = []
+        for source, quantity in kinds:
+            mine = [row for row in rows if (row.source, row.quantity) == (source, quantity)]
+            if not mine:
+                cells.append("none")
+                continue
+            worst = max(mine, key=lambda row: row.error_ps / accuracy.bound(row.ngspice_ps))
+            share = worst.error_ps / accuracy.bound(worst.ngspice_ps)
+            cells.append(f"{worst.error_ps:.2f} ({share:.2f}){' MISS' if share > 1 else ''}")
+        moments_cell = "MISS" if any(e.moment_error for e in r.edges.values()) else "within 0.1%"
+        lines.append(f"| {r.where} | {r.case.net} | " + " | ".join(cells) + f" | {moments_cell} |")
+    return lines + [""]
+
+
+def render_nets(results: list[NetResult]) -> list[str]:
+    lines = ["## The nets", "", "| step | net | driver | arc | sinks | why it was picked |",
+             "|---|---|---|---|---|---|"]
+    for r in results:
+        c = r.case
+        lines.append(f"| {r.where} | {c.net} | {c.instance} ({c.cell}) | {c.pin}->{c.out} {c.timing_sense} | "
+                     f"{len(r.nodes) - 1} | {'; '.join(c.reasons)} |")
+    return lines + [""]
+
+
+def render_moments(results: list[NetResult]) -> list[str]:
+    lines = ["## Moments, pi and Ceff", "",
+             "The tree's moments include the receiving pins' capacitance of the edge, as OpenSTA adds it (y1 in fF, "
+             "y2 in fF^2 kohm, y3 in fF^3 kohm^2). The pi's own moments are given by their largest relative "
+             "difference from the tree's.", "",
+             "| step | net | edge | input slew | y1 | y2 | y3 | pi's moments | trace-pi pi | OpenSTA pi | "
+             "Ceff trace-pi | Ceff OpenSTA | C_total |", "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for r in results:
+        for edge, e in r.edges.items():
+            if e.pi is None:
+                continue
+            y1, y2, y3 = e.tree_moments
+            worst = max((abs(a - b) / abs(b) for a, b in zip(pi_mod.moments(e.pi), e.tree_moments) if b), default=0.0)
+            lines.append(f"| {r.where} | {r.case.net} | {edge} | {e.input_slew / PS:.4g} | {y1 / FF:.5g} | "
+                         f"{y2 / FF ** 2 / 1e3:.5g} | {y3 / FF ** 3 / 1e6:.5g} | "
+                         f"{'MISS' if e.moment_error else format(worst, '.1e')} | "
+                         f"C_near {e.pi.c_near / FF:.4g}, R {e.pi.r:.4g} ohm, C_far {e.pi.c_far / FF:.4g} | "
+                         f"{e.opensta_pi} | {e.ceff / FF:.4g} | {e.opensta_ceff / FF:.4g} | {e.c_total / FF:.4g} |")
+    return lines + [""]
+
+
+def render_nodes(results: list[NetResult]) -> list[str]:
+    columns = ("project", "opensta", "ngspice", "pins")
+    lines = ["## Delay and slew at each node", "",
+             "Delay from the driver's input to the node, and slew at the node. The last column of each is ngspice "
+             "again with every receiving cell replaced by its library pin capacitance: it is not compared, and "
+             "tells how much of a difference comes from the receivers rather than the wire.", "",
+             "| step | net | edge | node | delay trace-pi | OpenSTA | ngspice | ngspice, pins as C | "
+             "slew trace-pi | OpenSTA | ngspice | ngspice, pins as C |", "|" + "---|" * 12]
+    for r in results:
+        for edge, e in r.edges.items():
+            if not all(source in e.figures for source in columns):
+                continue
+            for node in r.nodes:
+                found = [e.figures[source].get(node) for source in columns]
+                if None in found:
+                    continue
+                lines.append(f"| {r.where} | {r.case.net} | {edge} | {node} | "
+                             + " | ".join(f"{f[0] / PS:.2f}" for f in found) + " | "
+                             + " | ".join(f"{f[1] / PS:.2f}" for f in found) + " |")
+    return lines + [""]
+
+
+def render_shielding(results: list[NetResult]) -> list[str]:
+    shielding = [r for r in results if r.where.startswith("resistive tree") and not r.errors]
+    if not shielding:
+        return []
+    lines = ["## Shielding on the resistive tree", "",
+             "The driver's delay from the tables at Ceff and at C_total, each against ngspice on the whole tree.", "",
+             "| edge | Ceff | C_total | Ceff / C_total | delay at Ceff | error | delay at C_total | error | ngspice |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for r in shielding:
+        pin = r.nodes[0]
+        for edge, e in r.edges.items():
+            direct = e.figures["ngspice"][pin][0] / PS
+            shielded, lumped = e.figures["project"][pin][0] / PS, e.lumped_delay / PS
+            lines.append(f"| {edge} | {e.ceff / FF:.4g} | {e.c_total / FF:.4g} | {e.ceff / e.c_total:.3f} | "
+                         f"{shielded:.2f} | {_signed(shielded, direct)} | {lumped:.2f} | {_signed(lumped, direct)} | "
+                         f"{direct:.2f} |")
+    return lines + [""]
+
+
+def compare_or_empty(result: NetResult) -> list[Comparison]:
+    try:
+        return compare(result)
+    except CheckError:
+        return []
+
+
+def _signed(value: float, direct: float) -> str:
+    return f"{value - direct:+.2f} ({(value - direct) / direct:+.1%})"
+
+
+# ---------------------------------------------------------------- the command
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m tracepi.rc.check", description=(
+        "Wire RC checked three ways (moments; trace-pi's pi and Ceff, OpenSTA and ngspice) on the adder's "
+        "nets at 0.70 V and 0.55 V and on the resistive tree; exit 1 on any miss."))
+    parser.add_argument("--build", required=True, help="build folder of the paths run and its mapping libraries")
+    parser.add_argument("--run", help="the paths run (a name under BUILD/paths or a folder); default the newest")
+    parser.add_argument("--resistive-tree", action="store_true", help="check the resistive tree alone")
+    parser.add_argument("--report", help="write the markdown report here")
+    parser.add_argument("--jobs", type=int, default=2, help="nets at a time, one ngspice each (default 2)")
+    parser.add_argument("--quantity", choices=QUANTITIES, action="append",
+                        help="count only this quantity's comparisons (repeatable; default delay and slew)")
+    parser.add_argument("--source", choices=list(SOURCES.values()), action="append",
+                        help="count only this source's comparisons with ngspice (repeatable; default both)")
+    args = parser.parse_args(argv)
+    build = Path(args.build)
+    if not build.is_dir():
+        parser.error(f"--build {build}: not a folder")
+    if args.jobs < 1:
+        parser.error(f"--jobs {args.jobs}: at least one")
+    if args.run and args.resistive_tree:
+        parser.error("--run and --resistive-tree: the resistive tree has no paths run")
+    folder = None
+    if args.run:
+        folder = Path(args.run) if Path(args.run).is_dir() else build / "paths" / args.run
+        if not folder.is_dir():
+            parser.error(f"--run {args.run}: no such run under {build / 'paths'}")
+    command = "python -m tracepi.rc.check " + " ".join(argv if argv is not None else sys.argv[1:])
+
+    run, tree, work = None, None, []
+    try:
+        if not args.resistive_tree:
+            run = read_run(build, folder or newest_run(build))
+            work += [(run.design, step, case) for step, case in adder_cases(run)]
+        tree = resistive_tree(build)
+        work.append(tree)
+    except (CheckError, LibertyError) as exc:
+        print(f"FAILED: cannot check: {exc}")
+        return 1
+    for design, step, case in work:
+        print(f"checking {step.where} net {case.net} ({case.instance} {case.pin}->{case.out}, {case.timing_sense}): "
+              f"{'; '.join(case.reasons)}")
+
+    results = run_cases(work, build, args.jobs)
+    missed = failures(results, args.quantity or QUANTITIES, args.source or tuple(SOURCES.values()))
+    rows = [row for r in results if not r.errors for row in compare_or_empty(r)]
+    for line in missed:
+        print(line)
+    if args.report:
+        Path(args.report).parent.mkdir(parents=True, exist_ok=True)
+        write_atomic(Path(args.report), render(results, run, tree, command).encode())
+    print(f"{len(results)} nets, {len(rows)} comparisons, {len(missed)} misses or checks that could not run")
+    return 1 if missed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
