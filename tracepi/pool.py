@@ -11,11 +11,13 @@ import ctypes
 import multiprocessing
 import os
 import signal
+import time
 from concurrent.futures import ProcessPoolExecutor
 from contextlib import contextmanager
+from pathlib import Path
 
 PR_SET_PDEATHSIG = 1      # from <linux/prctl.h>
-JOIN_SECONDS = 5.0        # a SIGKILLed worker is reaped within this; only a hung kernel waits longer
+JOIN_POLLS = 500          # polls of 10 ms for a SIGKILLed worker to end; only a hung kernel needs more
 
 
 def _worker_setup(parent: int) -> None:
@@ -32,12 +34,26 @@ def _noop() -> None:
     return None
 
 
+def _gone(pid: int) -> bool:
+    """Whether a process has ended: reaped, or a zombie waiting to be."""
+    try:
+        state = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()[0]
+    except (FileNotFoundError, ProcessLookupError, IndexError):
+        return True
+    return state in ("Z", "X")
+
+
 def _stop(executor: ProcessPoolExecutor, processes: list) -> None:
-    executor.shutdown(wait=False, cancel_futures=True)
     for process in processes:
         process.kill()
+    executor.shutdown(wait=False, cancel_futures=True)
+    # Wait on /proc, not on Process.join: the executor's own thread may reap a killed worker first, and a
+    # join then waits out its whole time-out.
     for process in processes:
-        process.join(JOIN_SECONDS)
+        for _ in range(JOIN_POLLS):
+            if _gone(process.pid):
+                break
+            time.sleep(0.01)
 
 
 @contextmanager
