@@ -254,8 +254,11 @@ def test_ctrl_c_on_a_running_sweep(tmp_path, cells, hang_guard):
     # SIGINT goes to the whole process group, as a terminal's Ctrl-C does
     argv = [str(TRACEPI), "sweep", "--flavour", "R", "--corner", "TT", "--cells", cells, "--vdd-step", "50m",
             "--vdd-min", "0.70", "--jobs", "2", "--build", str(tmp_path / "build")]
+    # A shell without job control starts a background command with SIGINT ignored, and Python then
+    # never raises KeyboardInterrupt; the sweep here starts as a terminal's foreground command does.
     process = subprocess.Popen(argv, cwd=tmp_path, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
-                               start_new_session=True)
+                               start_new_session=True,
+                               preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
     try:
         seen = []
         for line in process.stderr:
