@@ -203,3 +203,16 @@ def test_summary_maxima_in_either_order_and_the_build_folder():
         text = sweep.summary(out)
         assert "unseen worst 3.25% at 0p65" in text and "largest file 30000 bytes" in text
         assert "/tmp/elsewhere/lib/cells" in text
+
+
+def test_a_step_at_its_floor_is_named_once_even_after_a_tool_failure():
+    c = cell()
+    run = run_of([c], [0.70, 0.65], {(c.name, 0.70): {v: nand2(v) for v in arcs.vectors(2)},
+                                     (c.name, 0.65): {v: nand2(v) for v in arcs.vectors(2)}})
+    run.opts = sweep.Options(flavours=["R"], corner="TT", cells=["NAND2xp33"], vdd_step=0.05)
+    run.fail(run.steps[("R", c.name, 0.65)], "NAND2xp33 0.65 V", "ngspice: singular matrix")
+    sweep.note_floor(run.floors, "R", c.name, 0.65, "does not switch")
+    out = sweep.outcome(run)
+    at_floor = [x for x in out.left_out if x[2] == 0.65]
+    assert len(at_floor) == 1 and at_floor[0][5].startswith("floor:")
+    assert out.failures == [("NAND2xp33 0.65 V", "ngspice: singular matrix")]

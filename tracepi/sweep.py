@@ -841,6 +841,9 @@ def outcome(run: Run) -> Outcome:
             out.written.append((fl, corner, v, thr, name, step.path))
             out.report.setdefault("cells", []).append(step_report(run, step))
         elif step.status in (LEFT_OUT, TOOL_FAILURE):
+            floor = run.floors.get((fl, name))
+            if floor is not None and v <= floor[0]:
+                continue     # named once, by its floor below; its failures stay in out.failures
             out.left_out.append((fl, corner, v, thr, name, step.reason))
     for (fl, name), (v, reason) in sorted(run.floors.items()):
         below = [x for x in run.supplies if x < v]
