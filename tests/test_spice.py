@@ -193,6 +193,45 @@ def test_true_gmin_completed_does_not_rescue_a_later_true_gmin_failure():
     assert any("True gmin stepping failed" in e for e in points[1].errors)
 
 
+# The operating point before a transient of XNOR2xp5_ASAP7_75t_R's B to Y arc at TT 0.20 V (A=1): a
+# singular matrix inside dynamic gmin stepping, which then completes, and the transient's data rows.
+SINGULAR_IN_STEPPING = """\
+Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+
+Using SPARSE 1.3 as Direct Linear Solver
+Note: Starting dynamic gmin stepping
+Warning: singular matrix:  check nodes n.xdut.nm8#di and vdd#branch
+
+Note: Dynamic gmin stepping completed
+
+No. of Data Rows : 643
+point = {k}
+"""
+
+
+def test_singular_matrix_inside_a_stepping_that_completes_is_a_solution():
+    points = spice.parse_output(session(ok_point(0), SINGULAR_IN_STEPPING.format(k=1)), 2)
+    assert [p.ok for p in points] == [True, True], [p.errors for p in points]
+
+
+def test_singular_matrix_inside_a_stepping_that_fails_or_has_no_solution_fails():
+    failed = SINGULAR_IN_STEPPING.format(k=1).replace("Note: Dynamic gmin stepping completed",
+                                                      "Warning: Dynamic gmin stepping failed")
+    unsolved = SINGULAR_IN_STEPPING.format(k=1).replace("No. of Data Rows : 643\n", "")
+    for out in (failed, unsolved):
+        points = spice.parse_output(session(ok_point(0), out), 2)
+        assert [p.ok for p in points] == [True, False]
+        assert any("singular matrix" in e for e in points[1].errors)
+
+
+def test_singular_matrix_outside_a_stepping_fails():
+    out = SINGULAR_IN_STEPPING.format(k=1).replace("Note: Starting dynamic gmin stepping\n", "")
+    out = out.replace("Note: Dynamic gmin stepping completed\n", "")
+    points = spice.parse_output(session(ok_point(0), out), 2)
+    assert [p.ok for p in points] == [True, False]
+    assert any("singular matrix" in e for e in points[1].errors)
+
+
 def test_missing_last_marker_fails_that_point():
     # the session stopped during point 2: its output has no marker
     out = session(ok_point(0), ok_point(1), POINT.replace("point = {k}\n", ""), end="")

@@ -87,10 +87,6 @@ CHATTER = [re.compile(p) for p in (
     r"^Note: Simulation executed from \.control section",
     # ngspice's own aid to a DC operating point that then converged; a failed stepping says
     # "failed" and fails the point.
-    r"^Note: Starting dynamic gmin stepping$",
-    r"^Note: Dynamic gmin stepping completed$",
-    r"^Note: Starting true gmin stepping$",
-    r"^Note: Starting source stepping$",
     # The kit's BSIM-CMG cards name parameters that the compiled model does not take; ngspice says so
     # once per card when it loads them. These lines are the kit's, not a failure of a point.
     r"^Warning: Model issue on line \d+ :$",
@@ -103,9 +99,13 @@ FAILURE = re.compile(r"error|fail|timestep too small|singular|converge|abort|tro
 # fails and a later stage that completes is a converged operating point, provided the point then
 # prints its solution (a value, or a transient's data rows). FAx1_ASAP7_75t_R at FF, 0.77 V, 0 C: its
 # A=B=CI=1 vector needs source stepping, and the operating point of its SN transients true gmin.
+# A singular matrix met inside a stepping that then completes is the same: XNOR2xp5_ASAP7_75t_R at TT
+# 0.20 V, B to Y with A=1, meets one in dynamic gmin stepping, which completes, and its transient runs.
+STEPPING_STARTED = re.compile(r"^Note: Starting (dynamic gmin|true gmin|source) stepping$", re.IGNORECASE)
 STEPPING_FAILED = re.compile(r"^Warning: (Dynamic gmin|True gmin) stepping failed$")
-STEPPING_COMPLETED = re.compile(r"^Note: (True gmin|Source) stepping completed$")
-LADDER = ("Dynamic gmin", "True gmin", "Source")
+STEPPING_COMPLETED = re.compile(r"^Note: (Dynamic gmin|True gmin|Source) stepping completed$")
+SINGULAR = re.compile(r"^Warning: singular matrix: ")
+LADDER = ("dynamic gmin", "true gmin", "source")
 SOLUTION = re.compile(r"^No\. of Data Rows : \d+$")
 
 
@@ -127,6 +127,7 @@ def parse_output(text: str, npoints: int) -> list[Point]:
     seen = set()
     gmin_failed: list = []     # (stage, line) of failed steppings not yet rescued by a later stage
     rescued: list = []         # rescued ones still waiting for the solution
+    stepping = None            # the stage of the stepping under way
     for raw in text.splitlines():
         for line in raw.split("\r"):
             m = VALUE_LINE.match(line)
@@ -136,7 +137,7 @@ def parse_output(text: str, npoints: int) -> list[Point]:
                     bucket.errors.append(f"unexpected marker {line.strip()!r}")
                     continue
                 bucket.errors.extend(_unrescued(gmin_failed, rescued))
-                gmin_failed, rescued = [], []
+                gmin_failed, rescued, stepping = [], [], None
                 seen.add(k)
                 points[k] = bucket
                 bucket = Point()
@@ -145,12 +146,19 @@ def parse_output(text: str, npoints: int) -> list[Point]:
                 rescued = []
             elif SOLUTION.match(line):
                 rescued = []
+            elif (started := STEPPING_STARTED.match(line)):
+                stepping = LADDER.index(started.group(1).lower())
+            elif SINGULAR.match(line) and stepping is not None:
+                # ranked just below its own stage, so that the stage's own completion rescues it
+                gmin_failed.append((stepping - 0.5, line.strip()))
             elif (failed := STEPPING_FAILED.match(line)):
-                gmin_failed.append((LADDER.index(failed.group(1)), line.strip()))
+                gmin_failed.append((LADDER.index(failed.group(1).lower()), line.strip()))
+                stepping = None
             elif (completed := STEPPING_COMPLETED.match(line)):
-                stage = LADDER.index(completed.group(1))
+                stage = LADDER.index(completed.group(1).lower())
                 rescued += [(k, text) for k, text in gmin_failed if k < stage]
                 gmin_failed = [(k, text) for k, text in gmin_failed if k >= stage]
+                stepping = None
             elif any(c.match(line) for c in CHATTER):
                 continue
             elif FAILURE.search(line):
