@@ -28,3 +28,23 @@ def test_tool_failure_propagates():
     except minvdd.ToolFailure:
         return
     raise AssertionError("a tool failure must not set a floor")
+
+
+def test_report_names_the_run_and_each_floor(tmp_path, capsys):
+    import json
+    result = {"run_id": "minvdd-20261220T000000Z-R-TT", "flavour": "R", "corner": "TT", "library_floor": 0.15,
+              "cells": [{"cell": "X_ASAP7_75t_R", "lowest_working": 0.15, "floor": 0.10, "reason": "driver does not switch"}]}
+    path = tmp_path / "R_TT.json"
+    path.write_text(json.dumps(result))
+    assert minvdd.report_main([str(path)]) == 0
+    text = capsys.readouterr().out
+    assert "run `minvdd-20261220T000000Z-R-TT`" in text and "| R | TT | X_ASAP7_75t_R | 0p15 | 0p10 |" in text
+    assert "Library floor (R, TT, run `minvdd-20261220T000000Z-R-TT`): 0p15." in text
+
+
+def test_report_of_a_missing_or_garbled_result_fails(tmp_path):
+    garbled = tmp_path / "g.json"
+    garbled.write_text("{not json")
+    assert minvdd.report_main([str(garbled)]) == 1
+    assert minvdd.report_main([str(tmp_path / "none.json")]) == 1
+    assert minvdd.report_main([]) == 2
