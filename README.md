@@ -83,7 +83,8 @@ signed off. CI (`.ci/run`) runs it whole on every configuration of the sample it
 
 See [reports/first-cells.md](reports/first-cells.md) (the sample, generated from named runs),
 [reports/scaling.md](reports/scaling.md) (the whole sweep, where it has been run),
-[reports/timestep.md](reports/timestep.md) (the transient's time step), [reports/paths.md](reports/paths.md)
+[reports/timestep.md](reports/timestep.md) (the transient's time step), [reports/minvdd.md](reports/minvdd.md)
+(the lowest working step of the study cells in R, L and SL), [reports/paths.md](reports/paths.md)
 (the adder timed at each step) and [reports/bench.md](reports/bench.md).
 
 ## Packages
