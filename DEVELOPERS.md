@@ -16,3 +16,9 @@
 - The cache (`build/cache/`) is keyed by each deck's text, the files it includes, the ngspice version
   and the measuring code (`tracepi/jobs.py`, `measure.py`, `driver.py`): an edit to any of those three
   re-runs every point.
+- The sample's mapping cells are characterised in `build/mapping` (a build folder of their own, so that
+  their merged libraries hold just them for `signoff/tracepi_mapping.toml`), whose `cache` is a link to
+  `build/cache`. `tracepi paths` writes each step's mapping library to `build/mapping/lib/mapping/`.
+- `make rc` runs the wire RC check of the adder's nets and the resistive tree and writes reports/rc.md;
+  it is not in CI while its comparisons miss (`plan:rc:ceff`). Planted faults 1 and 2 run its
+  trace-pi delay check on the resistive tree, which passes on a clean copy.
