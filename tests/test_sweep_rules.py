@@ -216,3 +216,14 @@ def test_a_step_at_its_floor_is_named_once_even_after_a_tool_failure():
     at_floor = [x for x in out.left_out if x[2] == 0.65]
     assert len(at_floor) == 1 and at_floor[0][5].startswith("floor:")
     assert out.failures == [("NAND2xp33 0.65 V", "ngspice: singular matrix")]
+
+
+def test_a_failed_point_ends_its_step_naming_the_job():
+    c = cell()
+    run = run_of([c], [0.70], {(c.name, 0.70): {v: nand2(v) for v in arcs.vectors(2)}})
+    step = run.steps[("R", c.name, 0.70)]
+    spec = {"cell": c.name, "pin": "A", "out": "Y", "vdd": 0.70}
+    assert not run.failed_point(step, spec, [{"rise": {}}, {"fall": {}}], "unseen run")
+    assert step.status == "planned"
+    assert run.failed_point(step, spec, [{"rise": {}}, {"error": "no output"}], "unseen run")
+    assert step.status == "tool_failure" and run.failures == [(f"{c.name} A->Y 0.7 V unseen run", "no output")]

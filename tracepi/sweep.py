@@ -158,6 +158,13 @@ class Run:
         if step is not None:
             step.end(TOOL_FAILURE, f"a point failed: {what}: {message[:200]}")
 
+    def failed_point(self, step: Step, spec: dict, records: list, what: str) -> bool:
+        """Whether a job of a pin pair has a failed point; its first failure ends the step."""
+        bad = [x["error"] for x in records if "error" in x]
+        if bad:
+            self.fail(step, f"{spec['cell']} {spec['pin']}->{spec['out']} {spec['vdd']:g} V {what}", bad[0])
+        return bool(bad)
+
 
 def thr_name(opts: Options) -> str:
     return "kit" if opts.thresholds is None else f"t{opts.thresholds[0]}{opts.thresholds[1]}"
@@ -623,9 +630,7 @@ def run_refinement(run: Run) -> None:
     found: dict = {}
     for spec, records in zip(specs, results):
         step = run.steps[(spec["flavour"], spec["cell"], spec["vdd"])]
-        bad = [x["error"] for x in records if "error" in x]
-        if bad:
-            run.fail(step, f"{spec['cell']} {spec['pin']}->{spec['out']} {spec['vdd']:g} V refinement mid-point", bad[0])
+        if run.failed_point(step, spec, records, "refinement mid-point"):
             continue
         arc = step.arcs[spec["arc_index"]]
         centre = {(p["x1"], p["x2"]): (p["i"], p["j"]) for p in spec["points"]}
@@ -642,9 +647,7 @@ def run_refinement(run: Run) -> None:
     results = pool_map(run, jobs.arc_job, added, "refined grid points", lambda s: len(s["points"]))
     for spec, records in zip(added, results):
         step = run.steps[(spec["flavour"], spec["cell"], spec["vdd"])]
-        bad = [x["error"] for x in records if "error" in x]
-        if bad:
-            run.fail(step, f"{spec['cell']} {spec['pin']}->{spec['out']} {spec['vdd']:g} V refined grid point", bad[0])
+        if run.failed_point(step, spec, records, "refined grid point"):
             continue
         step.results[(spec["pin"], spec["out"])].update({(p["state"], p["x1"], p["x2"]): x
                                                           for p, x in zip(spec["points"], records)})
@@ -717,9 +720,7 @@ def run_gate(run: Run) -> None:
     rows: dict = {}
     for spec, records in zip(specs, results):
         step = run.steps[(spec["flavour"], spec["cell"], spec["vdd"])]
-        bad = [x["error"] for x in records if "error" in x]
-        if bad:
-            run.fail(step, f"{spec['cell']} {spec['pin']}->{spec['out']} {spec['vdd']:g} V {spec['purpose']} run", bad[0])
+        if run.failed_point(step, spec, records, f"{spec['purpose']} run"):
             continue
         if spec["purpose"] in ("numerics", "numerics_ref"):
             step.numerics[spec["purpose"]] = records[0]
