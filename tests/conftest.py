@@ -1,5 +1,6 @@
 """Fixtures shared by the tests."""
 import signal
+from pathlib import Path
 
 import pytest
 
@@ -16,3 +17,13 @@ def hang_guard(request):
     yield
     signal.alarm(0)
     signal.signal(signal.SIGALRM, previous)
+
+
+def process_stats():
+    """(pid, fields of /proc/<pid>/stat after the command name) of every process now listed."""
+    for entry in Path("/proc").iterdir():
+        if entry.name.isdigit():
+            try:
+                yield int(entry.name), (entry / "stat").read_text().rsplit(")", 1)[1].split()
+            except (FileNotFoundError, ProcessLookupError):
+                continue

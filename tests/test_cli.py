@@ -9,6 +9,7 @@ import tomllib
 from pathlib import Path
 
 import pytest
+from conftest import process_stats
 
 from tracepi import cli, kit, minvdd, sweep
 
@@ -238,16 +239,7 @@ def test_interrupt_counts_few_entries(capsys, monkeypatch, tmp_path, cells, entr
 
 
 def _session_members(session: int) -> set:
-    members = set()
-    for entry in Path("/proc").iterdir():
-        if entry.name.isdigit():
-            try:
-                fields = (entry / "stat").read_text().rsplit(")", 1)[1].split()
-            except (FileNotFoundError, ProcessLookupError):
-                continue
-            if int(fields[3]) == session and fields[0] not in ("Z", "X"):
-                members.add(int(entry.name))
-    return members
+    return {pid for pid, fields in process_stats() if int(fields[3]) == session and fields[0] not in ("Z", "X")}
 
 
 def test_ctrl_c_on_a_running_sweep(tmp_path, cells, hang_guard):

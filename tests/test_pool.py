@@ -9,6 +9,7 @@ from concurrent.futures.process import BrokenProcessPool
 from pathlib import Path
 
 import pytest
+from conftest import process_stats
 
 from tracepi import pool
 
@@ -34,16 +35,7 @@ def _alive(pid: int) -> bool:
 
 
 def _children(pid: int) -> set:
-    found = set()
-    for entry in Path("/proc").iterdir():
-        if entry.name.isdigit():
-            try:
-                fields = (entry / "stat").read_text().rsplit(")", 1)[1].split()
-            except (FileNotFoundError, ProcessLookupError):
-                continue
-            if int(fields[1]) == pid:
-                found.add(int(entry.name))
-    return found
+    return {child for child, fields in process_stats() if int(fields[1]) == pid}
 
 
 def _started(folder: Path, count: int) -> set:
