@@ -8,7 +8,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 TRACEPI := $(VENV)/bin/tracepi
 
-.PHONY: setup sample mapping-sample paths rc lib sweep test bench signoff
+.PHONY: setup sample mapping-sample paths rc lib sweep ffss test bench signoff
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -53,10 +53,12 @@ paths: $(VENV)/.installed
 	$(TRACEPI) merge --build $(MAPPING)
 	$(TRACEPI) paths --design tests/cases/ks8.v --vdd-drop 150m --build $(MAPPING) --report reports/paths.md
 
-# The wire RC checked three ways on the adder's nets and the resistive tree, and its report. Not in CI:
-# its comparisons miss today (signoff/pending, plan:rc:ceff).
+# The wire RC checked three ways on the adder's nets and the resistive tree, and its report. CI runs it
+# with RC_REPORT=build/rc.md as an accuracy gate on trace-pi's figures against ngspice; OpenSTA's stand
+# in the report beside them (signoff/pending, plan:rc:opensta).
+RC_REPORT ?= reports/rc.md
 rc: $(VENV)/.installed
-	$(PY) -m tracepi.rc.check --build $(MAPPING) --report reports/rc.md
+	$(PY) -m tracepi.rc.check --build $(MAPPING) --source trace-pi --report $(RC_REPORT)
 
 lib: $(VENV)/.installed
 	$(TRACEPI) merge --build $(BUILD)
@@ -64,6 +66,12 @@ lib: $(VENV)/.installed
 # The whole sweep of the study cells, nominal down in 50 mV steps.
 sweep: $(VENV)/.installed
 	$(TRACEPI) sweep --flavour R,L,SL --corner TT --cells cells/scaling.txt --vdd-step 50m --jobs $(JOBS) --build $(BUILD)
+	$(MAKE) lib
+
+# The six study cells in R, L and SL at FF and SS nominal, for signoff/study_ffss.toml (not in CI).
+ffss: $(VENV)/.installed
+	$(SWEEP) --flavour R,L,SL --corner FF --cells cells/scaling.txt --vdd-step 50m --vdd-min 0.77
+	$(SWEEP) --flavour R,L,SL --corner SS --cells cells/scaling.txt --vdd-step 50m --vdd-min 0.63
 	$(MAKE) lib
 
 test: $(VENV)/.installed

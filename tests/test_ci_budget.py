@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from tracepi import arcs, jobs, kit, verilog
+from tracepi import arcs, jobs, kit, sweep, verilog
 from tracepi.liberty import header
 from tracepi.units import parse_si, steps
 
@@ -45,7 +45,9 @@ def cell_points(base: str, flavour: str) -> tuple[int, int]:
     ins, outs, table = verilog.evaluate(*verilog.module_text(name)[:1])
     a = arcs.derive_arcs(ins, outs, table)
     states = sum(len(x.states) for x in a)
-    return int(states * (GRID * (1 + REFINED) + UNSEEN) + CENTRES * len(a)) + len(ins) + 1 + 2 + 2 + 2 ** len(ins), states
+    receivers = len(a) * len(sweep.RECEIVER_SLEWS) * len(sweep.RECEIVER_LOADS)
+    return (int(states * (GRID * (1 + REFINED) + UNSEEN) + CENTRES * len(a)) + len(ins) + receivers + 1 + 2 + 2
+            + 2 ** len(ins)), states
 
 
 # A listed miss (signoff/pending, plan:ci:budget): with the transient options that resolve a fast output

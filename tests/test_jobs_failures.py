@@ -162,6 +162,33 @@ def test_pincap_input_settle_limit(top, ok):
         assert not isinstance(caught.value, jobs.NoSwitch)
 
 
+def test_receiver_capacitance_against_the_hand_calculation():
+    # rise over 100..150 ps: 1 uA up to its 50% point (125 ps), 3 uA after it. C1 = 25 aC / 0.35 V =
+    # 71.43 aF; the slew ends at 90% (145 ps), so C2 = 60 aC / 0.28 V = 214.3 aF, while the whole swing
+    # gives 100 aC / 0.7 V = 142.9 aF. The fall the other way round (3 uA first) with a 0.3 delay threshold
+    # (35 ps in) and a 0.2 lower threshold (40 ps in): C1 = 85 aC / 0.49 V = 173.5 aF, C2 = 5 aC / 0.07 V.
+    t, vin = edges(100 * PS, 500 * PS, 50 * PS, 1000 * PS)
+    iin = (np.where((t > 100 * PS) & (t < 125 * PS), -1e-6, 0.0) + np.where((t >= 125 * PS) & (t < 150 * PS), -3e-6, 0.0)
+           + np.where((t > 500 * PS) & (t < 525 * PS), 3e-6, 0.0) + np.where((t >= 525 * PS) & (t < 550 * PS), 1e-6, 0.0))
+    thr = dict(THR, input_fall=0.3, slew_lower_fall=0.2)
+    record = jobs.pincap_point(t, vin, iin, VDD, 500 * PS, 1000 * PS, thr)
+    c1, c2 = record["receiver"]["rise"]
+    assert c1 == pytest.approx(25e-18 / 0.35, rel=0.02)
+    assert c2 == pytest.approx(60e-18 / 0.28, rel=0.02)
+    assert record["rise"] == pytest.approx(100e-18 / 0.7, rel=0.02)
+    c1, c2 = record["receiver"]["fall"]
+    assert c1 == pytest.approx(85e-18 / 0.49, rel=0.02)
+    assert c2 == pytest.approx(5e-18 / 0.07, rel=0.03)
+
+
+@pytest.mark.parametrize("changed", [dict(input_rise=1.2), dict(slew_upper_rise=0.5), dict(slew_lower_fall=0.6)])
+def test_receiver_capacitance_needs_its_thresholds_crossed_in_order(changed):
+    t, vin = edges(100 * PS, 500 * PS, 50 * PS, 1000 * PS)
+    iin = np.where((t > 100 * PS) & (t < 150 * PS), -1e-6, 0.0) + np.where((t > 500 * PS) & (t < 550 * PS), 1e-6, 0.0)
+    with pytest.raises(MeasureError, match="crossing|not past the delay threshold"):
+        jobs.pincap_point(t, vin, iin, VDD, 500 * PS, 1000 * PS, dict(THR, **changed))
+
+
 # ---------------------------------------------------------------- the jobs, with a stand-in for ngspice
 
 BLOCK = re.compile(r"alter @v\w+\[pwl\] = \[ (?P<pwl>[^\]]*) \].*?tran (?P<tstep>\S+) (?P<tstop>\S+) 0 (?P<tmax>\S+)"

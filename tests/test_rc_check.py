@@ -344,7 +344,7 @@ def test_the_report_gives_each_net_side_by_side():
     # the OpenSTA delay misses by 3.94 ps, 1.17 of the 3.369 ps bound
     assert "| resistive tree 0p70 | n_tree | 0.50 (0.15) | 0.00 (0.00) | 3.94 (1.17) MISS | 0.00 (0.00) | " \
            "within 0.1% |" in text
-    assert "Comparisons: 4, of which 1 miss the bound." in text
+    assert "Comparisons with ngspice: trace-pi 2, of which 0 miss the bound, OpenSTA 2, of which 1 miss the bound." in text
     assert "| rise | 12.34 | 15.69 | 0.787 | 67.88 | +0.50 (+0.7%) | 81.48 | +14.10 (+20.9%) | 67.38 |" in text
 
 
@@ -425,3 +425,110 @@ def test_the_planted_faults_apply_to_the_current_files(name):
     run = subprocess.run(["patch", "-p1", "--dry-run", "--forward", "-i", str(patch)], cwd=root, capture_output=True,
                          text=True, timeout=60)
     assert run.returncode == 0, run.stdout + run.stderr
+
+
+# ---------------------------------------------------------------- receiver models
+
+# the INVx1 arc's receiver model of its pin A: two slews, two loads, every corner different
+RECEIVER = """        receiver_capacitance1_rise (tracepi_receiver) {
+          values ("0.31, 0.33", "0.32, 0.35");
+        }
+        receiver_capacitance1_fall (tracepi_receiver) {
+          values ("0.41, 0.43", "0.42, 0.45");
+        }
+        receiver_capacitance2_rise (tracepi_receiver) {
+          values ("%s");
+        }
+        receiver_capacitance2_fall (tracepi_receiver) {
+          values ("0.81, 0.83", "0.82, 0.85");
+        }
+"""
+RECEIVER_TEMPLATE = """  lu_table_template (tracepi_receiver) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("20, 60");
+    index_2 ("1, 3");
+  }
+"""
+
+
+def with_receiver(tmp_path, second_rise='0.71, 0.73", "0.72, 0.75', drop=None):
+    text = LIBRARY.read_text()
+    text = text.replace("  lu_table_template (tracepi_delay_3x3) {",
+                        RECEIVER_TEMPLATE + "  lu_table_template (tracepi_delay_3x3) {", 1)
+    start = text.index("cell (INVx1_ASAP7_75t_R)")
+    at = text.index("        fall_transition (tracepi_delay_3x3) {", start)
+    at = text.index("        }\n", at) + len("        }\n")
+    model = RECEIVER % second_rise
+    if drop:
+        model = "\n".join(line for line in model.split("\n") if drop not in line)
+        model = model.replace('          values ("0.81, 0.83", "0.82, 0.85");\n        }\n', "")
+    path = tmp_path / "receiver.lib"
+    path.write_text(text[:at] + model + text[at:])
+    return path
+
+
+def test_the_library_reader_takes_an_arc_receiver_model(tmp_path):
+    library = check.read_library(with_receiver(tmp_path))
+    arc = check.find_arc(library.cells["INVx1_ASAP7_75t_R"], "A", "Y", "negative_unate", library)
+    first, second = arc.receiver["rise"]
+    assert first.index_1_ps == [20, 60] and first.index_2_ff == [1, 3]
+    assert first.values_ps == [[0.31, 0.33], [0.32, 0.35]]
+    assert second.values_ps == [[0.71, 0.73], [0.72, 0.75]]
+    assert arc.receiver["fall"][1].values_ps == [[0.81, 0.83], [0.82, 0.85]]
+    assert set(arc.tables) == {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
+
+
+def test_a_receiver_model_missing_a_table_is_refused(tmp_path):
+    with pytest.raises(check.CheckError, match="a receiver model needs all of"):
+        check.read_library(with_receiver(tmp_path, drop="receiver_capacitance2_fall"))
+
+
+def test_a_receiver_table_of_the_wrong_shape_is_refused(tmp_path):
+    with pytest.raises(check.CheckError, match="receiver_capacitance2_rise: values are not 2 rows of 2"):
+        check.read_library(with_receiver(tmp_path, "0.75, 0.8"))
+
+
+@pytest.mark.parametrize("part, slew_ps, expected", [
+    # off the grid in both axes, in the last interval: 40 ps is halfway, each sink's output sees 2 fF
+    (1, 40.0, (0.31 + 0.33 + 0.32 + 0.35) / 4), (2, 40.0, (0.71 + 0.73 + 0.72 + 0.75) / 4),
+    # on a grid slew, the load still halfway
+    (1, 60.0, (0.32 + 0.35) / 2),
+    # past the table the edge holds: a slew of 100 ps takes 60 ps, one of 5 ps takes 20 ps
+    (2, 100.0, (0.72 + 0.75) / 2), (2, 5.0, (0.71 + 0.73) / 2)])
+def test_the_receiver_model_loads_each_sink_at_its_slew_and_output_load(tmp_path, part, slew_ps, expected):
+    library = check.read_library(with_receiver(tmp_path))
+    n1, n2 = net("n1", ["u2:A"]), net("n2", ["u3:A"], farads=1.47 * FF)
+    design = design_of([n1, n2], {"u2": ("INVx1_ASAP7_75t_R", {"A": "n1", "Y": "n2"}),
+                                  "u3": ("INVx1_ASAP7_75t_R", {"A": "n2"})})
+    # u2's output carries n2's 1.47 fF and u3's pin, (0.53 + 0.53) / 2: 2 fF
+    loaded = check.loaded_net(design, n1, library, "rise", part=part, slew_ps=slew_ps)
+    assert loaded.caps["u2:A"] - n1.caps["u2:A"] == pytest.approx(expected * FF, rel=1e-9)
+    assert check.loaded_net(design, n1, library, "rise").caps["u2:A"] - n1.caps["u2:A"] == pytest.approx(0.53 * FF)
+
+
+@pytest.mark.parametrize("output_net, column", [(False, 0), (True, 1)])
+def test_the_receiver_model_holds_its_edge_past_the_load_axis(tmp_path, output_net, column):
+    # no net on u2's output: 0 fF takes the table's 1 fF; 8.47 fF of wire and u3's pin: 9 fF takes 3 fF
+    library = check.read_library(with_receiver(tmp_path))
+    n1, n2 = net("n1", ["u2:A"]), net("n2", ["u3:A"], farads=8.47 * FF)
+    nets = [n1, n2] if output_net else [n1]
+    design = design_of(nets, {"u2": ("INVx1_ASAP7_75t_R", {"A": "n1", "Y": "n2"} if output_net else {"A": "n1"}),
+                              "u3": ("INVx1_ASAP7_75t_R", {"A": "n2"})})
+    loaded = check.loaded_net(design, n1, library, "fall", part=2, slew_ps=20.0)
+    assert loaded.caps["u2:A"] - n1.caps["u2:A"] == pytest.approx([0.81, 0.83][column] * FF, rel=1e-9)
+
+
+def test_the_receivers_after_the_threshold_slow_the_driver_pin(tmp_path, tree):
+    design, _, case = tree
+    library = check.read_library(with_receiver(tmp_path))
+    step = check.Step("made 0p70", 0.7, library.path, 40.0, Path("."))
+    found = {}
+    for name, lib in (("pins", check.read_library(LIBRARY)), ("receivers", library)):
+        found[name] = check.EdgeResult("rise", 40 * PS, (), None, 0.0, 0.0, 0, "", 0.0, {}, 0.0)
+        check.project_edge(design, step, lib, case, "rise", 40 * PS, found[name])
+    pins, receivers = found["pins"].figures["project"], found["receivers"].figures["project"]
+    # about 0.3 fF a pin up to the threshold: less delay than 0.53 fF; about 0.7 fF after it: a slower tail
+    assert receivers["u_drv:Y"][0] < pins["u_drv:Y"][0]
+    assert receivers["u_drv:Y"][1] > pins["u_drv:Y"][1]
+    assert found["receivers"].c_total < found["pins"].c_total - 3 * 0.15 * FF

@@ -434,23 +434,45 @@ def _one_point(job: dict, folder: Path, name: str, includes: list, label: str, d
     return record
 
 
-def pincap_point(t, vin, iin, vdd: float, t_fall: float, tstop: float) -> dict:
+def pincap_point(t, vin, iin, vdd: float, t_fall: float, tstop: float, thr: dict | None = None) -> dict:
     """rise_capacitance and fall_capacitance (F) from one point's waveforms: the charge drawn from the
-    input source over each swing, less the gate's static current, divided by the swing."""
-    record = {}
+    input source over each swing, less the gate's static current, divided by the swing. With the
+    library's thresholds (thr: input_rise, input_fall, slew_upper_rise, slew_lower_fall), also the receiver
+    model: the charge up to the input's delay-threshold crossing over the swing up to it (C1), and the
+    charge from there to the end of the input's slew (its upper threshold rising, lower falling) over that
+    swing (C2). A receiving gate's Miller charge that comes after its input's slew ends moves no slew, so
+    C2 stops there."""
+    record, receiver = {}, {}
     for edge, (a, b), rising in (("rise", (T0 * 0.5, t_fall), True), ("fall", (t_fall, tstop), False)):
         if not measure.settled(t, vin, vdd, rising, b, INPUT_SETTLE):
             raise measure.MeasureError(f"input {edge}: not within {INPUT_SETTLE:.1%} of its rail by {b:.4g} s")
         i0, i1 = float(np.interp(a, t, iin)), float(np.interp(b, t, iin))
-        q = measure.integral(t, iin, a, b) - (i0 + i1) / 2 * (b - a)
-        record[edge] = abs(q) / vdd
+
+        def charge(start, end):
+            # the static current taken as a straight line from the window's start to its end
+            static = (i0 + (i1 - i0) * ((start + end) / 2 - a) / (b - a)) * (end - start)
+            return measure.integral(t, iin, start, end) - static
+
+        record[edge] = abs(charge(a, b)) / vdd
         if not record[edge] > 0:
             raise measure.MeasureError(f"input {edge}: no charge drawn")
+        if thr is not None:
+            level = thr["input_rise"] if rising else thr["input_fall"]
+            end = thr["slew_upper_rise"] if rising else thr["slew_lower_fall"]
+            if not (level < end if rising else end < level):
+                raise measure.MeasureError(f"input {edge}: the slew's end {end} is not past the delay threshold {level}")
+            cross = measure.crossing(t, vin, level * vdd, rising, after=a, before=b)
+            done = measure.crossing(t, vin, end * vdd, rising, after=cross, before=b)
+            share = level if rising else 1 - level
+            receiver[edge] = [abs(charge(a, cross)) / (share * vdd), abs(charge(cross, done)) / (abs(end - level) * vdd)]
+    if thr is not None:
+        record["receiver"] = receiver
     return record
 
 
 def pincap_job(job: dict) -> dict:
-    """rise_capacitance and fall_capacitance of one input pin (F): charge over swing."""
+    """rise_capacitance and fall_capacitance of one input pin (F): charge over swing; with
+    job["receiver"], also its receiver model at the job's point."""
     folder = run_folder(job["build"])
     cell, pin, out, vdd = job["cell"], job["pin"], job["out"], job["vdd"]
     net = _netlist_copy(folder, job["flavour"], cell)
@@ -471,7 +493,8 @@ def pincap_job(job: dict) -> dict:
     def measure_for(tm):
         tstop = float(f"{tm['tstop']:.6e}")
         d = _wave(folder, "pincap.dat", 4, tstop)
-        return pincap_point(d[:, 0], d[:, 1], d[:, 3], vdd, tm["t_fall"], tstop)
+        return pincap_point(d[:, 0], d[:, 1], d[:, 3], vdd, tm["t_fall"], tstop,
+                            job["thr"] if job.get("receiver") else None)
     return _one_point(job, folder, f"pincap_{pin}", includes, _label(job, point, f"{pin} pin capacitance"),
                       deck_for, measure_for)
 

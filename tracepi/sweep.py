@@ -31,6 +31,8 @@ from .units import lowest_step, sig5, steps, vdd_name
 NUMERICS_RELTOL = "1e-3"     # signoff's re-simulation tolerance (architecture, section 7)
 MAX_BYTES = 50 * 1024        # one Liberty file (cell, flavour, corner, supply): under 50 KB
 CHUNK = 25                   # points a job at most, so that one pin pair spreads over the workers
+RECEIVER_SLEWS = (1, 3, 5)   # grid slew indices of each arc's receiver model
+RECEIVER_LOADS = (0, 2, 4)   # grid load indices of each arc's receiver model (the receiving cell's output)
 SEED = 20261219              # fixed seed of the unseen points, written into the run record
 UNSEEN_RANDOM = 2            # random off-grid points a pin pair, besides one in the last interval
 REFERENCE_LOAD_FF = 23.04    # the kit's last load index of an x1 cell: the jobs' window scales with it
@@ -99,6 +101,7 @@ class Step:
     results: dict = field(default_factory=dict)    # (pin, out) -> {(state, x1, x2): point record}
     arcs: list = field(default_factory=list)       # assembled arcs, as written
     pins: dict = field(default_factory=dict)       # input pin -> {"rise", "fall"} fF
+    receivers: dict = field(default_factory=dict)  # (pin, out, sense) -> {(x1, x2): receiver record}
     refined: dict | None = None
     gate: dict | None = None
     literal: dict = field(default_factory=dict)
@@ -524,7 +527,7 @@ def run_driver(run: Run) -> None:
 # ---------------------------------------------------------------- phase 4: arcs, pin capacitance, literal driver
 
 def run_arcs(run: Run) -> None:
-    arc_specs, pin_specs, literal_specs = [], [], []
+    arc_specs, pin_specs, receiver_specs, literal_specs = [], [], [], []
     for step in run.planned():
         common = common_spec(run, step)
         g = step.grid
@@ -534,12 +537,15 @@ def run_arcs(run: Run) -> None:
         for pin in step.cell.inputs:
             pair = next(p for p in step.cell.pairs if p.pin == pin)
             pin_specs.append(one_point_spec(common, pair, g.index_1[3], g.index_2[0]))
+        receiver_specs += [spec for arc in step.cell.arcs for spec in receiver_arc_specs(common, step.cell, arc, g)]
         literal_specs.append(one_point_spec(common, step.cell.pairs[0], g.index_1[3], g.index_2[3]))
     arc_results = pool_map(run, jobs.arc_job, arc_specs, "arcs", lambda s: len(s["points"]))
     pin_results = pool_map(run, jobs.pincap_job, pin_specs, "pin capacitance", lambda s: 1)
+    receiver_results = pool_map(run, jobs.pincap_job, receiver_specs, "receiver models", lambda s: 1)
     literal_results = pool_map(run, jobs.literal_job, literal_specs, "literal driver", lambda s: 1)
     take_arc_results(run, arc_specs, arc_results)
     take_pin_results(run, pin_specs, pin_results)
+    take_receiver_results(run, receiver_specs, receiver_results)
     take_literal_results(run, literal_specs, literal_results)
     apply_floors(run)
     for step in run.planned():
@@ -582,6 +588,41 @@ def take_pin_results(run: Run, specs: list, results: list) -> None:
             step.pins[spec["pin"]] = {"rise": result["rise"] * lw.CAP_FF, "fall": result["fall"] * lw.CAP_FF}
 
 
+def receiver_arc_specs(common: dict, cell: Cell, arc, g) -> list[dict]:
+    """The receiver model's points of one arc's related pin: its first side state, at three slews and
+    three loads of the grid on its output (RECEIVER_SLEWS, RECEIVER_LOADS)."""
+    pair = next(p for p in cell.pairs if (p.pin, p.out) == (arc.pin, arc.out))
+    first = next(n for n, (st, se) in enumerate(zip(pair.states, pair.senses)) if se == arc.sense and st in arc.states)
+    return [dict(common, pin=pair.pin, out=pair.out, states=[pair.states[first]], senses=[pair.senses[first]],
+                 receiver={"sense": arc.sense, "x1": g.index_1[i], "x2": g.index_2[j]},
+                 point={"state": 0, "slew": g.index_1[i] * 1e-12, "load": g.index_2[j] * 1e-15})
+            for i in RECEIVER_SLEWS for j in RECEIVER_LOADS]
+
+
+def take_receiver_results(run: Run, specs: list, results: list) -> None:
+    """Each arc's receiver tables, C1 and C2 of each input edge on its (slew, load) points; a failed
+    point is a tool failure of its step."""
+    for spec, result in zip(specs, results):
+        step = run.steps[(spec["flavour"], spec["cell"], spec["vdd"])]
+        where = f"{spec['cell']} {spec['pin']}->{spec['out']} {spec['receiver']['sense']} {spec['vdd']:g} V receiver model"
+        if "error" in result:
+            run.fail(step, where, result["error"])
+            continue
+        key = (spec["pin"], spec["out"], spec["receiver"]["sense"])
+        found = step.receivers.setdefault(key, {})
+        found[(spec["receiver"]["x1"], spec["receiver"]["x2"])] = result["receiver"]
+
+
+def receiver_tables(measured: dict) -> dict:
+    """{index_1, index_2, rise: [C1 rows, C2 rows], fall: [...]} (ps, fF) from {(x1, x2): record}."""
+    index_1, index_2 = sorted({x1 for x1, _ in measured}), sorted({x2 for _, x2 in measured})
+    if len(measured) != len(index_1) * len(index_2):
+        raise SweepError(f"receiver model: {len(measured)} points do not fill a {len(index_1)} by {len(index_2)} grid")
+    return dict(index_1=index_1, index_2=index_2,
+                **{edge: [[[measured[(x1, x2)][edge][part] * lw.CAP_FF for x2 in index_2] for x1 in index_1]
+                          for part in (0, 1)] for edge in ("rise", "fall")})
+
+
 def take_literal_results(run: Run, specs: list, results: list) -> None:
     """The literal inverter pair is a check of the method, not a table: its failure is named and fails
     the command, and the step is still judged by its own tables."""
@@ -601,8 +642,10 @@ def build_arcs(step: Step) -> None:
         for arc in (a for a in step.cell.arcs if (a.pin, a.out) == (pair.pin, pair.out)):
             ids = [n for n, (st, se) in enumerate(zip(pair.states, pair.senses)) if se == arc.sense and st in arc.states]
             tables, winners = assemble(ids, results, step.grid.index_1, step.grid.index_2)
+            receiver = step.receivers.get((arc.pin, arc.out, arc.sense))
             step.arcs.append({"pin": arc.pin, "out": arc.out, "sense": arc.sense, "when": arc.when,
                               "sdf_cond": arc.sdf_cond, "tables": tables, "state_ids": ids, "pair": pair,
+                              "receiver": receiver_tables(receiver) if receiver else None,
                               "winners": {f"{e}:{i}:{j}": str(pair.states[w]) for (e, i, j), w in winners.items()}})
 
 

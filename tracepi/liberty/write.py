@@ -87,10 +87,22 @@ def cell_lines(c: dict) -> list[str]:
     """One cell group. c holds: name, area, index_1, index_2 (ps, fF), leakage (pW, per `when`),
     pins {name: {rise_cap, fall_cap}} (fF), outputs {name: function}, arcs (list of dicts with pin,
     out, sense, when, sdf_cond, tables {cell_rise, rise_transition, cell_fall, fall_transition,
-    rise_power, fall_power})."""
+    rise_power, fall_power}, and where measured a receiver model of the related pin {index_1 (ps),
+    index_2 (fF), rise: [C1 rows, C2 rows], fall: [C1 rows, C2 rows]} (fF)))."""
     n = c["name"]
-    dt, pt = f"tracepi_{n}_delay", f"tracepi_{n}_power"
-    L = [f"  lu_table_template ({dt}) {{",
+    dt, pt, rt = f"tracepi_{n}_delay", f"tracepi_{n}_power", f"tracepi_{n}_receiver"
+    grids = {(tuple(a["receiver"]["index_1"]), tuple(a["receiver"]["index_2"])) for a in c["arcs"] if a.get("receiver")}
+    if len(grids) > 1:
+        raise ValueError(f"{n}: receiver capacitances measured on more than one grid: {sorted(grids)}")
+    L = []
+    for index_1, index_2 in grids:
+        L += [f"  lu_table_template ({rt}) {{",
+              "    variable_1 : input_net_transition;",
+              "    variable_2 : total_output_net_capacitance;",
+              f'    index_1 ("{_row(index_1)}");',
+              f'    index_2 ("{_row(index_2)}");',
+              "  }"]
+    L += [f"  lu_table_template ({dt}) {{",
          "    variable_1 : input_net_transition;",
          "    variable_2 : total_output_net_capacitance;",
          f'    index_1 ("{_row(c["index_1"])}");',
@@ -129,6 +141,10 @@ def cell_lines(c: dict) -> list[str]:
                 L += [f'        when : "{a["when"]}";', f'        sdf_cond : "{a["sdf_cond"]}";']
             for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                 L += _table(kind, dt, a["tables"][kind], "        ")
+            if a.get("receiver"):
+                for part in (1, 2):
+                    for edge in ("rise", "fall"):
+                        L += _table(f"receiver_capacitance{part}_{edge}", rt, a["receiver"][edge][part - 1], "        ")
             L += ["      }"]
         for a in (a for a in c["arcs"] if a["out"] == out):
             L += ["      internal_power () {", f'        related_pin : "{a["pin"]}";']

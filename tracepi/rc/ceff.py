@@ -5,7 +5,10 @@ of the slew thresholds. Under v(t) = V t / T the near capacitor takes C_near v(t
 behind R, follows v_far(t) = (V / T) (t - tau (1 - exp(-t / tau))) with tau = R C_far. Up to the
 delay threshold t_d, which always falls inside the ramp, the pi takes Q = C_near v(t_d) + C_far v_far(t_d),
 and Ceff = Q / v(t_d) = C_near + C_far (1 - (tau / t_d) (1 - exp(-t_d / tau))). Ceff starts at C_total
-and follows the tables' slew at (input slew, Ceff) until it moves less than the tolerance.
+and follows the tables' slew at (input slew, Ceff) until it moves less than the tolerance. The driver's
+delay is the table's at Ceff. Its slew at the driver pin comes from a Thevenin driver fitted to the
+tables at Ceff and driving the pi (thevenin.py), since a resistive pi gives the pin's edge a slow tail
+that no lumped load gives.
 """
 from __future__ import annotations
 
@@ -14,6 +17,7 @@ from dataclasses import dataclass, field
 from typing import NamedTuple
 
 from tracepi import table
+from tracepi.rc import thevenin
 from tracepi.rc.pi import Pi
 from tracepi.rc.spef import RcError
 
@@ -88,6 +92,21 @@ def effective_capacitance(pi: Pi, delay_table: Table, slew_table: Table, input_s
                   f"iterations (fF: {steps})")
 
 
+def driver_pin_slew(result: CeffResult, pi: Pi, after: Pi, delay_table: Table, slew_table: Table,
+                    input_slew: float, thresholds: Edge, net_name: str) -> tuple[float, thevenin.Thevenin]:
+    """The driver pin's slew (s, the library's terms) and the Thevenin driver fitted to the tables at
+    Ceff, driving `pi` until its far node crosses the delay threshold and `after` from then on."""
+    edge = _edge(thresholds, net_name)
+    input_slew_ps, more = input_slew / PS, result.ceff * (1 + thevenin.LOAD_STEP)
+    delay_more = _lookup(delay_table, input_slew_ps, more, "delay", net_name)
+    slew_more = _lookup(slew_table, input_slew_ps, more, "slew", net_name)
+    what = f"net {net_name}"
+    driver = thevenin.fit(result.delay, result.slew * edge.derate, delay_more, slew_more * edge.derate, result.ceff,
+                          edge, what)
+    measured = thevenin.driver_pin_slew(driver, pi, after, result.slew * edge.derate, edge, what)
+    return measured / edge.derate, driver
+
+
 def ramp_charge(pi: Pi, ramp_s: float, until_s: float, vdd: float) -> float:
     """Charge (C) the pi takes from a 0 to vdd ramp of ramp_s seconds, up to until_s <= ramp_s."""
     if not (ramp_s > 0 and 0 < until_s <= ramp_s):
@@ -120,10 +139,15 @@ def sink_slew(driver_slew: float, elmore_to_sink: float, lower: float, upper: fl
     return math.hypot(driver_slew, step / derate)
 
 
-def sink_timing(result: CeffResult, elmore: dict[str, float], thresholds: Edge) -> dict[str, tuple[float, float]]:
-    """(delay, slew) in seconds at each sink: the driver's delay plus the Elmore delay, and the PERI slew."""
+def sink_timing(result: CeffResult, elmore: dict[str, float], thresholds: Edge, driver_slew: float | None = None,
+                elmore_after: dict[str, float] | None = None) -> dict[str, tuple[float, float]]:
+    """(delay, slew) in seconds at each sink: the driver's delay plus the Elmore delay, and the PERI slew
+    from driver_slew (default: the table's at Ceff) and elmore_after's Elmore delay where given (the
+    tree once its receivers have switched)."""
+    slew = result.slew if driver_slew is None else driver_slew
+    slewing = elmore if elmore_after is None else elmore_after
     return {sink: (result.delay + seconds,
-                   sink_slew(result.slew, seconds, thresholds.lower, thresholds.upper, thresholds.derate))
+                   sink_slew(slew, slewing[sink], thresholds.lower, thresholds.upper, thresholds.derate))
             for sink, seconds in elmore.items()}
 
 

@@ -39,6 +39,7 @@ RESISTIVE_TREE = {"spef": ROOT / "tests" / "cases" / "resistive_tree.spef",
                   "netlist": ROOT / "tests" / "cases" / "resistive_tree.v", "top": "resistive_tree",
                   "flavour": "R", "corner": "TT", "thresholds": "kit", "vdd": 0.70}
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+RECEIVER_TABLES = tuple(f"receiver_capacitance{part}_{edge}" for part in (1, 2) for edge in ("rise", "fall"))
 # the arc's own delay and the arrival difference OpenSTA gives for it agree to its printed digits
 ARRIVAL_DIGITS_PS = 1e-3
 
@@ -56,6 +57,7 @@ class TimingArc:
     timing_sense: str
     when: str | None
     tables: dict     # cell_rise, cell_fall, rise_transition, fall_transition: ceff.Table
+    receiver: dict = field(default_factory=dict)   # edge: (C1, C2) ceff.Table of the related pin, in fF
 
 
 @dataclass
@@ -188,7 +190,7 @@ def _timing_arc(group: dict, pin: str, templates: dict, where: str) -> TimingArc
         if key not in attrs:
             raise CheckError(f"{where}: no {key}")
     tables = {}
-    for grid in (g for g in group["groups"] if g["kind"] in TABLES):
+    for grid in (g for g in group["groups"] if g["kind"] in TABLES + RECEIVER_TABLES):
         here = f"{where} ({attrs['related_pin']}) {grid['kind']}"
         template = templates.get(grid["args"][0] if grid["args"] else "")
         if template is None:
@@ -198,7 +200,13 @@ def _timing_arc(group: dict, pin: str, templates: dict, where: str) -> TimingArc
         if len(rows) != len(index[0]) or any(len(row) != len(index[1]) for row in rows):
             raise CheckError(f"{here}: values are not {len(index[0])} rows of {len(index[1])}")
         tables[grid["kind"]] = ceff.Table(index[0], index[1], rows)
-    return TimingArc(attrs["related_pin"], pin, attrs["timing_sense"], attrs.get("when"), tables)
+    found = [k for k in RECEIVER_TABLES if k in tables]
+    if found and len(found) != len(RECEIVER_TABLES):
+        raise CheckError(f"{where} ({attrs['related_pin']}): a receiver model needs all of "
+                         f"{', '.join(RECEIVER_TABLES)}; it has {', '.join(found)}")
+    receiver = {edge: (tables.pop(f"receiver_capacitance1_{edge}"), tables.pop(f"receiver_capacitance2_{edge}"))
+                for edge in EDGES} if found else {}
+    return TimingArc(attrs["related_pin"], pin, attrs["timing_sense"], attrs.get("when"), tables, receiver)
 
 
 def _axis(table: dict, template: dict, key: str, where: str) -> str:
@@ -503,6 +511,7 @@ class EdgeResult:
     figures: dict
     lumped_delay: float      # the project's driver delay with C_total in place of Ceff
     moment_error: str = ""
+    driver: object = None    # the Thevenin driver fitted at Ceff (thevenin.Thevenin)
 
 
 @dataclass
@@ -529,45 +538,73 @@ def input_edge(output_edge: str, timing_sense: str) -> str:
     return "fall" if output_edge == "rise" else "rise"
 
 
-def loaded_net(design: Design, net: spef.Net, library: Library, edge: str) -> spef.Net:
+def loaded_net(design: Design, net: spef.Net, library: Library, edge: str, part: int | None = None,
+               slew_ps: float = 0.0) -> spef.Net:
     """The net with each receiving cell's pin capacitance for the edge added at its sink, as OpenSTA adds
-    it to a SPEF written without pin capacitance."""
+    it to a SPEF written without pin capacitance. With part 1 or 2, a pin whose first arc has a receiver
+    model takes its capacitance before (1) or after (2) its input crosses the delay threshold instead,
+    at the input slew slew_ps and the load on that arc's output, each held within the model's table:
+    the capacitance after the threshold levels off at light loads, where a straight line would not."""
     caps = dict(net.caps)
     for sink in net.sinks:
         where = instance_pin(design, sink)
         if where is None:
             continue
-        cell = library_cell(library, design.instances[where[0]][0])
-        if where[1] not in cell.inputs:
-            raise CheckError(f"net {net.name}: {where[1]} is not an input of {cell.name}")
-        caps[sink] = caps.get(sink, 0.0) + cell.inputs[where[1]][edge]
+        instance, pin = where
+        cell = library_cell(library, design.instances[instance][0])
+        if pin not in cell.inputs:
+            raise CheckError(f"net {net.name}: {pin} is not an input of {cell.name}")
+        farads = cell.inputs[pin][edge]
+        own = [a for a in cell.arcs if a.related_pin == pin]
+        if part is not None and own and own[0].receiver:
+            load = output_load(design, library, design.instances[instance][1].get(own[0].pin))
+            model = own[0].receiver[edge][part - 1]
+            inside = (min(max(slew_ps, model.index_1_ps[0]), model.index_1_ps[-1]),
+                      min(max(load / FF, model.index_2_ff[0]), model.index_2_ff[-1]))
+            try:
+                farads = table.lookup(*model, *inside) * FF
+            except table.TableError as exc:
+                raise CheckError(f"net {net.name}: {cell.name} {pin} receiver model: {exc}") from None
+        caps[sink] = caps.get(sink, 0.0) + farads
     return replace(net, caps=caps, total_cap=sum(caps.values()))
 
 
 def project_edge(design: Design, step: Step, library: Library, case: Case, edge: str, input_slew: float,
                  result: EdgeResult) -> None:
-    """The project's pi, Ceff, driver delay and slew, and the sinks by Elmore and PERI."""
-    net = loaded_net(design, design.net(case.net), library, edge)
+    """The project's pi, Ceff, driver delay and slew, and the sinks by Elmore and PERI. The receiving pins
+    load the net with their capacitance before the delay threshold up to it (Ceff, the delay and the
+    Elmore delays), and with their capacitance after it from then on (the driver's slew, the sinks' PERI)."""
     arc = find_arc(library_cell(library, case.cell), case.pin, case.out, case.timing_sense, library)
     rising = edge == "rise"
     thresholds = ceff.Edge.from_thresholds(library.thresholds, rising)
     delay_table, slew_table = arc.tables[f"cell_{edge}"], arc.tables[f"{edge}_transition"]
+    # the receivers' input slew: the table's at the net's capacitance with the pins as capacitors
+    lumped = loaded_net(design, design.net(case.net), library, edge)
+    try:
+        slew_ps = table.lookup(*slew_table, input_slew / PS, lumped.total_cap / FF)
+    except table.TableError as exc:
+        raise CheckError(f"net {case.net}: slew table at C_total: {exc}") from None
+    net = loaded_net(design, design.net(case.net), library, edge, part=1, slew_ps=slew_ps)
+    after_net = loaded_net(design, design.net(case.net), library, edge, part=2, slew_ps=slew_ps)
 
-    pi = pi_mod.reduce(net)
+    pi, after = pi_mod.reduce(net), pi_mod.reduce(after_net)
     result.tree_moments, result.pi, result.c_total = moments.admittance(net), pi, net.total_cap
     try:
         pi_mod.check(net, pi)
+        pi_mod.check(after_net, after)
     except spef.RcError as exc:
         result.moment_error = str(exc)
 
     found = ceff.effective_capacitance(pi, delay_table, slew_table, input_slew, thresholds, library.vdd, net.name)
+    driver_slew, result.driver = ceff.driver_pin_slew(found, pi, after, delay_table, slew_table, input_slew,
+                                                      thresholds, net.name)
     result.ceff, result.ceff_iterations = found.ceff, found.iterations
     try:
         result.lumped_delay = table.lookup(*delay_table, input_slew / PS, net.total_cap / FF) * PS
     except table.TableError as exc:
         raise CheckError(f"net {net.name}: delay table at C_total: {exc}") from None
-    figures = {net.driver: (found.delay, found.slew)}
-    figures.update(ceff.sink_timing(found, moments.elmore(net), thresholds))
+    figures = {net.driver: (found.delay, driver_slew)}
+    figures.update(ceff.sink_timing(found, moments.elmore(net), thresholds, driver_slew, moments.elmore(after_net)))
     result.figures["project"] = figures
 
 
@@ -693,12 +730,13 @@ def receivers_of(design: Design, net: spef.Net, library: Library) -> dict:
         own = [a for a in cell.arcs if a.related_pin == pin]
         if not own:
             raise CheckError(f"net {net.name}: {cell.name} has no arc from {pin} in {library.path}")
+        state = side_states(cell, own[0])[0]
         loads = {}
         for out in cell.functions:
             farads = output_load(design, library, design.instances[instance][1].get(out))
             if farads > 0:
                 loads[out] = farads
-        receivers[sink] = netsim.Receiver(cell.name, pin, side_states(cell, own[0])[0], loads)
+        receivers[sink] = netsim.Receiver(cell.name, pin, state, loads)
     return receivers
 
 
@@ -936,8 +974,14 @@ def render(results: list[NetResult], run: PathsRun | None, tree: tuple | None, c
 def render_head(results: list[NetResult], run: PathsRun | None, tree: tuple | None, command: str) -> list[str]:
     lines = ["# Wire RC checked three ways", "",
              f"Generated by `{command}` (tracepi/rc/check.py). Each net's stage is timed from one input slew, the "
-             "one OpenSTA gives at the driver's input pin, in three ways. trace-pi reduces the tree to its pi, "
-             "finds Ceff on the written tables and adds the Elmore delay and the PERI slew at each sink. OpenSTA "
+             "one OpenSTA gives at the driver's input pin, in three ways. trace-pi loads the tree with each "
+             "receiving pin's receiver_capacitance1 (its capacitance until its input crosses the delay threshold, "
+             "from the receiving cell's first arc of that pin, at the net's slew and the load on that arc's "
+             "output), reduces it to its pi and finds Ceff on the written tables, which give the driver's delay. The "
+             "driver's slew comes from a Thevenin driver fitted to the tables at Ceff, driving that pi until its "
+             "far node crosses the delay threshold and then the pi of the tree loaded with receiver_capacitance2. "
+             "Each sink adds the Elmore delay and the PERI slew. A library without receiver models loads the "
+             "tree with the pin capacitance throughout. OpenSTA "
              "gives report_dcalc and the arrivals on the same SPEF and library. ngspice runs the net rebuilt from "
              "the kit's netlists, the driving cell under each side state that sensitises the arc (the slowest "
              "kept) and the receiving cells on the sinks, with the library's driver waveform at its input. "
@@ -952,8 +996,10 @@ def render_head(results: list[NetResult], run: PathsRun | None, tree: tuple | No
         lines += [f"The resistive tree is `{design.spef_path.name}` with its netlist `{design.netlist.name}`, "
                   f"timed on `{step.library.name}` with an input slew of {step.input_slew_ps:.4g} ps.", ""]
     total = [row for r in results if not r.errors for row in compare_or_empty(r)]
-    missed = [row for row in total if not row.passed]
-    lines += [f"Comparisons: {len(total)}, of which {len(missed)} miss the bound.", ""]
+    counts = ", ".join(f"{source} {sum(row.source == source for row in total)}, of which "
+                       f"{sum(row.source == source and not row.passed for row in total)} miss the bound"
+                       for source in SOURCES.values())
+    lines += [f"Comparisons with ngspice: {counts}.", ""]
     broken = [line for line in failures(results) if " moments: " in line or ": cannot check: " in line
               or "ngspice has no figure" in line]
     if broken:

@@ -1,4 +1,4 @@
-/* Written by trace-pi (tracepi/liberty/write.py) from its own ngspice runs, run sweep-20261220T042131Z-912bbc70. */
+/* Written by trace-pi (tracepi/liberty/write.py) from its own ngspice runs, run sweep-20261220T090705Z-3bcbc93e. */
 library (tracepi_R_TT_0p45_kit) {
   delay_model : table_lookup;
   time_unit : "1ps";
@@ -60,6 +60,12 @@ library (tracepi_R_TT_0p45_kit) {
         "0, 4.8677, 18.876, 40.706, 61.159, 80.574, 116.93, 150.75, 183.36, 216.73, 253.75, 301.32, 337.15, 407.61, 613.1, 704.94, 762.25", \
         "0, 9.7355, 37.752, 81.414, 122.32, 161.15, 233.87, 301.5, 366.72, 433.47, 507.51, 602.64, 674.31, 815.22, 1226.2, 1409.9, 1524.5" \
       );
+  }
+  lu_table_template (tracepi_BUFx4_ASAP7_75t_R_receiver) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("22.932, 91.726, 366.9");
+    index_2 ("2.88, 11.52, 46.08");
   }
   lu_table_template (tracepi_BUFx4_ASAP7_75t_R_delay) {
     variable_1 : input_net_transition;
@@ -156,6 +162,34 @@ library (tracepi_R_TT_0p45_kit) {
             "46.091, 57.9, 80.747, 126.65, 220.67, 413.72, 803.94", \
             "51.101, 62.597, 85.084, 130.63, 224.33, 416.3, 805.58", \
             "61.266, 72.138, 93.463, 137.41, 229.32, 420.05, 808.13" \
+          );
+        }
+        receiver_capacitance1_rise (tracepi_BUFx4_ASAP7_75t_R_receiver) {
+          values ( \
+            "0.34941, 0.34956, 0.34966", \
+            "0.35216, 0.35216, 0.35216", \
+            "0.356, 0.35601, 0.35599" \
+          );
+        }
+        receiver_capacitance1_fall (tracepi_BUFx4_ASAP7_75t_R_receiver) {
+          values ( \
+            "0.34218, 0.34095, 0.34149", \
+            "0.3453, 0.34426, 0.34476", \
+            "0.34847, 0.3481, 0.34846" \
+          );
+        }
+        receiver_capacitance2_rise (tracepi_BUFx4_ASAP7_75t_R_receiver) {
+          values ( \
+            "0.36649, 0.366, 0.36539", \
+            "0.49343, 0.4917, 0.49028", \
+            "0.68949, 0.6779, 0.68895" \
+          );
+        }
+        receiver_capacitance2_fall (tracepi_BUFx4_ASAP7_75t_R_receiver) {
+          values ( \
+            "0.35669, 0.35416, 0.3545", \
+            "0.42186, 0.41972, 0.41954", \
+            "0.62404, 0.64623, 0.65731" \
           );
         }
       }

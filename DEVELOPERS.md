@@ -19,6 +19,11 @@
 - The sample's mapping cells are characterised in `build/mapping` (a build folder of their own, so that
   their merged libraries hold just them for `signoff/tracepi_mapping.toml`), whose `cache` is a link to
   `build/cache`. `tracepi paths` writes each step's mapping library to `build/mapping/lib/mapping/`.
-- `make rc` runs the wire RC check of the adder's nets and the resistive tree and writes reports/rc.md;
-  it is not in CI while its comparisons miss (`plan:rc:ceff`). Planted faults 1 and 2 run its
-  trace-pi delay check on the resistive tree, which passes on a clean copy.
+- `make rc` runs the wire RC check of the adder's nets and the resistive tree and writes reports/rc.md.
+  CI runs it on the sample's mapping build (`make rc RC_REPORT=build/rc.md`) as an accuracy gate on
+  trace-pi's delays and slews against ngspice; OpenSTA's figures stand in the report beside them, and
+  their misses in `plan:rc:opensta`. Planted faults 1 and 2 run the same trace-pi check on the resistive
+  tree, which passes on a clean copy.
+- The receiver models add nine one-point runs an arc (`sweep.RECEIVER_SLEWS`, `RECEIVER_LOADS`), in the
+  phase `receiver models`; `jobs.pincap_point` measures C1 and C2 from the same waveform as the pin
+  capacitance.

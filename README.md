@@ -38,6 +38,8 @@ them, placed and timed at both steps, and a read of every library written by Ope
     tracepi paths --design tests/cases/ks8.v --vdd-drop 150m [--vdd-step 50m] [--build build/mapping] [--report FILE]
     make paths                             # the mapping cells at every 50 mV step to 0.55 V, the adder timed, reports/paths.md
     make sweep                             # the whole sweep: six cells, R, L and SL, TT, 50 mV steps to each floor
+    make rc                                # the wire RC checked three ways on the adder's nets, reports/rc.md
+    make ffss                              # the six cells in R, L and SL at FF and SS nominal (signoff/study_ffss.toml)
     make bench                             # the looping session against one ngspice process per point
     make signoff                           # signoff run on every configuration of the sample
     python -m tracepi.report ...           # the short report of the sample's runs (reports/first-cells.md)
@@ -60,6 +62,16 @@ pairs split by sense under `when`), grid refinement at the centre of each grid c
 (`tracepi/refine.py`), and the unseen-point gate: fixed-seed off-grid points simulated directly, each
 within 5% or 2 ps of the table's interpolation, or the cell is left out at that step.
 
+Each input pin carries its `capacitance`, `rise_capacitance` and `fall_capacitance`: the charge drawn
+from the input's source over its swing, divided by the swing. Each timing group also carries a receiver
+model of its related pin, in Liberty's `receiver_capacitance1_rise`, `_fall` and
+`receiver_capacitance2_rise`, `_fall` tables over the input slew and the load on the arc's output, from
+ngspice runs under the arc's first side state. C1 is the charge up to the input's delay-threshold
+crossing over the swing up to it, and C2 the charge from there to the end of the input's slew over that
+swing. A receiving gate draws little charge before its own output starts to move and much while it moves
+(the Miller charge of its gate-drain capacitance), and less of it falls inside the slew when its output
+is heavily loaded, so one capacitance cannot give both the delay and the slew of the net that drives it.
+
 `tracepi paths` maps a design onto the written library of each step from nominal down to nominal minus
 `--vdd-drop`: the cells of `cells/mapping.txt` that are written at every step of that range (the others
 are listed and not mapped onto). Yosys maps it (`synth -flatten -noabc`, then ABC with a script that maps
@@ -70,6 +82,18 @@ SDF, reports the worst paths stage by stage with `report_dcalc` of every stage, 
 netlist, SPEF and SDF back with no warning. A cell or arc missing at a step, or an output without its
 timed path, fails the command, naming them. It prints the worst paths per step with the slowdown
 against nominal; the ngspice rebuild of those paths is not built yet (`signoff/pending`).
+
+`make rc` (`python -m tracepi.rc.check`) times a fixed list of the adder's nets (the highest fan-out,
+the longest, one on each worst path) at 0.70 V and 0.55 V, and the resistive tree
+`tests/cases/resistive_tree.spef`, three ways. trace-pi reads the SPEF, reduces each RC tree to its pi
+by the first three moments of its admittance, finds the effective capacitance whose charge up to the
+delay threshold matches the pi's, and reads the driver's delay from the tables there. The driver pin's
+slew comes from a Thevenin driver fitted to the tables at Ceff (a ramp behind one resistance up to the
+delay threshold and another after it) driving the pi, with the receiving pins at their receiver models'
+C1 and then C2. Each sink adds the Elmore delay and the PERI slew. OpenSTA gives `report_dcalc` on the
+same SPEF and library, and ngspice runs the net rebuilt from the kit's netlists. trace-pi's figures
+must lie within 5% or 2 ps of ngspice at the driver and at every sink, and CI fails otherwise;
+OpenSTA's misses are listed in `signoff/pending` (it loads each receiving pin with one capacitance).
 
 ## Sign-off
 

@@ -74,3 +74,24 @@ repair, or the run that settled it.
   9dd57c1 failed signoff's energy item). Leakage is now each state's static power from the DC runs,
   weighted by the time each state holds in the window (`measure.static_power`); the same item gives
   1.26 fJ against 1.38 fJ. The remaining 9% is the tail of the edge after the window, not counted.
+- The wire RC check and the receiving gates: with each receiving pin as its Liberty capacitance (charge
+  over the whole swing), trace-pi's and OpenSTA's driver delays matched ngspice with the pins as
+  capacitors within 0.1 ps, but ran 8 to 10% above ngspice with the kit's receiving cells (net _034_ at
+  0.55 V: 80.46 ps against 72.55 ps, paths run paths-20261220T040816Z-597c08f8). A receiving gate draws
+  little charge before its output moves and its Miller charge while it moves, and how much of that falls
+  inside the slew depends on its side inputs and on the load on its output (XNOR2xp5 pin B falling: 0.74
+  fF with A low and 0.92 fF with A high between its 50% and 90% points, in a probe deck at 0.70 V that
+  was not kept). trace-pi now
+  writes a receiver model in each timing group (`receiver_capacitance1/2_rise/fall` over input slew and
+  output load, under the arc's first side state, measured by `jobs.pincap_point`), and the wire RC check
+  loads the net with C1 up to the delay threshold and C2 after it (`rc.check.loaded_net`), with the
+  receiving cell in ngspice under that same side state. Tests: `tests/test_jobs_failures.py`
+  (C1 and C2 against a hand calculation), `tests/test_receiver_model.py`, `tests/test_rc_check.py`.
+- The driver pin's slew on a resistive net: the table's slew at Ceff was 115.4 ps on the resistive tree
+  where ngspice gave 161.5 ps, since the far capacitor charges through its resistor after the driver's
+  edge. The slew is now that of a Thevenin driver fitted to the tables at Ceff and driving the pi
+  (`rc.thevenin`): a ramp behind rd up to the delay threshold and rt after it, whose four parameters
+  give the table's delay and slew and their slopes in load. One resistance gave 171.9 ps and 140.6 ps
+  (rise, fall) against ngspice's 161.5 and 127.4 (a probe on paths run paths-20261220T075041Z-3f6a055b); two give 168.0 and 133.5 with the receiver models
+  (reports/rc.md), the fall 0.96 of the bound. Tests: `tests/test_thevenin.py` (the fit against the
+  lumped tables, the pin's waveform against an exact solution of the same circuit).
