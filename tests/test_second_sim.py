@@ -1,5 +1,5 @@
 """Figures of the jobs held against a hand calculation or a second simulation written here
-(architecture, section 8: energy, pin capacitance, leakage).
+(architecture, section 8: energy, pin capacitance, leakage, and the receiver model).
 
 Energy, pin capacitance and a first leakage check use synthetic cells (tests/cases/swbuf.sp and
 swbuf_leaky.sp) of two voltage-controlled switches, whose answers follow from a hand calculation; they run through
@@ -10,6 +10,7 @@ through a plain operating-point deck written here.
 import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from tracepi import jobs, kit, spice
@@ -192,3 +193,68 @@ def test_leakage_round_off_is_the_micro_ohm_resistors(tmp_path):
     assert abs(kcl_gap(fixed)) < 1e-12, fixed
     # VSS's current hardly moves (the round-off sits in VDD's): 0.01 pA
     assert as_given["i(vss)"] == pytest.approx(fixed["i(vss)"], abs=1e-14)
+
+
+# ---------------------------------------------------------------- the receiver model
+
+XNOR = "XNOR2xp5_ASAP7_75t_R"
+
+
+def receiver_by_hand(t, vb, ib, rising: bool, start: float, stop: float):
+    """C1 (to the 50% crossing) and C2 (from it to the 90% or 10% crossing) of B, by the test's own
+    trapezoids and crossings, the static current taken at the window's start."""
+    window = (t >= start) & (t <= stop)
+    t, vb, ib = t[window], vb[window], ib[window] - ib[window][0]
+    order = vb if rising else -vb
+    half = np.interp(0.5 * VDD if rising else -0.5 * VDD, order, t)
+    end = np.interp(0.9 * VDD if rising else -0.1 * VDD, order, t)
+
+    def charge(a, b):
+        inside = (t > a) & (t < b)
+        ts = np.concatenate(([a], t[inside], [b]))
+        return abs(np.trapezoid(np.interp(ts, t, ib), ts))
+    return charge(start, half) / (0.5 * VDD), charge(half, end) / (0.4 * VDD)
+
+
+@pytest.fixture(scope="module")
+def receiver_pair(tmp_path_factory):
+    """XNOR2xp5's pin B under A = 1, 20 ps 10-90% straight edges into 0.72 fF: the job and the plain deck."""
+    folder = tmp_path_factory.mktemp("receiver")
+    ports = kit.subckt_ports("R", XNOR)
+    job = dict(build=str(folder / "build"), flavour="R", corner="TT", vdd=VDD, temp=25, thr=THR, cell=XNOR,
+               pin="B", out="Y", ports=ports, inputs=["A", "B"], states=[{"A": 1}], senses=["positive_unate"],
+               shape={"rise": LINEAR, "fall": LINEAR}, kv=1.0, load_scale=1e-15, receiver=True,
+               point={"state": 0, "slew": 20e-12, "load": 0.72e-15})
+    measured = jobs.pincap_job(job)
+    assert "error" not in measured, measured
+    plain = folder / "plain"
+    plain.mkdir()
+    (plain / ".spiceinit").write_text(kit.spiceinit_text())
+    (plain / "cell.sp").write_text(kit.cell_netlist("R", XNOR, kit.RESISTOR_FLOOR))
+    assert ports == ["VSS", "VDD", "A", "B", "Y"]
+    ramp = 20e-12 / 0.8
+    deck = spice.fill((CASES / "receiver_ref.sp").read_text(), dict(
+        models=kit.model_path("TT"), netlist="cell.sp", temp=25, vdd=VDD, va=VDD, cell=XNOR, cload="0.72f",
+        rise_end=f"{100e-12 + ramp:.6e}", fall_end=f"{600e-12 + ramp:.6e}", wave="ref.dat"))
+    (p,), log = spice.run(plain, deck, 1, "receiver_ref")
+    assert p.ok, (p.errors, log)
+    data = np.loadtxt(plain / "ref.dat")
+    t, vb, ib = data[:, 0], data[:, 1], data[:, 3]
+    by_hand = {"rise": receiver_by_hand(t, vb, ib, True, 90e-12, 590e-12),
+               "fall": receiver_by_hand(t, vb, ib, False, 590e-12, 1090e-12)}
+    return measured["receiver"], by_hand
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("part", [0, 1])
+def test_receiver_model_matches_a_plain_deck(receiver_pair, edge, part):
+    # 1%: the job's window and settling differ from the plain deck's; C1 and C2, and rise and fall,
+    # differ from each other by more than 5% here, so a swap or a factor of 2 cannot pass
+    measured, by_hand = receiver_pair
+    assert measured[edge][part] == pytest.approx(by_hand[edge][part], rel=0.01)
+
+
+def test_receiver_model_parts_and_edges_differ_at_this_point(receiver_pair):
+    _, by_hand = receiver_pair
+    values = [by_hand[e][k] for e in ("rise", "fall") for k in (0, 1)]
+    assert min(abs(a - b) / max(a, b) for n, a in enumerate(values) for b in values[n + 1:]) > 0.05
