@@ -45,7 +45,7 @@ def cell_points(base: str, flavour: str) -> tuple[int, int]:
     ins, outs, table = verilog.evaluate(*verilog.module_text(name)[:1])
     a = arcs.derive_arcs(ins, outs, table)
     states = sum(len(x.states) for x in a)
-    receivers = len(a) * len(sweep.RECEIVER_SLEWS) * len(sweep.RECEIVER_LOADS)
+    receivers = len(ins) * len(sweep.RECEIVER_SLEWS) * len(sweep.RECEIVER_LOADS)
     return (int(states * (GRID * (1 + REFINED) + UNSEEN) + CENTRES * len(a)) + len(ins) + receivers + 1 + 2 + 2
             + 2 ** len(ins)), states
 

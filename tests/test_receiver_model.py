@@ -5,7 +5,7 @@ import subprocess
 
 import pytest
 
-from tracepi import sweep
+from tracepi import arcs, sweep, verilog
 from tracepi.liberty import merge, write
 from tracepi.rc import check
 
@@ -87,3 +87,27 @@ def test_the_sweep_fills_the_receiver_tables_from_its_points():
     del measured[(40.0, 1.44)]
     with pytest.raises(sweep.SweepError, match="5 points do not fill a 2 by 3 grid"):
         sweep.receiver_tables(measured)
+
+
+def test_one_receiver_model_an_input_pin_in_its_first_arc():
+    # FAx1's pins A, B and CI each drive CON and SN, SN split by sense: nine arcs, three models
+    cell = sweep.read_cell("R", "TT", "FAx1")
+    name = cell.name
+    ins, outs, table = verilog.evaluate(verilog.module_text(name)[0])[:3]
+    cell.arcs = arcs.derive_arcs(ins, outs, table)
+    cell.pairs = sweep.pairs_of(cell.arcs)
+    grid = sweep.Grid([5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0], [0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08], 1.0)
+    specs = sweep.receiver_specs_of({}, cell, grid)
+    assert len(cell.arcs) == 9
+    firsts = {}
+    for arc in cell.arcs:
+        firsts.setdefault(arc.pin, arc)
+    assert sorted({(s["pin"], s["out"], s["receiver"]["sense"]) for s in specs}) == sorted(
+        (a.pin, a.out, a.sense) for a in firsts.values())
+    assert len(specs) == 3 * 9
+    assert sorted({(s["receiver"]["x1"], s["receiver"]["x2"]) for s in specs}) == [
+        (x1, x2) for x1 in (10.0, 40.0, 160.0) for x2 in (0.72, 2.88, 11.52)]
+    # each under its arc's first side state, the sense it was chosen for
+    for s in specs:
+        arc = firsts[s["pin"]]
+        assert s["states"] == [arc.states[0]] and s["senses"] == [arc.sense]

@@ -537,7 +537,7 @@ def run_arcs(run: Run) -> None:
         for pin in step.cell.inputs:
             pair = next(p for p in step.cell.pairs if p.pin == pin)
             pin_specs.append(one_point_spec(common, pair, g.index_1[3], g.index_2[0]))
-        receiver_specs += [spec for arc in step.cell.arcs for spec in receiver_arc_specs(common, step.cell, arc, g)]
+        receiver_specs += receiver_specs_of(common, step.cell, g)
         literal_specs.append(one_point_spec(common, step.cell.pairs[0], g.index_1[3], g.index_2[3]))
     arc_results = pool_map(run, jobs.arc_job, arc_specs, "arcs", lambda s: len(s["points"]))
     pin_results = pool_map(run, jobs.pincap_job, pin_specs, "pin capacitance", lambda s: 1)
@@ -586,6 +586,14 @@ def take_pin_results(run: Run, specs: list, results: list) -> None:
             run.fail(step, f"{spec['cell']} {spec['pin']} {spec['vdd']:g} V pin capacitance", result["error"])
         else:
             step.pins[spec["pin"]] = {"rise": result["rise"] * lw.CAP_FF, "fall": result["fall"] * lw.CAP_FF}
+
+
+def receiver_specs_of(common: dict, cell: Cell, g) -> list[dict]:
+    """One receiver model an input pin, in its first arc: the one the wire RC check takes."""
+    firsts = {}
+    for arc in cell.arcs:
+        firsts.setdefault(arc.pin, arc)
+    return [spec for arc in firsts.values() for spec in receiver_arc_specs(common, cell, arc, g)]
 
 
 def receiver_arc_specs(common: dict, cell: Cell, arc, g) -> list[dict]:

@@ -24,6 +24,6 @@
   trace-pi's delays and slews against ngspice; OpenSTA's figures stand in the report beside them, and
   their misses in `plan:rc:opensta`. Planted faults 1 and 2 run the same trace-pi check on the resistive
   tree, which passes on a clean copy.
-- The receiver models add nine one-point runs an arc (`sweep.RECEIVER_SLEWS`, `RECEIVER_LOADS`), in the
+- The receiver models add nine one-point runs an input pin (`sweep.RECEIVER_SLEWS`, `RECEIVER_LOADS`), in the
   phase `receiver models`; `jobs.pincap_point` measures C1 and C2 from the same waveform as the pin
   capacitance.

@@ -63,8 +63,8 @@ pairs split by sense under `when`), grid refinement at the centre of each grid c
 within 5% or 2 ps of the table's interpolation, or the cell is left out at that step.
 
 Each input pin carries its `capacitance`, `rise_capacitance` and `fall_capacitance`: the charge drawn
-from the input's source over its swing, divided by the swing. Each timing group also carries a receiver
-model of its related pin, in Liberty's `receiver_capacitance1_rise`, `_fall` and
+from the input's source over its swing, divided by the swing. The first timing group of each input pin
+also carries its receiver model, in Liberty's `receiver_capacitance1_rise`, `_fall` and
 `receiver_capacitance2_rise`, `_fall` tables over the input slew and the load on the arc's output, from
 ngspice runs under the arc's first side state. C1 is the charge up to the input's delay-threshold
 crossing over the swing up to it, and C2 the charge from there to the end of the input's slew over that

@@ -82,8 +82,8 @@ repair, or the run that settled it.
   inside the slew depends on its side inputs and on the load on its output (XNOR2xp5 pin B falling: 0.74
   fF with A low and 0.92 fF with A high between its 50% and 90% points, in a probe deck at 0.70 V that
   was not kept). trace-pi now
-  writes a receiver model in each timing group (`receiver_capacitance1/2_rise/fall` over input slew and
-  output load, under the arc's first side state, measured by `jobs.pincap_point`), and the wire RC check
+  writes a receiver model of each input pin in its first timing group (`receiver_capacitance1/2_rise/fall`
+  over input slew and output load, under that arc's first side state, measured by `jobs.pincap_point`), and the wire RC check
   loads the net with C1 up to the delay threshold and C2 after it (`rc.check.loaded_net`), with the
   receiving cell in ngspice under that same side state. Tests: `tests/test_jobs_failures.py`
   (C1 and C2 against a hand calculation), `tests/test_receiver_model.py`, `tests/test_rc_check.py`.
