@@ -107,9 +107,11 @@ signed off. CI (`.ci/run`) runs it whole on every configuration of the sample it
 
 See [reports/first-cells.md](reports/first-cells.md) (the sample, generated from named runs),
 [reports/scaling.md](reports/scaling.md) (the whole sweep, where it has been run),
+[reports/corners.md](reports/corners.md) (the six cells in R, L and SL at FF and SS nominal),
 [reports/timestep.md](reports/timestep.md) (the transient's time step), [reports/minvdd.md](reports/minvdd.md)
 (the lowest working step of the study cells in R, L and SL), [reports/paths.md](reports/paths.md)
-(the adder timed at each step) and [reports/bench.md](reports/bench.md).
+(the adder timed at each step), [reports/rc.md](reports/rc.md) (the wire RC checked three ways) and
+[reports/bench.md](reports/bench.md).
 
 ## Packages
 
