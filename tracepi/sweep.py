@@ -31,8 +31,8 @@ from .units import lowest_step, sig5, steps, vdd_name
 NUMERICS_RELTOL = "1e-3"     # signoff's re-simulation tolerance (architecture, section 7)
 MAX_BYTES = 50 * 1024        # one Liberty file (cell, flavour, corner, supply): under 50 KB
 CHUNK = 25                   # points a job at most, so that one pin pair spreads over the workers
-RECEIVER_SLEWS = (1, 3, 5)   # grid slew indices of each arc's receiver model
-RECEIVER_LOADS = (0, 2, 4)   # grid load indices of each arc's receiver model (the receiving cell's output)
+RECEIVER_SLEWS = (1, 3, 5)   # grid slew indices of an input pin's receiver model
+RECEIVER_LOADS = (0, 2, 4)   # grid load indices of it (on the output of the pin's first arc)
 SEED = 20261219              # fixed seed of the unseen points, written into the run record
 UNSEEN_RANDOM = 2            # random off-grid points a pin pair, besides one in the last interval
 REFERENCE_LOAD_FF = 23.04    # the kit's last load index of an x1 cell: the jobs' window scales with it
@@ -608,8 +608,8 @@ def receiver_arc_specs(common: dict, cell: Cell, arc, g) -> list[dict]:
 
 
 def take_receiver_results(run: Run, specs: list, results: list) -> None:
-    """Each arc's receiver tables, C1 and C2 of each input edge on its (slew, load) points; a failed
-    point is a tool failure of its step."""
+    """Each pin's receiver tables, kept under its first arc: C1 and C2 of each input edge on its
+    (slew, load) points; a failed point is a tool failure of its step."""
     for spec, result in zip(specs, results):
         step = run.steps[(spec["flavour"], spec["cell"], spec["vdd"])]
         where = f"{spec['cell']} {spec['pin']}->{spec['out']} {spec['receiver']['sense']} {spec['vdd']:g} V receiver model"

@@ -95,7 +95,8 @@ def cell_lines(c: dict) -> list[str]:
     if len(grids) > 1:
         raise ValueError(f"{n}: receiver capacitances measured on more than one grid: {sorted(grids)}")
     L = []
-    for index_1, index_2 in grids:
+    if grids:
+        (index_1, index_2), = grids
         L += [f"  lu_table_template ({rt}) {{",
               "    variable_1 : input_net_transition;",
               "    variable_2 : total_output_net_capacitance;",

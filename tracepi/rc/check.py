@@ -730,13 +730,12 @@ def receivers_of(design: Design, net: spef.Net, library: Library) -> dict:
         own = [a for a in cell.arcs if a.related_pin == pin]
         if not own:
             raise CheckError(f"net {net.name}: {cell.name} has no arc from {pin} in {library.path}")
-        state = side_states(cell, own[0])[0]
         loads = {}
         for out in cell.functions:
             farads = output_load(design, library, design.instances[instance][1].get(out))
             if farads > 0:
                 loads[out] = farads
-        receivers[sink] = netsim.Receiver(cell.name, pin, state, loads)
+        receivers[sink] = netsim.Receiver(cell.name, pin, side_states(cell, own[0])[0], loads)
     return receivers
 
 

@@ -154,8 +154,9 @@ def fit(delay: float, slew: float, delay_more: float, slew_more: float, c: float
         raise RcError(f"{what}: the tables do not grow with load at {c:.6g} F (delay by {wanted_delay:.4g} s, "
                       f"slew by {wanted_slew:.4g} s); no driver fits")
     low, high = 0.05, 4.0
-    if (slew_slope(low) - wanted_slew) * (slew_slope(high) - wanted_slew) > 0:
-        kappa = low if abs(slew_slope(low) - wanted_slew) < abs(slew_slope(high) - wanted_slew) else high
+    miss_low, miss_high = slew_slope(low) - wanted_slew, slew_slope(high) - wanted_slew
+    if miss_low * miss_high > 0:
+        kappa = low if abs(miss_low) < abs(miss_high) else high
         clamped = f"rt / rd taken at {kappa:g}: the slew's slope lies outside what {low:g} to {high:g} gives"
     else:
         kappa = root(lambda k: slew_slope(k) - wanted_slew, low, high, what)
@@ -167,9 +168,13 @@ def fit(delay: float, slew: float, delay_more: float, slew_more: float, c: float
     return Thevenin(rd, kappa * rd, delay - t_delay, ramp, "; ".join(x for x in (clamped, note) if x))
 
 
+def is_lumped(pi: Pi) -> bool:
+    return pi.r <= 0 or pi.c_far <= 0
+
+
 def load_matrices(r: float, pi: Pi) -> tuple[np.ndarray, np.ndarray]:
     """(A, b) of the load behind r, x' = A x + b v_source: x = (near, far) for a pi, (node,) lumped."""
-    if pi.r <= 0 or pi.c_far <= 0:
+    if is_lumped(pi):
         return np.array([[-1 / (r * (pi.c_near + pi.c_far))]]), np.array([1 / (r * (pi.c_near + pi.c_far))])
     if pi.c_near <= 0:
         raise RcError("a pi with resistance needs a near capacitor for its driver pin")
@@ -183,7 +188,7 @@ def driver_pin_slew(driver: Thevenin, before: Pi, after: Pi, table_slew: float, 
     load. The driver's resistance goes from rd to rt when the driver pin crosses the delay threshold; the
     load goes from `before` to `after` (the receiving pins' capacitance before and after their delay
     threshold) when the far node crosses it. Node voltages are carried across both changes."""
-    if (before.r <= 0) != (after.r <= 0):
+    if is_lumped(before) != is_lumped(after):
         raise RcError(f"{what}: the loads before and after the receivers switch must both be lumped or both pis")
     lower, middle, upper = swing_points(edge)
     step = table_slew / STEPS_PER_SLEW
