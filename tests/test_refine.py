@@ -104,3 +104,48 @@ def test_band_covers_first_loads_and_last_slews():
     assert (0, 0) in cells and (5, 5) in cells and (5, 1) in cells and (0, 1) in cells
     assert (3, 2) not in cells and (0, 5) not in cells
     assert (4, 3) in cells                    # slew interval 4 is one of the last two
+
+
+# trim: a refined file past the size budget keeps the largest part of its split that fits
+# (signoff/pending plan:refine:size_estimate: FAx1 at SS ended at 51275 bytes and was left out)
+
+def _bytes_of(split, base=40_000, per_point=3_000):
+    """A file's bytes: each index point of the split adds per_point."""
+    return base + per_point * sum(len(v) for v in split.values())
+
+
+def test_trim_keeps_a_split_that_fits_as_it_is():
+    miss = {(2, 1): refine.Miss(9.0, 10.0), (1, 1): refine.Miss(6.0, 10.0)}
+    split = refine.plan(miss, 3)
+    seen = []
+    assert refine.trim(miss, split, lambda s: seen.append(s) or _bytes_of(s) < 51_200) == split
+    assert seen == [split]                                  # tried once, as planned
+
+
+def test_trim_drops_the_least_share_first_in_either_order():
+    miss = {(0, 0): refine.Miss(6.0, 10.0), (2, 1): refine.Miss(9.0, 10.0), (1, 1): refine.Miss(7.0, 10.0)}
+    for order in (miss, dict(reversed(list(miss.items())))):
+        split = refine.plan(order, 5)
+        assert split == {1: [0, 1, 2], 2: [0, 1]}           # all three cells: 5 points, 55 000 bytes
+        assert refine.trim(order, split, lambda s: _bytes_of(s) < 55_001) == split
+        # just past with the whole split; (0, 0), the least share, drops its two intervals: 49 000 bytes
+        assert refine.trim(order, split, lambda s: _bytes_of(s) < 55_000) == {1: [1, 2], 2: [1]}
+        assert refine.trim(order, split, lambda s: _bytes_of(s) < 49_001) == {1: [1, 2], 2: [1]}
+        # just past that: (1, 1) goes too, and (2, 1), the worst, stays
+        assert refine.trim(order, split, lambda s: _bytes_of(s) < 49_000) == {1: [2], 2: [1]}
+
+
+def test_trim_gives_none_when_a_cell_past_the_whole_bound_would_be_unsplit():
+    past = {(2, 1): refine.Miss(10.5, 10.0), (0, 0): refine.Miss(6.0, 10.0)}
+    split = refine.plan(past, 4)
+    assert split == {1: [0, 2], 2: [0, 1]}
+    # dropping (0, 0) fits and keeps (2, 1) split
+    assert refine.trim(past, split, lambda s: _bytes_of(s) < 47_000) == {1: [2], 2: [1]}
+    # nothing that still splits (2, 1) fits: left out, not written unsplit
+    assert refine.trim(past, split, lambda s: _bytes_of(s) < 45_000) is None
+
+
+def test_trim_gives_none_when_not_even_the_unrefined_file_fits():
+    inside = {(0, 0): refine.Miss(1.5, 2.0)}               # 0.75 of the bound: split if it fits
+    assert refine.trim(inside, {1: [0], 2: [0]}, lambda s: _bytes_of(s) < 40_000) is None
+    assert refine.trim(inside, {1: [0], 2: [0]}, lambda s: _bytes_of(s) < 40_001) == {}

@@ -1,8 +1,10 @@
 """The sweep's pickers and limits on made-up results: each worst, least or greatest with unequal values
 in both orders, and each limit just inside and just past."""
+from types import SimpleNamespace
+
 import pytest
 
-from tracepi import arcs, kit, minvdd, sweep
+from tracepi import arcs, kit, minvdd, refine, sweep
 from tracepi.liberty import header as hdr
 
 I1, I2 = [10.0, 20.0], [1.0, 2.0]
@@ -101,6 +103,47 @@ def test_library_floor_is_the_highest_lowest_working_step_in_either_order():
 def test_file_size_budget_just_inside_and_past():
     assert sweep.fits(sweep.MAX_BYTES - 1)
     assert not sweep.fits(sweep.MAX_BYTES)
+
+
+def _refined_step(found, points):
+    """A step whose refinement planned `points` index points, with its end recorded."""
+    step = SimpleNamespace(refined={"split": refine.plan(found, points)}, grid=None, ended=None)
+    step.end = lambda status, why: setattr(step, "ended", (status, why))
+    return step
+
+
+def _bytes_by_points(base_bytes):
+    """written_size of a made-up step: base_bytes and 3000 bytes an index point added to a 4 x 3 grid."""
+    return lambda run, step: base_bytes + 3_000 * (len(step.grid.index_1) + len(step.grid.index_2) - 7)
+
+
+BASE = sweep.Grid([10.0, 40.0, 160.0, 640.0], [0.36, 1.44, 5.76], 1.0)
+
+
+def test_a_refined_file_past_the_budget_keeps_the_part_of_its_split_that_fits(monkeypatch):
+    found = {(2, 1): refine.Miss(9.0, 10.0), (0, 0): refine.Miss(6.0, 10.0)}
+    monkeypatch.setattr(sweep, "build_arcs", lambda step: None)
+    # four points: 52 000 bytes, past 51 200; the worst cell's two: 46 000
+    monkeypatch.setattr(sweep, "written_size", _bytes_by_points(40_000))
+    step = _refined_step(found, 4)
+    sweep.fit_refinement(None, step, found, BASE)
+    assert step.ended is None
+    assert step.refined == {"split": {1: [2], 2: [1]}, "planned": {1: [0, 2], 2: [0, 1]}}
+    assert step.grid == sweep.Grid([10.0, 40.0, 160.0, 400.0, 640.0], [0.36, 1.44, 3.6, 5.76], 1.0)
+    # a split that fits is kept whole
+    monkeypatch.setattr(sweep, "written_size", _bytes_by_points(39_000))
+    step = _refined_step(found, 4)
+    sweep.fit_refinement(None, step, found, BASE)
+    assert step.ended is None and step.refined == {"split": {1: [0, 2], 2: [0, 1]}}
+
+
+def test_a_refined_file_that_fits_only_unsplit_past_the_whole_bound_is_left_out(monkeypatch):
+    found = {(2, 1): refine.Miss(10.5, 10.0)}
+    monkeypatch.setattr(sweep, "build_arcs", lambda step: None)
+    monkeypatch.setattr(sweep, "written_size", _bytes_by_points(50_000))   # only the unrefined grid fits
+    step = _refined_step(found, 2)
+    sweep.fit_refinement(None, step, found, BASE)
+    assert step.ended[0] == sweep.LEFT_OUT and "51200 bytes" in step.ended[1]
 
 
 def test_ports_against_pins():

@@ -76,6 +76,22 @@ def plan(found: dict, budget: int) -> dict:
     return {a: sorted(ks) for a, ks in out.items() if ks}
 
 
+def trim(found: dict, split: dict, fits) -> dict | None:
+    """The largest plan within `split` that `fits(plan)` accepts: the plan again with one index point
+    fewer at a time, each a part of the one before (plan takes the cells in the same order), so that
+    every point of it has been run. None when the plans that fit leave a cell that misses by the whole
+    bound unsplit."""
+    count = sum(len(v) for v in split.values())
+    while not fits(split):
+        count -= 1
+        if count < 0:
+            return None
+        split = plan(found, count)
+        if unsplit_over_bound(found, split):
+            return None
+    return split
+
+
 def unsplit_over_bound(found: dict, split: dict) -> dict:
     """The cells whose centre misses by more than the whole bound and that the plan does not split:
     such a cell leaves its table out at this step."""

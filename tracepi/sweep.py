@@ -692,8 +692,9 @@ def run_refinement(run: Run) -> None:
                           for (x1, x2, e), values in direct.items() if e == edge]
                 refine.misses(step.grid.index_1, step.grid.index_2, arc["tables"][kind], checks,
                               found.setdefault(step.key, {}))
-    added = []
+    added, bases = [], {}
     for step in run.planned():
+        bases[step.key] = step.grid
         added += plan_refinement(run, step, found.get(step.key, {}))
     results = pool_map(run, jobs.arc_job, added, "refined grid points", lambda s: len(s["points"]))
     for spec, records in zip(added, results):
@@ -704,7 +705,39 @@ def run_refinement(run: Run) -> None:
                                                           for p, x in zip(spec["points"], records)})
     for step in run.planned():
         if step.refined and step.refined["split"]:
-            build_arcs(step)
+            fit_refinement(run, step, found[step.key], bases[step.key])
+
+
+def refined_grid(base: Grid, split: dict) -> Grid:
+    """The grid with the middle of each split interval added, at the digits the tables are written with."""
+    return Grid([float(sig5(x)) for x in refine.refined(base.index_1, split.get(1, []))],
+                [float(sig5(x)) for x in refine.refined(base.index_2, split.get(2, []))], base.kv)
+
+
+def written_size(run: Run, step: Step) -> int:
+    """The bytes of the step's Liberty file as write_steps would write it now."""
+    driver, cell = payload(step, run.thr.derate)
+    name = lw.library_name(step.cell.flavour, run.opts.corner, step.vdd, run.thr_name)
+    return len(lw.library_text(name, step.cell.header, dict(run.thr.__dict__), step.vdd, run.temp, driver,
+                               run.run_id, cell).encode())
+
+
+def fit_refinement(run: Run, step: Step, found: dict, base: Grid) -> None:
+    """Assemble the refined tables; a file that would pass the size budget (the plan's bytes a point are a
+    mean) keeps the largest part of its split that fits, whose points have all been run. A step whose
+    cell missing by the whole bound would then be left unsplit is left out."""
+    def fits_with(split: dict) -> bool:
+        step.grid = refined_grid(base, split)
+        build_arcs(step)
+        return fits(written_size(run, step))
+    planned = step.refined["split"]
+    split = refine.trim(found, planned, fits_with)
+    if split is None:
+        step.end(LEFT_OUT, f"size budget spent: no part of the split {planned} fits under {MAX_BYTES} bytes "
+                 "and splits every grid cell whose centre misses by the whole bound")
+        return
+    if split != planned:
+        step.refined["split"], step.refined["planned"] = split, planned
 
 
 def plan_refinement(run: Run, step: Step, found: dict) -> list[dict]:
@@ -714,9 +747,7 @@ def plan_refinement(run: Run, step: Step, found: dict) -> list[dict]:
     g = step.grid
     # the budget from the file as it would be written now: each added index point adds a row
     # (slew) or a column (load) to every table of the cell
-    driver, cell = payload(step, run.thr.derate)
-    size = len(lw.library_text("x", step.cell.header, dict(run.thr.__dict__), step.vdd, run.temp, driver, "x",
-                               cell).encode())
+    size = written_size(run, step)
     table_bytes = sum(len(sig5(x)) + 2 for a in step.arcs for t in a["tables"].values() for row in t for x in row)
     per_point = table_bytes // min(len(g.index_1), len(g.index_2)) + 2 * 17 * 8
     budget = refine.point_budget(size, MAX_BYTES, per_point)
@@ -732,9 +763,8 @@ def plan_refinement(run: Run, step: Step, found: dict) -> list[dict]:
         return []
     if not split:
         return []
-    index_1 = [float(sig5(x)) for x in refine.refined(g.index_1, split.get(1, []))]
-    index_2 = [float(sig5(x)) for x in refine.refined(g.index_2, split.get(2, []))]
-    step.grid = Grid(index_1, index_2, g.kv)
+    step.grid = refined_grid(g, split)
+    index_1, index_2 = step.grid.index_1, step.grid.index_2
     common = common_spec(run, step)
     jobs_ = []
     for pair in step.cell.pairs:
