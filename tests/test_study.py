@@ -156,3 +156,41 @@ def test_garbled_reference_table_is_an_error(tmp_path):
         study.signoff_errors(folder)
     (folder / "models" / "reference.tt_0p70_kit.csv").write_text("own_ps,kit_ps\n20.5,20\n")
     assert study.signoff_errors(folder)["reference"]["tt_0p70_kit"] == pytest.approx([2.5])
+
+
+# ---------------------------------------------------------------- a rerun of the same sweep
+
+def _record(rid, written, run, cached, **options):
+    opts = {"flavours": ["R"], "corner": "TT", "cells": ["BUFx4"], "vdd_step": 0.05, "vdd_min": None,
+            "thresholds": None, "workers": 2}
+    opts.update(options)
+    return {"run_id": rid, "command": "tracepi sweep", "threshold_set": "kit", "wall_s": 10.0, "options": opts,
+            "commit": "abc", "report": {"cells": [{"cell": c, "flavour": "R", "corner": "TT", "thr": "kit", "vdd": v}
+                                                  for c, v in written]},
+            "points": [{"run": run, "cached": cached, "failed": 0}]}
+
+
+def test_rerun_reports_its_points_beside_the_run():
+    first = _record("sweep-a", [("BUFx4_ASAP7_75t_R", 0.7), ("BUFx4_ASAP7_75t_R", 0.65)], 400, 0)
+    again = _record("sweep-b", [("BUFx4_ASAP7_75t_R", 0.65), ("BUFx4_ASAP7_75t_R", 0.7)], 0, 400, workers=8)
+    text = "\n".join(study.rerun_lines(first, again))
+    assert "points run 0, from the cache 400, failed 0" in text and "on 8 workers" in text
+    assert "the same 2 cells and steps written" in text
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"options": {"corner": "FF"}}, "its corner differ"),
+    ({"options": {"cells": ["FAx1"], "vdd_min": 0.6}}, "its cells, vdd_min differ"),
+    ({"cells": [("BUFx4_ASAP7_75t_R", 0.7)]}, "wrote other cells or steps"),
+])
+def test_a_rerun_of_another_sweep_or_with_other_files_is_refused(change, message):
+    first = _record("sweep-a", [("BUFx4_ASAP7_75t_R", 0.7), ("BUFx4_ASAP7_75t_R", 0.65)], 400, 0)
+    again = _record("sweep-b", change.get("cells", [("BUFx4_ASAP7_75t_R", 0.7), ("BUFx4_ASAP7_75t_R", 0.65)]),
+                    0, 400, **change.get("options", {}))
+    with pytest.raises(study.StudyError, match=message):
+        study.rerun_lines(first, again)
+
+
+def test_rerun_needs_one_run(tmp_path, capsys):
+    code, out, err = run_main(tmp_path, capsys, "--run", RID, "--run", RID, "--rerun", RID)
+    assert code == 1 and out == "" and "--rerun needs exactly one --run" in err

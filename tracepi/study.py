@@ -154,7 +154,29 @@ def run_summary(record: dict) -> list[str]:
     return L + [""]
 
 
-def render(record: dict, signoff_dirs: list[Path]) -> str:
+SAME_COMMAND = ("flavours", "corner", "cells", "vdd_step", "vdd_min", "thresholds")
+
+
+def rerun_lines(record: dict, rerun: dict) -> list[str]:
+    """A later run of the same sweep: its points, time and what it wrote, beside the run's own. A run of
+    other cells, flavours, corner, steps or thresholds is refused, and so is one that wrote other files."""
+    differ = [k for k in SAME_COMMAND if record["options"].get(k) != rerun["options"].get(k)]
+    if differ:
+        raise StudyError(f"run {rerun['run_id']} is not a rerun of {record['run_id']}: its {', '.join(differ)} differ")
+    def written(r):
+        return sorted((c["cell"], c["flavour"], c["corner"], c["thr"], c["vdd"]) for c in r["report"].get("cells", []))
+    if written(rerun) != written(record):
+        raise StudyError(f"run {rerun['run_id']} wrote other cells or steps than {record['run_id']}")
+    pts = rerun.get("points", [])
+    run, cached = sum(p["run"] for p in pts), sum(p["cached"] for p in pts)
+    return ["## The rerun", "",
+            f"Run `{rerun['run_id']}`, command `{rerun['command']}` (commit {rerun.get('commit', 'not recorded')}): "
+            f"points run {run}, from the cache {cached}, failed {sum(p['failed'] for p in pts)}; wall time "
+            f"{rerun['wall_s']:.0f} s on {rerun['options']['workers']} workers; the same "
+            f"{len(written(rerun))} cells and steps written.", ""]
+
+
+def render(record: dict, signoff_dirs: list[Path], rerun: dict | None = None) -> str:
     rid = record["run_id"]
     cells = record["report"].get("cells", [])
     L = [f"# Supply scaling of the study cells (run {rid})", "",
@@ -164,6 +186,8 @@ def render(record: dict, signoff_dirs: list[Path]) -> str:
          "delay and transition in ps, leakage in pW, energy per operation (EPO) in fJ, LDP in pW ps, EDP in "
          "fJ ps; `norm` is the ratio to nominal.", ""]
     L += run_summary(record)
+    if rerun is not None:
+        L += rerun_lines(record, rerun)
     groups: dict = {}
     for c in cells:
         groups.setdefault((c["cell"], c["flavour"], c["corner"], c["thr"]), {})[c["vdd"]] = c["figures"]
@@ -259,12 +283,17 @@ def main(argv=None) -> int:
     p.add_argument("--run", action="append", help="run id (default: the newest sweep); may repeat")
     p.add_argument("--signoff", action="append", default=[], help="a signoff output folder (build/signoff/NAME)")
     p.add_argument("--plots", help="folder for PNG plots (under build/)")
+    p.add_argument("--rerun", help="a later run of the same sweep (such as one answered from the cache), "
+                                   "summarised after the run's own figures; needs one --run")
     a = p.parse_args(argv)
     runs = Path(a.build) / "runs"
     try:
         rids = a.run or [newest_run(runs)]
+        if a.rerun and len(rids) != 1:
+            raise StudyError("--rerun needs exactly one --run")
         records = [load_record(runs, rid) for rid in rids]
-        texts = [render(record, [Path(x) for x in a.signoff]) for record in records]
+        rerun = load_record(runs, a.rerun) if a.rerun else None
+        texts = [render(record, [Path(x) for x in a.signoff], rerun) for record in records]
     except StudyError as e:
         print(f"python -m tracepi.study: {e}", file=sys.stderr)
         return 1
