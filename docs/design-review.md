@@ -15,7 +15,7 @@ each open part also stands as a row of `signoff/pending`.
 | DR4 | a cell or arc left out below nominal breaks `paths` | Built for the first half of `paths`. The mapping library of each step holds only the cells of `cells/mapping.txt` written at every step of the range, and the others are listed (`paths.library.usable_cells`, `tests/test_mapping_library.py`). At each step every mapped cell and every stage's arc must be in that step's library, and every output of the design must have its timed path, or the command fails naming the cell, arc and step (`paths.run.check_stages`, `check_endpoints`, `tests/test_paths_run.py`). The ngspice half of `paths` is open (pending `plan:paths`). |
 | DR5 | CharLib cannot load the ASAP7 devices | Open: `peer` is not built (pending `plan:peer`). |
 | DR6 | the floor only asks for a 50% crossing; logic only at nominal | Built: the DC truth table runs at every step with the 10%-of-rail rule (`arcs.truth_table`); a step whose table differs from nominal's, or at which every failed point is an output that never completed its edge within the counted doublings of its window, or at which the driver's inverter pair never completes its edge, is the cell's floor: reported with its reason and not written, and no step below it is characterised (`sweep.classify`, `sweep.working_steps`, `sweep.note_floor`, `tests/test_floor.py`). Any other failed point is a tool failure: the command names it and exits non-zero. `tracepi minvdd` bisects over the steps with the same rules (`tests/test_minvdd.py`); it has been run on BUFx4_R only (pending `plan:minvdd`). |
-| DR7 | CI cannot pay for every library | Built: CI characterises a fixed sample (the Makefile's `sample` target); `tests/test_ci_budget.py` reads that target, counts its points per cell from the kit's Verilog truth tables and the grid, measures the time a point per cell, and holds the product under 40 minutes on 2 workers; the looping session is measured in reports/bench.md. |
+| DR7 | CI cannot pay for every library | Built: CI characterises a fixed sample (the Makefile's `sample` target); `tests/test_ci_budget.py` reads that target, counts its points per cell from the kit's Verilog truth tables and the grid, measures the time a point per cell, and holds the product under 40 minutes on 2 workers. That limit is not met: since the transients run with chgtol 1e-18 and trtol 0.1, and with the mapping cells in the sample, the estimate is 57.3 minutes (FAx1 at 1.25 s a point), so the test is kept as an expected failure and the miss stands in pending as `plan:ci:budget`; `.ci/run` has been run on this machine's 8 cores only since then. The looping session is measured in reports/bench.md. |
 | DR8 | the in-session loop keeps every transient | Built: `save` of the input, output and VDD current only, `destroy all` after each point (`tracepi/decks/arc.point.sp`); the peak memory of a 100-point job is bounded by `tests/test_budgets.py`. |
 | DR9 | when-less non-unate arcs break the path bound | Built: non-unate pin pairs are split into `positive_unate` and `negative_unate` arcs under `when`/`sdf_cond`, each the slowest of its own states (`arcs.derive_arcs`, tested on XNOR2 and a full adder in `tests/test_arcs.py`); XNOR2xp5 signed off at both steps. |
 | DR10 | FAx1 has almost no room for added grid points | Built: the per-cell `lu_table_template` carries the index (no index lines per table); `refine.py` checks the centre of each grid cell of a band (the first two load intervals and the last two slew intervals, where our runs found misses) under every side state, and adds the middle of both intervals of each cell that misses by more than half the bound, worst first, as far as the point budget allows; the budget comes from the size of the cell's file as it would be written now (`sweep.payload`, `liberty.write.library_text`); a cell whose centre still misses by more than the bound once the budget is spent is left out at that step (`tests/test_refine.py`). A file of 50 KB or more is left out (`sweep.MAX_BYTES`, `tests/test_liberty_files.py`). FAx1's file is 43 KB on the kit's 7x7 grid at 0.70 V; its first refinement runs spent the budget on a false miss, see the note below. |
