@@ -137,6 +137,19 @@ def test_a_selection_counts_only_its_comparisons_but_never_the_moments():
                                                               "y2 differs"]
 
 
+def test_opensta_against_the_pins_as_capacitors_just_inside_and_just_past():
+    # the pins' delay is ngspice's + 1 ps: 101 ps, bound 5.05 ps
+    assert all(row.passed for row in check.compare_with_pins(result_with(100.0, 101.0 + 5.049, 100.0)))
+    rows = check.compare_with_pins(result_with(100.0, 101.0 + 5.051, 100.0))
+    assert [(row.quantity, row.passed) for row in rows] == [("delay", False), ("slew", True)]
+    rows = check.compare_with_pins(result_with(100.0, 101.0 - 5.051, 100.0))
+    assert not rows[0].passed
+    result = result_with(100.0, 100.0, 100.0)
+    del result.edges["rise"].figures["pins"]["u1:Y"]
+    with pytest.raises(check.CheckError, match="with the pins as capacitors has no figure at u1:Y"):
+        check.compare_with_pins(result)
+
+
 def test_a_node_ngspice_did_not_measure_fails():
     result = result_with(100.0, 100.0, 100.0)
     result.nodes.append("u2:A")
@@ -345,6 +358,11 @@ def test_the_report_gives_each_net_side_by_side():
     assert "| resistive tree 0p70 | n_tree | 0.50 (0.15) | 0.00 (0.00) | 3.94 (1.17) MISS | 0.00 (0.00) | " \
            "within 0.1% |" in text
     assert "Comparisons with ngspice: trace-pi 2, of which 0 miss the bound, OpenSTA 2, of which 1 miss the bound." in text
+    # against the pins as capacitors (68.38 ps delay, 69.38 ps slew): OpenSTA's 71.32 ps delay is 2.94 ps off,
+    # 0.86 of its 3.419 ps bound, and its 67.38 ps slew 2 ps off, within its 3.469 ps
+    assert ("with each receiving cell replaced by its library pin capacitance (its own pi and Ceff on the load it "
+            "is given; reported, not a gate): 2 comparisons, of which 0 miss the bound; the worst is resistive "
+            "tree 0p70 net n_tree rise u1:Y delay, 71.32 ps against 68.38 ps (0.86 of the bound).") in text
     assert "| rise | 12.34 | 15.69 | 0.787 | 67.88 | +0.50 (+0.7%) | 81.48 | +14.10 (+20.9%) | 67.38 |" in text
 
 

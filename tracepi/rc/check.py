@@ -852,6 +852,24 @@ def compare(result: NetResult) -> list[Comparison]:
 QUANTITIES = ("delay", "slew")
 
 
+def compare_with_pins(result: NetResult) -> list[Comparison]:
+    """OpenSTA against ngspice with each receiving cell replaced by its library pin capacitance, delay and
+    slew at every node: OpenSTA's own pi and Ceff on the load model it has. Reported, not a gate."""
+    rows = []
+    for edge, found in result.edges.items():
+        reference = found.figures.get("pins", {})
+        for node in result.nodes:
+            if node not in reference:
+                raise CheckError(f"{result.where} net {result.case.net} {edge}: ngspice with the pins as "
+                                 f"capacitors has no figure at {node}")
+            for k, quantity in enumerate(QUANTITIES):
+                value, direct = found.figures["opensta"][node][k] / PS, reference[node][k] / PS
+                error, passed = accuracy.error(value, direct)
+                rows.append(Comparison(result.where, result.case.net, edge, node, quantity, "OpenSTA", value,
+                                       direct, error, passed))
+    return rows
+
+
 def failures(results: list[NetResult], quantities=QUANTITIES, sources=tuple(SOURCES.values())) -> list[str]:
     """Every miss of the moments and of the chosen comparisons, and every check that could not run, one
     line each, naming the net."""
@@ -999,6 +1017,15 @@ def render_head(results: list[NetResult], run: PathsRun | None, tree: tuple | No
                        f"{sum(row.source == source and not row.passed for row in total)} miss the bound"
                        for source in SOURCES.values())
     lines += [f"Comparisons with ngspice: {counts}.", ""]
+    pins = [row for r in results if not r.errors for row in compare_with_pins(r)]
+    if pins:
+        worst = max(pins, key=lambda row: row.error_ps / accuracy.bound(row.ngspice_ps))
+        lines += [f"OpenSTA against ngspice with each receiving cell replaced by its library pin capacitance (its "
+                  f"own pi and Ceff on the load it is given; reported, not a gate): {len(pins)} comparisons, of "
+                  f"which {sum(not row.passed for row in pins)} miss the bound; the worst is {worst.where} net "
+                  f"{worst.net} {worst.edge} {worst.node} {worst.quantity}, {worst.value_ps:.2f} ps against "
+                  f"{worst.ngspice_ps:.2f} ps ({worst.error_ps / accuracy.bound(worst.ngspice_ps):.2f} of the "
+                  "bound).", ""]
     broken = [line for line in failures(results) if " moments: " in line or ": cannot check: " in line
               or "ngspice has no figure" in line]
     if broken:
