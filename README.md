@@ -40,11 +40,15 @@ them, placed and timed at both steps, and a read of every library written by Ope
     make sweep                             # the whole sweep: six cells, R, L and SL, TT, 50 mV steps to each floor
     make rc                                # the wire RC checked three ways on the adder's nets, reports/rc.md
     make ffss                              # the six cells in R, L and SL at FF and SS nominal (signoff/study_ffss.toml)
+    signoff run signoff/study_scaling.toml -D build=FOLDER
+                                           # the whole sweep's libraries judged (and study_scaling_0p10.toml,
+                                           # study_t4080.toml); not in CI
     make bench                             # the looping session against one ngspice process per point
     make signoff                           # signoff run on every configuration of the sample
     python -m tracepi.report ...           # the short report of the sample's runs (reports/first-cells.md)
-    python -m tracepi.study --run RID [--signoff build/signoff/NAME] [--plots build/plots]
-                                           # the study's figures, floors and error histograms of a run
+    python -m tracepi.study --run RID [--rerun RID2] [--signoff build/signoff/NAME] [--plots build/plots]
+                                           # the study's figures, floors and error histograms of a run,
+                                           # and a rerun of the same sweep (such as one from the cache)
 
 A sweep characterises each listed cell at every step from the corner's nominal supply (read from the
 kit's header) down to `--vdd-min`, or without it down to each cell's floor: the first step at which its
@@ -93,7 +97,9 @@ delay threshold and another after it) driving the pi, with the receiving pins at
 C1 and then C2. Each sink adds the Elmore delay and the PERI slew. OpenSTA gives `report_dcalc` on the
 same SPEF and library, and ngspice runs the net rebuilt from the kit's netlists. trace-pi's figures
 must lie within 5% or 2 ps of ngspice at the driver and at every sink, and CI fails otherwise;
-OpenSTA's misses are listed in `signoff/pending` (it loads each receiving pin with one capacitance).
+OpenSTA's misses are listed in `signoff/pending` (it loads each receiving pin with one capacitance). The
+report also holds OpenSTA against ngspice with each receiving cell replaced by its pin capacitance, which
+separates OpenSTA's own pi and Ceff from its one capacitance a pin.
 
 ## Sign-off
 
