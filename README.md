@@ -40,8 +40,8 @@ them, placed and timed at both steps, and a read of every library written by Ope
     make sweep                             # the whole sweep: six cells, R, L and SL, TT, 50 mV steps to each floor
     make rc                                # the wire RC checked three ways on the adder's nets, reports/rc.md
     make ffss                              # the six cells in R, L and SL at FF and SS nominal (signoff/study_ffss.toml)
-    signoff run signoff/study_scaling.toml -D build=FOLDER
-                                           # the whole sweep's libraries judged (and study_scaling_0p10.toml,
+    signoff run signoff/study_scaling_R.toml -D build=FOLDER
+                                           # the whole sweep's R libraries judged (and _L, _SL, _0p10,
                                            # study_t4080.toml); not in CI
     make bench                             # the looping session against one ngspice process per point
     make signoff                           # signoff run on every configuration of the sample
