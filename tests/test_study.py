@@ -158,39 +158,48 @@ def test_garbled_reference_table_is_an_error(tmp_path):
     assert study.signoff_errors(folder)["reference"]["tt_0p70_kit"] == pytest.approx([2.5])
 
 
-# ---------------------------------------------------------------- a rerun of the same sweep
+# ---------------------------------------------------------------- other runs of the same sweep
 
 def _record(rid, written, run, cached, **options):
     opts = {"flavours": ["R"], "corner": "TT", "cells": ["BUFx4"], "vdd_step": 0.05, "vdd_min": None,
             "thresholds": None, "workers": 2}
     opts.update(options)
     return {"run_id": rid, "command": "tracepi sweep", "threshold_set": "kit", "wall_s": 10.0, "options": opts,
-            "commit": "abc", "report": {"cells": [{"cell": c, "flavour": "R", "corner": "TT", "thr": "kit", "vdd": v}
-                                                  for c, v in written]},
+            "commit": "abc", "ngspice_s": 16.0,
+            "report": {"cells": [{"cell": c, "flavour": c.rsplit("_", 1)[1], "corner": "TT", "thr": "kit", "vdd": v}
+                                 for c, v in written]},
             "points": [{"run": run, "cached": cached, "failed": 0}]}
 
 
-def test_rerun_reports_its_points_beside_the_run():
-    first = _record("sweep-a", [("BUFx4_ASAP7_75t_R", 0.7), ("BUFx4_ASAP7_75t_R", 0.65)], 400, 0)
-    again = _record("sweep-b", [("BUFx4_ASAP7_75t_R", 0.65), ("BUFx4_ASAP7_75t_R", 0.7)], 0, 400, workers=8)
-    text = "\n".join(study.rerun_lines(first, again))
-    assert "points run 0, from the cache 400, failed 0" in text and "on 8 workers" in text
-    assert "the same 2 cells and steps written" in text
+R_CELLS = [("BUFx4_ASAP7_75t_R", 0.7), ("BUFx4_ASAP7_75t_R", 0.65)]
+L_CELLS = [("BUFx4_ASAP7_75t_L", 0.7)]
+
+
+def test_other_runs_a_flavour_each_add_up_beside_the_whole_run():
+    whole = _record("sweep-w", R_CELLS + L_CELLS, 0, 600, flavours=["R", "L"], workers=8)
+    first = _record("sweep-r", list(reversed(R_CELLS)), 400, 0, flavours=["R"], workers=8)
+    second = _record("sweep-l", L_CELLS, 200, 0, flavours=["L"], workers=8)
+    text = "\n".join(study.other_lines(whole, [first, second]))
+    # 400 points in 10 s: 40 a second; 10 s over 16 s of ngspice on 8 workers: 5.00
+    assert "| sweep-r | `tracepi sweep` | abc | 400 | 0 | 0 | 10 | 8 | 40.00 | 5.00 |" in text
+    assert "| sweep-l | `tracepi sweep` | abc | 200 | 0 | 0 | 10 | 8 | 20.00 | 5.00 |" in text
+    assert "Together: 600 points run in 20 s of wall time, 30.00 points run a second." in text
+    assert study.other_lines(whole, []) == []
 
 
 @pytest.mark.parametrize("change, message", [
     ({"options": {"corner": "FF"}}, "its corner differ"),
     ({"options": {"cells": ["FAx1"], "vdd_min": 0.6}}, "its cells, vdd_min differ"),
+    ({"options": {"flavours": ["SL"]}, "cells": []}, "its flavours differ"),
     ({"cells": [("BUFx4_ASAP7_75t_R", 0.7)]}, "wrote other cells or steps"),
 ])
-def test_a_rerun_of_another_sweep_or_with_other_files_is_refused(change, message):
-    first = _record("sweep-a", [("BUFx4_ASAP7_75t_R", 0.7), ("BUFx4_ASAP7_75t_R", 0.65)], 400, 0)
-    again = _record("sweep-b", change.get("cells", [("BUFx4_ASAP7_75t_R", 0.7), ("BUFx4_ASAP7_75t_R", 0.65)]),
-                    0, 400, **change.get("options", {}))
+def test_another_sweep_or_other_files_are_refused(change, message):
+    whole = _record("sweep-w", R_CELLS + L_CELLS, 0, 600, flavours=["R", "L"])
+    other = _record("sweep-b", change.get("cells", R_CELLS), 400, 0, **change.get("options", {}))
     with pytest.raises(study.StudyError, match=message):
-        study.rerun_lines(first, again)
+        study.other_lines(whole, [other])
 
 
-def test_rerun_needs_one_run(tmp_path, capsys):
-    code, out, err = run_main(tmp_path, capsys, "--run", RID, "--run", RID, "--rerun", RID)
-    assert code == 1 and out == "" and "--rerun needs exactly one --run" in err
+def test_other_needs_one_run(tmp_path, capsys):
+    code, out, err = run_main(tmp_path, capsys, "--run", RID, "--run", RID, "--other", RID)
+    assert code == 1 and out == "" and "--other needs exactly one --run" in err

@@ -154,29 +154,49 @@ def run_summary(record: dict) -> list[str]:
     return L + [""]
 
 
-SAME_COMMAND = ("flavours", "corner", "cells", "vdd_step", "vdd_min", "thresholds")
+SAME_COMMAND = ("corner", "cells", "vdd_step", "vdd_min", "thresholds")
 
 
-def rerun_lines(record: dict, rerun: dict) -> list[str]:
-    """A later run of the same sweep: its points, time and what it wrote, beside the run's own. A run of
-    other cells, flavours, corner, steps or thresholds is refused, and so is one that wrote other files."""
-    differ = [k for k in SAME_COMMAND if record["options"].get(k) != rerun["options"].get(k)]
-    if differ:
-        raise StudyError(f"run {rerun['run_id']} is not a rerun of {record['run_id']}: its {', '.join(differ)} differ")
-    def written(r):
-        return sorted((c["cell"], c["flavour"], c["corner"], c["thr"], c["vdd"]) for c in r["report"].get("cells", []))
-    if written(rerun) != written(record):
-        raise StudyError(f"run {rerun['run_id']} wrote other cells or steps than {record['run_id']}")
-    pts = rerun.get("points", [])
-    run, cached = sum(p["run"] for p in pts), sum(p["cached"] for p in pts)
-    return ["## The rerun", "",
-            f"Run `{rerun['run_id']}`, command `{rerun['command']}` (commit {rerun.get('commit', 'not recorded')}): "
-            f"points run {run}, from the cache {cached}, failed {sum(p['failed'] for p in pts)}; wall time "
-            f"{rerun['wall_s']:.0f} s on {rerun['options']['workers']} workers; the same "
-            f"{len(written(rerun))} cells and steps written.", ""]
+def written_of(record: dict, flavours) -> list:
+    return sorted((c["cell"], c["flavour"], c["corner"], c["thr"], c["vdd"]) for c in record["report"].get("cells", [])
+                  if c["flavour"] in flavours)
 
 
-def render(record: dict, signoff_dirs: list[Path], rerun: dict | None = None) -> str:
+def other_lines(record: dict, others: list[dict]) -> list[str]:
+    """Other runs of this sweep's command, or of some of its flavours (such as the runs a flavour each that
+    filled the cache this run was answered from): each one's points, time and speed, and what they add
+    up to. A run of other cells, corner, steps or thresholds, of a flavour this run has not, or one that
+    wrote other files for its flavours is refused."""
+    if not others:
+        return []
+    lines = ["## Other runs of this sweep", "",
+             "| run | command | commit | points run | from the cache | failed | wall time (s) | workers | "
+             "points run a second | wall time over (ngspice session time / workers) |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    total_run = total_wall = 0.0
+    for other in others:
+        differ = [k for k in SAME_COMMAND if record["options"].get(k) != other["options"].get(k)]
+        flavours = other["options"].get("flavours", [])
+        if not set(flavours) <= set(record["options"].get("flavours", [])):
+            differ.append("flavours")
+        if differ:
+            raise StudyError(f"run {other['run_id']} is not a run of the sweep of {record['run_id']}: its "
+                             f"{', '.join(differ)} differ")
+        if written_of(other, flavours) != written_of(record, flavours):
+            raise StudyError(f"run {other['run_id']} wrote other cells or steps than {record['run_id']}")
+        pts = other.get("points", [])
+        run, cached = sum(p["run"] for p in pts), sum(p["cached"] for p in pts)
+        wall, workers, ng = other["wall_s"], other["options"]["workers"], other.get("ngspice_s")
+        total_run, total_wall = total_run + run, total_wall + wall
+        lines.append(f"| {other['run_id']} | `{other['command']}` | {other.get('commit', 'not recorded')} | {run} | "
+                     f"{cached} | {sum(p['failed'] for p in pts)} | {wall:.0f} | {workers} | "
+                     f"{run / wall if wall else 0:.2f} | {f'{wall / (ng / workers):.2f}' if ng else 'not recorded'} |")
+    lines += ["", f"Together: {total_run:.0f} points run in {total_wall:.0f} s of wall time, "
+              f"{total_run / total_wall if total_wall else 0:.2f} points run a second.", ""]
+    return lines
+
+
+def render(record: dict, signoff_dirs: list[Path], others: list[dict] = ()) -> str:
     rid = record["run_id"]
     cells = record["report"].get("cells", [])
     L = [f"# Supply scaling of the study cells (run {rid})", "",
@@ -186,8 +206,7 @@ def render(record: dict, signoff_dirs: list[Path], rerun: dict | None = None) ->
          "delay and transition in ps, leakage in pW, energy per operation (EPO) in fJ, LDP in pW ps, EDP in "
          "fJ ps; `norm` is the ratio to nominal.", ""]
     L += run_summary(record)
-    if rerun is not None:
-        L += rerun_lines(record, rerun)
+    L += other_lines(record, list(others))
     groups: dict = {}
     for c in cells:
         groups.setdefault((c["cell"], c["flavour"], c["corner"], c["thr"]), {})[c["vdd"]] = c["figures"]
@@ -283,17 +302,19 @@ def main(argv=None) -> int:
     p.add_argument("--run", action="append", help="run id (default: the newest sweep); may repeat")
     p.add_argument("--signoff", action="append", default=[], help="a signoff output folder (build/signoff/NAME)")
     p.add_argument("--plots", help="folder for PNG plots (under build/)")
-    p.add_argument("--rerun", help="a later run of the same sweep (such as one answered from the cache), "
-                                   "summarised after the run's own figures; needs one --run")
+    p.add_argument("--other", action="append", default=[],
+                   help="another run of the sweep's command or of some of its flavours (such as those that filled "
+                        "the cache the run was answered from), summarised after the run's own figures; needs one "
+                        "--run; may repeat")
     a = p.parse_args(argv)
     runs = Path(a.build) / "runs"
     try:
         rids = a.run or [newest_run(runs)]
-        if a.rerun and len(rids) != 1:
-            raise StudyError("--rerun needs exactly one --run")
+        if a.other and len(rids) != 1:
+            raise StudyError("--other needs exactly one --run")
         records = [load_record(runs, rid) for rid in rids]
-        rerun = load_record(runs, a.rerun) if a.rerun else None
-        texts = [render(record, [Path(x) for x in a.signoff], rerun) for record in records]
+        others = [load_record(runs, rid) for rid in a.other]
+        texts = [render(record, [Path(x) for x in a.signoff], others) for record in records]
     except StudyError as e:
         print(f"python -m tracepi.study: {e}", file=sys.stderr)
         return 1

@@ -46,9 +46,9 @@ them, placed and timed at both steps, and a read of every library written by Ope
     make bench                             # the looping session against one ngspice process per point
     make signoff                           # signoff run on every configuration of the sample
     python -m tracepi.report ...           # the short report of the sample's runs (reports/first-cells.md)
-    python -m tracepi.study --run RID [--rerun RID2] [--signoff build/signoff/NAME] [--plots build/plots]
+    python -m tracepi.study --run RID [--other RID2 ...] [--signoff build/signoff/NAME] [--plots build/plots]
                                            # the study's figures, floors and error histograms of a run,
-                                           # and a rerun of the same sweep (such as one from the cache)
+                                           # and other runs of its sweep (such as those that filled its cache)
 
 A sweep characterises each listed cell at every step from the corner's nominal supply (read from the
 kit's header) down to `--vdd-min`, or without it down to each cell's floor: the first step at which its
