@@ -181,8 +181,8 @@ def test_other_runs_a_flavour_each_add_up_beside_the_whole_run():
     second = _record("sweep-l", L_CELLS, 200, 0, flavours=["L"], workers=8)
     text = "\n".join(study.other_lines(whole, [first, second]))
     # 400 points in 10 s: 40 a second; 10 s over 16 s of ngspice on 8 workers: 5.00
-    assert "| sweep-r | `tracepi sweep` | abc | 400 | 0 | 0 | 10 | 8 | 40.00 | 5.00 |" in text
-    assert "| sweep-l | `tracepi sweep` | abc | 200 | 0 | 0 | 10 | 8 | 20.00 | 5.00 |" in text
+    assert "| sweep-r | `tracepi sweep` | abc | 400 | 0 | 0 | 10 | 8 | 40.00 | 5.00 | none | none |" in text
+    assert "| sweep-l | `tracepi sweep` | abc | 200 | 0 | 0 | 10 | 8 | 20.00 | 5.00 | none | none |" in text
     assert "Together: 600 points run in 20 s of wall time, 30.00 points run a second." in text
     assert study.other_lines(whole, []) == []
 
@@ -191,13 +191,21 @@ def test_other_runs_a_flavour_each_add_up_beside_the_whole_run():
     ({"options": {"corner": "FF"}}, "its corner differ"),
     ({"options": {"cells": ["FAx1"], "vdd_min": 0.6}}, "its cells, vdd_min differ"),
     ({"options": {"flavours": ["SL"]}, "cells": []}, "its flavours differ"),
-    ({"cells": [("BUFx4_ASAP7_75t_R", 0.7)]}, "wrote other cells or steps"),
 ])
 def test_another_sweep_or_other_files_are_refused(change, message):
     whole = _record("sweep-w", R_CELLS + L_CELLS, 0, 600, flavours=["R", "L"])
     other = _record("sweep-b", change.get("cells", R_CELLS), 400, 0, **change.get("options", {}))
     with pytest.raises(study.StudyError, match=message):
         study.other_lines(whole, [other])
+
+
+def test_other_runs_name_what_they_wrote_differently_in_both_directions():
+    whole = _record("sweep-w", R_CELLS + L_CELLS, 0, 600, flavours=["R", "L"])
+    fewer = _record("sweep-r", R_CELLS[:1], 400, 0)
+    more = _record("sweep-r2", R_CELLS + [("BUFx4_ASAP7_75t_R", 0.6)], 400, 0)
+    text = "\n".join(study.other_lines(whole, [fewer, more]))
+    assert "| 1.25 | none | BUFx4_ASAP7_75t_R 0p65 |" in text
+    assert "| 1.25 | BUFx4_ASAP7_75t_R 0p60 | none |" in text
 
 
 def test_other_needs_one_run(tmp_path, capsys):

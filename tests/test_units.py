@@ -94,3 +94,13 @@ def test_lowest_step_fractional_millivolts_fails():
 def test_lowest_step_of_no_nominal_fails():
     with pytest.raises(ValueError, match="nominal supply 0.0 V must be positive"):
         units.lowest_step(0.0, 0.05)
+
+
+def test_sig5_writes_large_numbers_whole_and_keeps_their_value():
+    from tracepi.units import sig5
+    assert sig5(99999.4) == "99999"
+    assert sig5(99999.6) == "100000"                       # just past five digits: 1e+05 written whole
+    assert sig5(184913.7) == "184910" and float(sig5(184913.7)) == float(f"{184913.7:.5g}")
+    assert sig5(-739654.2) == "-739650"
+    assert sig5(1.23456e-5) == "1.2346e-05"                # small numbers keep their exponent
+    assert sig5(0.123456) == "0.12346" and sig5(0) == "0"

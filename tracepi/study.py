@@ -165,14 +165,16 @@ def written_of(record: dict, flavours) -> list:
 def other_lines(record: dict, others: list[dict]) -> list[str]:
     """Other runs of this sweep's command, or of some of its flavours (such as the runs a flavour each that
     filled the cache this run was answered from): each one's points, time and speed, and what they add
-    up to. A run of other cells, corner, steps or thresholds, of a flavour this run has not, or one that
-    wrote other files for its flavours is refused."""
+    up to, and the cells and steps of its flavours that it wrote and this run did not, or the other way
+    (a later version of the code may write what an earlier one left out). A run of other cells, corner,
+    steps or thresholds, or of a flavour this run has not, is refused."""
     if not others:
         return []
     lines = ["## Other runs of this sweep", "",
              "| run | command | commit | points run | from the cache | failed | wall time (s) | workers | "
-             "points run a second | wall time over (ngspice session time / workers) |",
-             "|---|---|---|---|---|---|---|---|---|---|"]
+             "points run a second | wall time over (ngspice session time / workers) | written there, not here | "
+             "written here, not there |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     total_run = total_wall = 0.0
     for other in others:
         differ = [k for k in SAME_COMMAND if record["options"].get(k) != other["options"].get(k)]
@@ -182,15 +184,16 @@ def other_lines(record: dict, others: list[dict]) -> list[str]:
         if differ:
             raise StudyError(f"run {other['run_id']} is not a run of the sweep of {record['run_id']}: its "
                              f"{', '.join(differ)} differ")
-        if written_of(other, flavours) != written_of(record, flavours):
-            raise StudyError(f"run {other['run_id']} wrote other cells or steps than {record['run_id']}")
+        there, here = set(written_of(other, flavours)), set(written_of(record, flavours))
+        only = [", ".join(f"{c[0]} {vdd_name(c[4])}" for c in sorted(x)) or "none" for x in (there - here, here - there)]
         pts = other.get("points", [])
         run, cached = sum(p["run"] for p in pts), sum(p["cached"] for p in pts)
         wall, workers, ng = other["wall_s"], other["options"]["workers"], other.get("ngspice_s")
         total_run, total_wall = total_run + run, total_wall + wall
         lines.append(f"| {other['run_id']} | `{other['command']}` | {other.get('commit', 'not recorded')} | {run} | "
                      f"{cached} | {sum(p['failed'] for p in pts)} | {wall:.0f} | {workers} | "
-                     f"{run / wall if wall else 0:.2f} | {f'{wall / (ng / workers):.2f}' if ng else 'not recorded'} |")
+                     f"{run / wall if wall else 0:.2f} | {f'{wall / (ng / workers):.2f}' if ng else 'not recorded'} | "
+                     f"{only[0]} | {only[1]} |")
     lines += ["", f"Together: {total_run:.0f} points run in {total_wall:.0f} s of wall time, "
               f"{total_run / total_wall if total_wall else 0:.2f} points run a second.", ""]
     return lines

@@ -48,5 +48,10 @@ def lowest_step(nominal: float, step: float) -> float:
 
 
 def sig5(x: float) -> str:
-    """Five significant digits, as Liberty numbers are written (architecture, section 8)."""
-    return f"{float(x):.5g}"
+    """Five significant digits, as Liberty numbers are written (architecture, section 8). A number of 1e5
+    or more is written whole (184910, not 1.8491e+05): the same value in fewer bytes, which keeps a
+    library of picoseconds near a cell's floor within its size budget."""
+    text = f"{float(x):.5g}"
+    if "e+" in text:
+        return f"{float(text):.0f}"
+    return text
