@@ -232,6 +232,42 @@ def test_singular_matrix_outside_a_stepping_fails():
     assert any("singular matrix" in e for e in points[1].errors)
 
 
+# The operating point before a transient of AOI22xp5_ASAP7_75t_R's B1 to Y arc at TT 0.30 V (A1=A2=0,
+# B2=1), as ngspice 45 printed it: a singular matrix in the direct iteration, before the ladder starts;
+# both gmin steppings fail, source stepping completes, and the transient's data rows follow.
+SINGULAR_BEFORE_LADDER = """\
+Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+
+Using SPARSE 1.3 as Direct Linear Solver
+ Reference value :  4.05040e-10\rWarning: singular matrix:  check nodes xdut.n_m7_g and vdd#branch
+
+Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Note: Source stepping completed
+
+No. of Data Rows : 652
+point = {k}
+"""
+
+
+def test_singular_matrix_before_a_ladder_that_completes_is_a_solution():
+    points = spice.parse_output(session(ok_point(0), SINGULAR_BEFORE_LADDER.format(k=1)), 2)
+    assert [p.ok for p in points] == [True, True], [p.errors for p in points]
+
+
+def test_singular_matrix_before_a_ladder_that_fails_or_has_no_solution_fails():
+    failed = SINGULAR_BEFORE_LADDER.format(k=1).replace("Note: Starting source stepping\nNote: Source stepping "
+                                                        "completed\n", "")
+    unsolved = SINGULAR_BEFORE_LADDER.format(k=1).replace("No. of Data Rows : 652\n", "")
+    for out in (failed, unsolved):
+        points = spice.parse_output(session(ok_point(0), out), 2)
+        assert [p.ok for p in points] == [True, False]
+        assert any("singular matrix" in e for e in points[1].errors)
+
+
 def test_missing_last_marker_fails_that_point():
     # the session stopped during point 2: its output has no marker
     out = session(ok_point(0), ok_point(1), POINT.replace("point = {k}\n", ""), end="")

@@ -101,6 +101,8 @@ FAILURE = re.compile(r"error|fail|timestep too small|singular|converge|abort|tro
 # A=B=CI=1 vector needs source stepping, and the operating point of its SN transients true gmin.
 # A singular matrix met inside a stepping that then completes is the same: XNOR2xp5_ASAP7_75t_R at TT
 # 0.20 V, B to Y with A=1, meets one in dynamic gmin stepping, which completes, and its transient runs.
+# So is one met by the direct iteration, before the ladder starts: AOI22xp5_ASAP7_75t_R at TT 0.30 V,
+# B1 to Y with A1=A2=0 and B2=1, meets one there, both gmin steppings fail, source stepping completes.
 STEPPING_STARTED = re.compile(r"^Note: Starting (dynamic gmin|true gmin|source) stepping$", re.IGNORECASE)
 STEPPING_FAILED = re.compile(r"^Warning: (Dynamic gmin|True gmin) stepping failed$")
 STEPPING_COMPLETED = re.compile(r"^Note: (Dynamic gmin|True gmin|Source) stepping completed$")
@@ -148,9 +150,11 @@ def parse_output(text: str, npoints: int) -> list[Point]:
                 rescued = []
             elif (started := STEPPING_STARTED.match(line)):
                 stepping = LADDER.index(started.group(1).lower())
-            elif SINGULAR.match(line) and stepping is not None:
-                # ranked just below its own stage, so that the stage's own completion rescues it
-                gmin_failed.append((stepping - 0.5, line.strip()))
+            elif SINGULAR.match(line):
+                # inside a stepping, ranked just below its own stage, so that the stage's own completion
+                # rescues it; outside one, it is the direct iteration's failure that starts the ladder,
+                # ranked below every stage, and fails the point unless a stepping then completes
+                gmin_failed.append((stepping - 0.5 if stepping is not None else -1, line.strip()))
             elif (failed := STEPPING_FAILED.match(line)):
                 gmin_failed.append((LADDER.index(failed.group(1).lower()), line.strip()))
                 stepping = None
