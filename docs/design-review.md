@@ -112,3 +112,13 @@ repair, or the run that settled it.
   probe, OpenSTA against ngspice with the pins as those capacitors missed 2 of 160 with dmp_ceff_elmore
   (the resistive tree's falling slew at two sinks, 1.17 and 1.06 of the bound) and none with
   dmp_ceff_two_pole; the driver's falling delay on that tree stood at 1.00 of the bound in both.
+- The whole sweep at TT (reports/scaling.md). The command for R, L and SL was started twice and stopped
+  (at 6 workers, then at 8), once it was clear that one run would publish nothing until all three
+  flavours were done; it was then run a flavour a run at 8 workers: R as run
+  sweep-20261220T125810Z-cbab70cd (29965 points run in 3622 s; its 19932 points from the cache are
+  those the stopped attempts had finished), L as run sweep-20261220T135835Z-9718c103 (28043 points in
+  3405 s, all 73 files written, to 0.15 V and BUFx4 to 0.10 V). R's rerun from the cache with the
+  repaired number format (run sweep-20261220T155227Z-08186872) ran no ngspice, took 25 s and wrote
+  FAx1_ASAP7_75t_R at 0.15 V as well. signoff/study_scaling_L.toml gave SIGNOFF PASS and
+  study_scaling_R.toml SIGNOFF OPEN (only AOI22xp5_ASAP7_75t_R at 0.30 V missing, listed). SL had
+  not completed when this was written (`plan:flavours:SL`).
