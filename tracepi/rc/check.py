@@ -834,19 +834,7 @@ SOURCES = {"project": "trace-pi", "opensta": "OpenSTA"}
 def compare(result: NetResult) -> list[Comparison]:
     """Project against ngspice and OpenSTA against ngspice, delay and slew at every node, each within 5%
     or 2 ps (accuracy.error)."""
-    rows = []
-    for edge, found in result.edges.items():
-        reference = found.figures.get("ngspice", {})
-        for node in result.nodes:
-            if node not in reference:
-                raise CheckError(f"{result.where} net {result.case.net} {edge}: ngspice has no figure at {node}")
-            for source in ("project", "opensta"):
-                for k, quantity in enumerate(("delay", "slew")):
-                    value, direct = found.figures[source][node][k] / PS, reference[node][k] / PS
-                    error, passed = accuracy.error(value, direct)
-                    rows.append(Comparison(result.where, result.case.net, edge, node, quantity, SOURCES[source],
-                                           value, direct, error, passed))
-    return rows
+    return _compared(result, "ngspice", ("project", "opensta"), "ngspice")
 
 
 QUANTITIES = ("delay", "slew")
@@ -855,18 +843,25 @@ QUANTITIES = ("delay", "slew")
 def compare_with_pins(result: NetResult) -> list[Comparison]:
     """OpenSTA against ngspice with each receiving cell replaced by its library pin capacitance, delay and
     slew at every node: OpenSTA's own pi and Ceff on the load model it has. Reported, not a gate."""
+    return _compared(result, "pins", ("opensta",), "ngspice with the pins as capacitors")
+
+
+def _compared(result: NetResult, reference_key: str, sources: tuple, reference_name: str) -> list[Comparison]:
+    """Each source's delay and slew at every node against the reference figures; a node the reference has
+    no figure at fails."""
     rows = []
     for edge, found in result.edges.items():
-        reference = found.figures.get("pins", {})
+        reference = found.figures.get(reference_key, {})
         for node in result.nodes:
             if node not in reference:
-                raise CheckError(f"{result.where} net {result.case.net} {edge}: ngspice with the pins as "
-                                 f"capacitors has no figure at {node}")
-            for k, quantity in enumerate(QUANTITIES):
-                value, direct = found.figures["opensta"][node][k] / PS, reference[node][k] / PS
-                error, passed = accuracy.error(value, direct)
-                rows.append(Comparison(result.where, result.case.net, edge, node, quantity, "OpenSTA", value,
-                                       direct, error, passed))
+                raise CheckError(f"{result.where} net {result.case.net} {edge}: {reference_name} has no figure "
+                                 f"at {node}")
+            for source in sources:
+                for k, quantity in enumerate(QUANTITIES):
+                    value, direct = found.figures[source][node][k] / PS, reference[node][k] / PS
+                    error, passed = accuracy.error(value, direct)
+                    rows.append(Comparison(result.where, result.case.net, edge, node, quantity, SOURCES[source],
+                                           value, direct, error, passed))
     return rows
 
 
@@ -1002,8 +997,9 @@ def render_head(results: list[NetResult], run: PathsRun | None, tree: tuple | No
              "gives report_dcalc and the arrivals on the same SPEF and library. ngspice runs the net rebuilt from "
              "the kit's netlists, the driving cell under each side state that sensitises the arc (the slowest "
              "kept) and the receiving cells on the sinks, with the library's driver waveform at its input. "
-             "trace-pi and OpenSTA are each held to ngspice within 5% or 2 ps at the driver pin and at every "
-             "sink. Times are in ps and capacitances in fF.", ""]
+             "trace-pi is held to ngspice within 5% or 2 ps at the driver pin and at every sink, and a miss "
+             "fails the check; OpenSTA is compared with ngspice against the same bound, and its misses are "
+             "reported and listed in signoff/pending, not gated. Times are in ps and capacitances in fF.", ""]
     if run is not None:
         lines += [f"The adder's nets come from paths run `{run.record['run_id']}` (SPEF "
                   f"`{run.design.spef_path.name}`), on the mapping libraries characterised by run "
