@@ -150,6 +150,17 @@ def test_thresholds_that_are_not_an_edge_fail():
         run(edge=Edge(True, 0.5, 10, 90, 1.0))
 
 
+@pytest.mark.parametrize("lower, upper, fraction", [(0.0, 0.9, False), (1e-6, 0.9, True),
+                                                    (0.1, 1.0, False), (0.1, 1 - 1e-6, True)])
+def test_slew_thresholds_just_past_and_just_inside_their_limits(lower, upper, fraction):
+    edge = Edge(True, 0.5, lower, upper, 1.0)
+    if fraction:
+        assert run(edge=edge).ceff > 0
+    else:
+        with pytest.raises(RcError, match=r"net n1: thresholds .* are not fractions with lower < upper"):
+            run(edge=edge)
+
+
 def test_garbled_table_fails_naming_the_net():
     with pytest.raises(RcError, match=r"net n1: slew table: values has shape"):
         run(slew=Table([1.0, 100.0], [0.0, 10.0], [[4.0, 24.0]]))
@@ -212,3 +223,42 @@ def test_sink_timing_adds_elmore_and_peri():
     assert timing["u3:A"][0] == near(result.delay + 5e-12, 1e-12)
     assert timing["u3:A"][1] == near(np.hypot(result.slew, 5e-12 * math.log(9)), 1e-12)
     assert timing["u2:A"][1] < timing["u3:A"][1]
+
+
+# PERI on each edge: a rising pole crosses lower then upper, a falling one upper then lower
+
+@pytest.mark.parametrize("rising, slew_ps", [
+    # 40% to 80% rising takes tau ln(0.6 / 0.2): sqrt(30^2 + (20 ln 3)^2) = 37.1857 ps
+    (True, 37.1857),
+    # 80% to 40% falling takes tau ln(0.8 / 0.4): sqrt(30^2 + (20 ln 2)^2) = 33.0482 ps
+    (False, 33.0482)])
+def test_peri_slew_forty_eighty_on_each_edge(rising, slew_ps):
+    assert sink_slew(30e-12, 20e-12, 0.4, 0.8, rising=rising) == near(slew_ps * 1e-12, 1e-5)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_peri_slew_ten_ninety_on_each_edge(rising):
+    # both edges take tau ln 9: sqrt(30^2 + (15 ln 9)^2) = 44.5674 ps
+    assert sink_slew(30e-12, 15e-12, 0.1, 0.9, rising=rising) == near(44.5674e-12, 1e-5)
+
+
+@pytest.mark.parametrize("rising, slew_ps", [
+    # 20-70 rising: tau ln(0.8 / 0.3), sqrt(30^2 + (20 ln(8 / 3))^2) = 35.8443 ps
+    (True, 35.8443),
+    # 20-70 falling: tau ln(0.7 / 0.2), sqrt(30^2 + (20 ln 3.5)^2) = 39.0866 ps
+    (False, 39.0866)])
+def test_peri_slew_of_thresholds_off_the_middle_tells_the_edges_apart(rising, slew_ps):
+    assert sink_slew(30e-12, 20e-12, 0.2, 0.7, rising=rising) == near(slew_ps * 1e-12, 1e-5)
+
+
+@pytest.mark.parametrize("rising, slew_ps", [
+    # rise at 30-90: tau ln(0.7 / 0.1), sqrt(30^2 + (20 ln 7)^2) = 49.1388 ps
+    (True, 49.1388),
+    # fall at 20-70: tau ln(0.7 / 0.2), sqrt(30^2 + (20 ln 3.5)^2) = 39.0866 ps; the rise's thresholds
+    # would give ln 3, the rising formula ln(8 / 3)
+    (False, 39.0866)])
+def test_sink_timing_takes_each_edge_its_own_thresholds_and_direction(rising, slew_ps):
+    thresholds = Thresholds(0.5, 0.5, 0.5, 0.5, 0.3, 0.9, 0.2, 0.7, 1.0)
+    result = run()
+    timing = sink_timing(result, {"u2:A": 20e-12}, Edge.from_thresholds(thresholds, rising), driver_slew=30e-12)
+    assert timing["u2:A"] == (near(result.delay + 20e-12, 1e-12), near(slew_ps * 1e-12, 1e-5))

@@ -160,7 +160,7 @@ def subcommands():
     return action.choices
 
 
-@pytest.mark.parametrize("command", ["sweep", "minvdd", "merge"])
+@pytest.mark.parametrize("command", ["sweep", "minvdd", "merge", "paths"])
 def test_every_option_has_help_with_its_default(command):
     options = [a for a in subcommands()[command]._actions if a.dest != "help"]
     assert options
@@ -181,6 +181,30 @@ def test_help_exits_0(capsys):
         cli.main(["sweep", "--help"])
     assert exit.value.code == 0
     assert "--vdd-min" in capsys.readouterr().out
+
+
+def test_help_names_the_kit_and_platform_folders_and_gives_an_example(capsys, monkeypatch):
+    monkeypatch.chdir(ROOT)     # the example names the repository's cell list
+    with pytest.raises(SystemExit) as exit:
+        cli.main(["--help"])
+    assert exit.value.code == 0
+    text = capsys.readouterr().out
+    assert "$PDK_ROOT" in text and "$FLOW_HOME" in text
+    example = [line.strip() for line in text.splitlines() if line.strip().startswith("tracepi sweep ")]
+    assert example, text
+    options = cli.parser().parse_args(example[0].split()[1:])
+    assert (options.cmd, options.flavour, options.corner) == ("sweep", ["R"], "TT")
+
+
+def test_paths_help_says_which_sweep_it_needs_and_that_the_design_is_mapped_once(capsys):
+    with pytest.raises(SystemExit):
+        cli.main(["paths", "--help"])
+    text = " ".join(capsys.readouterr().out.split())
+    assert "mapped once, by Yosys onto the library of the nominal step" in text
+    assert "that same netlist is placed by OpenROAD with wire RC and timed by OpenSTA at every step" in text
+    assert "a sweep of the mapping cells (cells/mapping.txt) into the --build folder at each step" in text
+    command = "tracepi sweep --build build/mapping --flavour R --corner TT --cells cells/mapping.txt"
+    assert command in text
 
 
 # the minvdd default cell list
@@ -242,6 +266,20 @@ def _session_members(session: int) -> set:
     return {pid for pid, fields in process_stats() if int(fields[3]) == session and fields[0] not in ("Z", "X")}
 
 
+def _working_in(folder: Path) -> set:
+    """Processes whose working folder lies under `folder`: ngspice runs in a session of its own, in its
+    worker's run folder."""
+    found = set()
+    for pid, fields in process_stats():
+        try:
+            cwd = Path(os.readlink(f"/proc/{pid}/cwd"))
+        except OSError:
+            continue
+        if fields[0] not in ("Z", "X") and cwd.is_relative_to(folder):
+            found.add(pid)
+    return found
+
+
 def test_ctrl_c_on_a_running_sweep(tmp_path, cells, hang_guard):
     # SIGINT goes to the whole process group, as a terminal's Ctrl-C does
     argv = [str(TRACEPI), "sweep", "--flavour", "R", "--corner", "TT", "--cells", cells, "--vdd-step", "50m",
@@ -266,11 +304,12 @@ def test_ctrl_c_on_a_running_sweep(tmp_path, cells, hang_guard):
         assert "Traceback" not in rest
         assert not list((tmp_path / "build").glob("lib/manifests/*")), "an interrupted sweep published"
         for _ in range(POLLS):
-            left = _session_members(process.pid)
+            left = _session_members(process.pid) | _working_in(tmp_path / "build")
             if not left:
                 break
             time.sleep(0.05)
         assert not left, f"a worker or ngspice outlived the interrupted sweep: {left}"
+        assert not list((tmp_path / "build" / "run").glob("w*")), "a worker's run folder outlived the sweep"
     finally:
         if process.poll() is None:
             os.killpg(process.pid, signal.SIGKILL)

@@ -92,6 +92,56 @@ def test_settle_limit(top, switches):
             jobs.arc_point(arc_spec("unused"), POINT, t, vin, vout, 0 * t, 1000 * PS, 2000 * PS)
 
 
+# DC levels of a buffer near its floor: the output holds 2.8% of VDD low and 99.3% high
+NEAR_FLOOR = {"0": {"Y": 0.028 * VDD}, "1": {"Y": 0.993 * VDD}}
+
+
+def test_output_settles_to_its_own_dc_level():
+    # the falling output ends at 2.8% of the supply, its DC level in state A=0: it switches; without
+    # the DC levels the same edge is judged against the rail and is not within 2% of it
+    t, vin = edges(400 * PS, 1000 * PS, 100 * PS, 2000 * PS)
+    vout = on_grid(t, [(0, 0.028 * VDD), (450 * PS, 0.028 * VDD), (550 * PS, 0.993 * VDD), (1050 * PS, 0.993 * VDD),
+                       (1150 * PS, 0.028 * VDD), (2000 * PS, 0.028 * VDD)])
+    record = jobs.arc_point(arc_spec("unused", levels=NEAR_FLOOR), POINT, t, vin, vout, 0 * t, 1000 * PS, 2000 * PS)
+    assert record["fall"]["delay"] > 0 and record["rise"]["delay"] > 0
+    with pytest.raises(jobs.NoSwitch, match="not within 2% of its rail"):
+        jobs.arc_point(arc_spec("unused"), POINT, t, vin, vout, 0 * t, 1000 * PS, 2000 * PS)
+
+
+@pytest.mark.parametrize("bottom, switches", [(0.028 + jobs.SETTLE - 1e-3, True), (0.028 + jobs.SETTLE + 1e-3, False),
+                                              (0.028 - jobs.SETTLE + 1e-3, True), (0.028 - jobs.SETTLE - 1e-3, False)])
+def test_settle_limit_about_the_dc_level(bottom, switches):
+    # the falling output ends just inside or just past 2% of VDD from its DC level of 2.8%, above and below it
+    t, vin = edges(400 * PS, 1000 * PS, 100 * PS, 2000 * PS)
+    vout = on_grid(t, [(0, 0), (450 * PS, 0), (550 * PS, 0.993 * VDD), (1050 * PS, 0.993 * VDD),
+                       (1150 * PS, bottom * VDD), (2000 * PS, bottom * VDD)])
+    job = arc_spec("unused", levels=NEAR_FLOOR)
+    if switches:
+        assert jobs.arc_point(job, POINT, t, vin, vout, 0 * t, 1000 * PS, 2000 * PS)["fall"]
+    else:
+        with pytest.raises(jobs.NoSwitch, match=r"not within 2% of its DC level in state 0 \(0.0196 V\)"):
+            jobs.arc_point(job, POINT, t, vin, vout, 0 * t, 1000 * PS, 2000 * PS)
+
+
+def test_output_that_stops_at_30_percent_does_not_switch():
+    # with 40-80 slew thresholds a falling output that stops at 30% of VDD crosses both of them, and
+    # its DC level is 2.8%: it never completes its edge
+    thr = dict(THR, slew_lower_rise=0.4, slew_upper_rise=0.8, slew_lower_fall=0.4, slew_upper_fall=0.8)
+    t, vin = edges(400 * PS, 1000 * PS, 100 * PS, 2000 * PS)
+    vout = on_grid(t, [(0, 0), (450 * PS, 0), (550 * PS, 0.993 * VDD), (1050 * PS, 0.993 * VDD),
+                       (1150 * PS, 0.3 * VDD), (2000 * PS, 0.3 * VDD)])
+    with pytest.raises(jobs.NoSwitch, match="output fall: not within 2% of its DC level"):
+        jobs.arc_point(arc_spec("unused", thr=thr, levels=NEAR_FLOOR), POINT, t, vin, vout, 0 * t, 1000 * PS, 2000 * PS)
+
+
+def test_missing_dc_level_is_a_tool_failure():
+    t, vin = edges(400 * PS, 1000 * PS, 100 * PS, 2000 * PS)
+    _, vout = edges(450 * PS, 1050 * PS, 100 * PS, 2000 * PS)
+    with pytest.raises(MeasureError, match="no DC level of Y in state 1") as caught:
+        jobs.arc_point(arc_spec("unused", levels={"0": {"Y": 0.0}}), POINT, t, vin, vout, 0 * t, 1000 * PS, 2000 * PS)
+    assert not isinstance(caught.value, jobs.NoSwitch)
+
+
 def test_non_positive_slew_is_a_tool_failure():
     thr = dict(THR, slew_lower_rise=0.8, slew_upper_rise=0.4)
     t, vin = edges(400 * PS, 1000 * PS, 100 * PS, 2000 * PS)

@@ -14,6 +14,7 @@ ROOT = CASES.parents[1]
 KS8 = CASES / "ks8.v"
 LIBRARY = CASES / "mapping_cells.lib"
 MAPPING_CELLS = {kit.full_name(base, "R") for base in kit.read_cell_list(ROOT / "cells" / "mapping.txt")}
+HANG_SECONDS = 300     # fails a hung test; no result depends on it
 
 REFERENCE = """module reference (input [7:0] a, input [7:0] b, input cin, output [7:0] sum, output cout);
   assign {cout, sum} = a + b + cin;
@@ -44,12 +45,15 @@ def one_gate_changed(netlist: Path, folder: Path, cell: str, into: str) -> Path:
     return copy
 
 
-def library_without(cell: str, folder: Path) -> Path:
+def library_without(cells: str, folder: Path) -> Path:
+    """A copy of the test library without the cells named, separated by commas."""
     text = LIBRARY.read_text()
-    start = text.index(f"  cell ({cell}) {{")
-    end = text.index("\n  cell (", start + 1) + 1
-    copy = folder / f"without_{cell}.lib"
-    copy.write_text(text[:start] + text[end:])
+    for cell in cells.split(","):
+        start = text.index(f"  cell ({cell}) {{")
+        end = text.index("\n  cell (", start + 1) + 1
+        text = text[:start] + text[end:]
+    copy = folder / f"without_{cells.replace(',', '_')}.lib"
+    copy.write_text(text)
     return copy
 
 
@@ -81,6 +85,25 @@ def test_ks8_maps_onto_the_mapping_cells_only(mapped):
     assert (mapped.parent / "ks8_map.log").is_file()
 
 
+@pytest.mark.parametrize("term", [None, "dumb"], ids=["TERM unset", "TERM dumb"])
+def test_ks8_maps_whatever_TERM_is(tmp_path, monkeypatch, hang_guard, term):
+    # Yosys's reused, pipe-driven ABC process deadlocked here with TERM unset or dumb
+    if term is None:
+        monkeypatch.delenv("TERM", raising=False)
+    else:
+        monkeypatch.setenv("TERM", term)
+    mapped = mapping.map_design(KS8, "ks8", LIBRARY, tmp_path / "map")
+    assert set(mapping.cells_used(mapped)) <= MAPPING_CELLS
+
+
+def test_abc_runs_afresh_for_each_call(mapped):
+    # run from a script file, ABC echoes its command line; the reused process shows its prompt instead
+    log = (mapped.parent / "ks8_map.log").read_text()
+    assert log.count("Executing ABC pass") == 1
+    assert log.count('ABC: ======== ABC command line "source <abc-temp-dir>/abc.script"') == 1
+    assert "abc 01>" not in log
+
+
 def test_the_proof_holds(mapped, tmp_path):
     mapping.prove_equivalent(KS8, "ks8", mapped, tmp_path)
     assert "Equivalence successfully proven!" in (tmp_path / "ks8_equiv.log").read_text()
@@ -100,8 +123,13 @@ def test_the_proof_fails_with_one_gate_changed(mapped, tmp_path, cell, into):
         mapping.prove_equivalent(KS8, "ks8", changed, tmp_path)
 
 
-@pytest.mark.parametrize("cell", ["INVx1_ASAP7_75t_R", "BUFx2_ASAP7_75t_R"])
-def test_abc_failure_fails_naming_the_log_line(tmp_path, cell):
+# ABC needs an inverter and a buffer: without INVx1, or without both buffers, it fails
+@pytest.mark.parametrize("cell, term", [("INVx1_ASAP7_75t_R", "as it is"),
+                                        ("BUFx2_ASAP7_75t_R,BUFx4_ASAP7_75t_R", "as it is"),
+                                        ("INVx1_ASAP7_75t_R", None)])
+def test_abc_failure_fails_naming_the_log_line(tmp_path, monkeypatch, hang_guard, cell, term):
+    if term is None:
+        monkeypatch.delenv("TERM", raising=False)
     library = library_without(cell, tmp_path)
     with pytest.raises(mapping.PathsError, match=r"ks8_map\.log:\d+: (ERROR: ABC failed|ABC: .*cannot detect)") as failure:
         mapping.map_design(KS8, "ks8", library, tmp_path / "map")

@@ -1,8 +1,12 @@
 """Measurement on synthetic waveforms whose crossings are worked out in the comments."""
+from pathlib import Path
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
 from tracepi import measure
+from tracepi.liberty.header import read_header
 from tracepi.measure import MeasureError, Thresholds
 
 KIT = Thresholds(0.5, 0.5, 0.5, 0.5, 0.1, 0.9, 0.1, 0.9, 1.0)
@@ -191,3 +195,21 @@ def test_static_power_window_limits():
             measure.static_power(1e-6, 3e-6, 0.0, t_switch, 100e-12)
     with pytest.raises(MeasureError):
         measure.static_power(1e-6, 3e-6, 100e-12, 100e-12, 100e-12)
+
+
+# thresholds read back from a library header
+
+def test_thresholds_of_a_ten_fifty_ninety_header():
+    thresholds = Thresholds.from_header(read_header(Path(__file__).parent / "cases" / "sta_cells.lib"))
+    assert thresholds == Thresholds(0.5, 0.5, 0.5, 0.5, 0.1, 0.9, 0.1, 0.9, 1.0)
+    assert thresholds.slew_points(True) == (0.1, 0.9) and thresholds.slew_points(False) == (0.1, 0.9)
+
+
+def test_each_threshold_is_its_own_attribute_over_100():
+    percents = {"input_threshold_pct_rise": 45, "input_threshold_pct_fall": 55, "output_threshold_pct_rise": 40,
+                "output_threshold_pct_fall": 60, "slew_lower_threshold_pct_rise": 20,
+                "slew_upper_threshold_pct_rise": 80, "slew_lower_threshold_pct_fall": 30,
+                "slew_upper_threshold_pct_fall": 70}
+    thresholds = Thresholds.from_header(SimpleNamespace(thresholds=percents, slew_derate_from_library=0.5))
+    assert thresholds == Thresholds(0.45, 0.55, 0.4, 0.6, 0.2, 0.8, 0.3, 0.7, 0.5)
+    assert thresholds.slew_points(True) == (0.2, 0.8) and thresholds.slew_points(False) == (0.3, 0.7)

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from tracepi.rc.moments import admittance, elmore
+from tracepi.rc.moments import admittance, elmore, nodal_admittance
 from tracepi.rc.spef import Net, RcError, read_spef
 
 CASES = Path(__file__).parent / "cases"
@@ -77,3 +77,48 @@ def test_net_that_is_not_a_tree_fails():
         admittance(net)
     with pytest.raises(RcError, match=r"net bad: resistor loop"):
         elmore(net)
+
+
+# the nodal solution, the second computation of the moments
+
+def moments_approx(values, rel=1e-12):
+    return tuple(pytest.approx(y, rel=rel, abs=0) for y in values)
+
+
+@pytest.mark.parametrize("values", [(1e3, 2e-15, 3e3, 4e-15), (3e3, 4e-15, 1e3, 2e-15)])
+def test_nodal_solution_of_a_ladder_against_the_closed_form(values):
+    assert nodal_admittance(ladder(*values)) == moments_approx(ladder_closed_form(*values)[0])
+
+
+def test_nodal_solution_of_the_fork_against_the_hand_calculation():
+    # y2 = -sum of r (C beyond r)^2 = -(100 * 10^2 + 400 * 4^2 + 50 * 0.5^2 + 800 * 4^2) ohm fF^2
+    #    = -29212.5 ohm fF^2. y3 = sum of C_i m2_i, with m2 at a node the sum over its path of r times
+    # the C T beyond r (T the Elmore delay: 1, 2.6, 2.625, 4.2 and 4.2 ps at fork:1, fork:2, u2:A, fork:3
+    # and u3:A): m2 = 2.92125, 7.08625, 7.151875 and 16.36125 ps^2 at the loaded nodes, so
+    # y3 = 2 * 2.92125 + 3.5 * 7.08625 + 0.5 * 7.151875 + 4 * 16.36125 = 99.6653125 fF ps^2
+    net = read_spef(CASES / "rc_tree.spef").nets["fork"]
+    assert nodal_admittance(net) == moments_approx((10e-15, -29212.5e-30, 99.6653125e-15 * 1e-24))
+
+
+def test_nodal_solution_agrees_with_the_recursion_on_every_case_tree():
+    trees = [net for path in sorted(CASES.glob("*.spef")) for net in read_spef(path).nets.values()]
+    assert {net.name for net in trees} >= {"ladder", "fork", "n_tree", "a[0]"}
+    for net in trees:
+        assert nodal_admittance(net) == moments_approx(admittance(net), rel=1e-9), net.name
+
+
+def test_nodal_solution_joins_the_ends_of_a_zero_ohm_resistor():
+    # d -0- m (1 fF) -1 kohm- s (2 fF): y1 = 3 fF, y2 = -1e3 (2 fF)^2, y3 = 1e6 (2 fF)^3
+    net = Net("joined", "d", ["s"], {"m": 1e-15, "s": 2e-15}, [("d", "m", 0.0), ("m", "s", 1e3)])
+    assert nodal_admittance(net) == moments_approx((3e-15, -4e-27, 8e-39))
+    lumped = Net("lumped", "d", ["s"], {"d": 2e-15, "s": 1e-15}, [("d", "s", 0.0)])
+    assert nodal_admittance(lumped) == (pytest.approx(3e-15, rel=1e-12, abs=0), 0.0, 0.0)
+
+
+def test_nodal_solution_refuses_a_net_that_is_not_a_tree():
+    loop = Net("bad", "d", ["s"], {"s": 1e-15}, [("d", "s", 1.0), ("s", "d", 2.0)])
+    with pytest.raises(RcError, match=r"net bad: resistor loop"):
+        nodal_admittance(loop)
+    floating = Net("adrift", "d", ["s"], {"s": 1e-15, "x": 1e-15}, [("d", "s", 1.0)])
+    with pytest.raises(RcError, match=r"net adrift: floating node x"):
+        nodal_admittance(floating)

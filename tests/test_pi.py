@@ -1,14 +1,17 @@
+import importlib.util
 from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
+from tracepi.rc import moments as moments_module
 from tracepi.rc import pi
 from tracepi.rc.moments import admittance
 from tracepi.rc.spef import Net, RcError, read_spef
 
 CASES = Path(__file__).parent / "cases"
 LADDER = read_spef(CASES / "rc_ladder.spef").nets["ladder"]
+TREE = read_spef(CASES / "resistive_tree.spef").nets["n_tree"]
 
 
 def test_ladder_pi_against_the_closed_form():
@@ -99,3 +102,46 @@ def test_moments_of_no_rc_tree_fail(moments):
 def test_garbled_moments_fail(moments):
     with pytest.raises(RcError):
         pi.reduce(moments)
+
+
+# the recursion from the leaves held to the nodal solution
+
+def with_y2_moved(share):
+    def moved(net):
+        y1, y2, y3 = admittance(net)
+        return y1, y2 * (1 + share), y3
+    return moved
+
+
+@pytest.mark.parametrize("source", [LADDER, TREE])
+@pytest.mark.parametrize("share, passes", [(0.9e-6, True), (-0.9e-6, True), (1.1e-6, False), (-1.1e-6, False)])
+def test_a_wrong_y2_from_the_recursion_fails_the_check_naming_the_net(monkeypatch, source, share, passes):
+    monkeypatch.setattr(pi, "admittance", with_y2_moved(share))
+    model = pi.reduce(source)
+    # the pi follows the recursion's moments, so against them alone it passes
+    pi.check(pi.admittance(source), model, net_name=source.name)
+    if passes:
+        pi.check(source, model)
+    else:
+        with pytest.raises(RcError, match=rf"net {source.name}: the recursion's y2 = \S+ differs from the nodal "
+                                          r"solution's \S+ by more than 0.0001%"):
+            pi.check(source, model)
+
+
+def test_the_halved_y2_mutant_of_the_recursion_is_caught(monkeypatch, tmp_path):
+    # the mutant halves the r yd1^2 term of y2 in a copy of moments.py
+    text = Path(moments_module.__file__).read_text()
+    term = "y2 + yd2 - r * yd1 * yd1,"
+    assert text.count(term) == 1
+    copy = tmp_path / "moments_mutant.py"
+    copy.write_text(text.replace(term, "y2 + yd2 - r * yd1 * yd1 / 2,"))
+    spec = importlib.util.spec_from_file_location("moments_mutant", copy)
+    mutant = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mutant)
+    monkeypatch.setattr(pi, "admittance", mutant.admittance)
+    for net in (LADDER, TREE):
+        model = pi.reduce(net)
+        assert model.c_far != pytest.approx(pi.reduce(admittance(net)).c_far, rel=0.1, abs=0)
+        pi.check(mutant.admittance(net), model, net_name=net.name)
+        with pytest.raises(RcError, match=rf"net {net.name}: the recursion's y2"):
+            pi.check(net, model)

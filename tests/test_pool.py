@@ -1,4 +1,7 @@
-"""The run's process pool: Ctrl-C leaves it at once, and a killed parent takes its workers with it."""
+"""The run's process pool: Ctrl-C leaves it at once, a killed parent takes its workers with it, and the
+workers' run folders go when it ends."""
+import argparse
+import contextlib
 import os
 import signal
 import subprocess
@@ -11,7 +14,7 @@ from pathlib import Path
 import pytest
 from conftest import process_stats
 
-from tracepi import pool
+from tracepi import minvdd, pool, sweep
 
 ROOT = Path(__file__).resolve().parents[1]
 NAPS = 600             # a job's naps of 0.1 s: a minute, far longer than any wait below
@@ -147,3 +150,78 @@ def test_sigkill_of_the_parent_leaves_no_worker(tmp_path, hang_guard):
     finally:
         parent.kill()
         parent.wait()
+
+
+# run folders
+
+def _run_folder(build: str) -> str:
+    from tracepi import jobs
+    return jobs.run_folder(build).name
+
+
+@pytest.mark.parametrize("ending", ["normal", "exception"])
+def test_the_pool_removes_its_workers_run_folders_and_keeps_others(tmp_path, hang_guard, ending):
+    other = tmp_path / "run" / "w1"          # another run's worker, which the pool must leave alone
+    other.mkdir(parents=True)
+    made = []
+    with pytest.raises(RuntimeError) if ending == "exception" else contextlib.nullcontext():
+        with pool.workers(2, tmp_path / "run") as executor:
+            made = [f.result() for f in [executor.submit(_run_folder, str(tmp_path)) for _ in range(8)]]
+            assert made and all((tmp_path / "run" / name).is_dir() for name in made)
+            if ending == "exception":
+                raise RuntimeError("tool failure")
+    assert not [p.name for p in (tmp_path / "run").iterdir() if p.name != "w1"]
+    assert other.is_dir()
+
+
+def test_a_pool_without_folders_removes_none(tmp_path):
+    with pool.workers(1) as executor:
+        name = executor.submit(_run_folder, str(tmp_path)).result()
+    assert (tmp_path / "run" / name).is_dir()
+
+
+def test_a_folder_that_cannot_be_removed_is_named_and_does_not_fail(tmp_path, monkeypatch, capsys):
+    (tmp_path / "w7").mkdir()
+
+    def refused(path):
+        if not Path(path).exists():
+            raise FileNotFoundError(2, "No such file or directory", str(path))
+        raise PermissionError(13, "Permission denied", str(path))
+    monkeypatch.setattr(pool.shutil, "rmtree", refused)
+    pool.remove_run_folders(tmp_path, [7, 8])
+    err = capsys.readouterr().err
+    assert f"could not remove the run folder {tmp_path / 'w7'}" in err and "w8" not in err
+
+
+def _no_arcs(run):
+    for step in run.planned():
+        step.end(sweep.LEFT_OUT, "arcs not run by this test")
+
+
+def test_a_sweep_leaves_no_worker_folder(tmp_path, monkeypatch, hang_guard):
+    # A real sweep of BUFx4 at nominal through its DC and driver jobs; the arcs are left out to keep it short.
+    monkeypatch.setattr(sweep, "run_arcs", _no_arcs)
+    options = sweep.Options(flavours=["R"], corner="TT", cells=["BUFx4"], vdd_step=0.05, vdd_min=0.70,
+                            thresholds=None, workers=2, build=str(tmp_path / "build"), command="test")
+    outcome = sweep.run_sweep(options)
+    assert not outcome.failures
+    assert (tmp_path / "build" / "run").is_dir(), "no worker made its run folder"
+    assert not list((tmp_path / "build" / "run").glob("w*"))
+
+
+def _works(args: dict) -> dict:
+    from tracepi import jobs
+    jobs.run_folder(args["base"]["build"])
+    return {"works": True, "reason": ""}
+
+
+def test_minvdd_leaves_no_worker_folder(tmp_path, monkeypatch, capsys, hang_guard):
+    # minvdd's nominal DC and driver jobs run in the calling process, its probes (here a stand-in) in workers
+    monkeypatch.setattr(minvdd, "probe", _works)
+    options = argparse.Namespace(flavour="R", corner="TT", cells=str(tmp_path / "cells.txt"), vdd_step=0.05,
+                                 jobs=2, build=str(tmp_path / "build"))
+    Path(options.cells).write_text("BUFx4\n")
+    minvdd.main(options)
+    assert "lowest working step" in capsys.readouterr().out
+    assert (tmp_path / "build" / "run").is_dir()
+    assert not list((tmp_path / "build" / "run").glob("w*"))

@@ -338,3 +338,42 @@ def test_tool_outputs_are_in_the_run_folder(chain):
         assert path.parent == folder and path.stat().st_size > 0
     assert not re.search(r"^\s*(Warning|Error)", result.log.read_text(), re.MULTILINE)
     assert os.path.basename(result.sdf) == "chain.sdf"
+
+
+# incomplete reports and tables
+
+@pytest.mark.parametrize("lost", [r"^.*slack \(MET\)\n", r"^.*(u5/A|u5/Y|z \(out\)).*\n"])
+def test_a_path_without_its_slack_or_its_pins_fails_as_incomplete(tmp_path, lost):
+    report = tmp_path / "paths.txt"
+    report.write_text(re.sub(lost, "", report_text(62.5), flags=re.MULTILINE))
+    with pytest.raises(PathsError, match=re.escape(f"{report}:1: the path to z is incomplete")):
+        timing.read_report(report)
+
+
+def test_pins_of_two_instances_of_one_cell_are_not_a_stage(tmp_path):
+    report = tmp_path / "paths.txt"
+    report.write_text(report_text(62.5).replace("u5/Y", "u3/Y"))
+    with pytest.raises(PathsError, match=re.escape("u5/A and u3/Y are not one cell's arc")):
+        timing.read_report(report)
+
+
+def annotation_log(folder: Path, counts: list) -> Path:
+    """A read_check log whose report_annotated_delay rows hold `counts`, the last being the total."""
+    names = ["cell arcs", "internal net arcs", "net arcs from primary inputs", "net arcs to primary outputs"]
+    rows = [f"{name:<30}{total:>9}{annotated:>12}{missing:>12}" for name, (total, annotated, missing)
+            in zip(names, counts[:-1])]
+    rule = "-" * 64
+    log = folder / "read_check.log"
+    log.write_text("\n".join(["tracepi step: read_sdf chain.sdf", f"{'Not':>61}   ",
+                              "Delay type                        Total    Annotated   Annotated", rule, *rows,
+                              rule, f"{counts[-1][0]:>39}{counts[-1][1]:>12}{counts[-1][2]:>12}",
+                              "tracepi step: done"]) + "\n")
+    return log
+
+
+def test_sdf_annotation_of_every_arc_passes_and_of_no_arc_fails(tmp_path):
+    timing.check_sdf_annotation(annotation_log(tmp_path, [(7, 7, 0), (3, 3, 0), (4, 4, 0), (2, 2, 0), (16, 16, 0)]),
+                                tmp_path / "chain.sdf")
+    log = annotation_log(tmp_path, [(0, 0, 0)] * 5)
+    with pytest.raises(PathsError, match=re.escape(f"{tmp_path / 'chain.sdf'}: 0 of 0 delay arcs not annotated")):
+        timing.check_sdf_annotation(log, tmp_path / "chain.sdf")

@@ -29,6 +29,19 @@ def test_vdd_name(volts, name):
     assert units.vdd_name(volts) == name
 
 
+@pytest.mark.parametrize("volts, name", [
+    (0.05, "0p05"),       # 50 mV
+    (-0.05, "m0p05"),     # -50 mV: the sign as m, then 50 mV as above
+    (-0.7, "m0p70"),      # -700 mV
+    (-1.25, "m1p25"),     # -1250 mV: a whole volt and 250 mV
+    (-0.425, "m0p425"),   # -425 mV: not whole tens, all three digits
+    (-0.001, "m0p001"),   # -1 mV, just below 0
+    (0.0, "0p00"),        # 0 mV has no sign
+])
+def test_vdd_name_of_either_sign(volts, name):
+    assert units.vdd_name(volts) == name
+
+
 def test_vdd_name_of_a_computed_supply():
     # 0.7 - 0.05 is 0.6499999999999999 in binary floating point: still 650 mV, named 0p65
     assert units.vdd_name(0.7 - 0.05) == "0p65"

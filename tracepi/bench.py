@@ -24,7 +24,7 @@ from concurrent.futures import ProcessPoolExecutor
 from datetime import datetime, timezone
 from pathlib import Path
 
-from . import jobs, kit, measure, spice
+from . import jobs, kit, measure, spice, tool
 from .liberty import header as hdr
 from .liberty.parse import LibertyError
 
@@ -91,8 +91,9 @@ def peak_mib(deck: str) -> float | None:
         return None
     deck = Path(deck).resolve()
     report = deck.with_suffix(".time")
-    p = subprocess.run(["/usr/bin/time", "-v", "-o", str(report), spice.ngspice_exe(), "-b", deck.name],
-                       cwd=deck.parent, stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+    p = tool.run(["/usr/bin/time", "-v", "-o", str(report), spice.ngspice_exe(), "-b", deck.name], "ngspice",
+                 None, spice.hang_seconds(deck.read_text().count("\n")), cwd=deck.parent, stdin=subprocess.DEVNULL,
+                 stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
     m = re.search(r"Maximum resident set size \(kbytes\): (\d+)", report.read_text() if report.is_file() else "")
     return int(m.group(1)) / 1024 if p.returncode == 0 and m else None
 

@@ -6,6 +6,7 @@ import os
 import re
 import shlex
 import sys
+import tempfile
 from importlib import resources
 from pathlib import Path
 
@@ -16,6 +17,22 @@ from .units import millivolts, parse_si
 
 STUDY_CELLS = str(resources.files("tracepi") / "cells" / "scaling.txt")
 MAPPING_CELLS = str(resources.files("tracepi") / "cells" / "mapping.txt")
+INTRODUCTION = """\
+trace-pi characterises ASAP7 cells in ngspice from their corner's nominal supply down in steps, and writes
+Liberty. It reads the kit from $PDK_ROOT (asap7/netlist, asap7/models) and the ASAP7 platform of
+OpenROAD-flow-scripts from $FLOW_HOME (platforms/asap7: the kit's Liberty, LEF and Verilog models).
+
+For example, the six study cells in flavour R at TT from nominal down to 0.45 V in 50 mV steps:
+  tracepi sweep --flavour R --corner TT --cells cells/scaling.txt --vdd-step 50m --vdd-min 0.45
+"""
+PATHS_INTRODUCTION = """\
+A design is mapped once, by Yosys onto the library of the nominal step, and that same netlist is placed by
+OpenROAD with wire RC and timed by OpenSTA at every step from nominal down to nominal minus --vdd-drop.
+The libraries come from a sweep of the mapping cells (cells/mapping.txt) into the --build folder at each
+step of that range, with the same --flavour, --corner and --thresholds, for example:
+  tracepi sweep --build build/mapping --flavour R --corner TT --cells cells/mapping.txt --vdd-step 50m --vdd-min 0.55
+  tracepi paths --build build/mapping --design tests/cases/ks8.v --vdd-drop 150m
+"""
 INTERRUPTED = 130      # the shell's status for a command ended by SIGINT
 
 
@@ -100,6 +117,23 @@ def _cells_file(text: str) -> str:
     return text
 
 
+def check_build(build: str, command: str) -> None:
+    """The build folder is a folder that takes files, or can be made one, before any worker starts."""
+    folder = Path(build)
+    for place in (folder, *folder.parents):
+        if place.exists():
+            if not place.is_dir():
+                raise UsageError(f"argument --build: {build}: {place} is not a folder (see tracepi {command} --help)")
+            break
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        with tempfile.TemporaryFile(dir=folder):
+            pass
+    except OSError as error:
+        raise UsageError(f"argument --build: {build}: no folder can be made or written there "
+                         f"({error.strerror or error}) (see tracepi {command} --help)") from None
+
+
 # commands
 
 def nominal_supply(flavour: str, corner: str, base: str) -> float:
@@ -115,6 +149,7 @@ def cmd_sweep(a) -> int:
         if millivolts(a.vdd_min) > millivolts(nominal):
             raise UsageError(f"argument --vdd-min: {a.vdd_min:g} V is above {a.corner}'s nominal supply, "
                              f"{nominal:g} V (see tracepi sweep --help)")
+    check_build(a.build, "sweep")
     opts = sweep.Options(flavours=a.flavour, corner=a.corner, cells=cells, vdd_step=a.vdd_step,
                          vdd_min=a.vdd_min, thresholds=a.thresholds, workers=a.jobs, build=a.build,
                          command=a.command)
@@ -125,6 +160,7 @@ def cmd_sweep(a) -> int:
 
 def cmd_minvdd(a) -> int:
     from . import minvdd
+    check_build(a.build, "minvdd")
     return minvdd.main(a)
 
 
@@ -140,10 +176,14 @@ def cmd_paths(a) -> int:
     from .paths.mapping import PathsError
     if not Path(a.design).is_file():
         raise UsageError(f"argument --design: {a.design}: no such file (see tracepi paths --help)")
+    cells = kit.read_cell_list(a.cells)
+    nominal = nominal_supply(a.flavour, a.corner, cells[0])
+    if millivolts(a.vdd_drop) >= millivolts(nominal):
+        raise UsageError(f"argument --vdd-drop: {a.vdd_drop:g} V from {a.corner}'s nominal supply, {nominal:g} V, "
+                         "reaches 0 V; the lowest step must stay above 0 V (see tracepi paths --help)")
     opts = run.Options(design=a.design, top=a.top or Path(a.design).stem, vdd_drop=a.vdd_drop, vdd_step=a.vdd_step,
                        flavour=a.flavour, corner=a.corner, thresholds=_threshold_name(a.thresholds),
-                       cells=kit.read_cell_list(a.cells), paths=a.paths, build=a.build, report=a.report,
-                       command=a.command)
+                       cells=cells, paths=a.paths, build=a.build, report=a.report, command=a.command)
     try:
         record = run.run_paths(opts)
     except (PathsError, LibraryError, MergeError) as e:
@@ -185,7 +225,8 @@ def parser() -> Parser:
     cores = os.cpu_count() or 1
     jobs_help = f"worker processes, at least 1 (default: this machine's cores, {cores})"
     build_help = "build folder of runs, cache and libraries (default: build)"
-    top = Parser(prog="tracepi", description="ASAP7 cell characterisation below nominal supply")
+    top = Parser(prog="tracepi", description="ASAP7 cell characterisation below nominal supply",
+                 epilog=INTRODUCTION, formatter_class=argparse.RawDescriptionHelpFormatter)
     commands = top.add_subparsers(dest="cmd", required=True, metavar="COMMAND")
 
     s = commands.add_parser("sweep", help="characterise cells from nominal supply down in steps")
@@ -224,11 +265,13 @@ def parser() -> Parser:
 
     mapping = ", ".join(kit.read_cell_list(MAPPING_CELLS))
     p = commands.add_parser("paths", help="map a design onto the written library, place it with wire RC and time "
-                                          "it in OpenSTA at each step")
-    p.add_argument("--design", required=True, metavar="FILE", help="Verilog of the design, without flops (required)")
+                                          "it in OpenSTA at each step",
+                            description=PATHS_INTRODUCTION, formatter_class=argparse.RawDescriptionHelpFormatter)
+    p.add_argument("--design", required=True, metavar="FILE",
+                   help="Verilog of the design: combinational, of two gates or more, no output a constant (required)")
     p.add_argument("--top", metavar="NAME", help="top module (default: the design file's name without .v)")
     p.add_argument("--vdd-drop", required=True, type=_drop, metavar="VOLTS",
-                   help="lowest step below nominal, such as 150m (required)")
+                   help="lowest step below nominal, such as 150m; the lowest step must stay above 0 V (required)")
     p.add_argument("--vdd-step", default="50m", type=_step, metavar="VOLTS", help="supply step above 0 V (default: 50m)")
     p.add_argument("--flavour", default="R", choices=kit.FLAVOURS, help="R, L or SL (default: R)")
     p.add_argument("--corner", default="TT", choices=kit.CORNERS, help="TT, FF or SS (default: TT)")
@@ -258,6 +301,10 @@ def main(argv=None) -> int:
         print(f"tracepi: {e}", file=sys.stderr)
         return 2
     except KeyboardInterrupt:
+        if a.cmd == "paths":
+            print(f"tracepi: paths interrupted; no timing was reported, any tool it was running was stopped, "
+                  f"and the run's logs so far are under {Path(a.build) / 'paths'}", file=sys.stderr)
+            return INTERRUPTED
         count = cache_entries(a.build)
         print(f"tracepi: interrupted; nothing was published; {Path(a.build) / 'cache'} holds {count} "
               f"{'entry' if count == 1 else 'entries'}, kept for the next run", file=sys.stderr)

@@ -43,7 +43,7 @@ HOLD_DOUBLINGS = 4          # doublings of the settling time before a point fail
 STEP_QUARTERINGS = 2        # quarterings of the largest step after ngspice failed to converge
 # ngspice's own word that a transient could not be solved: the point is run again with a finer step
 NO_CONVERGENCE = re.compile(r"Timestep too small|tran simulation\(s\) aborted", re.IGNORECASE)
-SETTLE = 0.02               # output within 2% of its rail before the next edge and at the end
+SETTLE = 0.02               # output within 2% of its own DC level before the next edge and at the end
 INPUT_SETTLE = 1e-3         # a pin-capacitance input within 0.1% of its rail at the end of each swing
 T0 = 5e-12                  # the first edge starts here
 
@@ -339,9 +339,24 @@ def _internal_energy(job: dict, point: dict, t, vout, ivdd, in_rise: bool, out_r
     return measure.internal_energy(e_supply, leak, b - a, point["load"], vdd, out_rise)
 
 
+def settle_level(job: dict, point: dict, in_rise: bool, out_rise: bool) -> tuple[float, str]:
+    """The level an output settles to after an edge, and its name: its DC level in the state after the
+    edge, from the step's truth-table run. Near the floor that level lies off the rail (XNOR2xp5_SL at
+    TT 0.10 V holds its output at 2.8% of VDD), and it is the level a working output comes back to. A
+    job without DC runs (the benchmark, synthetic cells in the tests) settles to the rail."""
+    if "levels" not in job:
+        return (job["vdd"] if out_rise else 0.0), "its rail"
+    side = job["states"][point["state"]]
+    after = "".join(str((1 if in_rise else 0) if q == job["pin"] else side[q]) for q in job["inputs"])
+    try:
+        return job["levels"][after][job["out"]], f"its DC level in state {after}"
+    except KeyError:
+        raise measure.MeasureError(f"no DC level of {job['out']} in state {after}") from None
+
+
 def arc_point(job: dict, point: dict, t, vin, vout, ivdd, t_fall: float, tstop: float) -> dict:
     """Both edges of one point measured on its waveforms: delay, transition and internal energy.
-    An output that does not cross its thresholds, or is not within SETTLE of its rail at the end of
+    An output that does not cross its thresholds, or is not within SETTLE of its DC level at the end of
     its window, raises NoSwitch; anything else that cannot be measured raises MeasureError."""
     vdd, thr = job["vdd"], measure.Thresholds(**job["thr"])
     record = {}
@@ -349,8 +364,10 @@ def arc_point(job: dict, point: dict, t, vin, vout, ivdd, t_fall: float, tstop: 
     for (in_rise, out_rise), (a, b) in zip(_edges(job, point["state"]), windows):
         delay = _edge_delay(t, vin, vout, vdd, in_rise, out_rise, thr, a, b)
         transition = _output_slew(t, vout, vdd, out_rise, thr, a, b)
-        if not measure.settled(t, vout, vdd, out_rise, b, SETTLE):
-            raise NoSwitch(f"output {_word(out_rise)}: not within {SETTLE:.0%} of its rail by {b:.4g} s")
+        level, where = settle_level(job, point, in_rise, out_rise)
+        if not measure.settled_at(t, vout, level, vdd, b, SETTLE):
+            raise NoSwitch(f"output {_word(out_rise)}: not within {SETTLE:.0%} of {where}"
+                           f" ({level:.4g} V) by {b:.4g} s, at {float(np.interp(b, t, vout)):.4g} V")
         energy = _internal_energy(job, point, t, vout, ivdd, in_rise, out_rise, a, b)
         record[_word(out_rise)] = {"delay": delay, "transition": transition, "energy": energy}
     return record

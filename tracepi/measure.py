@@ -121,8 +121,14 @@ def slew(t, v, vdd: float, rising: bool, thr: Thresholds, after: float = -np.inf
 
 def settled(t, v, vdd: float, rising: bool, at: float, within: float) -> bool:
     """Whether v at time `at` lies within `within` (a share of vdd) of the rail it moves to."""
+    return settled_at(t, v, vdd if rising else 0.0, vdd, at, within)
+
+
+def settled_at(t, v, level: float, vdd: float, at: float, within: float) -> bool:
+    """Whether v at time `at` lies within `within` (a share of vdd) of `level`, the node's own DC
+    level in the state after its edge."""
     x = float(np.interp(at, t, v))
-    return (vdd - x <= within * vdd) if rising else (x <= within * vdd)
+    return abs(x - level) <= within * vdd
 
 
 def integral(t, y, t0: float, t1: float) -> float:

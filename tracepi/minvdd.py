@@ -10,6 +10,7 @@ The search assumes that a cell that works at a step works at every step above it
 from __future__ import annotations
 
 import json
+import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from datetime import datetime, timezone
@@ -60,7 +61,7 @@ def probe(args: dict) -> dict:
         raise ToolFailure(shape["error"])
     kv = sweep.k_of(shape, nominal_shape)
     grid = sweep.grid_of(cell, kv)
-    common = sweep.step_spec(base, cell, v, shape, kv, dc["static"])
+    common = sweep.step_spec(base, cell, v, shape, kv, dc)
     for pair in cell.pairs:
         points = [{"state": n, "slew": grid.index_1[3] * 1e-12, "load": grid.index_2[-1] * 1e-15}
                   for n in range(len(pair.states))]
@@ -123,7 +124,7 @@ def run(flavour: str, corner: str, bases: list, vdd_step: float, workers: int, b
         c.arcs = arcs_mod.derive_arcs(c.inputs, c.outputs, tables[c.name])
         c.pairs = sweep.pairs_of(c.arcs)
     reasons: dict = {}
-    with pool_mod.workers(workers) as executor:
+    with pool_mod.workers(workers, Path(build).resolve() / "run") as executor:
         def search(c):
             def works(v):
                 r = executor.submit(probe, {"cell": c, "vdd": v, "base": base, "table": tables[c.name],
@@ -149,6 +150,9 @@ def main(a) -> int:
     except ToolFailure as e:
         print(f"tracepi minvdd: tool failure, no floor set: {e}", file=sys.stderr)
         return 1
+    finally:
+        # the nominal driver and DC jobs run in this process, in a run folder of its own
+        pool_mod.remove_run_folders(Path(a.build).resolve() / "run", [os.getpid()])
     out = Path(a.build) / "minvdd" / f"{a.flavour}_{a.corner}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(res, indent=1))

@@ -3,14 +3,17 @@
 Each worker ignores SIGINT, so a Ctrl-C on the terminal reaches only the main process, and asks the
 kernel for SIGKILL when its parent dies (PR_SET_PDEATHSIG), so a killed run leaves no worker behind.
 Leaving the block on an exception cancels the queued jobs and kills the workers at once, instead of
-waiting for the queue to drain as ProcessPoolExecutor's own exit does.
+waiting for the queue to drain as ProcessPoolExecutor's own exit does. Each worker's run folder is removed
+when the pool ends, normally or not.
 """
 from __future__ import annotations
 
 import ctypes
 import multiprocessing
 import os
+import shutil
 import signal
+import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
 from contextlib import contextmanager
@@ -18,6 +21,7 @@ from pathlib import Path
 
 PR_SET_PDEATHSIG = 1      # from <linux/prctl.h>
 JOIN_POLLS = 500          # polls of 10 ms for a SIGKILLed worker to end; only a hung kernel needs more
+WORKER_FOLDER = "w{pid}"  # a worker's run folder, as jobs.run_folder names it
 
 
 def _worker_setup(parent: int) -> None:
@@ -56,9 +60,24 @@ def _stop(executor: ProcessPoolExecutor, processes: list) -> None:
             time.sleep(0.01)
 
 
+def remove_run_folders(folders: Path, pids) -> None:
+    """Remove the run folders of the given processes under `folders`; a folder that cannot be removed is
+    named on stderr, so that it never hides the run's own result or error."""
+    for pid in pids:
+        folder = Path(folders) / WORKER_FOLDER.format(pid=pid)
+        try:
+            shutil.rmtree(folder)
+        except FileNotFoundError:
+            continue
+        except OSError as error:
+            print(f"tracepi: could not remove the run folder {folder}: {error}", file=sys.stderr)
+
+
 @contextmanager
-def workers(count: int):
-    """A concurrent.futures executor of `count` worker processes (see the module's opening)."""
+def workers(count: int, folders: Path | None = None):
+    """A concurrent.futures executor of `count` worker processes (see the module's opening); `folders`
+    holds their run folders, each removed when the pool ends. Other runs on the same build folder keep
+    theirs."""
     if isinstance(count, bool) or not isinstance(count, int) or count < 1:
         raise ValueError(f"a pool needs at least 1 worker, not {count!r}")
     executor = ProcessPoolExecutor(max_workers=count, mp_context=multiprocessing.get_context("fork"),
@@ -67,10 +86,14 @@ def workers(count: int):
     # forked a worker ends, and a fork-started pool forks all its workers on the first submit.
     processes = []
     try:
-        executor.submit(_noop)
-        processes = list(executor._processes.values())
-        yield executor
-    except BaseException:
-        _stop(executor, processes)
-        raise
-    executor.shutdown(wait=True)
+        try:
+            executor.submit(_noop)
+            processes = list(executor._processes.values())
+            yield executor
+        except BaseException:
+            _stop(executor, processes)
+            raise
+        executor.shutdown(wait=True)
+    finally:
+        if folders is not None:
+            remove_run_folders(folders, [process.pid for process in processes])

@@ -3,7 +3,8 @@
 
 Every output line is either ngspice's own known chatter, a `name = value` line, or a known note on the
 kit's model cards; anything else fails the point it falls in, as does an error or convergence
-message. A point whose marker `point = k` never comes has failed. Nothing here is bounded by seconds.
+message. A point whose marker `point = k` never comes has failed. The one bound in seconds is a hang
+watchdog, far above any real session, that fails every point of a session still running when it expires.
 """
 from __future__ import annotations
 
@@ -18,12 +19,20 @@ from functools import lru_cache
 from importlib import resources
 from pathlib import Path
 
+from . import tool
+
 
 class SpiceError(Exception):
     """A session that cannot run at all: no ngspice, an unfilled template, a missing run folder."""
 
 
 DECKS = resources.files("tracepi") / "decks"
+
+# The hang watchdog of a session. The slowest sessions in our reports ran 3.2 s a point (the time-step
+# study's reference step) and 0.71 s a point over the whole L sweep; this allows 120 s a point, plus ten
+# minutes for the models to load, so that no real session comes near it.
+HANG_SECONDS_BASE = 600
+HANG_SECONDS_A_POINT = 120
 
 _PLACEHOLDER = re.compile(r"\{(\w+)\}")
 
@@ -66,7 +75,8 @@ def _line_buffered() -> list[str]:
 
 @lru_cache(maxsize=1)
 def ngspice_version() -> str:
-    out = subprocess.run([ngspice_exe(), "-v"], capture_output=True, text=True).stdout
+    out = tool.run([ngspice_exe(), "-v"], "ngspice -v", None, HANG_SECONDS_BASE, stdin=subprocess.DEVNULL,
+                   stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True).stdout
     for line in out.splitlines():
         if "ngspice-" in line:
             return line.strip(" *")
@@ -208,16 +218,31 @@ def run(folder: Path, deck_text: str, npoints: int, name: str = "deck") -> tuple
     deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
     deck_path.write_text(deck_text)
+    command = _line_buffered() + [ngspice_exe(), "-b", deck_path.name]
+    hung = None
     with open(log_path, "w") as log:
         # One stream for both, stdout line-buffered, so that a message on stderr never lands in the
         # middle of a printed value and stays between the point markers it belongs to.
-        proc = subprocess.run(_line_buffered() + [ngspice_exe(), "-b", deck_path.name], cwd=folder,
-                              stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-                              preexec_fn=_die_with_parent(os.getpid()))
+        try:
+            proc = tool.run(command, "ngspice", log_path, hang_seconds(npoints), cwd=folder, stdout=log,
+                            stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                            preexec_fn=_die_with_parent(os.getpid()))
+        except tool.ToolHang as error:
+            hung = str(error)
     text = log_path.read_text(errors="replace")
     points = parse_output(text, npoints)
-    if proc.returncode != 0:
+
+    # a hung session fails every point, and its message is not one that the cache keeps
+    if hung:
+        for p in points:
+            p.errors.append(hung)
+    elif proc.returncode != 0:
         for p in points:
             if p.ok:
                 p.errors.append(f"ngspice exited with status {proc.returncode}")
     return points, text
+
+
+def hang_seconds(npoints: int) -> float:
+    """The watchdog of a session of `npoints` points."""
+    return HANG_SECONDS_BASE + HANG_SECONDS_A_POINT * max(1, npoints)

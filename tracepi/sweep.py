@@ -374,7 +374,8 @@ def dc_result(cell: Cell, vdd: float, records: list[dict]) -> dict:
     volts = {(tuple(p["vector"]), o): p["volts"][o] for p in records for o in cell.outputs}
     return {"table": arcs_mod.truth_table(cell.inputs, cell.outputs, volts, vdd, cell.name),
             "leak": {tuple(p["vector"]): p["leakage_w"] for p in records},
-            "static": {"".join(str(b) for b in p["vector"]): p["vdd_static_w"] for p in records}}
+            "static": {"".join(str(b) for b in p["vector"]): p["vdd_static_w"] for p in records},
+            "levels": {"".join(str(b) for b in p["vector"]): p["volts"] for p in records}}
 
 
 def pairs_of(arcs: list) -> list[Pair]:
@@ -397,10 +398,11 @@ def grid_of(cell: Cell, kv: float) -> Grid:
     return Grid([float(sig5(x * kv)) for x in cell.index_1], list(cell.index_2), kv)
 
 
-def step_spec(base: dict, cell: Cell, vdd: float, shape: dict, kv: float, static: dict) -> dict:
-    """What every transient job of one cell at one step carries."""
+def step_spec(base: dict, cell: Cell, vdd: float, shape: dict, kv: float, dc: dict) -> dict:
+    """What every transient job of one cell at one step carries: with the DC runs' static power and
+    output levels of every vector."""
     return dict(base, flavour=cell.flavour, vdd=vdd, cell=cell.name, ports=cell.ports, inputs=cell.inputs,
-                static=static, kv=kv, load_scale=cell.index_2[-1] / REFERENCE_LOAD_FF * 1e-15,
+                static=dc["static"], levels=dc["levels"], kv=kv, load_scale=cell.index_2[-1] / REFERENCE_LOAD_FF * 1e-15,
                 shape={e: {k: shape[e][k] for k in ("levels", "tau", "slew")} for e in ("rise", "fall")})
 
 
@@ -424,7 +426,7 @@ def chunks(spec_of, points: list) -> list[dict]:
 
 
 def common_spec(run: Run, step: Step) -> dict:
-    return step_spec(run.base, step.cell, step.vdd, step.shape, step.grid.kv, step.dc["static"])
+    return step_spec(run.base, step.cell, step.vdd, step.shape, step.grid.kv, step.dc)
 
 
 # ---------------------------------------------------------------- phase 1: the kit's cells
@@ -894,8 +896,8 @@ def run_sweep(opts: Options) -> Outcome:
     run = plan_run(opts)
     started = time.time()
     # worker folders are build/run/w<pid>, one a process: another sweep on the same build folder may be
-    # running, so none is removed here
-    with pool_mod.workers(opts.workers) as executor:
+    # running, so only this pool's are removed when it ends
+    with pool_mod.workers(opts.workers, run.build / "run") as executor:
         run.executor = executor
         run_truth(run)
         derive_function(run)

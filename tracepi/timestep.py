@@ -8,12 +8,12 @@ import os
 import shlex
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor
 from datetime import datetime, timezone
 from pathlib import Path
 
 from . import arcs as arcs_mod
 from . import jobs, kit, measure, spice
+from . import pool as pool_mod
 from .liberty import header as hdr
 from .liberty.parse import LibertyError
 from .units import sig5, vdd_name
@@ -173,6 +173,7 @@ def truth_tables(planned: list[dict], pool) -> None:
         except arcs_mod.ArcError as e:
             raise StudyError(f"{c['cell']} {c['corner']} {c['vdd']:g} V does not work: {e}")
         c["static"] = {"".join(str(b) for b in r["vector"]): r["vdd_static_w"] for r in results}
+        c["levels"] = {"".join(str(b) for b in r["vector"]): r["volts"] for r in results}
 
 
 def driver_shapes(planned: list[dict], pool) -> None:
@@ -203,7 +204,7 @@ def arc_jobs(planned: list[dict]) -> None:
         index_2 = list(c["index"].index_2)
         corners = [(index_1[i], index_2[j], "corner") for i in (0, -1) for j in (0, -1)]
         common = dict(c["base"], vdd=c["vdd"], cell=c["cell"], ports=c["ports"], inputs=c["inputs"],
-                      static=c["static"], kv=c["kv"], load_scale=index_2[-1] / 23.04 * 1e-15, shape=c["shape"])
+                      static=c["static"], levels=c["levels"], kv=c["kv"], load_scale=index_2[-1] / 23.04 * 1e-15, shape=c["shape"])
         pairs: dict = {}
         for a in arcs_mod.derive_arcs(c["inputs"], c["outputs"], c["table"]):
             states, senses = pairs.setdefault((a.pin, a.out), ([], []))
@@ -716,7 +717,7 @@ def run_study(cases: list, build: Path, workers: int, command: str) -> dict:
     version = spice.ngspice_version()
     options = transient_options()
     planned = read_cases(cases, str(build))
-    with ProcessPoolExecutor(max_workers=workers) as pool:
+    with pool_mod.workers(workers, build / "run") as pool:
         truth_tables(planned, pool)
         driver_shapes(planned, pool)
         arc_jobs(planned)

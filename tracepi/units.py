@@ -22,9 +22,12 @@ def millivolts(v: float) -> int:
 
 
 def vdd_name(v: float) -> str:
-    """0.7 -> '0p70', 0.45 -> '0p45': supplies are named by millivolts, never by a float's printout."""
+    """0.7 -> '0p70', 0.45 -> '0p45', -0.05 -> 'm0p05': supplies are named by millivolts, never by a float's
+    printout."""
     mv = millivolts(v)
-    return f"{mv // 1000}p{(mv % 1000) // 10:02d}" if mv % 10 == 0 else f"{mv // 1000}p{mv % 1000:03d}"
+    # the sign apart, so that floor division does not name -50 mV as -1 V and 950 mV
+    sign, mv = ("m" if mv < 0 else ""), abs(mv)
+    return sign + (f"{mv // 1000}p{(mv % 1000) // 10:02d}" if mv % 10 == 0 else f"{mv // 1000}p{mv % 1000:03d}")
 
 
 def steps(nominal: float, step: float, vmin: float) -> list[float]:

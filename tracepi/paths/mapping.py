@@ -12,12 +12,13 @@ import re
 import subprocess
 from pathlib import Path
 
-from .. import kit, verilog
+from .. import kit, tool, verilog
 from ..liberty import parse
 
 HERE = Path(__file__).parent
 MAP_SCRIPT = HERE / "map.tcl"
 EQUIV_SCRIPT = HERE / "equiv.tcl"
+ABC_WRAPPER = HERE / "abc.sh"
 
 # ABC's scorr prints this on every network without flops; it says nothing of the design or library.
 ABC_COMBINATIONAL = 'ABC: Warning: The network is combinational (run "fraig" or "fraig_sweep").'
@@ -35,6 +36,13 @@ EXPRESSION = rf"(?:{OPERAND}|\{{\s*{OPERAND}(?:\s*,\s*{OPERAND})*\s*\}})"
 MODULE = re.compile(rf"module\s+({NAME})\s*\((.*)\)", re.DOTALL)
 DECLARATION = re.compile(rf"(?:input|output|inout|wire)\s*(?:\[\d+:\d+\])?\s*{NAME}(?:\s*,\s*{NAME})*")
 ASSIGN = re.compile(rf"assign\s+{EXPRESSION}\s*=\s*{EXPRESSION}", re.DOTALL)
+# what a netlist holds that paths does not time
+REGISTER = re.compile(r"\breg\b\s*(?:\[[^\]]*\]\s*)?([^;]+);")
+ALWAYS = re.compile(r"\balways\s*@\s*(\*|\([^)]*\))")
+OUTPUT = re.compile(rf"\boutput\s*(?:\[\d+:\d+\]\s*)?({NAME}(?:\s*,\s*{NAME})*)\s*;")
+UNDRIVEN = r"\d+'[bhdo][xXzZ_]+"
+ASSIGN_PARTS = re.compile(rf"\bassign\s+({EXPRESSION})\s*=\s*({EXPRESSION})\s*;")
+INSTANCE_HEAD = re.compile(rf"^\s*({NAME})\s+{NAME}\s*\(", re.MULTILINE)
 INSTANCE = re.compile(rf"({NAME})\s+({NAME})\s*\(\s*(\.\w+\s*\(\s*(?:{EXPRESSION})?\s*\)"
                       rf"(?:\s*,\s*\.\w+\s*\(\s*(?:{EXPRESSION})?\s*\))*)?\s*\)", re.DOTALL)
 
@@ -52,14 +60,51 @@ def map_design(design: Path, top: str, liberty: Path, folder: Path) -> Path:
     folder.mkdir(parents=True, exist_ok=True)
     mapped = folder / f"{top}_mapped.v"
     mapped.unlink(missing_ok=True)
+    if not os.access(ABC_WRAPPER, os.X_OK):
+        raise PathsError(f"{ABC_WRAPPER}: ABC's wrapper is missing or not executable")
     _run_yosys(MAP_SCRIPT, folder / f"{top}_map.log", f"mapping {design} onto {liberty}",
-               TRACEPI_DESIGN=design, TRACEPI_TOP=top, TRACEPI_LIBERTY=liberty, TRACEPI_MAPPED=mapped)
+               TRACEPI_DESIGN=design, TRACEPI_TOP=top, TRACEPI_LIBERTY=liberty, TRACEPI_MAPPED=mapped,
+               TRACEPI_ABC=ABC_WRAPPER)
 
+    check_timeable(mapped, design, top)
     used = cells_used(mapped)
     foreign = sorted(set(used) - set(cells))
     if foreign:
         raise PathsError(f"{mapped}: cells not in {liberty}: {', '.join(foreign)}")
     return mapped
+
+
+def check_timeable(mapped: Path, design: Path, top: str) -> None:
+    """Fails naming what a mapped design holds that `paths` does not time: a flip-flop or latch, an output
+    driven by a constant, or fewer than two gates."""
+    text = _without_comments(Path(mapped).read_text(errors="replace"))
+    registers = [name.strip().split()[0] for found in REGISTER.finditer(text) for name in found.group(1).split(",")]
+    if registers:
+        events = [found.group(1) for found in ALWAYS.finditer(text)]
+        kind = "flip-flop" if any(re.search(r"\b(posedge|negedge)\b", event) for event in events) else "latch"
+        held = ", ".join(f"always @{event}" for event in events) or "no always block"
+        raise PathsError(f"{design}: design {top} cannot be timed by paths, which times combinational logic "
+                         f"only: it holds {kind} {', '.join(registers)} ({held})")
+
+    # Yosys ties internal nets that nothing reads to x (ks8's p1[1]); they carry no path and are left alone
+    outputs = {name.strip() for found in OUTPUT.finditer(text) for name in found.group(1).split(",")}
+    problems = []
+    for found in ASSIGN_PARTS.finditer(text):
+        target, source = (" ".join(found.group(k).split()) for k in (1, 2))
+        names = {re.sub(r"\s*\[.*", "", operand.strip()) for operand in target.strip("{}").split(",")}
+        if not re.search(CONSTANT, source) or not names & outputs:
+            continue
+        if re.fullmatch(UNDRIVEN, source):
+            problems.append(f"output {target} is undriven ({source})")
+        else:
+            share = "a constant" if re.fullmatch(CONSTANT, source) else "in part a constant"
+            problems.append(f"output {target} is {share} ({source})")
+    gates = [found.group(1) for found in INSTANCE_HEAD.finditer(text) if found.group(1) not in ("module", "assign")]
+    if len(gates) < 2:
+        held = f"a single gate ({gates[0]})" if gates else "no gate"
+        problems.append(f"it holds {held}, where OpenROAD needs two or more to place a design")
+    if problems:
+        raise PathsError(f"{design}: design {top} cannot be timed by paths: {'; '.join(problems)}")
 
 
 def prove_equivalent(design: Path, top: str, mapped: Path, folder: Path) -> None:
@@ -83,9 +128,7 @@ def cells_used(mapped: Path) -> dict[str, int]:
     """{cell: instance count} of a netlist written by write_verilog; any other statement fails."""
     mapped = Path(mapped)
     _check_file(mapped, "mapped netlist")
-    text = mapped.read_text(errors="replace")
-    text = re.sub(r"/\*.*?\*/", lambda m: "\n" * m.group(0).count("\n"), text, flags=re.DOTALL)
-    text = re.sub(r"//[^\n]*", "", text)
+    text = _without_comments(mapped.read_text(errors="replace"))
 
     used: dict[str, int] = {}
     modules = 0
@@ -149,6 +192,12 @@ def cell_models(cells: list[str], mapped: Path) -> str:
     return "\n\n".join(texts) + "\n"
 
 
+def _without_comments(text: str) -> str:
+    """Verilog text with its comments blanked, line breaks kept."""
+    text = re.sub(r"/\*.*?\*/", lambda m: "\n" * m.group(0).count("\n"), text, flags=re.DOTALL)
+    return re.sub(r"//[^\n]*", "", text)
+
+
 def _check_file(path: Path, what: str) -> None:
     if not path.is_file():
         raise PathsError(f"{path}: {what} not found")
@@ -164,10 +213,13 @@ def _run_yosys(script: Path, log: Path, task: str, **inputs) -> None:
     temporary.mkdir(parents=True, exist_ok=True)
     environment = dict(os.environ, TMPDIR=str(temporary), **{name: str(value) for name, value in inputs.items()})
     try:
-        run = subprocess.run(["yosys", "-q", "-l", str(log), "-c", str(script)], env=environment,
-                             stdin=subprocess.DEVNULL, capture_output=True, text=True)
+        run = tool.run(["yosys", "-q", "-l", str(log), "-c", str(script)], "yosys", log, tool.HANG_SECONDS,
+                       env=environment, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                       text=True)
     except FileNotFoundError:
         raise PathsError(f"yosys: not found on PATH ({task})") from None
+    except tool.ToolHang as error:
+        raise PathsError(f"{error} ({task})") from None
     if not log.is_file():
         raise PathsError(f"{log}: Yosys wrote no log ({task}, exit {run.returncode}): {run.stderr.strip()[-200:]}")
 

@@ -1,5 +1,5 @@
-"""`tracepi paths`: a design mapped onto the written library, placed with wire RC, and timed by OpenSTA at
-each step from nominal down (architecture, section 13, steps 1 to 3)."""
+"""`tracepi paths`: a design mapped once onto the nominal step's library, placed with wire RC, and timed by
+OpenSTA at each step from nominal down (architecture, section 13, steps 1 to 3)."""
 from __future__ import annotations
 
 import hashlib
@@ -7,13 +7,14 @@ import json
 import os
 import re
 import time
+from collections import Counter
 from dataclasses import dataclass, field
 from datetime import datetime, timezone
 from pathlib import Path
 
 from .. import kit
 from ..liberty import header as hdr
-from ..liberty.parse import parse
+from ..liberty.parse import LibertyError, parse
 from ..liberty.publish import write_atomic
 from ..units import steps, vdd_name
 from . import library, mapping, placement, timing
@@ -54,18 +55,63 @@ def run_id(opts: Options) -> str:
     return f"paths-{stamp}-{digest.hexdigest()[:8]}"
 
 
-def library_arcs(path: Path) -> dict:
-    """{cell: {(related pin, output pin)}} of a library's timing groups."""
-    libraries = parse(Path(path).read_text(), str(path)).subgroups("library")
+def timing_groups(path: Path) -> dict:
+    """{cell: sorted [(related_pin, pin, timing_sense, when)]} of a library's timing groups, with '' for
+    an absent timing_sense or when."""
+    timing.check_file(Path(path), "library")
+    try:
+        libraries = parse(Path(path).read_text(), str(path)).subgroups("library")
+    except LibertyError as error:
+        raise PathsError(str(error)) from None
     if len(libraries) != 1:
         raise PathsError(f"{path}: {len(libraries)} library groups; one was expected")
-    arcs: dict = {}
+
+    groups: dict = {}
     for cell in libraries[0].subgroups("cell"):
-        found = arcs.setdefault(cell.args[0], set())
+        if len(cell.args) != 1:
+            raise PathsError(f"{cell.where()}: a cell group names one cell")
+        found = groups.setdefault(cell.args[0], [])
         for pin in cell.subgroups("pin"):
+            if len(pin.args) != 1:
+                raise PathsError(f"{pin.where()}: a pin group names one pin")
             for group in pin.subgroups("timing"):
-                found.add((group.simple("related_pin").strip('"'), pin.args[0]))
-    return arcs
+                attributes = group.simple_attrs
+                if "related_pin" not in attributes:
+                    raise PathsError(f"{group.where()}: a timing group without its related_pin")
+                found.append((attributes["related_pin"].strip('"'), pin.args[0],
+                              attributes.get("timing_sense", ""), attributes.get("when", "").strip('"')))
+        found.sort()
+    return groups
+
+
+def arcs_named(groups: list) -> str:
+    """'arc A->Y (negative_unate)', or 'arcs ...' for more than one, each with its `when` if it has one."""
+    names = []
+    for related_pin, pin, timing_sense, when in groups:
+        condition = f', when "{when}"' if when else ""
+        names.append(f"{related_pin}->{pin} ({timing_sense or 'no timing_sense'}{condition})")
+    return ("arc " if len(names) == 1 else "arcs ") + ", ".join(names)
+
+
+def check_groups(used, groups: dict, libraries: dict, nominal: float) -> None:
+    """Every used cell has at every step the timing groups it has at nominal, none missing and none added.
+
+    groups is {vdd: timing_groups of that step's library}."""
+    for v, cells in groups.items():
+        missing = sorted(set(used) - set(cells))
+        if missing:
+            raise PathsError(f"{libraries[v]}: mapped cells missing at {vdd_name(v)}: {', '.join(missing)}")
+
+    for v, cells in groups.items():
+        for cell in sorted(used):
+            step, reference = Counter(cells[cell]), Counter(groups[nominal][cell])
+            lost, added = sorted((reference - step).elements()), sorted((step - reference).elements())
+            if lost:
+                raise PathsError(f"{libraries[v]}: {cell} at {vdd_name(v)} lacks {arcs_named(lost)} of nominal "
+                                 f"{vdd_name(nominal)}")
+            if added:
+                raise PathsError(f"{libraries[v]}: {cell} at {vdd_name(v)} has {arcs_named(added)} that nominal "
+                                 f"{vdd_name(nominal)} lacks")
 
 
 def driver_slews(path: Path) -> list:
@@ -78,12 +124,14 @@ def driver_slews(path: Path) -> list:
 
 
 def check_stages(paths: list, arcs: dict, vdd: float, library_path: Path) -> None:
-    """Every stage of every path is an arc of the step's library: a path never times a missing arc."""
+    """Every stage of every path is an arc of the step's library: a path never times a missing arc.
+
+    arcs is {cell: [(related_pin, pin, ...)]}, as timing_groups gives it."""
     for path in paths:
         for stage in path.stages:
             if stage.cell not in arcs:
                 raise PathsError(f"{library_path}: cell {stage.cell} of {stage.instance} is missing at {vdd_name(vdd)}")
-            if (stage.from_pin, stage.to_pin) not in arcs[stage.cell]:
+            if (stage.from_pin, stage.to_pin) not in {group[:2] for group in arcs[stage.cell]}:
                 raise PathsError(f"{library_path}: arc {stage.from_pin}->{stage.to_pin} of {stage.cell} "
                                  f"({stage.instance}) is missing at {vdd_name(vdd)}")
 
@@ -109,18 +157,18 @@ def design_outputs(mapped: Path, top: str) -> int:
 
 
 def time_steps(opts: Options, supplies: list, libraries: dict, mapped: Path, spef: Path, folder: Path) -> list:
-    results = []
+    """Each step timed with its own library, supplies[0] being nominal, after every step's arcs are checked."""
     outputs = design_outputs(mapped, opts.top)
     used = mapping.cells_used(mapped)
+    groups = {v: timing_groups(libraries[v]) for v in supplies}
+    check_groups(used, groups, libraries, supplies[0])
+
+    results = []
     for v in supplies:
-        arcs = library_arcs(libraries[v])
-        missing = sorted(set(used) - set(arcs))
-        if missing:
-            raise PathsError(f"{libraries[v]}: mapped cells missing at {vdd_name(v)}: {', '.join(missing)}")
         slew = driver_slews(libraries[v])[REFERENCE_SLEW]
         step_folder = folder / vdd_name(v)
         timed = timing.time_step(mapped, opts.top, libraries[v], spef, step_folder, slew, paths=opts.paths)
-        check_stages(timed.paths, arcs, v, libraries[v])
+        check_stages(timed.paths, groups[v], v, libraries[v])
         check_endpoints(timed.paths, outputs, opts.paths, v)
         check = timing.read_check(libraries[v], mapped, spef, timed.sdf, step_folder, opts.top)
         results.append(StepResult(v, libraries[v], slew, timed, timing.worst_path(timed.paths), check))
@@ -177,11 +225,12 @@ def render(record: dict) -> str:
     """The short report: per step the worst paths, the worst path's stages, and the slowdown."""
     lines = [f"# Timed paths of {record['top']} ({record['flavour']}, {record['corner']}, {record['thresholds']})", "",
              f"Generated by `tracepi paths` (tracepi/paths/run.py), run `{record['run_id']}`: "
-             f"`{record['command']}`. The design was mapped by Yosys onto the mapping library of each step, "
-             f"proven equal to its RTL, placed by OpenROAD with wire RC ({record['spef_nets']} nets in the SPEF, "
-             "one SPEF for every step), and timed by OpenSTA with a virtual clock, every input driven with the "
-             "library's fourth slew index (40 ps times k(V)) and the outputs loaded by their wires alone. Delays "
-             "in ps; the slowdown is against the worst path at nominal supply.", "",
+             f"`{record['command']}`. The design was mapped once by Yosys, onto the mapping library of the nominal "
+             f"step ({vdd_name(record['supplies'][0])}), and proven equal to its RTL. That one netlist was placed "
+             f"by OpenROAD with wire RC ({record['spef_nets']} nets in the SPEF, one SPEF for every step) and "
+             "timed by OpenSTA at every step with that step's library and a virtual clock, every input driven "
+             "with the library's fourth slew index (40 ps times k(V)) and the outputs loaded by their wires "
+             "alone. Delays in ps; the slowdown is against the worst path at nominal supply.", "",
              "The libraries were characterised by run " + ", ".join(f"`{x}`" for x in record["libraries"]) + ".", "",
              "Cells used: " + ", ".join(f"{n} x{c}" for n, c in sorted(record["cells_used"].items())) + ".", ""]
     if record["excluded"]:

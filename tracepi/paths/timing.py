@@ -17,6 +17,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import NamedTuple
 
+from .. import tool
 from .mapping import PathsError
 
 HERE = Path(__file__).parent
@@ -190,8 +191,11 @@ def run_tool(command: list, script: Path, log: Path, harmless: dict | None = Non
     environment = dict(os.environ, **{name: str(value.resolve() if isinstance(value, Path) else value)
                                       for name, value in inputs.items()})
     with log.open("w") as out:
-        run = subprocess.run(command + [str(script.resolve())], cwd=log.parent, env=environment,
-                             stdin=subprocess.DEVNULL, stdout=out, stderr=subprocess.STDOUT)
+        try:
+            run = tool.run(command + [str(script.resolve())], program, log, tool.HANG_SECONDS, cwd=log.parent,
+                           env=environment, stdin=subprocess.DEVNULL, stdout=out, stderr=subprocess.STDOUT)
+        except tool.ToolHang as error:
+            raise PathsError(f"{error} (running {script})") from None
 
     lines = log.read_text(errors="replace").splitlines()
     step, subject = "start", script

@@ -123,10 +123,11 @@ def ramp_charge(pi: Pi, ramp_s: float, until_s: float, vdd: float) -> float:
 
 
 def sink_slew(driver_slew: float, elmore_to_sink: float, lower: float, upper: float,
-              derate: float = 1.0) -> float:
+              derate: float = 1.0, rising: bool = True) -> float:
     """PERI slew at a sink: the driver's slew and a single pole of the Elmore delay's time constant,
-    root-sum-squared. The pole's time from lower to upper is elmore * ln((1 - lower) / (1 - upper));
-    lower and upper are the library's slew thresholds as fractions, slews are the library's values."""
+    root-sum-squared. lower and upper are the library's slew thresholds of the edge as fractions of vdd,
+    and slews are the library's values. A rising pole goes from lower to upper in
+    elmore * ln((1 - lower) / (1 - upper)), a falling one from upper to lower in elmore * ln(upper / lower)."""
     if not 0 < lower < upper < 1:
         raise RcError(f"slew thresholds {lower!r} and {upper!r}: need 0 < lower < upper < 1, as fractions")
     if not driver_slew > 0:
@@ -135,7 +136,7 @@ def sink_slew(driver_slew: float, elmore_to_sink: float, lower: float, upper: fl
         raise RcError(f"Elmore delay {elmore_to_sink!r} s is negative")
     if not derate > 0:
         raise RcError(f"slew derate {derate!r} is not positive")
-    step = elmore_to_sink * math.log((1 - lower) / (1 - upper))
+    step = elmore_to_sink * math.log((1 - lower) / (1 - upper) if rising else upper / lower)
     return math.hypot(driver_slew, step / derate)
 
 
@@ -147,7 +148,8 @@ def sink_timing(result: CeffResult, elmore: dict[str, float], thresholds: Edge, 
     slew = result.slew if driver_slew is None else driver_slew
     slewing = elmore if elmore_after is None else elmore_after
     return {sink: (result.delay + seconds,
-                   sink_slew(slew, slewing[sink], thresholds.lower, thresholds.upper, thresholds.derate))
+                   sink_slew(slew, slewing[sink], thresholds.lower, thresholds.upper, thresholds.derate,
+                             thresholds.rising))
             for sink, seconds in elmore.items()}
 
 

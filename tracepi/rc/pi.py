@@ -8,10 +8,13 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from tracepi.rc.moments import admittance
+from tracepi.rc.moments import admittance, nodal_admittance
 from tracepi.rc.spef import Net, RcError
 
 ROUNDING = 1e-12   # share of C_total
+# The recursion from the leaves and the nodal solution agree within 1e-13 on the trees of the tests
+# and the adder's nets of the mapping check; a fault in either moves a moment by far more than this.
+AGREEMENT = 1e-6   # share of each moment
 LUMPED = "C_total alone: the tree has no resistance in front of its capacitance (y2 = y3 = 0)"
 
 
@@ -55,16 +58,23 @@ def moments(pi: Pi) -> tuple[float, float, float]:
 
 def check(net_moments, pi: Pi, tolerance: float = 1e-3, net_name: str | None = None) -> None:
     """Raise RcError naming the net when any of the pi's first three moments differs from the tree's by
-    more than `tolerance` of the tree's. `net_moments` is a Net or its (y1, y2, y3)."""
+    more than `tolerance` of the tree's. `net_moments` is a Net or its (y1, y2, y3). For a Net, the
+    tree's moments are the nodal solution's, and the recursion from the leaves that reduce() takes must
+    agree with them within AGREEMENT first."""
     name = net_name or pi.net
     if isinstance(net_moments, Net):
         name = net_name or net_moments.name
-        net_moments = admittance(net_moments)
-    tree_moments = _three(net_moments, name)
-    for k, (expected, own) in enumerate(zip(tree_moments, moments(pi)), 1):
+        nodal = nodal_admittance(net_moments)
+        _hold(admittance(net_moments), nodal, AGREEMENT, name, "the recursion's", "the nodal solution's")
+        net_moments = nodal
+    _hold(moments(pi), _three(net_moments, name), tolerance, name, "the pi's", "the tree's")
+
+
+def _hold(own_moments, tree_moments, tolerance, name, own_name, tree_name) -> None:
+    for k, (expected, own) in enumerate(zip(tree_moments, own_moments), 1):
         if not abs(own - expected) <= tolerance * abs(expected):
-            raise RcError(f"net {name}: the pi's y{k} = {own:.6g} differs from the tree's {expected:.6g} "
-                          f"by more than {tolerance:.2%}")
+            raise RcError(f"net {name}: {own_name} y{k} = {own:.6g} differs from {tree_name} {expected:.6g} "
+                          f"by more than {tolerance * 100:.2g}%")
 
 
 def _three(values, name) -> tuple[float, float, float]:

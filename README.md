@@ -21,9 +21,10 @@ OpenROAD-flow-scripts in `$FLOW_HOME`), each of these does all of its own set-up
     make test       # the tests
 
 The sample (the Makefile's `sample` target) is the six study cells (MAJIxp5, AOI22xp5, OAI21xp33,
-XNOR2xp5, FAx1, BUFx4) in flavour R at TT 0.70 V and 0.65 V; BUFx4, AOI22xp5 and XNOR2xp5 also at 0.45 V;
-BUFx4 in flavours L and SL at 0.70 V and 0.65 V, in R at FF (0.77 V, 0 C) and SS (0.63 V, 100 C)
-nominal, and in R with 40-80 slew thresholds at 0.70 V and 0.65 V. It writes one Liberty file per cell,
+XNOR2xp5, FAx1, BUFx4) in flavour R at TT 0.70 V; BUFx4 also at 0.45 V; BUFx4 in flavours L and SL at
+0.70 V and 0.65 V, in R at FF (0.77 V, 0 C) and SS (0.63 V, 100 C) nominal, and in R with 40-80 slew
+thresholds at 0.70 V and 0.65 V. It is cut to what CI can pay for on two cores within 60 minutes
+(`signoff/tracepi.toml` says what it covers, reports/ci.md what each phase took). It writes one Liberty file per cell,
 flavour, corner, supply and threshold set under `build/lib/cells/`, and the merged libraries
 `build/lib/tracepi_<flavour>_<corner>_<supply>_<thresholds>.lib`. Then (the Makefile's `mapping-sample`)
 the eleven mapping cells of `cells/mapping.txt` in R at TT 0.70 V and 0.55 V, in `build/mapping` (a build
@@ -53,7 +54,10 @@ them, placed and timed at both steps, and a read of every library written by Ope
 A sweep characterises each listed cell at every step from the corner's nominal supply (read from the
 kit's header) down to `--vdd-min`, or without it down to each cell's floor: the first step at which its
 DC truth table is off (an output not within 10% of its rail), an output never completes its edge, or the
-driver's inverter pair does not switch. That step is reported with its reason and not written; no step
+driver's inverter pair does not switch. An output completes its edge when it crosses both slew thresholds
+and comes within 2% of VDD of its own DC level in the state after the edge, from the truth-table run at
+that step: near the floor that level lies off the rail (XNOR2xp5_SL at TT 0.10 V holds its output at
+2.8% of VDD), and it is still a working output. That step is reported with its reason and not written; no step
 below it is run. It shows points done of points planned and ends with a one-screen summary: what was
 written, what was left out and why, what failed. A point that ngspice cannot solve or that cannot be
 measured is a tool failure: the command names it, goes on, and exits non-zero; a tool failure never sets
@@ -76,16 +80,20 @@ swing. A receiving gate draws little charge before its own output starts to move
 (the Miller charge of its gate-drain capacitance), and less of it falls inside the slew when its output
 is heavily loaded, so one capacitance cannot give both the delay and the slew of the net that drives it.
 
-`tracepi paths` maps a design onto the written library of each step from nominal down to nominal minus
-`--vdd-drop`: the cells of `cells/mapping.txt` that are written at every step of that range (the others
-are listed and not mapped onto). Yosys maps it (`synth -flatten -noabc`, then ABC with a script that maps
-without restructuring, so that the adder keeps its prefix tree) and proves the mapped netlist equal to the
-RTL with the kit's Verilog models of the cells; OpenROAD places it on the ASAP7 platform and writes the
-SPEF of its wire RC (one SPEF for every step); OpenSTA times it at each step with a virtual clock, writes
-SDF, reports the worst paths stage by stage with `report_dcalc` of every stage, and reads the library,
-netlist, SPEF and SDF back with no warning. A cell or arc missing at a step, or an output without its
-timed path, fails the command, naming them. It prints the worst paths per step with the slowdown
-against nominal; the ngspice rebuild of those paths is not built yet (`signoff/pending`).
+`tracepi paths` times one design at each step from nominal down to nominal minus `--vdd-drop`. The library
+of each step holds the cells of `cells/mapping.txt` that are written at every step of that range (the
+others are listed and not mapped onto). Yosys maps the design once, onto the nominal step's library
+(`synth -flatten -noabc`, then ABC with a script that maps without restructuring, so that the adder keeps
+its prefix tree), and proves the mapped netlist equal to the RTL with the kit's Verilog models of the
+cells. OpenROAD places that netlist on the ASAP7 platform and writes the SPEF of its wire RC. The same
+netlist and SPEF are timed by OpenSTA at every step with that step's library, because the question is
+how one design slows down as its supply drops. At each step OpenSTA uses a virtual clock, writes SDF,
+reports the worst paths stage by stage with `report_dcalc` of every stage, and reads the library,
+netlist, SPEF and SDF back with no warning. Each used cell must have at every step the timing groups it
+has at nominal, keyed by `related_pin`, pin, `timing_sense` and `when`. A cell or timing group that
+differs from nominal at a step, or an output without its timed path, fails the command, naming them.
+It prints the worst paths per step with the slowdown against nominal; the ngspice rebuild of those
+paths is not built yet (`signoff/pending`).
 
 `make rc` (`python -m tracepi.rc.check`) times a fixed list of the adder's nets (the highest fan-out,
 the longest, one on each worst path) at 0.70 V and 0.55 V, and the resistive tree
