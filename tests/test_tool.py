@@ -82,7 +82,10 @@ def test_a_tool_within_its_watchdog_gives_its_status_and_output():
 def test_a_tool_interrupted_in_the_caller_is_killed(standin, tmp_path, hang_guard):
     # The tool runs in its own session, so a Ctrl-C on the terminal reaches only the caller, which must
     # kill the tool itself.
+    # Python's own SIGINT handler, as a terminal's foreground job has: a run from a shell's background
+    # job, as CI's, inherits SIGINT ignored
     pids = standin("standin")
+    previous = signal.signal(signal.SIGINT, signal.default_int_handler)
     ctrl_c = threading.Timer(1.0, os.kill, (os.getpid(), signal.SIGINT))
     ctrl_c.start()
     try:
@@ -90,6 +93,7 @@ def test_a_tool_interrupted_in_the_caller_is_killed(standin, tmp_path, hang_guar
             tool.run(["standin"], "standin", tmp_path / "standin.log", 60, stdin=subprocess.DEVNULL)
     finally:
         ctrl_c.cancel()
+        signal.signal(signal.SIGINT, previous)
     assert not left_behind(pids)
 
 
