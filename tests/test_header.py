@@ -60,6 +60,15 @@ def test_unbalanced_brace_names_line():
         parse("library (a) {\n}\n}\n", "x.lib")
 
 
+def test_an_attribute_given_twice_in_one_group_names_its_line():
+    # two `when`s of one timing group: the second would silently replace the first
+    text = 'library (a) {\n  cell (b) {\n    timing () {\n      when : "A";\n      when : "!A";\n    }\n  }\n}\n'
+    with pytest.raises(LibertyError, match=r"x\.lib: line 5: attribute `when` is given twice in group `timing`"):
+        parse(text, "x.lib")
+    # the same name in two groups is no repeat
+    parse(text.replace('      when : "!A";\n', '    }\n    timing () {\n      when : "!A";\n'), "x.lib")
+
+
 def _ao_tt_head() -> str:
     """The TT AO header up to its first table with values, closed: units, thresholds, templates."""
     with gzip.open(AO_TT, "rt") as f:

@@ -32,13 +32,14 @@ def test_tool_failure_propagates():
 
 def test_report_names_the_run_and_each_floor(tmp_path, capsys):
     import json
-    result = {"run_id": "minvdd-20261220T000000Z-R-TT", "flavour": "R", "corner": "TT", "library_floor": 0.15,
+    result = {"run_id": "minvdd-20261220T000000Z-R-TT", "commit": "0123456789abcdef", "flavour": "R", "corner": "TT",
+              "library_floor": 0.15,
               "cells": [{"cell": "X_ASAP7_75t_R", "lowest_working": 0.15, "floor": 0.10, "reason": "driver does not switch"}]}
     path = tmp_path / "R_TT.json"
     path.write_text(json.dumps(result))
     assert minvdd.report_main([str(path)]) == 0
     text = capsys.readouterr().out
-    assert "run `minvdd-20261220T000000Z-R-TT`" in text and "| R | TT | X_ASAP7_75t_R | 0p15 | 0p10 |" in text
+    assert "run `minvdd-20261220T000000Z-R-TT` (commit 0123456)" in text and "| R | TT | X_ASAP7_75t_R | 0p15 | 0p10 |" in text
     assert "Library floor (R, TT, run `minvdd-20261220T000000Z-R-TT`): 0p15." in text
 
 

@@ -3,13 +3,14 @@ figures on the resistive tree, the report, and the inputs that must fail naming 
 import json
 import shutil
 import subprocess
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
 from tracepi import accuracy, table
 from tracepi.paths.timing import Stage, TimedPath
-from tracepi.rc import check, pi as pi_mod, spef
+from tracepi.rc import check, moments, pi as pi_mod, spef, thevenin
 
 CASES = Path(__file__).parent / "cases"
 LIBRARY = CASES / "sta_cells.lib"
@@ -156,6 +157,120 @@ def test_a_node_ngspice_did_not_measure_fails():
     assert check.failures([result]) == ["FAILED 0p70 net n_1 rise: ngspice has no figure at u2:A"]
 
 
+def with_sink(pin, sink, ngspice_pin, ngspice_sink):
+    """A net of one sink: (delay ps, slew ps) of trace-pi and of ngspice at the driver pin and the sink;
+    OpenSTA's figures are ngspice's."""
+    case = check.Case("n_1", "u1", "INVx1_ASAP7_75t_R", "A", "Y", "negative_unate", ("made",))
+    result = check.NetResult("0p70", case, ["u1:Y", "u2:A"])
+    seconds = lambda pair: (pair[0] * PS, pair[1] * PS)   # noqa: E731
+    direct = {"u1:Y": seconds(ngspice_pin), "u2:A": seconds(ngspice_sink)}
+    figures = {"project": {"u1:Y": seconds(pin), "u2:A": seconds(sink)}, "opensta": dict(direct),
+               "ngspice": direct}
+    result.edges["rise"] = check.EdgeResult("rise", 40 * PS, (), None, 0.0, 0.0, 0, "", 0.0, figures, 0.0)
+    return result
+
+
+@pytest.mark.parametrize("increment, inside, past", [(100.0, 4.999, 5.001), (30.0, 1.999, 2.001)])
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("k, quantity", [(0, "delay"), (1, "slew")])
+def test_each_sinks_increment_over_the_driver_pin_is_gated(increment, inside, past, sign, k, quantity):
+    # the sink's own figure stays within its bound (5% of 100 + increment); its increment does not
+    def moved(by):
+        sink = [100.0 + increment, 100.0 + increment]
+        sink[k] += sign * by
+        return check.failures([with_sink((100.0, 100.0), sink, (100.0, 100.0), (100.0 + increment,) * 2)])
+    assert moved(inside) == []
+    missed = moved(past)
+    assert len(missed) == 1
+    assert missed[0].startswith(f"FAILED 0p70 net n_1 rise u2:A {quantity} increment: trace-pi "
+                                f"{increment + sign * past:.4f} ps against ngspice {increment:.4f} ps")
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_a_sink_that_keeps_the_driver_pins_slew_fails_its_slew_increment(reverse):
+    # ngspice's sink is 3 ps slower than its pin: trace-pi's sink at its pin's slew is 3 ps short of it,
+    # within the sink's own bound but not the increment's; the other way, 3 ps faster
+    pin, sink = (60.0, 100.0), ((80.0, 103.0) if not reverse else (80.0, 97.0))
+    result = with_sink(pin, (80.0, 100.0), pin, sink)
+    assert [row.quantity for row in check.compare(result) if not row.passed and row.source == "trace-pi"] == \
+        ["slew increment"]
+
+
+def test_opensta_increments_are_compared_and_a_selection_can_leave_increments_out():
+    result = with_sink((100.0, 100.0), (130.0, 130.0), (100.0, 100.0), (130.0, 130.0))
+    result.edges["rise"].figures["opensta"]["u1:Y"] = (104.0 * PS, 100.0 * PS)
+    missed = check.failures([result])
+    assert len(missed) == 1 and missed[0].startswith("FAILED 0p70 net n_1 rise u2:A delay increment: OpenSTA 26.0000")
+    assert check.failures([result], quantities=check.QUANTITIES) == []
+    assert check.failures([result], sources=("trace-pi",)) == []
+    rows = check.compare(result)
+    assert sorted({(row.source, row.quantity) for row in rows}) == sorted(
+        (source, quantity) for source in ("trace-pi", "OpenSTA") for quantity in check.QUANTITIES + check.INCREMENTS)
+
+
+# ---------------------------------------------------------------- test trees whose misses stand listed
+
+def tree_result(tree_name, project_ps, ngspice_ps=100.0):
+    """A result of a test tree's step, its one node off ngspice by project_ps - ngspice_ps."""
+    result = result_with(project_ps, ngspice_ps, ngspice_ps, name="n_line")
+    result.where = f"{tree_name} 0p70"
+    return result
+
+
+def pending_with(tmp_path, *keys):
+    path = tmp_path / "pending"
+    path.write_text("# key reason\n" + "".join(f"{key} not met: made for the test\n" for key in keys))
+    return path
+
+
+def test_a_listed_trees_miss_stands_listed_and_an_unlisted_ones_fails(tmp_path):
+    listed = check.listed_trees(pending_with(tmp_path, "plan:rc:trees:buffer_line", "plan:other:thing"))
+    assert listed == {"buffer_line"}
+    failed, standing = check.gate([tree_result("buffer line", 110.0), tree_result("NAND tree", 110.0)], listed)
+    assert [line.split(" net ")[0] for line in standing] == ["LISTED buffer line 0p70"]
+    assert [line.split(" net ")[0] for line in failed] == ["FAILED NAND tree 0p70"]
+    # the adder's nets and the resistive tree are never listed
+    failed, standing = check.gate([result_with(110.0, 100.0, 100.0), tree_result("resistive tree", 110.0)],
+                                  {"buffer_line"})
+    assert standing == [] and len(failed) == 2
+
+
+def test_a_listed_tree_that_misses_nothing_fails_so_that_its_row_goes(tmp_path):
+    failed, standing = check.gate([tree_result("buffer line", 104.9)], {"buffer_line"})
+    assert standing == []
+    assert failed == ["FAILED buffer line: listed in the pending list (plan:rc:trees:buffer_line) but misses "
+                      "nothing; remove its row"]
+    # and one just past the bound stands listed
+    failed, standing = check.gate([tree_result("buffer line", 105.1)], {"buffer_line"})
+    assert failed == [] and len(standing) == 1
+
+
+def test_a_listed_tree_whose_check_cannot_run_still_fails():
+    broken = tree_result("buffer line", 100.0)
+    broken.errors.append("no mapping library")
+    failed, standing = check.gate([broken], {"buffer_line"})
+    assert standing == [] and failed == ["FAILED buffer line 0p70 net n_line: cannot check: no mapping library"]
+    missing = tree_result("buffer line", 110.0)
+    missing.nodes.append("u2:A")
+    failed, standing = check.gate([missing], {"buffer_line"})
+    assert standing == [] and failed == ["FAILED buffer line 0p70 net n_line rise: ngspice has no figure at u2:A"]
+    moments_off = tree_result("buffer line", 100.0)
+    moments_off.edges["rise"].moment_error = "net n_line: the pi's y2 differs"
+    failed, _ = check.gate([moments_off], {"buffer_line"})
+    assert failed == ["FAILED buffer line 0p70 net n_line rise moments: net n_line: the pi's y2 differs"]
+
+
+def test_a_missing_garbled_or_unknown_pending_list_fails(tmp_path):
+    with pytest.raises(check.CheckError, match="cannot read the pending list"):
+        check.listed_trees(tmp_path / "absent")
+    garbled = tmp_path / "garbled"
+    garbled.write_text("plan:rc:trees:buffer_line\n")
+    with pytest.raises(check.CheckError, match="a row is `key reason`"):
+        check.listed_trees(garbled)
+    with pytest.raises(check.CheckError, match="plan:rc:trees:nokit_tree names no test tree"):
+        check.listed_trees(pending_with(tmp_path, "plan:rc:trees:nokit_tree"))
+
+
 # ---------------------------------------------------------------- our library, functions and side states
 
 def test_the_library_reader_takes_tables_and_capacitance_of_a_written_library():
@@ -274,6 +389,95 @@ def test_the_project_adds_the_pins_and_keeps_the_moments(tree):
     assert found.lumped_delay > figures["u_drv:Y"][0]
 
 
+def test_the_sinks_come_from_elmore_and_peri_and_the_trees_response_stands_beside(tree):
+    design, library, case = tree
+    for edge in ("rise", "fall"):
+        found = check.EdgeResult(edge, 40 * PS, (), None, 0.0, 0.0, 0, "", 0.0, {}, 0.0)
+        check.project_edge(design, check.Step("made 0p70", 0.7, LIBRARY, 40.0, Path(".")), library, case, edge,
+                           40 * PS, found)
+        project, response, wire = found.figures["project"], found.figures["response"], found.wire.figures
+        net = design.net("n_tree")
+        elmore = moments.elmore(check.loaded_net(design, net, library, edge, part=1))
+        pin = "u_drv:Y"
+        assert response[pin] == (project[pin][0], wire[pin][1])
+        for sink in ("u_r1:A", "u_r2:A", "u_r3:A"):
+            assert response[sink] == wire[sink]
+            # Elmore's delay on the driver's, and the wire slows each sink's edge past the driver pin's
+            assert project[sink][0] == pytest.approx(project[pin][0] + elmore[sink], rel=1e-9, abs=0)
+            assert project[sink][1] > project[pin][1] + 2 * PS, (edge, sink)
+            assert project[sink][0] > project[pin][0] + 10 * PS, (edge, sink)
+        assert found.wire.halvings >= 1
+
+
+def driver_template_build(tmp_path, steps=(0.70, 0.55)):
+    """A build folder whose mapping library at each step is sta_cells.lib with a driver template."""
+    template = ('  lu_table_template (tracepi_driver_template) {\n    variable_1 : input_net_transition;\n'
+                '    index_1 ("5, 10, 20, 40, 80");\n  }\n')
+    text = LIBRARY.read_text().replace("  lu_table_template (tracepi_delay_3x3) {",
+                                       template + "  lu_table_template (tracepi_delay_3x3) {", 1)
+    folder = tmp_path / "lib" / "mapping"
+    folder.mkdir(parents=True)
+    for vdd in steps:
+        (folder / f"tracepi_R_TT_{check.vdd_name(vdd)}_kit_mapping.lib").write_text(text)
+    return tmp_path
+
+
+def test_each_test_tree_is_the_projects_own_resistive_and_run_at_both_steps():
+    keys = [tree.key for tree in check.TREES]
+    assert keys == ["resistive_tree", "buffer_line", "nand_tree"]
+    for tree in check.TREES:
+        assert tree.steps == (0.70, 0.55)
+        design = check.read_design(CASES / f"{tree.key}.v", CASES / f"{tree.key}.spef", tree.key, "R", "TT")
+        net = check.driven_nets(design)[0]
+        # the wire's own Elmore delay to the farthest sink is tens of ps
+        assert check.wire_elmore(net) > 15 * PS, tree.key
+        if tree.key != "resistive_tree":
+            for suffix in ("spef", "v"):
+                assert (CASES / f"{tree.key}.{suffix}").read_text().startswith("// The project's own test tree")
+    drivers = {tree.key: check.read_instances(CASES / f"{tree.key}.v")["u_drv"][0] for tree in check.TREES}
+    assert drivers["buffer_line"] == "BUFx4_ASAP7_75t_R" and drivers["nand_tree"] == "NAND2xp33_ASAP7_75t_R"
+    fan = check.read_design(CASES / "nand_tree.v", CASES / "nand_tree.spef", "nand_tree", "R", "TT").net("n_fan")
+    assert len(fan.sinks) == 5
+    # the buffer's line splits into two branches
+    line = check.read_design(CASES / "buffer_line.v", CASES / "buffer_line.spef", "buffer_line", "R", "TT")
+    parents = [parent for _, parent, _ in spef.tree(line.net("n_line")) if parent]
+    assert sorted(parents.count(p) for p in set(parents))[-1] == 2
+
+
+def test_tree_cases_take_each_step_and_a_cell_missing_from_the_library_fails_naming_it(tmp_path):
+    build = driver_template_build(tmp_path)
+    work = check.tree_cases(build)
+    names = ("resistive tree", "buffer line", "NAND tree")
+    assert [step.where for _, step, _ in work] == [f"{name} {vdd}" for name in names for vdd in ("0p70", "0p55")]
+    assert all(step.input_slew_ps == 40.0 for _, step, _ in work)
+    cases = {step.where: case for _, step, case in work}
+    assert (cases["NAND tree 0p70"].pin, cases["NAND tree 0p70"].timing_sense) == ("A", "negative_unate")
+    design, step, case = work[2]
+    result = check.check_case(design, step, case, tmp_path)
+    assert result.errors == [f"{step.library}: cell BUFx4_ASAP7_75t_R is not in the library"]
+    assert check.failures([result])[0].startswith("FAILED buffer line 0p70 net n_line: cannot check: ")
+
+
+def test_a_tree_without_the_library_of_a_step_cannot_be_checked(tmp_path):
+    build = driver_template_build(tmp_path, steps=(0.70,))
+    with pytest.raises(check.CheckError, match=r"tracepi_R_TT_0p55_kit_mapping.lib: no mapping library for the "
+                       r"resistive tree"):
+        check.tree_cases(build)
+    assert len(check.tree_cases(build, [replace(check.TREES[1], steps=(0.70,))])) == 1
+
+
+def test_the_report_says_which_nets_existed_before_the_sink_model_changed(tmp_path):
+    work = check.tree_cases(driver_template_build(tmp_path))
+    text = "\n".join(check.render_trees(work, adder=True))
+    assert "| resistive tree 0p55 | n_tree | `resistive_tree.spef` | `resistive_tree.v` | " \
+           "`tracepi_R_TT_0p55_kit_mapping.lib` | 40 | commit ad214ae |" in text
+    assert (f"The sink model was last changed to {check.SINK_MODEL}. Nets that existed before that change: the "
+            "adder's nets, the resistive tree. Nets first run after it: the buffer line, "
+            "the NAND tree.") in text
+    alone = "\n".join(check.render_trees(work[2:4], adder=False))
+    assert "existed before" not in alone and "first run after it: the buffer line." in alone
+
+
 def test_a_missing_library_is_a_failed_check_not_a_pass(tree, tmp_path):
     design, _, case = tree
     step = check.Step("made 0p70", 0.7, tmp_path / "nothing.lib", 40.0, tmp_path)
@@ -355,15 +559,16 @@ def test_the_report_gives_each_net_side_by_side():
     assert "| resistive tree 0p70 | n_tree | rise | u1:Y | 67.88 | 71.32 | 67.38 | 68.38 | 67.38 | 67.38 | 67.38 | " \
            "69.38 |" in text
     # the OpenSTA delay misses by 3.94 ps, 1.17 of the 3.369 ps bound
-    assert "| resistive tree 0p70 | n_tree | 0.50 (0.15) | 0.00 (0.00) | 3.94 (1.17) MISS | 0.00 (0.00) | " \
-           "within 0.1% |" in text
+    assert "| resistive tree 0p70 | n_tree | 0.50 (0.15) | 0.00 (0.00) | none | none | 3.94 (1.17) MISS | " \
+           "0.00 (0.00) | none | none | within 0.1% |" in text
     assert "Comparisons with ngspice: trace-pi 2, of which 0 miss the bound, OpenSTA 2, of which 1 miss the bound." in text
     # against the pins as capacitors (68.38 ps delay, 69.38 ps slew): OpenSTA's 71.32 ps delay is 2.94 ps off,
     # 0.86 of its 3.419 ps bound, and its 67.38 ps slew 2 ps off, within its 3.469 ps
     assert ("with each receiving cell replaced by its library pin capacitance (its own pi and Ceff on the load it "
             "is given; reported, not a gate): 2 comparisons, of which 0 miss the bound; the worst is resistive "
             "tree 0p70 net n_tree rise u1:Y delay, 71.32 ps against 68.38 ps (0.86 of the bound).") in text
-    assert "| rise | 12.34 | 15.69 | 0.787 | 67.88 | +0.50 (+0.7%) | 81.48 | +14.10 (+20.9%) | 67.38 |" in text
+    assert "| resistive tree 0p70 | n_tree | rise | 12.34 | 15.69 | 0.787 | 67.88 | +0.50 (+0.7%) | 81.48 | " \
+           "+14.10 (+20.9%) | 67.38 |" in text
 
 
 def test_usage_errors_exit_2_and_a_check_that_cannot_run_exits_1(tmp_path, capsys):
@@ -435,7 +640,7 @@ def test_a_run_without_a_checked_step_or_with_a_garbled_record_fails(tmp_path, c
         check.read_run(tmp_path, folder)
 
 
-@pytest.mark.parametrize("name", ["ceff_no_shielding", "pi_swapped"])
+@pytest.mark.parametrize("name", ["ceff_no_shielding", "pi_swapped", "peri_dropped"])
 def test_the_planted_faults_apply_to_the_current_files(name):
     root = Path(__file__).parents[1]
     patch = root / "tests" / "faults" / f"{name}.patch"
@@ -550,3 +755,82 @@ def test_the_receivers_after_the_threshold_slow_the_driver_pin(tmp_path, tree):
     assert receivers["u_drv:Y"][0] < pins["u_drv:Y"][0]
     assert receivers["u_drv:Y"][1] > pins["u_drv:Y"][1]
     assert found["receivers"].c_total < found["pins"].c_total - 3 * 0.15 * FF
+
+
+# ---------------------------------------------------------------- moments, loads and the Thevenin fit in the report
+
+def test_the_project_reports_the_nodal_moments_and_both_c_totals(tmp_path, tree):
+    design, _, case = tree
+    library = check.read_library(with_receiver(tmp_path))
+    found = check.EdgeResult("rise", 40 * PS, (), None, 0.0, 0.0, 0, "", 0.0, {}, 0.0)
+    check.project_edge(design, check.Step("made 0p70", 0.7, library.path, 40.0, Path(".")), library, case, "rise",
+                       40 * PS, found)
+    # OpenSTA's: the wire's 13.84065 fF and three pins of 0.53 fF; trace-pi's takes receiver_capacitance1
+    assert found.opensta_c_total == pytest.approx((13.84065 + 3 * 0.53) * FF, rel=1e-9)
+    assert found.c_total < found.opensta_c_total - 3 * 0.15 * FF
+    assert found.tree_moments[0] == pytest.approx(found.c_total, rel=1e-12)
+    assert found.tree_moments == tuple(pytest.approx(y, rel=1e-3) for y in pi_mod.moments(found.pi))
+
+
+def test_a_wrong_y2_from_the_recursion_fails_the_moments_of_the_net(monkeypatch, tree):
+    design, library, case = tree
+
+    def moved(net):
+        y1, y2, y3 = moments.admittance(net)
+        return y1, y2 / 2, y3
+    monkeypatch.setattr(pi_mod, "admittance", moved)
+    result = check.NetResult("made 0p70", case, ["u_drv:Y"])
+    result.edges["rise"] = check.EdgeResult("rise", 40 * PS, (), None, 0.0, 0.0, 0, "", 0.0, {}, 0.0)
+    check.project_edge(design, check.Step("made 0p70", 0.7, LIBRARY, 40.0, Path(".")), library, case, "rise",
+                       40 * PS, result.edges["rise"])
+    assert any(line.startswith("FAILED made 0p70 net n_tree rise moments: net n_tree: the recursion's y2")
+               for line in check.failures([result]))
+
+
+def test_the_moments_table_says_what_each_tool_loads():
+    result = result_with(67.88, 71.32, 67.38, name="n_tree")
+    edge = result.edges["rise"]
+    edge.pi = pi_mod.Pi(1.6 * FF, 1250.0, 12.6 * FF)
+    edge.tree_moments = pi_mod.moments(edge.pi)
+    # OpenSTA's Ceff above trace-pi's C_total, each beside its own C_total
+    edge.c_total, edge.ceff, edge.opensta_c_total, edge.opensta_ceff = 14.2 * FF, 11.9 * FF, 15.43 * FF, 14.5 * FF
+    edge.driver = thevenin.Thevenin(6384.7, 2971.1, -14.3 * PS, 53.3 * PS)
+    text = check.render([result], None, None, "python -m tracepi.rc.check --resistive-tree")
+    assert "as OpenSTA adds it" not in text
+    assert "trace-pi loads the tree with each receiving pin's receiver_capacitance1 for the edge" in text
+    assert "OpenSTA loads the tree with each receiving pin's Liberty capacitance for the edge instead" in text
+    assert ("and loads the tree with each receiving pin's Liberty capacitance for the edge. ngspice runs" in text)
+    assert "| Ceff trace-pi | C_total trace-pi | Ceff OpenSTA | C_total OpenSTA | Thevenin fit |" in text
+    assert "| 11.9 | 14.2 | 14.5 | 15.43 | fitted |" in text
+    assert "was clamped on these edges" not in text
+
+
+def step_library(tmp_path):
+    """sta_cells.lib with INVx1's rise_transition in proportion to the load, a step's: no driver gives its slope."""
+    text = LIBRARY.read_text()
+    rows = '''          values ("15.06, 34.02, 128.82", \\
+                "19.02, 37.98, 132.78", \\
+                "34.86, 53.82, 148.62");'''
+    assert text.count(rows) == 1
+    path = tmp_path / "step.lib"
+    path.write_text(text.replace(rows, '''          values ("4.8, 24, 120", \\
+                "4.8, 24, 120", \\
+                "4.8, 24, 120");'''))
+    return path
+
+
+def test_a_clamped_thevenin_fit_is_said_for_its_net_and_edge(tmp_path, tree):
+    design, _, case = tree
+    library = check.read_library(step_library(tmp_path))
+    result = check.NetResult("made 0p70", case, ["u_drv:Y"])
+    for edge in ("rise", "fall"):
+        result.edges[edge] = check.EdgeResult(edge, 40 * PS, (), None, 0.0, 0.0, 0, "", 0.0, {}, 0.0)
+        check.project_edge(design, check.Step("made 0p70", 0.7, library.path, 40.0, Path(".")), library, case, edge,
+                           40 * PS, result.edges[edge])
+    note = result.edges["rise"].driver.clamped
+    assert "rt / rd taken at 4" in note and result.edges["fall"].driver.clamped == ""
+    lines = check.render_moments([result])
+    rows = {line.split(" | ")[2]: line for line in lines if line.startswith("| made 0p70 | n_tree |")}
+    assert rows["rise"].endswith("| clamped |") and rows["fall"].endswith("| fitted |")
+    assert f"- made 0p70 net n_tree rise: {note}." in lines
+    assert not any(line.startswith("- made 0p70 net n_tree fall") for line in lines)

@@ -157,6 +157,9 @@ class _Reader:
             if vkind not in ("word", "string"):
                 raise self.fail(vline, f"attribute `{name}` has no value")
             self.end_simple(name, line)
+            # a second value in one group would silently replace the first (two `when`s of one arc)
+            if name in into.simple_attrs:
+                raise self.fail(line, f"attribute `{name}` is given twice in group `{into.kind}`")
             if name != REFUSED:
                 into.simple_attrs[name] = value
             return

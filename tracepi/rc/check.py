@@ -1,6 +1,7 @@
 """Wire RC checked three ways on a fixed list of nets: the pi's own moments against the tree's, and the
-stage's delay and slew at the driver pin and at each sink from the project's pi and Ceff, from OpenSTA's
-report_dcalc on the same SPEF and library, and from ngspice on the net rebuilt from the kit's netlists.
+stage's delay and slew at the driver pin and at each sink from the project's pi, Ceff and the tree's own
+response, from OpenSTA's report_dcalc on the same SPEF and library, and from ngspice on the net rebuilt
+from the kit's netlists.
 
 Every figure of a net starts from one input slew, the one OpenSTA propagates to the driver's input pin.
 OpenSTA runs once a net, with every other arc into the driver's output disabled, so that the arrival and
@@ -12,13 +13,14 @@ from __future__ import annotations
 
 import argparse
 import json
+import os
 import re
 import sys
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from .. import accuracy, arcs, measure, table
+from .. import accuracy, arcs, measure, pending, table
+from .. import pool as pool_mod
 from ..liberty import header as hdr
 from ..liberty.parse import LibertyError
 from ..liberty.publish import write_atomic
@@ -26,7 +28,7 @@ from ..paths import run as paths_run
 from ..paths import timing
 from ..paths.mapping import PathsError
 from ..units import vdd_name
-from . import ceff, moments, netsim, spef
+from . import ceff, moments, netsim, response, spef
 from . import pi as pi_mod
 
 PS = 1e-12
@@ -35,9 +37,7 @@ STEPS = (0.70, 0.55)
 EDGES = ("rise", "fall")
 DCALC_SCRIPT = Path(__file__).parent / "dcalc.tcl"
 ROOT = Path(__file__).resolve().parents[2]
-RESISTIVE_TREE = {"spef": ROOT / "tests" / "cases" / "resistive_tree.spef",
-                  "netlist": ROOT / "tests" / "cases" / "resistive_tree.v", "top": "resistive_tree",
-                  "flavour": "R", "corner": "TT", "thresholds": "kit", "vdd": 0.70}
+CASES = ROOT / "tests" / "cases"
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 RECEIVER_TABLES = tuple(f"receiver_capacitance{part}_{edge}" for part in (1, 2) for edge in ("rise", "fall"))
 # the arc's own delay and the arrival difference OpenSTA gives for it agree to its printed digits
@@ -498,7 +498,8 @@ def case_of(design: Design, name: str, paths: list, library: Library, reasons: t
 @dataclass
 class EdgeResult:
     """One output edge of one net: its inputs, the pi and Ceff, and (delay s, slew s) at each node from
-    each source ("project", "opensta", "ngspice", and "pins": ngspice with pin capacitances for receivers)."""
+    each source ("project", "opensta", "ngspice", "pins": ngspice with pin capacitances for receivers, and
+    "response": the tree's own response, reported and not gated)."""
     edge: str
     input_slew: float
     tree_moments: tuple
@@ -512,6 +513,8 @@ class EdgeResult:
     lumped_delay: float      # the project's driver delay with C_total in place of Ceff
     moment_error: str = ""
     driver: object = None    # the Thevenin driver fitted at Ceff (thevenin.Thevenin)
+    opensta_c_total: float = 0.0   # the wire and each receiving pin's Liberty capacitance for the edge
+    wire: object = None      # the tree's own response to that driver (response.Response)
 
 
 @dataclass
@@ -525,7 +528,7 @@ class NetResult:
 
 @dataclass(frozen=True)
 class Step:
-    where: str        # "0p70", or the resistive tree's name
+    where: str        # "0p70", or a test tree's name and step
     vdd: float
     library: Path
     input_slew_ps: float
@@ -571,9 +574,11 @@ def loaded_net(design: Design, net: spef.Net, library: Library, edge: str, part:
 
 def project_edge(design: Design, step: Step, library: Library, case: Case, edge: str, input_slew: float,
                  result: EdgeResult) -> None:
-    """The project's pi, Ceff, driver delay and slew, and the sinks by Elmore and PERI. The receiving pins
+    """The project's pi, Ceff and driver delay, the driver pin's slew from the Thevenin driver fitted at
+    Ceff on the pi, and each sink's delay and slew by Elmore and PERI; beside them, not gated, the driver
+    pin's slew and each sink's figures from the tree's own response to that driver. The receiving pins
     load the net with their capacitance before the delay threshold up to it (Ceff, the delay and the
-    Elmore delays), and with their capacitance after it from then on (the driver's slew, the sinks' PERI)."""
+    Elmore delays), and with their capacitance after it from then on."""
     arc = find_arc(library_cell(library, case.cell), case.pin, case.out, case.timing_sense, library)
     rising = edge == "rise"
     thresholds = ceff.Edge.from_thresholds(library.thresholds, rising)
@@ -588,7 +593,8 @@ def project_edge(design: Design, step: Step, library: Library, case: Case, edge:
     after_net = loaded_net(design, design.net(case.net), library, edge, part=2, slew_ps=slew_ps)
 
     pi, after = pi_mod.reduce(net), pi_mod.reduce(after_net)
-    result.tree_moments, result.pi, result.c_total = moments.admittance(net), pi, net.total_cap
+    result.tree_moments, result.pi, result.c_total = moments.nodal_admittance(net), pi, net.total_cap
+    result.opensta_c_total = lumped.total_cap
     try:
         pi_mod.check(net, pi)
         pi_mod.check(after_net, after)
@@ -596,16 +602,24 @@ def project_edge(design: Design, step: Step, library: Library, case: Case, edge:
         result.moment_error = str(exc)
 
     found = ceff.effective_capacitance(pi, delay_table, slew_table, input_slew, thresholds, library.vdd, net.name)
-    driver_slew, result.driver = ceff.driver_pin_slew(found, pi, after, delay_table, slew_table, input_slew,
-                                                      thresholds, net.name)
+    pi_slew, result.driver = ceff.driver_pin_slew(found, pi, after, delay_table, slew_table, input_slew,
+                                                  thresholds, net.name)
+    result.wire = response.response(net, after_net, result.driver, thresholds, found.slew * thresholds.derate)
     result.ceff, result.ceff_iterations = found.ceff, found.iterations
     try:
         result.lumped_delay = table.lookup(*delay_table, input_slew / PS, net.total_cap / FF) * PS
     except table.TableError as exc:
         raise CheckError(f"net {net.name}: delay table at C_total: {exc}") from None
-    figures = {net.driver: (found.delay, driver_slew)}
-    figures.update(ceff.sink_timing(found, moments.elmore(net), thresholds, driver_slew, moments.elmore(after_net)))
-    result.figures["project"] = figures
+
+    # the driver's delay at Ceff and its pin's slew on the pi, each sink by Elmore and PERI
+    project = {net.driver: (found.delay, pi_slew)}
+    project.update(ceff.sink_timing(found, moments.elmore(net), thresholds, pi_slew, moments.elmore(after_net)))
+    result.figures["project"] = project
+
+    # the tree's own response beside them, not gated: its sinks miss where the receivers switch to C2
+    response_figures = {net.driver: (found.delay, result.wire.figures[net.driver][1])}
+    response_figures.update({sink: result.wire.figures[sink] for sink in net.sinks})
+    result.figures["response"] = response_figures
 
 
 # OpenSTA's report_dcalc lines
@@ -832,12 +846,13 @@ SOURCES = {"project": "trace-pi", "opensta": "OpenSTA"}
 
 
 def compare(result: NetResult) -> list[Comparison]:
-    """Project against ngspice and OpenSTA against ngspice, delay and slew at every node, each within 5%
-    or 2 ps (accuracy.error)."""
-    return _compared(result, "ngspice", ("project", "opensta"), "ngspice")
+    """Project against ngspice and OpenSTA against ngspice, delay and slew at every node and their
+    increments from the driver pin to every sink, each within 5% or 2 ps (accuracy.error)."""
+    return _compared(result, "ngspice", ("project", "opensta"), "ngspice", increments=True)
 
 
 QUANTITIES = ("delay", "slew")
+INCREMENTS = tuple(f"{quantity} increment" for quantity in QUANTITIES)
 
 
 def compare_with_pins(result: NetResult) -> list[Comparison]:
@@ -846,10 +861,13 @@ def compare_with_pins(result: NetResult) -> list[Comparison]:
     return _compared(result, "pins", ("opensta",), "ngspice with the pins as capacitors")
 
 
-def _compared(result: NetResult, reference_key: str, sources: tuple, reference_name: str) -> list[Comparison]:
-    """Each source's delay and slew at every node against the reference figures; a node the reference has
-    no figure at fails."""
+def _compared(result: NetResult, reference_key: str, sources: tuple, reference_name: str,
+              increments: bool = False) -> list[Comparison]:
+    """Each source's delay and slew at every node against the reference figures, and with increments
+    each sink's less the driver pin's against the reference's; a node the reference has no figure at
+    fails."""
     rows = []
+    pin = result.nodes[0]
     for edge, found in result.edges.items():
         reference = found.figures.get(reference_key, {})
         for node in result.nodes:
@@ -857,32 +875,86 @@ def _compared(result: NetResult, reference_key: str, sources: tuple, reference_n
                 raise CheckError(f"{result.where} net {result.case.net} {edge}: {reference_name} has no figure "
                                  f"at {node}")
             for source in sources:
+                figures = found.figures[source]
                 for k, quantity in enumerate(QUANTITIES):
-                    value, direct = found.figures[source][node][k] / PS, reference[node][k] / PS
-                    error, passed = accuracy.error(value, direct)
-                    rows.append(Comparison(result.where, result.case.net, edge, node, quantity, SOURCES[source],
-                                           value, direct, error, passed))
+                    pairs = [(quantity, figures[node][k], reference[node][k])]
+                    if increments and node != pin:
+                        pairs.append((INCREMENTS[k], figures[node][k] - figures[pin][k],
+                                      reference[node][k] - reference[pin][k]))
+                    for name, value, direct in pairs:
+                        error, passed = accuracy.error(value / PS, direct / PS)
+                        rows.append(Comparison(result.where, result.case.net, edge, node, name, SOURCES[source],
+                                               value / PS, direct / PS, error, passed))
     return rows
 
 
-def failures(results: list[NetResult], quantities=QUANTITIES, sources=tuple(SOURCES.values())) -> list[str]:
+def failures(results: list[NetResult], quantities=QUANTITIES + INCREMENTS,
+             sources=tuple(SOURCES.values())) -> list[str]:
     """Every miss of the moments and of the chosen comparisons, and every check that could not run, one
     line each, naming the net."""
     lines = []
     for result in results:
-        for error in result.errors:
-            lines.append(f"FAILED {result.where} net {result.case.net}: cannot check: {error}")
-        if result.errors:
-            continue
-        for edge, found in result.edges.items():
-            if found.moment_error:
-                lines.append(f"FAILED {result.where} net {result.case.net} {edge} moments: {found.moment_error}")
-        try:
-            lines += [row.message() for row in compare(result)
-                      if not row.passed and row.quantity in quantities and row.source in sources]
-        except CheckError as exc:
-            lines.append(f"FAILED {exc}")
+        broken, misses = result_failures(result, quantities, sources)
+        lines += broken + misses
     return lines
+
+
+def result_failures(result: NetResult, quantities, sources) -> tuple[list[str], list[str]]:
+    """(broken, misses) of one net: the checks that could not run and the moments that miss, and the
+    comparisons with ngspice that miss the bound."""
+    broken = [f"FAILED {result.where} net {result.case.net}: cannot check: {error}" for error in result.errors]
+    if result.errors:
+        return broken, []
+    for edge, found in result.edges.items():
+        if found.moment_error:
+            broken.append(f"FAILED {result.where} net {result.case.net} {edge} moments: {found.moment_error}")
+    try:
+        misses = [row.message() for row in compare(result)
+                  if not row.passed and row.quantity in quantities and row.source in sources]
+    except CheckError as exc:
+        return broken + [f"FAILED {exc}"], []
+    return broken, misses
+
+
+LISTED_PREFIX = "plan:rc:trees:"   # a row `plan:rc:trees:KEY` of signoff/pending lists that tree's misses
+PENDING = ROOT / "signoff" / "pending"
+
+
+def listed_trees(path: Path) -> set[str]:
+    """The keys of the test trees whose misses stand in the pending list by rows `plan:rc:trees:KEY`."""
+    try:
+        entries = pending.rows(Path(path).read_text(), str(path))
+    except OSError as exc:
+        raise CheckError(f"{path}: cannot read the pending list: {exc}") from None
+    except pending.PendingError as exc:
+        raise CheckError(str(exc)) from None
+    keys = {key[len(LISTED_PREFIX):] for key, _ in entries if key.startswith(LISTED_PREFIX)}
+    unknown = sorted(keys - {tree.key for tree in TREES})
+    if unknown:
+        raise CheckError(f"{path}: {LISTED_PREFIX}{unknown[0]} names no test tree of the check")
+    return keys
+
+
+def gate(results: list[NetResult], listed: set[str], quantities=QUANTITIES + INCREMENTS,
+         sources=tuple(SOURCES.values())) -> tuple[list[str], list[str]]:
+    """(failed, listed): the misses that fail the check, and those of the listed test trees, which stand
+    in the pending list instead. A listed tree's check that cannot run still fails, and so does a listed
+    tree that misses nothing, because its row must then be removed."""
+    failed, standing = [], []
+    for tree in [tree for tree in TREES if tree.key in listed]:
+        mine = [r for r in results if tree_of(r.where) is tree]
+        if not mine:
+            continue
+        found = [result_failures(r, quantities, sources) for r in mine]
+        failed += [line for broken, _ in found for line in broken]
+        misses = [line for _, lines in found for line in lines]
+        standing += ["LISTED" + line[len("FAILED"):] for line in misses]
+        if not any(broken or lines for broken, lines in found):
+            failed.append(f"FAILED {tree.name}: listed in the pending list ({LISTED_PREFIX}{tree.key}) but "
+                          "misses nothing; remove its row")
+    failed += failures([r for r in results if not (tree_of(r.where) and tree_of(r.where).key in listed)],
+                       quantities, sources)
+    return failed, standing
 
 
 # ---------------------------------------------------------------- the runs
@@ -935,35 +1007,76 @@ def adder_cases(run: PathsRun) -> list[tuple[Step, Case]]:
     return picked
 
 
-def resistive_tree(build: Path) -> tuple[Design, Step, Case]:
-    """The resistive tree at TT 0.70 V on the build's mapping library of that step, its input driven with
+@dataclass(frozen=True)
+class Tree:
+    """One of the project's own test trees (tests/cases/KEY.spef and KEY.v, one net driven by a cell),
+    checked at each of its steps on the build's mapping library of the step."""
+    key: str
+    name: str
+    steps: tuple
+    added: str          # the commit or date that added the tree
+    before_model: bool  # whether the tree existed when the sink model was last changed
+    flavour: str = "R"
+    corner: str = "TT"
+    thresholds: str = "kit"
+
+
+# The sink model (Elmore and PERI) was last changed when PERI's falling edge took ln(upper / lower).
+# The two trees added after it were first run on it, with the tree's own response beside it.
+SINK_MODEL = "Elmore and PERI with PERI's falling factor ln(upper / lower)"
+TREES = (
+    Tree("resistive_tree", "resistive tree", (0.70, 0.55), "commit ad214ae", True),
+    Tree("buffer_line", "buffer line", (0.70, 0.55), "2026-12-20, after that change", False),
+    Tree("nand_tree", "NAND tree", (0.70, 0.55), "2026-12-20, after that change", False),
+)
+
+
+def tree_cases(build: Path, trees=TREES) -> list[tuple[Design, Step, Case]]:
+    """Each tree at each of its steps on the build's mapping library of that step, its input driven with
     the library's fourth driver slew index, as the paths run drives the adder's inputs."""
-    tree = RESISTIVE_TREE
-    name = f"tracepi_{tree['flavour']}_{tree['corner']}_{vdd_name(tree['vdd'])}_{tree['thresholds']}_mapping.lib"
-    library_path = build / "lib" / "mapping" / name
-    if not library_path.is_file():
-        raise CheckError(f"{library_path}: no mapping library for the resistive tree")
-    try:
-        slew_ps = paths_run.driver_slews(library_path)[paths_run.REFERENCE_SLEW]
-    except PathsError as exc:
-        raise CheckError(str(exc)) from None
-    design = read_design(tree["netlist"], tree["spef"], tree["top"], tree["flavour"], tree["corner"])
-    library = read_library(library_path)
-    nets = driven_nets(design)
-    if len(nets) != 1:
-        raise CheckError(f"{tree['spef']}: {len(nets)} nets driven by a cell; the tree is one")
-    case = case_of(design, nets[0].name, [], library, ("the resistive tree",))
-    step = Step(f"resistive tree {vdd_name(tree['vdd'])}", tree["vdd"], library_path, slew_ps,
-                build / "rc" / "resistive_tree" / vdd_name(tree["vdd"]))
-    return design, step, case
+    work = []
+    for tree in trees:
+        design = read_design(CASES / f"{tree.key}.v", CASES / f"{tree.key}.spef", tree.key, tree.flavour, tree.corner)
+        nets = driven_nets(design)
+        if len(nets) != 1:
+            raise CheckError(f"{design.spef_path}: {len(nets)} nets driven by a cell; a tree is one")
+        for vdd in tree.steps:
+            name = f"tracepi_{tree.flavour}_{tree.corner}_{vdd_name(vdd)}_{tree.thresholds}_mapping.lib"
+            library_path = build / "lib" / "mapping" / name
+            if not library_path.is_file():
+                raise CheckError(f"{library_path}: no mapping library for the {tree.name}")
+            try:
+                slew_ps = paths_run.driver_slews(library_path)[paths_run.REFERENCE_SLEW]
+            except PathsError as exc:
+                raise CheckError(str(exc)) from None
+            library = read_library(library_path)
+            instance, out = instance_pin(design, nets[0].driver)
+            cell = design.instances[instance][0]
+            if cell in library.cells:
+                case = case_of(design, nets[0].name, [], library, (f"the {tree.name}",))
+            else:
+                # checked all the same, so that the result names the missing cell and fails
+                case = Case(nets[0].name, instance, cell, "", out, "", (f"the {tree.name}",))
+            step = Step(f"{tree.name} {vdd_name(vdd)}", vdd, library_path, slew_ps,
+                        build / "rc" / tree.key / vdd_name(vdd))
+            work.append((design, step, case))
+    return work
+
+
+def tree_of(where: str) -> Tree | None:
+    """The test tree of a result's step, None for the adder's."""
+    return next((tree for tree in TREES if where.startswith(tree.name + " ")), None)
 
 
 def run_cases(work: list, build: Path, jobs: int) -> list[NetResult]:
     """check_case on each (design, step, case), `jobs` at a time: one ngspice a worker."""
     arguments = [(design, step, case, build) for design, step, case in work]
     if jobs <= 1 or len(arguments) <= 1:
-        return [check_case(*a) for a in arguments]
-    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        try:
+            return [check_case(*a) for a in arguments]
+        finally:
+            pool_mod.remove_run_folders(Path(build).resolve() / "run", [os.getpid()])
+    with pool_mod.workers(jobs, Path(build).resolve() / "run") as pool:
         return list(pool.map(_check_case, arguments))
 
 
@@ -973,41 +1086,46 @@ def _check_case(arguments):
 
 # ---------------------------------------------------------------- the report
 
-def render(results: list[NetResult], run: PathsRun | None, tree: tuple | None, command: str) -> str:
-    lines = render_head(results, run, tree, command)
+def render(results: list[NetResult], run: PathsRun | None, trees: list | None, command: str) -> str:
+    lines = render_head(results, run, trees, command)
     lines += render_summary(results)
     lines += render_nets(results)
     lines += render_moments(results)
     lines += render_nodes(results)
+    lines += render_increments(results)
+    lines += render_response(results)
+    lines += render_hand(results)
     lines += render_shielding(results)
     return "\n".join(lines) + "\n"
 
 
-def render_head(results: list[NetResult], run: PathsRun | None, tree: tuple | None, command: str) -> list[str]:
+def render_head(results: list[NetResult], run: PathsRun | None, trees: list | None, command: str) -> list[str]:
     lines = ["# Wire RC checked three ways", "",
              f"Generated by `{command}` (tracepi/rc/check.py). Each net's stage is timed from one input slew, the "
              "one OpenSTA gives at the driver's input pin, in three ways. trace-pi loads the tree with each "
              "receiving pin's receiver_capacitance1 (its capacitance until its input crosses the delay threshold, "
              "from the receiving cell's first arc of that pin, at the net's slew and the load on that arc's "
-             "output), reduces it to its pi and finds Ceff on the written tables, which give the driver's delay. The "
-             "driver's slew comes from a Thevenin driver fitted to the tables at Ceff, driving that pi until its "
-             "far node crosses the delay threshold and then the pi of the tree loaded with receiver_capacitance2. "
-             "Each sink adds the Elmore delay and the PERI slew. A library without receiver models loads the "
+             "output), reduces it to its pi and finds Ceff on the written tables, which give the driver's delay. A "
+             "Thevenin driver fitted to the tables at Ceff drives the pi, each receiving pin switching to its "
+             "receiver_capacitance2 as the driver pin crosses the delay threshold, and gives the driver pin's "
+             "slew. Each sink adds the Elmore delay of the tree and the PERI slew. Beside them, and not gated, "
+             "the same Thevenin driver drives the whole tree, whose nodal equations are integrated with the "
+             "trapezoidal rule, each receiving pin switching to its receiver_capacitance2 as its own node "
+             "crosses the delay threshold. A library without receiver models loads the "
              "tree with the pin capacitance throughout. OpenSTA "
-             "gives report_dcalc and the arrivals on the same SPEF and library. ngspice runs the net rebuilt from "
+             "gives report_dcalc and the arrivals on the same SPEF and library, and loads the tree with each "
+             "receiving pin's Liberty capacitance for the edge. ngspice runs the net rebuilt from "
              "the kit's netlists, the driving cell under each side state that sensitises the arc (the slowest "
              "kept) and the receiving cells on the sinks, with the library's driver waveform at its input. "
-             "trace-pi is held to ngspice within 5% or 2 ps at the driver pin and at every sink, and a miss "
+             "trace-pi is held to ngspice within 5% or 2 ps at the driver pin and at every sink, and so is "
+             "each sink's increment of delay and of slew over the driver pin. A miss "
              "fails the check; OpenSTA is compared with ngspice against the same bound, and its misses are "
              "reported and listed in signoff/pending, not gated. Times are in ps and capacitances in fF.", ""]
     if run is not None:
         lines += [f"The adder's nets come from paths run `{run.record['run_id']}` (SPEF "
                   f"`{run.design.spef_path.name}`), on the mapping libraries characterised by run "
                   + ", ".join(f"`{x}`" for x in run.record["libraries"]) + ".", ""]
-    if tree is not None:
-        design, step, _ = tree
-        lines += [f"The resistive tree is `{design.spef_path.name}` with its netlist `{design.netlist.name}`, "
-                  f"timed on `{step.library.name}` with an input slew of {step.input_slew_ps:.4g} ps.", ""]
+    lines += render_trees(trees or [], run is not None)
     total = [row for r in results if not r.errors for row in compare_or_empty(r)]
     counts = ", ".join(f"{source} {sum(row.source == source for row in total)}, of which "
                        f"{sum(row.source == source and not row.passed for row in total)} miss the bound"
@@ -1029,12 +1147,35 @@ def render_head(results: list[NetResult], run: PathsRun | None, tree: tuple | No
     return lines
 
 
+def render_trees(trees: list, adder: bool) -> list[str]:
+    """The test trees, and which nets existed when the sink model was last changed."""
+    if not trees:
+        return []
+    lines = ["The project's own test trees are timed on the mapping library of each step, their input driven "
+             "with the library's fourth driver slew index.", "",
+             "| step | net | SPEF | netlist | library | input slew | added |", "|---|---|---|---|---|---|---|"]
+    for design, step, case in trees:
+        tree = tree_of(step.where)
+        lines.append(f"| {step.where} | {case.net} | `{design.spef_path.name}` | `{design.netlist.name}` | "
+                     f"`{step.library.name}` | {step.input_slew_ps:.4g} | {tree.added if tree else 'unknown'} |")
+    shown = {tree_of(step.where) for _, step, _ in trees}
+    before = [f"the {tree.name}" for tree in TREES if tree in shown and tree.before_model]
+    after = [f"the {tree.name}" for tree in TREES if tree in shown and not tree.before_model]
+    if adder:
+        before.insert(0, "the adder's nets")
+    lines += ["", f"The sink model was last changed to {SINK_MODEL}. "
+              + (f"Nets that existed before that change: {', '.join(before)}. " if before else "")
+              + (f"Nets first run after it: {', '.join(after)}." if after else ""), ""]
+    return lines
+
+
 def render_summary(results: list[NetResult]) -> list[str]:
     """Each net's worst error of each comparison, in ps and as a share of its bound."""
-    kinds = [(source, quantity) for source in SOURCES.values() for quantity in QUANTITIES]
+    kinds = [(source, quantity) for source in SOURCES.values() for quantity in QUANTITIES + INCREMENTS]
     lines = ["## Worst error of each net", "",
              "The worst error over both edges and every node, in ps, with its share of the bound (1 is the "
-             "bound).", "", "| step | net | " + " | ".join(f"{s} {q}" for s, q in kinds) + " | moments |",
+             "bound). An increment is a sink's figure less the driver pin's.", "",
+             "| step | net | " + " | ".join(f"{s} {q}" for s, q in kinds) + " | moments |",
              "|---|---|" + "---|" * len(kinds) + "---|"]
     for r in results:
         if r.errors:
@@ -1067,22 +1208,36 @@ def render_nets(results: list[NetResult]) -> list[str]:
 
 def render_moments(results: list[NetResult]) -> list[str]:
     lines = ["## Moments, pi and Ceff", "",
-             "The tree's moments include the receiving pins' capacitance of the edge, as OpenSTA adds it (y1 in fF, "
-             "y2 in fF^2 kohm, y3 in fF^3 kohm^2). The pi's own moments are given by their largest relative "
-             "difference from the tree's.", "",
+             "trace-pi loads the tree with each receiving pin's receiver_capacitance1 for the edge (its pin "
+             "capacitance where the library has no receiver model), and its C_total is that tree's. The tree's "
+             "moments are those of this loaded tree from its nodal equations (y1 in fF, y2 in fF^2 kohm, y3 in "
+             "fF^3 kohm^2), and the pi's own moments are given by their largest relative difference from them. "
+             "OpenSTA loads the tree with each receiving pin's Liberty capacitance for the edge instead. Its "
+             "C_total, the wire's capacitance and those pin capacitances, is computed from the library, because "
+             "report_dcalc does not print it. The Thevenin fit column says whether the driver fitted at trace-pi's "
+             "Ceff was clamped.", "",
              "| step | net | edge | input slew | y1 | y2 | y3 | pi's moments | trace-pi pi | OpenSTA pi | "
-             "Ceff trace-pi | Ceff OpenSTA | C_total |", "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+             "Ceff trace-pi | C_total trace-pi | Ceff OpenSTA | C_total OpenSTA | Thevenin fit |",
+             "|" + "---|" * 15]
+    clamped = []
     for r in results:
         for edge, e in r.edges.items():
             if e.pi is None:
                 continue
             y1, y2, y3 = e.tree_moments
             worst = max((abs(a - b) / abs(b) for a, b in zip(pi_mod.moments(e.pi), e.tree_moments) if b), default=0.0)
+            fit = "none" if e.driver is None else "clamped" if e.driver.clamped else "fitted"
+            if fit == "clamped":
+                clamped.append(f"- {r.where} net {r.case.net} {edge}: {e.driver.clamped}.")
             lines.append(f"| {r.where} | {r.case.net} | {edge} | {e.input_slew / PS:.4g} | {y1 / FF:.5g} | "
                          f"{y2 / FF ** 2 / 1e3:.5g} | {y3 / FF ** 3 / 1e6:.5g} | "
                          f"{'MISS' if e.moment_error else format(worst, '.1e')} | "
                          f"C_near {e.pi.c_near / FF:.4g}, R {e.pi.r:.4g} ohm, C_far {e.pi.c_far / FF:.4g} | "
-                         f"{e.opensta_pi} | {e.ceff / FF:.4g} | {e.opensta_ceff / FF:.4g} | {e.c_total / FF:.4g} |")
+                         f"{e.opensta_pi} | {e.ceff / FF:.4g} | {e.c_total / FF:.4g} | {e.opensta_ceff / FF:.4g} | "
+                         f"{e.opensta_c_total / FF:.4g} | {fit} |")
+    if clamped:
+        lines += ["", "The Thevenin fit was clamped on these edges. Each driver still gives the tables' delay and "
+                  "slew at Ceff, but not the slope in load that its note names.", ""] + clamped
     return lines + [""]
 
 
@@ -1108,20 +1263,83 @@ def render_nodes(results: list[NetResult]) -> list[str]:
     return lines + [""]
 
 
+def render_increments(results: list[NetResult]) -> list[str]:
+    columns = ("project", "opensta", "ngspice")
+    lines = ["## Increments over the driver pin", "",
+             "Each sink's delay and slew less the driver pin's, the wire's own share of the stage.", "",
+             "| step | net | edge | sink | delay trace-pi | OpenSTA | ngspice | slew trace-pi | OpenSTA | ngspice |",
+             "|" + "---|" * 10]
+    for r in results:
+        for edge, e in r.edges.items():
+            if not all(source in e.figures for source in columns):
+                continue
+            for node in r.nodes[1:]:
+                found = [(e.figures[source].get(node), e.figures[source].get(r.nodes[0])) for source in columns]
+                if any(None in pair for pair in found):
+                    continue
+                lines.append(f"| {r.where} | {r.case.net} | {edge} | {node} | "
+                             + " | ".join(f"{(f[0][0] - f[1][0]) / PS:.2f}" for f in found) + " | "
+                             + " | ".join(f"{(f[0][1] - f[1][1]) / PS:.2f}" for f in found) + " |")
+    return lines + [""]
+
+
+def render_response(results: list[NetResult]) -> list[str]:
+    lines = ["## The tree's response", "",
+             "The time step each net's response settled at (no delay or slew moving by more than "
+             f"{response.SETTLED:.1%} on the last halving), and the driver pin's delay from the tables at Ceff, "
+             "which trace-pi reports, beside the delay the response itself gives there.", "",
+             "| step | net | edge | nodes | time step | halvings | delay at Ceff | delay of the response | ngspice |",
+             "|" + "---|" * 9]
+    for r in results:
+        pin = r.nodes[0]
+        for edge, e in r.edges.items():
+            if e.wire is None or pin not in e.figures.get("ngspice", {}):
+                continue
+            lines.append(f"| {r.where} | {r.case.net} | {edge} | {len(e.wire.figures)} | {e.wire.step / PS:.4g} | "
+                         f"{e.wire.halvings} | {e.figures['project'][pin][0] / PS:.2f} | "
+                         f"{e.wire.figures[pin][0] / PS:.2f} | {e.figures['ngspice'][pin][0] / PS:.2f} |")
+    return lines + [""]
+
+
+def render_hand(results: list[NetResult]) -> list[str]:
+    columns = ("project", "response", "ngspice")
+    lines = ["## The tree's own response, not gated", "",
+             "trace-pi's figures (the driver's delay at Ceff, its pin's slew on the pi, Elmore and PERI at the "
+             "sinks) beside the figures of the tree's own response to the same Thevenin driver, with the "
+             "receiving pins switching from receiver_capacitance1 to receiver_capacitance2 at their delay "
+             "threshold. The response is reported and not compared: its sink slews miss on the resistive "
+             "tree, and its driver pin's slew on the buffer line (signoff/pending, plan:rc:response).", "",
+             "| step | net | edge | node | delay trace-pi | response | ngspice | slew trace-pi | response | ngspice |",
+             "|" + "---|" * 10]
+    for r in results:
+        for edge, e in r.edges.items():
+            if not all(source in e.figures for source in columns):
+                continue
+            for node in r.nodes:
+                found = [e.figures[source].get(node) for source in columns]
+                if None in found:
+                    continue
+                lines.append(f"| {r.where} | {r.case.net} | {edge} | {node} | "
+                             + " | ".join(f"{f[0] / PS:.2f}" for f in found) + " | "
+                             + " | ".join(f"{f[1] / PS:.2f}" for f in found) + " |")
+    return lines + [""]
+
+
 def render_shielding(results: list[NetResult]) -> list[str]:
-    shielding = [r for r in results if r.where.startswith("resistive tree") and not r.errors]
+    shielding = [r for r in results if tree_of(r.where) and not r.errors]
     if not shielding:
         return []
-    lines = ["## Shielding on the resistive tree", "",
+    lines = ["## Shielding on the test trees", "",
              "The driver's delay from the tables at Ceff and at C_total, each against ngspice on the whole tree.", "",
-             "| edge | Ceff | C_total | Ceff / C_total | delay at Ceff | error | delay at C_total | error | ngspice |",
-             "|---|---|---|---|---|---|---|---|---|"]
+             "| step | net | edge | Ceff | C_total | Ceff / C_total | delay at Ceff | error | delay at C_total | "
+             "error | ngspice |", "|" + "---|" * 11]
     for r in shielding:
         pin = r.nodes[0]
         for edge, e in r.edges.items():
             direct = e.figures["ngspice"][pin][0] / PS
             shielded, lumped = e.figures["project"][pin][0] / PS, e.lumped_delay / PS
-            lines.append(f"| {edge} | {e.ceff / FF:.4g} | {e.c_total / FF:.4g} | {e.ceff / e.c_total:.3f} | "
+            lines.append(f"| {r.where} | {r.case.net} | {edge} | {e.ceff / FF:.4g} | {e.c_total / FF:.4g} | "
+                         f"{e.ceff / e.c_total:.3f} | "
                          f"{shielded:.2f} | {_signed(shielded, direct)} | {lumped:.2f} | {_signed(lumped, direct)} | "
                          f"{direct:.2f} |")
     return lines + [""]
@@ -1143,14 +1361,20 @@ def _signed(value: float, direct: float) -> str:
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m tracepi.rc.check", description=(
         "Wire RC checked three ways (moments; trace-pi's pi and Ceff, OpenSTA and ngspice) on the adder's "
-        "nets at 0.70 V and 0.55 V and on the resistive tree; exit 1 on any miss."))
+        "nets at 0.70 V and 0.55 V and on the project's test trees; exit 1 on any miss."))
     parser.add_argument("--build", required=True, help="build folder of the paths run and its mapping libraries")
     parser.add_argument("--run", help="the paths run (a name under BUILD/paths or a folder); default the newest")
-    parser.add_argument("--resistive-tree", action="store_true", help="check the resistive tree alone")
+    parser.add_argument("--resistive-tree", action="store_true", help="check the test trees alone")
+    parser.add_argument("--tree", choices=[tree.key for tree in TREES], action="append",
+                        help="check this test tree alone, at each of its steps (repeatable)")
     parser.add_argument("--report", help="write the markdown report here")
+    parser.add_argument("--pending", default=str(PENDING),
+                        help="the pending list whose rows plan:rc:trees:KEY list a test tree's misses "
+                             "(default signoff/pending)")
     parser.add_argument("--jobs", type=int, default=2, help="nets at a time, one ngspice each (default 2)")
-    parser.add_argument("--quantity", choices=QUANTITIES, action="append",
-                        help="count only this quantity's comparisons (repeatable; default delay and slew)")
+    parser.add_argument("--quantity", choices=QUANTITIES + INCREMENTS, action="append",
+                        help="count only this quantity's comparisons (repeatable; default delay and slew, and "
+                             "their increments over the driver pin)")
     parser.add_argument("--source", choices=list(SOURCES.values()), action="append",
                         help="count only this source's comparisons with ngspice (repeatable; default both)")
     args = parser.parse_args(argv)
@@ -1159,8 +1383,9 @@ def main(argv=None) -> int:
         parser.error(f"--build {build}: not a folder")
     if args.jobs < 1:
         parser.error(f"--jobs {args.jobs}: at least one")
-    if args.run and args.resistive_tree:
-        parser.error("--run and --resistive-tree: the resistive tree has no paths run")
+    trees_only = args.resistive_tree or bool(args.tree)
+    if args.run and trees_only:
+        parser.error("--run and --resistive-tree or --tree: the test trees have no paths run")
     folder = None
     if args.run:
         folder = Path(args.run) if Path(args.run).is_dir() else build / "paths" / args.run
@@ -1168,13 +1393,13 @@ def main(argv=None) -> int:
             parser.error(f"--run {args.run}: no such run under {build / 'paths'}")
     command = "python -m tracepi.rc.check " + " ".join(argv if argv is not None else sys.argv[1:])
 
-    run, tree, work = None, None, []
+    run, trees, work = None, [], []
     try:
-        if not args.resistive_tree:
+        if not trees_only:
             run = read_run(build, folder or newest_run(build))
             work += [(run.design, step, case) for step, case in adder_cases(run)]
-        tree = resistive_tree(build)
-        work.append(tree)
+        trees = tree_cases(build, [tree for tree in TREES if not args.tree or tree.key in args.tree])
+        work += trees
     except (CheckError, LibertyError) as exc:
         print(f"FAILED: cannot check: {exc}")
         return 1
@@ -1183,14 +1408,21 @@ def main(argv=None) -> int:
               f"{'; '.join(case.reasons)}")
 
     results = run_cases(work, build, args.jobs)
-    missed = failures(results, args.quantity or QUANTITIES, args.source or tuple(SOURCES.values()))
+    try:
+        listed = listed_trees(Path(args.pending))
+    except CheckError as exc:
+        print(f"FAILED: cannot check: {exc}")
+        return 1
+    missed, standing = gate(results, listed, args.quantity or QUANTITIES + INCREMENTS,
+                            args.source or tuple(SOURCES.values()))
     rows = [row for r in results if not r.errors for row in compare_or_empty(r)]
-    for line in missed:
+    for line in standing + missed:
         print(line)
     if args.report:
         Path(args.report).parent.mkdir(parents=True, exist_ok=True)
-        write_atomic(Path(args.report), render(results, run, tree, command).encode())
-    print(f"{len(results)} nets, {len(rows)} comparisons, {len(missed)} misses or checks that could not run")
+        write_atomic(Path(args.report), render(results, run, trees, command).encode())
+    print(f"{len(results)} nets, {len(rows)} comparisons, {len(missed)} misses or checks that could not run, "
+          f"{len(standing)} misses of test trees listed in {args.pending}")
     return 1 if missed else 0
 
 

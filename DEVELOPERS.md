@@ -19,11 +19,14 @@
 - The sample's mapping cells are characterised in `build/mapping` (a build folder of their own, so that
   their merged libraries hold just them for `signoff/tracepi_mapping.toml`), whose `cache` is a link to
   `build/cache`. `tracepi paths` writes each step's mapping library to `build/mapping/lib/mapping/`.
-- `make rc` runs the wire RC check of the adder's nets and the resistive tree and writes reports/rc.md.
+- `make rc` runs the wire RC check of the adder's nets and the three test trees and writes reports/rc.md.
   CI runs it on the sample's mapping build (`make rc RC_REPORT=build/rc.md`) as an accuracy gate on
-  trace-pi's delays and slews against ngspice; OpenSTA's figures stand in the report beside them, and
-  their misses in `plan:rc:opensta`. Planted faults 1 and 2 run the same trace-pi check on the resistive
-  tree, which passes on a clean copy.
+  trace-pi's delays, slews and sink increments against ngspice; OpenSTA's figures stand in the report
+  beside them, and their misses in `plan:rc:opensta`. A test tree with a row `plan:rc:trees:KEY` in
+  `signoff/pending` has its misses printed as LISTED (the check fails if it misses nothing, so that the
+  row goes). Planted faults 1, 2 and 4 run the same trace-pi check on the resistive tree alone
+  (`--tree resistive_tree`), which passes on a clean copy. A new tree goes into `rc.check.TREES` with
+  its SPEF and Verilog in `tests/cases` (`git add -f` the SPEF, which .gitignore hides).
 - The receiver models add nine one-point runs an input pin (`sweep.RECEIVER_SLEWS`, `RECEIVER_LOADS`), in the
   phase `receiver models`; `jobs.pincap_point` measures C1 and C2 from the same waveform as the pin
   capacitance.

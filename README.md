@@ -96,18 +96,23 @@ It prints the worst paths per step with the slowdown against nominal; the ngspic
 paths is not built yet (`signoff/pending`).
 
 `make rc` (`python -m tracepi.rc.check`) times a fixed list of the adder's nets (the highest fan-out,
-the longest, one on each worst path) at 0.70 V and 0.55 V, and the resistive tree
-`tests/cases/resistive_tree.spef`, three ways. trace-pi reads the SPEF, reduces each RC tree to its pi
+the longest, one on each worst path) at 0.70 V and 0.55 V, and the project's three test trees at both
+steps (`tests/cases`: an INVx1 driving a resistive tree, a BUFx4 driving a long line of two branches,
+a NAND2xp33 driving five sinks), three ways. trace-pi reads the SPEF, reduces each RC tree to its pi
 by the first three moments of its admittance, finds the effective capacitance whose charge up to the
 delay threshold matches the pi's, and reads the driver's delay from the tables there. The driver pin's
 slew comes from a Thevenin driver fitted to the tables at Ceff (a ramp behind one resistance up to the
 delay threshold and another after it) driving the pi, with the receiving pins at their receiver models'
 C1 and then C2. Each sink adds the Elmore delay and the PERI slew. OpenSTA gives `report_dcalc` on the
 same SPEF and library, and ngspice runs the net rebuilt from the kit's netlists. trace-pi's figures
-must lie within 5% or 2 ps of ngspice at the driver and at every sink, and CI fails otherwise;
-OpenSTA's misses are listed in `signoff/pending` (it loads each receiving pin with one capacitance). The
-report also holds OpenSTA against ngspice with each receiving cell replaced by its pin capacitance, which
-separates OpenSTA's own pi and Ceff from its one capacitance a pin.
+must lie within 5% or 2 ps of ngspice at the driver and at every sink, and so must each sink's increment
+of delay and slew over the driver pin; CI fails otherwise. Two of the test trees miss (the buffer line
+and the NAND tree): their misses stand in `signoff/pending` as `plan:rc:trees:KEY`, the check prints
+them as LISTED, and it fails if a listed tree stops missing. OpenSTA's misses are listed in
+`signoff/pending` (it loads each receiving pin with one capacitance). The report also holds OpenSTA
+against ngspice with each receiving cell replaced by its pin capacitance, which separates OpenSTA's own
+pi and Ceff from its one capacitance a pin, and the figures of the tree's own response to the Thevenin
+driver (`tracepi/rc/response.py`), which are reported and not gated (`plan:rc:response`).
 
 ## Sign-off
 
