@@ -17,11 +17,10 @@ WORKERS = 2
 LIMIT_S = 40 * 60
 GRID = 7 * 7
 UNSEEN = 3          # sweep.UNSEEN_RANDOM + 1 a pin pair and side state
-CENTRES = 20 * 1.6  # refinement: the centres of the 20 grid cells of refine.band an arc, 1.6 side states
-                    # each (measured: 2772 centres for 25 arcs at two steps over all 36 cells, 1.54 a
-                    # cell, in the CI sample run of commit 7fa45ef)
-REFINED = 0.4       # grid points added by refinement, as a share of the grid (XNOR2xp5 at 0.70 and
-                    # 0.45 V added 152 to 392, run sweep-20261219T223153Z-4f9ad518)
+CENTRES = 20        # refinement: the centres of the 20 grid cells of refine.band, a pin pair and side state
+REFINED = 0.24      # grid points added by refinement, as a share of the grid: 1392 added to 5733 over the
+                    # sample of a two-core CI run of commit 7da012d (runs sweep-20261220T211911Z-a30eb065
+                    # to sweep-20261220T214648Z-10f37d9f), most of them at 0.55 V (AOI22xp5 added 384)
 
 
 def sample_sweeps():
@@ -46,13 +45,14 @@ def cell_points(base: str, flavour: str) -> tuple[int, int]:
     a = arcs.derive_arcs(ins, outs, table)
     states = sum(len(x.states) for x in a)
     receivers = len(ins) * len(sweep.RECEIVER_SLEWS) * len(sweep.RECEIVER_LOADS)
-    return (int(states * (GRID * (1 + REFINED) + UNSEEN) + CENTRES * len(a)) + len(ins) + receivers + 1 + 2 + 2
+    return (int(states * (GRID * (1 + REFINED) + UNSEEN + CENTRES)) + len(ins) + receivers + 1 + 2 + 2
             + 2 ** len(ins)), states
 
 
-# A listed miss (signoff/pending, plan:ci:budget): with the transient options that resolve a fast output
-# under a slow input (chgtol 1e-18, trtol 0.1) and the mapping cells in the sample, the estimate was
-# 57.3 minutes on 2 workers (FAx1 at 1.25 s a point), over the 40. Not strict: a faster machine may pass.
+# A listed miss (signoff/pending, plan:ci:budget). The estimate is 44.2 minutes on 2 workers, over the 40,
+# where the sample of a two-core CI run of commit 7da012d spent 4176 s of ngspice on 10795 points, 34.8 minutes on 2
+# workers (its runs' records), and the whole CI took 47.1 minutes (reports/ci.md): the time a point at the
+# middle load overstates the sweep's own (FAx1 1.69 s against 1.28 s). Not strict: a faster machine may pass.
 @pytest.mark.xfail(reason="the sample's estimate is over 40 minutes on 2 workers (pending plan:ci:budget)")
 def test_sample_fits_40_minutes_on_2_workers(tmp_path):
     count = {}
@@ -68,7 +68,8 @@ def test_sample_fits_40_minutes_on_2_workers(tmp_path):
                     if key not in seen:
                         seen.add(key)
                         count[base] = count.get(base, 0) + cell_points(base, fl)[0]
-    # time a point per cell, measured: every slew of the kit grid at its middle load, TT nominal, flavour R
+    # time a point per cell, measured on every arc under its first side state: every slew of the kit grid
+    # at its middle load, TT nominal, flavour R (the first arc alone took 2.29 s a point on FAx1)
     thr = dict(input_rise=.5, input_fall=.5, output_rise=.5, output_fall=.5, slew_lower_rise=.1,
                slew_upper_rise=.9, slew_lower_fall=.1, slew_upper_fall=.9, derate=1.0)
     shape = jobs.driver_job(dict(build=str(tmp_path), flavour="R", corner="TT", vdd=0.7, temp=25, thr=thr))
@@ -79,20 +80,22 @@ def test_sample_fits_40_minutes_on_2_workers(tmp_path):
         ci = header.cell_index(header.find_kit_lib(kit.lib_dir(), "R", "TT", name), name)
         ports = kit.subckt_ports("R", name)
         ins = [p for p in ports if ci.pins.get(p) == "input"]
-        a = arcs.derive_arcs(*verilog.evaluate(verilog.module_text(name)[0])[:2],
-                             verilog.evaluate(verilog.module_text(name)[0])[2])[0]
         c = ci.index_2[3]
         pts = [{"state": 0, "slew": s * 1e-12, "load": c * 1e-15, "x1": s, "x2": c} for s in ci.index_1]
-        job = dict(build=str(tmp_path), corner="TT", temp=25, thr=thr, flavour="R", vdd=0.7, cell=name, ports=ports,
-                   inputs=ins, shape={k: {kk: shape[k][kk] for kk in ("levels", "tau", "slew")} for k in ("rise", "fall")},
-                   kv=1.0, load_scale=ci.index_2[-1] / 23.04 * 1e-15, pin=a.pin, out=a.out, states=[a.states[0]],
-                   senses=[a.sense], points=pts)
-        t0 = time.perf_counter()
-        res = jobs.arc_job(job)
-        dt = (time.perf_counter() - t0) / len(pts)
-        assert all("error" not in r for r in res), res
-        per_point[base] = dt
-        total += n * dt
+        spent, measured = 0.0, 0
+        for a in arcs.derive_arcs(*verilog.evaluate(verilog.module_text(name)[0])):
+            job = dict(build=str(tmp_path), corner="TT", temp=25, thr=thr, flavour="R", vdd=0.7, cell=name,
+                       ports=ports, inputs=ins,
+                       shape={k: {kk: shape[k][kk] for kk in ("levels", "tau", "slew")} for k in ("rise", "fall")},
+                       kv=1.0, load_scale=ci.index_2[-1] / 23.04 * 1e-15, pin=a.pin, out=a.out,
+                       states=[a.states[0]], senses=[a.sense], points=pts)
+            t0 = time.perf_counter()
+            res = jobs.arc_job(job)
+            spent += time.perf_counter() - t0
+            measured += len(pts)
+            assert all("error" not in r for r in res), res
+        per_point[base] = spent / measured
+        total += n * per_point[base]
     minutes = total / WORKERS / 60
     print(f"sample: {sum(count.values())} points, {minutes:.1f} minutes on {WORKERS} workers; per point {per_point}")
     assert minutes < LIMIT_S / 60, (count, per_point)

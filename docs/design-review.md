@@ -1,8 +1,9 @@
 # Design review: where each finding stands
 
-The project's own table of the findings of the design review (first round, DR1 to DR11) and of the cases
-from the second review of the plan (issue "Cases from a second review of the plan", cases 1 to 5): for
-each, the test or run that covers it now, or the part of the work that will. "Open" means not built yet;
+The project's own table of the findings of the design review (first round, DR1 to DR11), of the cases
+from the second review of the plan (issue "Cases from a second review of the plan", cases 1 to 5) and of
+the two reviews of the landed code: for each, the test or run that covers it now, or the part of the
+work that will. "Open" means not built yet;
 each open part also stands as a row of `signoff/pending`.
 
 ## First round
@@ -12,10 +13,10 @@ each open part also stands as a row of `signoff/pending`.
 | DR1 | threshold set in no name; run-ids collide; stale cells merged | Built. The threshold set (`kit`, `t4080`) is in every folder, library and corner name (`tracepi/liberty/write.py`, `tracepi/sweep.py`, `signoff/tracepi.toml`); a run-id is the command, UTC second and a hash of the options and the clock (`sweep.run_id`); a run writes into its own folder and publishes with a manifest on completion; `tracepi merge` refuses differing headers. Tests: `tests/test_merge.py`. |
 | DR2 | one driver waveform in Liberty, two in the decks | Built. Two named `normalized_driver_waveform`s (`tracepi_driver:rise`, `tracepi_driver:fall`), named on every input pin by `driver_waveform_rise`/`_fall`; the decks use the very numbers written (rounded to five digits in `Shape.times`). Signoff's arcs check passed on all six sample libraries with them (see reports/first-cells.md). |
 | DR3 | planted fault 3 cannot fail as stated | Built: the patch `tests/faults/swapped_4080_slew.patch` (its first lines say it is a deliberate test bug) and the `[[fault]]` entry in `signoff/tracepi.toml`, whose command runs the project's measurement test on a hand-computed rising 40-80 edge (`tests/test_measure.py::test_rising_slew_4080`) and must print its failure; signoff's faults check passes it. A failed point fails its arc, not the build. The CI sample holds a `t4080` library one step below nominal (`signoff/tracepi_t4080.toml`). |
-| DR4 | a cell or arc left out below nominal breaks `paths` | Built for the first half of `paths`. The mapping library of each step holds only the cells of `cells/mapping.txt` written at every step of the range, and the others are listed (`paths.library.usable_cells`, `tests/test_mapping_library.py`). At each step every mapped cell and every stage's arc must be in that step's library, and every output of the design must have its timed path, or the command fails naming the cell, arc and step (`paths.run.check_stages`, `check_endpoints`, `tests/test_paths_run.py`). The ngspice half of `paths` is open (pending `plan:paths`). |
+| DR4 | a cell or arc left out below nominal breaks `paths` | Built for the first half of `paths`. The mapping library of each step holds only the cells of `cells/mapping.txt` written at every step of the range, and the others are listed (`paths.library.usable_cells`, `tests/test_mapping_library.py`). At each step every mapped cell, each of its timing groups keyed by `related_pin`, pin, `timing_sense` and `when` as at nominal, and every stage's arc must be in that step's library, and every output of the design must have its timed path, or the command fails naming the cell, arc and step (`paths.run.check_groups`, `check_stages`, `check_endpoints`, `tests/test_paths_run.py`). The ngspice half of `paths` is open (pending `plan:paths`). |
 | DR5 | CharLib cannot load the ASAP7 devices | Open: `peer` is not built (pending `plan:peer`). |
-| DR6 | the floor only asks for a 50% crossing; logic only at nominal | Built: the DC truth table runs at every step with the 10%-of-rail rule (`arcs.truth_table`); a step whose table differs from nominal's, or at which every failed point is an output that never completed its edge within the counted doublings of its window, or at which the driver's inverter pair never completes its edge, is the cell's floor: reported with its reason and not written, and no step below it is characterised (`sweep.classify`, `sweep.working_steps`, `sweep.note_floor`, `tests/test_floor.py`). Any other failed point is a tool failure: the command names it and exits non-zero. `tracepi minvdd` bisects over the steps with the same rules (`tests/test_minvdd.py`); it has been run on BUFx4_R only (pending `plan:minvdd`). |
-| DR7 | CI cannot pay for every library | Built: CI characterises a fixed sample (the Makefile's `sample` target); `tests/test_ci_budget.py` reads that target, counts its points per cell from the kit's Verilog truth tables and the grid, measures the time a point per cell, and holds the product under 40 minutes on 2 workers. That limit is not met: since the transients run with chgtol 1e-18 and trtol 0.1, and with the mapping cells in the sample, the estimate is 57.3 minutes (FAx1 at 1.25 s a point), so the test is kept as an expected failure and the miss stands in pending as `plan:ci:budget`; `.ci/run` has been run on this machine's 8 cores only since then. The looping session is measured in reports/bench.md. |
+| DR6 | the floor only asks for a 50% crossing; logic only at nominal | Built: the DC truth table runs at every step with the 10%-of-rail rule (`arcs.truth_table`); a step whose table differs from nominal's, or at which every failed point is an output that never completed its edge within the counted doublings of its window (it must cross both slew thresholds and come within 2% of VDD of its own DC level at that step and state), or at which the driver's inverter pair never completes its edge, is the cell's floor: reported with its reason and not written, and no step below it is characterised (`sweep.classify`, `sweep.working_steps`, `sweep.note_floor`, `tests/test_floor.py`). Any other failed point is a tool failure: the command names it and exits non-zero. `tracepi minvdd` bisects over the steps with the same rules (`tests/test_minvdd.py`); it has been run on the six study cells in R, L and SL (reports/minvdd.md, runs named there). |
+| DR7 | CI cannot pay for every library | Built: CI characterises a fixed sample (the Makefile's `sample` target); `tests/test_ci_budget.py` reads that target, counts its points per cell from the kit's Verilog truth tables and the grid, measures the time a point per cell, and holds the product under 40 minutes on 2 workers. Its estimate is 44.2 minutes for the sample as cut for two cores, where a two-core CI run spent 34.8 minutes of ngspice on two workers and 47.1 minutes in all (reports/ci.md), so the test is kept as an expected failure and the miss stands in pending as `plan:ci:budget`. The looping session is measured in reports/bench.md. |
 | DR8 | the in-session loop keeps every transient | Built: `save` of the input, output and VDD current only, `destroy all` after each point (`tracepi/decks/arc.point.sp`); the peak memory of a 100-point job is bounded by `tests/test_budgets.py`. |
 | DR9 | when-less non-unate arcs break the path bound | Built: non-unate pin pairs are split into `positive_unate` and `negative_unate` arcs under `when`/`sdf_cond`, each the slowest of its own states (`arcs.derive_arcs`, tested on XNOR2 and a full adder in `tests/test_arcs.py`); XNOR2xp5 signed off at both steps. |
 | DR10 | FAx1 has almost no room for added grid points | Built: the per-cell `lu_table_template` carries the index (no index lines per table); `refine.py` checks the centre of each grid cell of a band (the first two load intervals and the last two slew intervals, where our runs found misses) under every side state, and adds the middle of both intervals of each cell that misses by more than half the bound, worst first, as far as the point budget allows; the budget comes from the size of the cell's file as it would be written now (`sweep.payload`, `liberty.write.library_text`); a cell whose centre still misses by more than the bound once the budget is spent is left out at that step (`tests/test_refine.py`). A file of 50 KB or more is left out (`sweep.MAX_BYTES`, `tests/test_liberty_files.py`). FAx1's file is 43 KB on the kit's 7x7 grid at 0.70 V; its first refinement runs spent the budget on a false miss, see the note below. |
@@ -53,6 +54,27 @@ repair, or the run that settled it.
 | what a user meets first | Fixed in `tracepi/cli.py`, `tracepi/pool.py` and `units.lowest_step`: every usage error exits 2 with one line, `--vdd-min` must be above 0 V, a sweep without `--vdd-min` goes down to each floor, every option has help with its real default, minvdd's default cell list ships with the package, Ctrl-C leaves within a second with exit 130 and says what the cache holds, and the workers and their ngspice die with a killed sweep. Tests: `tests/test_cli.py`, `tests/test_pool.py`, `tests/test_units.py`. The summary names the build folder it was given; a run folder is made only when a run writes; `tracepi.study` on an unfinished run is one line. Publishing copies each file by rename and writes a manifest with each file's SHA-256 last; merge writes by rename and refuses a file that differs from its manifest (`tests/test_publish.py`). |
 | the sweep's structure | Rebuilt as one function a phase (`sweep.run_truth`, `derive_function`, `run_driver`, `run_arcs`, `run_refinement`, `run_gate`, `write_steps`) over one `Step` record per flavour, cell, corner, supply and threshold set, whose status is explicit (planned, written, left out, floor, tool failure); the first phase that ends a step decides. The bound is defined once (`tracepi/accuracy.py`); `minvdd` plans its point with the sweep's own job specs. The CI sample rebuilt after the change (make sample into a fresh build folder, runs sweep-20261220T025105Z-a70c9d88 to sweep-20261220T025532Z-9c10ebdc) gave the same tables in all 22 files as the sample of the code before it; only the driver block of the refined cells changed (the grid before refinement), and signoff passed all five configurations. |
 | text that was not true | Fixed: DR11 above, the truth deck's comment, the fault patch's opening lines, and the citations of the second review's cases. |
+
+## Repairs from the second review of the code
+
+The findings of the second review of the landed code (issue "Repairs from the second review"), each with
+the test that fails on the code before the repair, or the run that settled it.
+
+| finding | where it stands |
+|---|---|
+| Yosys could deadlock with ABC | Fixed. `tracepi/paths/map.tcl` calls ABC through `abc -exe` and the two-line wrapper `tracepi/paths/abc.sh`, so no pipe-driven ABC process is left (strace with `TERM` unset shows `yosys-abc -c` once for the library and `yosys-abc -s -f` a mapping). Tests: `tests/test_mapping.py::test_ks8_maps_whatever_TERM_is` (unset and dumb, hung on the code before), `::test_abc_runs_afresh_for_each_call` and `::test_abc_failure_fails_naming_the_log_line` with `TERM` unset. |
+| no tool run had a hang guard | Fixed. `tracepi/tool.py` runs Yosys, OpenSTA, OpenROAD and ngspice in a session of their own and kills the whole group when a generous watchdog expires, failing the step by the tool's name and log (one hour for the flow tools, 600 s and 120 s a point for an ngspice session, over 30 times the slowest session in our reports). No result depends on it, and a session it stopped is not cached. Tests: `tests/test_tool.py` (a stand-in that sleeps with a sleeping child, run directly, as `sta`, `yosys` and `ngspice`, and interrupted, leaving no process). |
+| CI on two cores took 71.6 minutes | Fixed by cutting the sample, with no bound, grid or time step changed. The six study cells run at 0.70 V only, the step at or below 0.45 V is BUFx4_R alone, and the mapping cells, each flavour, FF, SS and the 40-80 library stay; `signoff/tracepi.toml` says what the sample covers and why. A two-core `.ci/run` of commit 7da012d took 47.1 minutes, its sample 41.6 (reports/ci.md). The budget test counts the sample's points as the sweep runs them (the refinement centres a side state, refinement measured in that run), and still estimates 44.2 minutes of ngspice where the run spent 34.8, so it stays an expected failure (pending `plan:ci:budget`). |
+| the pi's moments were checked against themselves | Fixed. The tree's moments are computed a second way from its nodal equations (`moments.nodal_admittance`), and `pi.check` holds the recursion from the leaves to them within 1e-6 and the pi within 0.1%. Tests: `tests/test_moments.py` (the ladder's closed form, a fork by hand, every tree of `tests/cases`), `tests/test_pi.py` (a y2 off by 1.1e-6 fails naming the net and 0.9e-6 passes, and the mutant that halves the r yd1^2 term, in a copy of `moments.py`, is caught), `tests/test_rc_check.py`. |
+| PERI on a falling edge used the rising factor | Fixed. `ceff.sink_slew` takes the edge, and a fall goes from the upper to the lower threshold (40-80, driver 30 ps, Elmore 20 ps: 33.05 ps, was 37.19 ps). Tests: `tests/test_ceff.py` (40-80, 10-90 and 20-70 on each edge, and `sink_timing` with different thresholds for each edge). |
+| the gate could not see the wire | Built, with two trees listed. `rc.check.compare` gates each sink's increments of delay and slew over the driver pin against ngspice's, to 5% or 2 ps, and three project trees run at 0.70 V and 0.55 V (`rc.check.TREES`: the INVx1 resistive tree, a BUFx4 driving a long line of two branches, a NAND2xp33 driving five sinks); the report says which nets existed before the sink model last changed. Planted fault 4 (`tests/faults/peri_dropped.patch`, sinks at the driver pin's slew) passed all comparisons before and now fails the slew increments of net n_tree. The adder's nets and the resistive tree pass everything; the buffer line misses 28 of 56 comparisons (its driver pin's slew 17% to 34% high, its PERI slew increments up to 8.6 times the bound) and the NAND tree 7 of 88 (Elmore's delay increments up to 3.2 ps short), and both stand listed (`plan:rc:trees:buffer_line`, `plan:rc:trees:nand_tree`; the check prints them as LISTED and fails if a listed tree stops missing). Tests: `tests/test_rc_check.py` (increments just inside and past both bounds on both sides, a sink that keeps the pin's slew, the listed trees both ways, a listed tree that cannot run or misses nothing, a garbled pending list). |
+| the tree's own response to the Thevenin driver (issue "Wire RC, second step") | Built and reported, not gated. `tracepi/rc/response.py` integrates the tree's nodal equations behind the fitted Thevenin source with the receivers switching from receiver_capacitance1 to receiver_capacitance2, halving its step until no figure moves by 0.1% (tests: `tests/test_response.py`, a single RC under a step and a ramp, a two-section ladder, the receiver switch by hand, a step that does not settle). With the switch its sink slews on the resistive tree are 5% to 6% high where PERI passes, so it does not replace Elmore and PERI. On the buffer line the driver pin's slew misses by +17% and +34% (0.70 V, rise and fall) with the two-resistance source and by +22% and +33% with one resistance fitted to the delay and slew at Ceff, so the source and not the fit's span is the cause; the measured way on is a current source from output-current tables (`plan:rc:response`). |
+| texts that the code does not do | Fixed. The moments table says that trace-pi loads the tree with `receiver_capacitance1` and OpenSTA with the Liberty pin capacitance, gives each tool's C_total beside its Ceff (OpenSTA's computed from the library, because `report_dcalc` does not print it), and names a clamped Thevenin fit with its note for its net and edge. Tests: `tests/test_rc_check.py` (the rendered table, and a library whose slew is in proportion to the load, clamping the rise fit and not the fall). |
+| a settling rule that the DC level cannot meet set the L and SL floors | Fixed. An output settles when it comes within 2% of VDD of its own DC level in the state after the edge, from the truth-table run at that step (`jobs.settle_level`), and "does not switch" is kept for an output that never completes its edge. Tests: `tests/test_jobs_failures.py` (an output ending at its DC level of 2.8% switches, and is refused against the rail; just inside and just past 2% about that level on both sides; an output stopping at 30% under 40-80 thresholds does not switch; a missing DC level is a tool failure). `tracepi minvdd` was run again (runs minvdd-20261220T211248Z-R-TT, minvdd-20261220T211246Z-L-TT and minvdd-20261220T211243Z-SL-TT, reports/minvdd.md): every L and SL cell now works at 0.10 V and its first failing step is 0.05 V, where its DC truth table no longer holds (BUFx4 there by its driver pair); R is unchanged at 0.15 V. The floors of reports/scaling.md come from the sweeps run before the repair and are open (pending `plan:floors:scaling`). |
+| an arc missing at a step was not caught | Fixed. Before any step is timed, `paths.run.check_groups` compares each used cell's timing groups, keyed by `related_pin`, pin, `timing_sense` and `when`, at every step with nominal's, and fails naming the cell, arc and step, both ways. Tests: `tests/test_paths_run.py` (NAND2xp33's A group deleted at 0.65 V, an XNOR2xp5 `when` group deleted from `tests/cases/split_arcs.lib`, a group added, a changed `timing_sense`, an unchanged pair, a garbled or missing library). On the code before, the first case timed with no warning and the chain's worst path moved from 65.91 ps to 22.34 ps. |
+| the report said that the design is mapped at each step | Fixed. The report that `paths.run.render` writes, the README and `tracepi paths --help` say that the design is mapped once, onto the nominal step's library, and that one netlist and SPEF are timed at every step. Tests: `tests/test_paths_run.py::test_the_report_says_the_design_is_mapped_once_and_timed_at_every_step`, `tests/test_cli.py::test_paths_help_says_which_sweep_it_needs_and_that_the_design_is_mapped_once`. reports/paths.md was regenerated with the new sentence (paths run paths-20261220T214706Z-160e13b0, figures as before). |
+| bad inputs met a traceback or a tool's raw text | Fixed. A build folder under a file or under /proc is refused in one line before any worker starts (sweep and minvdd). `paths` refuses a `--vdd-drop` that reaches 0 V, and a negative supply is named `m0p05`. A design with a flip-flop, a constant or undriven output, or fewer than two gates is refused naming it (`mapping.check_timeable`). An interrupted `paths` speaks of its own logs. The pool removes its workers' run folders when it ends, and so does minvdd for its own process. `tracepi --help` names `$PDK_ROOT` and `$FLOW_HOME` with an example, and `paths --help` names the sweep its libraries need. Tests: `tests/test_bad_inputs.py`, `tests/test_units.py::test_vdd_name_of_either_sign`, `tests/test_pool.py`, `tests/test_cli.py`. A latch still fails with Yosys's own warning, which names it. |
+| five real survivors of the mutation draw | Each now has a test that fails on its mutant, applied to a copy of the tree. Tests: `tests/test_measure.py` (a 10/50/90 header read back, and eight distinct thresholds with a derate of 0.5), `tests/test_ceff.py` (slew thresholds of 0 and 1 fail, 1e-6 and 1 - 1e-6 pass), `tests/test_timing.py` (a path block without its slack line or its pins fails as incomplete, pins of two instances of one cell type are not one stage, an SDF annotation total of 0 0 0 fails). |
 
 ## Notes from the runs
 

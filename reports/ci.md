@@ -1,0 +1,43 @@
+# CI on two cores
+
+`.ci/run` must end within 60 minutes on a machine of two cores. We run it as CI does, on a fresh clone
+with a copy of `shared` beside it, an empty HOME, no TERM and no standard input, pinned to two cores
+(`taskset -c 0,1`, so that `nproc` says 2 and the sample runs two workers). The times below are read
+from the `=== step (Ns)` lines that `.ci/run` prints and from the run records of the sample's sweeps.
+Other work ran on the machine's other six cores meanwhile.
+
+## Run of commit 7da012d
+
+The whole run took 2823 s (47.1 minutes) and ended green: the tests passed (859, and the budget test as
+its listed expected failure), the wire RC gate passed, and `signoff run` gave SIGNOFF PASS on all six
+configurations.
+
+| phase | time (s) |
+|---|---|
+| install (virtual environment, package, numpy, matplotlib, pytest) | 25 |
+| tests (`make test`) | 138 |
+| sample characterisation (`make sample`: sweeps, merges, mapping, paths, read check) | 2493 |
+| wire RC gate (`make rc`) | 45 |
+| `signoff run` on the six configurations | 122 |
+| the pending list | 0 |
+
+The sample's sweeps, each on two workers:
+
+| run | sweep | points run | wall time (s) | ngspice time (s) |
+|---|---|---|---|---|
+| `sweep-20261220T211911Z-a30eb065` | `--flavour R --corner TT --cells cells/scaling.txt --vdd-step 50m --vdd-min 0.70` | 3624 | 1490 | 2353 |
+| `sweep-20261220T214402Z-f72e1d52` | `--flavour R --corner TT --cells cells/ci_one.txt --vdd-step 250m --vdd-min 0.45` | 90 | 19 | 29 |
+| `sweep-20261220T214424Z-37ffa44a` | `--flavour L,SL --corner TT --cells cells/ci_one.txt --vdd-step 50m --vdd-min 0.65` | 360 | 52 | 99 |
+| `sweep-20261220T214518Z-75fbb715` | `--flavour R --corner FF --cells cells/ci_one.txt --vdd-step 50m --vdd-min 0.77` | 90 | 23 | 34 |
+| `sweep-20261220T214542Z-0a2a2719` | `--flavour R --corner SS --cells cells/ci_one.txt --vdd-step 50m --vdd-min 0.63` | 90 | 23 | 27 |
+| `sweep-20261220T214607Z-2ef83930` | `--flavour R --corner TT --cells cells/ci_one.txt --vdd-step 50m --vdd-min 0.65 --thresholds 40-80` | 180 | 38 | 70 |
+| `sweep-20261220T214648Z-10f37d9f` | `--build build/mapping --flavour R --corner TT --cells cells/mapping.txt --vdd-step 150m --vdd-min 0.55` | 6361 | 827 | 1564 |
+
+The six study cells at 0.70 V take most of it, and FAx1 most of those: 1339 points and 1715 s of ngspice
+of the first sweep's 2353 s. Its wall time is 1.27 times its ngspice time over two workers, because
+FAx1's jobs end each phase on one worker while the other waits. In all, the sample ran 10795 points in
+4176 s of ngspice, 34.8 minutes on two workers. The estimate of `tests/test_ci_budget.py` is higher
+(pending `plan:ci:budget`).
+
+Before the sample was cut, the second review's two-core run of commit f9870a3 took 71.6 minutes by its
+own account, of which the sample 65.7 (the six study cells at 0.70 V and 0.65 V about 45).
