@@ -19,6 +19,14 @@ def hang_guard(request):
     signal.signal(signal.SIGALRM, previous)
 
 
+@pytest.fixture
+def cells(tmp_path):
+    """A cell list of BUFx4 alone."""
+    path = tmp_path / "cells.txt"
+    path.write_text("BUFx4\n")
+    return str(path)
+
+
 def process_stats():
     """(pid, fields of /proc/<pid>/stat after the command name) of every process now listed."""
     for entry in Path("/proc").iterdir():

@@ -11,13 +11,6 @@ LIBRARY = CASES / "mapping_cells.lib"
 
 
 @pytest.fixture
-def cells(tmp_path):
-    path = tmp_path / "cells.txt"
-    path.write_text("BUFx4\n")
-    return str(path)
-
-
-@pytest.fixture
 def started(monkeypatch):
     """Stubs the sweep, minvdd and paths: records what was started, runs nothing."""
     calls = []

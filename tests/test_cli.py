@@ -21,13 +21,6 @@ PROGRESS = re.compile(r"^\s+.+: \d+ of \d+ points$")
 
 
 @pytest.fixture
-def cells(tmp_path):
-    path = tmp_path / "cells.txt"
-    path.write_text("BUFx4\n")
-    return str(path)
-
-
-@pytest.fixture
 def sweeps(monkeypatch):
     """Stubs the sweep: records its options, runs nothing."""
     calls = []

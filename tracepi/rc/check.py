@@ -1094,7 +1094,7 @@ def render(results: list[NetResult], run: PathsRun | None, trees: list | None, c
     lines += render_nodes(results)
     lines += render_increments(results)
     lines += render_response(results)
-    lines += render_hand(results)
+    lines += render_response_figures(results)
     lines += render_shielding(results)
     return "\n".join(lines) + "\n"
 
@@ -1249,6 +1249,12 @@ def render_nodes(results: list[NetResult]) -> list[str]:
              "tells how much of a difference comes from the receivers rather than the wire.", "",
              "| step | net | edge | node | delay trace-pi | OpenSTA | ngspice | ngspice, pins as C | "
              "slew trace-pi | OpenSTA | ngspice | ngspice, pins as C |", "|" + "---|" * 12]
+    return lines + node_rows(results, columns) + [""]
+
+
+def node_rows(results: list[NetResult], columns: tuple) -> list[str]:
+    """One table row a node and edge: the delays, then the slews, of the given sources in ps."""
+    lines = []
     for r in results:
         for edge, e in r.edges.items():
             if not all(source in e.figures for source in columns):
@@ -1260,7 +1266,7 @@ def render_nodes(results: list[NetResult]) -> list[str]:
                 lines.append(f"| {r.where} | {r.case.net} | {edge} | {node} | "
                              + " | ".join(f"{f[0] / PS:.2f}" for f in found) + " | "
                              + " | ".join(f"{f[1] / PS:.2f}" for f in found) + " |")
-    return lines + [""]
+    return lines
 
 
 def render_increments(results: list[NetResult]) -> list[str]:
@@ -1301,7 +1307,7 @@ def render_response(results: list[NetResult]) -> list[str]:
     return lines + [""]
 
 
-def render_hand(results: list[NetResult]) -> list[str]:
+def render_response_figures(results: list[NetResult]) -> list[str]:
     columns = ("project", "response", "ngspice")
     lines = ["## The tree's own response, not gated", "",
              "trace-pi's figures (the driver's delay at Ceff, its pin's slew on the pi, Elmore and PERI at the "
@@ -1311,18 +1317,7 @@ def render_hand(results: list[NetResult]) -> list[str]:
              "tree, and its driver pin's slew on the buffer line (signoff/pending, plan:rc:response).", "",
              "| step | net | edge | node | delay trace-pi | response | ngspice | slew trace-pi | response | ngspice |",
              "|" + "---|" * 10]
-    for r in results:
-        for edge, e in r.edges.items():
-            if not all(source in e.figures for source in columns):
-                continue
-            for node in r.nodes:
-                found = [e.figures[source].get(node) for source in columns]
-                if None in found:
-                    continue
-                lines.append(f"| {r.where} | {r.case.net} | {edge} | {node} | "
-                             + " | ".join(f"{f[0] / PS:.2f}" for f in found) + " | "
-                             + " | ".join(f"{f[1] / PS:.2f}" for f in found) + " |")
-    return lines + [""]
+    return lines + node_rows(results, columns) + [""]
 
 
 def render_shielding(results: list[NetResult]) -> list[str]:

@@ -126,15 +126,15 @@ signed off. CI (`.ci/run`) runs it whole on every configuration of the sample it
 
 See [reports/first-cells.md](reports/first-cells.md) (the sample, generated from named runs),
 [reports/scaling.md](reports/scaling.md) (the whole sweep at TT: R and L to each floor, with signoff's
-errors; SL not yet), `lib/samples/` (a few of the written files, among them BUFx4 and MAJIxp5 in L
+errors; SL not yet; L's floors there predate the settling repair, see reports/minvdd.md), `lib/samples/` (a few of the written files, among them BUFx4 and MAJIxp5 in L
 near their floor),
 [reports/corners.md](reports/corners.md) (the six cells in R, L and SL at FF and SS nominal),
 [reports/t4080.md](reports/t4080.md) (the six cells in R with 40-80 slew thresholds at 0.70 V and 0.65 V,
 and their histograms),
 [reports/timestep.md](reports/timestep.md) (the transient's time step), [reports/minvdd.md](reports/minvdd.md)
 (the lowest working step of the study cells in R, L and SL), [reports/paths.md](reports/paths.md)
-(the adder timed at each step), [reports/rc.md](reports/rc.md) (the wire RC checked three ways) and
-[reports/bench.md](reports/bench.md).
+(the adder timed at each step), [reports/rc.md](reports/rc.md) (the wire RC checked three ways),
+[reports/bench.md](reports/bench.md) and [reports/ci.md](reports/ci.md) (each phase of a two-core CI run).
 
 ## Packages
 

@@ -64,7 +64,7 @@ the test that fails on the code before the repair, or the run that settled it.
 |---|---|
 | Yosys could deadlock with ABC | Fixed. `tracepi/paths/map.tcl` calls ABC through `abc -exe` and the two-line wrapper `tracepi/paths/abc.sh`, so no pipe-driven ABC process is left (strace with `TERM` unset shows `yosys-abc -c` once for the library and `yosys-abc -s -f` a mapping). Tests: `tests/test_mapping.py::test_ks8_maps_whatever_TERM_is` (unset and dumb, hung on the code before), `::test_abc_runs_afresh_for_each_call` and `::test_abc_failure_fails_naming_the_log_line` with `TERM` unset. |
 | no tool run had a hang guard | Fixed. `tracepi/tool.py` runs Yosys, OpenSTA, OpenROAD and ngspice in a session of their own and kills the whole group when a generous watchdog expires, failing the step by the tool's name and log (one hour for the flow tools, 600 s and 120 s a point for an ngspice session, over 30 times the slowest session in our reports). No result depends on it, and a session it stopped is not cached. Tests: `tests/test_tool.py` (a stand-in that sleeps with a sleeping child, run directly, as `sta`, `yosys` and `ngspice`, and interrupted, leaving no process). |
-| CI on two cores took 71.6 minutes | Fixed by cutting the sample, with no bound, grid or time step changed. The six study cells run at 0.70 V only, the step at or below 0.45 V is BUFx4_R alone, and the mapping cells, each flavour, FF, SS and the 40-80 library stay; `signoff/tracepi.toml` says what the sample covers and why. A two-core `.ci/run` of commit 7da012d took 47.1 minutes, its sample 41.6 (reports/ci.md). The budget test counts the sample's points as the sweep runs them (the refinement centres a side state, refinement measured in that run), and still estimates 44.2 minutes of ngspice where the run spent 34.8, so it stays an expected failure (pending `plan:ci:budget`). |
+| CI on two cores took 71.6 minutes | Fixed by cutting the sample, with no bound, grid or time step changed. The six study cells run at 0.70 V only, the step at or below 0.45 V is BUFx4_R alone, and the mapping cells, each flavour, FF, SS and the 40-80 library stay; `signoff/tracepi.toml` says what the sample covers and why. Two-core runs of `.ci/run` took 47.1 minutes (commit 7da012d, its sample 41.6) and 53.6 minutes (commit ca3865e, with the three test trees and a whole L sweep on the other cores), both green (reports/ci.md). The budget test counts the sample's points as the sweep runs them (the refinement centres a side state, refinement measured in that run), and still estimates 44.2 minutes of ngspice where the run spent 34.8, so it stays an expected failure (pending `plan:ci:budget`). |
 | the pi's moments were checked against themselves | Fixed. The tree's moments are computed a second way from its nodal equations (`moments.nodal_admittance`), and `pi.check` holds the recursion from the leaves to them within 1e-6 and the pi within 0.1%. Tests: `tests/test_moments.py` (the ladder's closed form, a fork by hand, every tree of `tests/cases`), `tests/test_pi.py` (a y2 off by 1.1e-6 fails naming the net and 0.9e-6 passes, and the mutant that halves the r yd1^2 term, in a copy of `moments.py`, is caught), `tests/test_rc_check.py`. |
 | PERI on a falling edge used the rising factor | Fixed. `ceff.sink_slew` takes the edge, and a fall goes from the upper to the lower threshold (40-80, driver 30 ps, Elmore 20 ps: 33.05 ps, was 37.19 ps). Tests: `tests/test_ceff.py` (40-80, 10-90 and 20-70 on each edge, and `sink_timing` with different thresholds for each edge). |
 | the gate could not see the wire | Built, with two trees listed. `rc.check.compare` gates each sink's increments of delay and slew over the driver pin against ngspice's, to 5% or 2 ps, and three project trees run at 0.70 V and 0.55 V (`rc.check.TREES`: the INVx1 resistive tree, a BUFx4 driving a long line of two branches, a NAND2xp33 driving five sinks); the report says which nets existed before the sink model last changed. Planted fault 4 (`tests/faults/peri_dropped.patch`, sinks at the driver pin's slew) passed all comparisons before and now fails the slew increments of net n_tree. The adder's nets and the resistive tree pass everything; the buffer line misses 28 of 56 comparisons (its driver pin's slew 17% to 34% high, its PERI slew increments up to 8.6 times the bound) and the NAND tree 7 of 88 (Elmore's delay increments up to 3.2 ps short), and both stand listed (`plan:rc:trees:buffer_line`, `plan:rc:trees:nand_tree`; the check prints them as LISTED and fails if a listed tree stops missing). Tests: `tests/test_rc_check.py` (increments just inside and past both bounds on both sides, a sink that keeps the pin's slew, the listed trees both ways, a listed tree that cannot run or misses nothing, a garbled pending list). |

@@ -4,13 +4,45 @@
 with a copy of `shared` beside it, an empty HOME, no TERM and no standard input, pinned to two cores
 (`taskset -c 0,1`, so that `nproc` says 2 and the sample runs two workers). The times below are read
 from the `=== step (Ns)` lines that `.ci/run` prints and from the run records of the sample's sweeps.
-Other work ran on the machine's other six cores meanwhile.
+We write down below what else ran on the machine meanwhile.
+
+## Run of commit ca3865e
+
+The whole run took 3218 s (53.6 minutes) and ended green: the tests passed (903, and the budget test as
+its listed expected failure), the wire RC gate passed with the three test trees (the listed trees' misses
+printed as LISTED), and `signoff run` gave SIGNOFF PASS on all six configurations. A whole sweep of
+flavour L ran on the other six cores throughout, and the sample's sweeps ran about 8% slower than in the
+run of commit 7da012d below.
+
+| phase | time (s) |
+|---|---|
+| install (virtual environment, package, numpy, matplotlib, pytest) | 29 |
+| tests (`make test`; the budget test alone about 170) | 304 |
+| sample characterisation (`make sample`: sweeps, merges, mapping, paths, read check) | 2714 |
+| wire RC gate (`make rc`) | 45 |
+| `signoff run` on the six configurations | 126 |
+| the pending list | 0 |
+
+The sample's sweeps, each on two workers:
+
+| run | sweep | points run | wall time (s) | ngspice time (s) |
+|---|---|---|---|---|
+| `sweep-20261220T222154Z-591e44ac` | `--flavour R --corner TT --cells cells/scaling.txt --vdd-step 50m --vdd-min 0.70` | 3624 | 1608 | 2528 |
+| `sweep-20261220T224843Z-7f0076f1` | `--flavour R --corner TT --cells cells/ci_one.txt --vdd-step 250m --vdd-min 0.45` | 90 | 24 | 34 |
+| `sweep-20261220T224912Z-836e8132` | `--flavour L,SL --corner TT --cells cells/ci_one.txt --vdd-step 50m --vdd-min 0.65` | 360 | 70 | 131 |
+| `sweep-20261220T225024Z-011cfe41` | `--flavour R --corner FF --cells cells/ci_one.txt --vdd-step 50m --vdd-min 0.77` | 90 | 22 | 33 |
+| `sweep-20261220T225048Z-6175e74a` | `--flavour R --corner SS --cells cells/ci_one.txt --vdd-step 50m --vdd-min 0.63` | 90 | 25 | 27 |
+| `sweep-20261220T225115Z-0a1742a8` | `--flavour R --corner TT --cells cells/ci_one.txt --vdd-step 50m --vdd-min 0.65 --thresholds 40-80` | 180 | 36 | 65 |
+| `sweep-20261220T225154Z-fe4acd1a` | `--build build/mapping --flavour R --corner TT --cells cells/mapping.txt --vdd-step 150m --vdd-min 0.55` | 6361 | 905 | 1703 |
+
+In all, the sample ran 10795 points in 4522 s of ngspice, 37.7 minutes on two workers.
 
 ## Run of commit 7da012d
 
 The whole run took 2823 s (47.1 minutes) and ended green: the tests passed (859, and the budget test as
-its listed expected failure), the wire RC gate passed, and `signoff run` gave SIGNOFF PASS on all six
-configurations.
+its listed expected failure), the wire RC gate passed (on the adder's nets and the resistive tree at
+0.70 V, before the other test trees came), and `signoff run` gave SIGNOFF PASS on all six
+configurations. The other cores were mostly idle.
 
 | phase | time (s) |
 |---|---|
