@@ -126,7 +126,7 @@ signed off. CI (`.ci/run`) runs it whole on every configuration of the sample it
 
 See [reports/first-cells.md](reports/first-cells.md) (the sample, generated from named runs),
 [reports/scaling.md](reports/scaling.md) (the whole sweep at TT: R and L to each floor, with signoff's
-errors; SL not yet; L's floors there predate the settling repair, see reports/minvdd.md), `lib/samples/` (a few of the written files, among them BUFx4 and MAJIxp5 in L
+errors; SL not yet), `lib/samples/` (a few of the written files, among them BUFx4 and MAJIxp5 in L
 near their floor),
 [reports/corners.md](reports/corners.md) (the six cells in R, L and SL at FF and SS nominal),
 [reports/t4080.md](reports/t4080.md) (the six cells in R with 40-80 slew thresholds at 0.70 V and 0.65 V,

@@ -37,6 +37,13 @@ The sample's sweeps, each on two workers:
 
 In all, the sample ran 10795 points in 4522 s of ngspice, 37.7 minutes on two workers.
 
+## Run of commit cc67493
+
+This run ended green as well (SIGNOFF PASS on all six configurations), in 3783 s (63.1 minutes), while
+the whole L sweep's refinement and its sign-off (run sweep-20261220T222320Z-3d3f05c3) took the other six
+cores: the six study cells at 0.70 V took 33.6 minutes against 26.8 in the run above. A two-core machine
+that runs CI alone does not meet that load; the run above is the one that stands for the budget.
+
 ## Run of commit 7da012d
 
 The whole run took 2823 s (47.1 minutes) and ended green: the tests passed (859, and the budget test as
