@@ -48,8 +48,11 @@ INPUT_SETTLE = 1e-3         # a pin-capacitance input within 0.1% of its rail at
 T0 = 5e-12                  # the first edge starts here
 
 
+WORKER_FOLDER = "w{pid}"    # each process's run folder under build/run
+
+
 def run_folder(build: str) -> Path:
-    folder = Path(build) / "run" / f"w{os.getpid()}"
+    folder = Path(build) / "run" / WORKER_FOLDER.format(pid=os.getpid())
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(kit.spiceinit_text())
     return folder

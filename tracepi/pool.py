@@ -19,9 +19,10 @@ from concurrent.futures import ProcessPoolExecutor
 from contextlib import contextmanager
 from pathlib import Path
 
+from . import jobs
+
 PR_SET_PDEATHSIG = 1      # from <linux/prctl.h>
 JOIN_POLLS = 500          # polls of 10 ms for a SIGKILLed worker to end; only a hung kernel needs more
-WORKER_FOLDER = "w{pid}"  # a worker's run folder, as jobs.run_folder names it
 
 
 def _worker_setup(parent: int) -> None:
@@ -64,7 +65,7 @@ def remove_run_folders(folders: Path, pids) -> None:
     """Remove the run folders of the given processes under `folders`; a folder that cannot be removed is
     named on stderr, so that it never hides the run's own result or error."""
     for pid in pids:
-        folder = Path(folders) / WORKER_FOLDER.format(pid=pid)
+        folder = Path(folders) / jobs.WORKER_FOLDER.format(pid=pid)
         try:
             shutil.rmtree(folder)
         except FileNotFoundError:
