@@ -63,6 +63,33 @@ def test_negative_delay_is_measured():
     assert record["rise"]["transition"] == pytest.approx(80 * PS, rel=1e-6, abs=0)
 
 
+def test_the_output_waveform_is_kept_as_its_crossing_times_from_the_inputs_threshold():
+    # input 50% at 450 ps; the output rises linearly from 0 at 500 ps to 98.1% of the supply at 600 ps, and
+    # falls from 1100 ps to 0 at 1200 ps: its share s at 500 + 100 s / 0.981 ps, 600 ps later on the fall
+    t, vin = edges(400 * PS, 1000 * PS, 100 * PS, 2000 * PS)
+    top = 1 - jobs.SETTLE + 1e-3
+    vout = on_grid(t, [(0, 0), (500 * PS, 0), (600 * PS, top * VDD), (1100 * PS, top * VDD), (1200 * PS, 0),
+                       (2000 * PS, 0)])
+    record = jobs.arc_point(arc_spec("unused"), POINT, t, vin, vout, 0 * t, 1000 * PS, 2000 * PS)
+    rise, fall = record["rise"]["wave"], record["fall"]["wave"]
+    assert len(rise) == len(jobs.WAVE_SHARES) == 49 and jobs.WAVE_SHARES[0] == 0.02 and jobs.WAVE_SHARES[-1] == 0.98
+    for k, share in enumerate(jobs.WAVE_SHARES):
+        assert rise[k] == pytest.approx((50 + 100 * share / top) * PS, rel=1e-6), share
+    # the falling output is counted from the supply: share s when it passes (1 - s) of it, starting at 98.1%
+    for k, share in enumerate(jobs.WAVE_SHARES):
+        expected = (top - (1 - share)) / top * 100 + 50
+        assert fall[k] == pytest.approx(expected * PS, rel=1e-6, abs=1e-4 * PS), share
+    assert all(later > earlier for earlier, later in zip(rise, rise[1:]))
+
+
+def test_a_share_the_output_does_not_reach_is_none():
+    t, vin = edges(400 * PS, 1000 * PS, 100 * PS, 2000 * PS)
+    _, vout = edges(450 * PS, 1050 * PS, 100 * PS, 2000 * PS, top=0.95)
+    times = jobs.output_wave(t, vin, vout, VDD, True, True, measure.Thresholds(**THR), 0.0, 1000 * PS)
+    reached = [share for share, x in zip(jobs.WAVE_SHARES, times) if x is not None]
+    assert reached[-1] == 0.94 and times[reached.index(0.94) + 1:] == [None] * 2
+
+
 def test_input_that_never_moves_is_a_tool_failure():
     t, _ = edges(400 * PS, 1000 * PS, 100 * PS, 2000 * PS)
     _, vout = edges(450 * PS, 1050 * PS, 100 * PS, 2000 * PS)

@@ -53,6 +53,18 @@ def test_manifest_names_the_run_files_and_their_hashes(tmp_path):
     assert all(f.is_file() for *_, f in files)      # copied, not moved
 
 
+def test_a_waveform_file_beside_a_written_file_is_named_with_its_digest(tmp_path):
+    files = written(tmp_path, OLD, 10.0)
+    waves = files[0][-1].with_suffix(".waves.json")
+    waves.write_text('{"cell": "made"}\n')
+    data = json.loads(publish.publish(tmp_path, OLD, files, []).read_text())
+    entries = {e["cell"]: e for e in data["cells"]}
+    first, second = entries[files[0][4]], entries[files[1][4]]
+    assert first["waves"] == f"runs/{OLD}/lib/R/TT/0p55/kit/{files[0][4]}.waves.json"
+    assert first["waves_sha256"] == hashlib.sha256(waves.read_bytes()).hexdigest()
+    assert "waves" not in second and "waves_sha256" not in second
+
+
 def test_file_outside_the_run_folder_refused(tmp_path):
     files = written(tmp_path, OLD, 10.0)
     with pytest.raises(publish.PublishError, match="not in the run's own folder"):

@@ -8,7 +8,8 @@ from pathlib import Path
 
 import pytest
 
-from tracepi import accuracy, table
+from tracepi import accuracy, jobs, table
+from tracepi.liberty.publish import sha256
 from tracepi.paths.timing import Stage, TimedPath
 from tracepi.rc import check, moments, pi as pi_mod, spef, thevenin
 
@@ -356,6 +357,50 @@ def tree():
     return design, library, case
 
 
+WAVE_DRIVER_OHMS = 3e3
+
+
+def waves_of_a_thevenin_driver(index_1, index_2, shares=jobs.WAVE_SHARES):
+    """Crossing times (ps, from the input's 50% point) of a ramp of slew / 0.8 behind 3 kohm into each
+    load: the made-up cells' output waveforms, in the form the sweep writes."""
+    rows = []
+    for slew in index_1:
+        ramp = slew / 0.8 * PS
+        row = []
+        for load in index_2:
+            edge = lambda u, c=load * FF: thevenin.lumped_waveform(u, WAVE_DRIVER_OHMS, c, ramp)   # noqa: E731
+            row.append([(thevenin.crossing(edge, share, "made") - ramp / 2) / PS for share in shares])
+        rows.append(row)
+    return rows
+
+
+def waves_build(folder, run="sweep-made", thr="cells", cells=("INVx1_ASAP7_75t_R",), vdd="0p70"):
+    """A build folder whose manifest names a waveform file for each cell's arcs of sta_cells.lib."""
+    index_1, index_2 = [12.0, 48.0, 192.0], [0.6, 3.0, 15.0]
+    times = waves_of_a_thevenin_driver(index_1, index_2)
+    entries = []
+    for cell in cells:
+        pins = ["A"] if cell.startswith("INV") else ["A", "B"]
+        arcs = [{"related_pin": pin, "pin": "Y", "timing_sense": "negative_unate", "when": None,
+                 "rise": times, "fall": times} for pin in pins]
+        path = folder / "runs" / run / f"{cell}.waves.json"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps({"cell": cell, "shares": list(jobs.WAVE_SHARES), "index_1_ps": index_1,
+                                    "index_2_ff": index_2, "arcs": arcs}))
+        entries.append({"flavour": "R", "corner": "TT", "vdd": vdd, "thr": thr, "cell": cell, "status": "written",
+                        "file": f"runs/{run}/{cell}.lib", "sha256": "0" * 64,
+                        "waves": str(path.relative_to(folder)), "waves_sha256": sha256(path.read_bytes())})
+    manifest = folder / "lib" / "manifests" / f"{run}.json"
+    manifest.parent.mkdir(parents=True, exist_ok=True)
+    manifest.write_text(json.dumps({"run_id": run, "complete": True, "cells": entries}))
+    return folder
+
+
+@pytest.fixture(scope="module")
+def build(tmp_path_factory):
+    return waves_build(tmp_path_factory.mktemp("waves"))
+
+
 def test_opensta_gives_the_arc_its_table_delay_at_its_own_ceff(tree, tmp_path):
     design, library, case = tree
     step = check.Step("made 0p70", 0.7, LIBRARY, 40.0, tmp_path)
@@ -375,11 +420,11 @@ def test_opensta_gives_the_arc_its_table_delay_at_its_own_ceff(tree, tmp_path):
         assert found["delay"] < delays[0] < delays[1] < delays[2], edge
 
 
-def test_the_project_adds_the_pins_and_keeps_the_moments(tree):
+def test_the_project_adds_the_pins_and_keeps_the_moments(tree, build):
     design, library, case = tree
     found = check.EdgeResult("rise", 40 * PS, (), None, 0.0, 0.0, 0, "", 0.0, {}, 0.0)
     step = check.Step("made 0p70", 0.7, LIBRARY, 40.0, Path("."))
-    check.project_edge(design, step, library, case, "rise", 40 * PS, found)
+    check.project_edge(design, step, library, case, "rise", 40 * PS, found, build)
     assert found.c_total == pytest.approx((13.84065 + 3 * 0.53) * FF, rel=1e-9)
     assert found.moment_error == ""
     assert found.ceff < found.c_total
@@ -389,23 +434,33 @@ def test_the_project_adds_the_pins_and_keeps_the_moments(tree):
     assert found.lumped_delay > figures["u_drv:Y"][0]
 
 
-def test_the_sinks_come_from_elmore_and_peri_and_the_trees_response_stands_beside(tree):
+def test_the_sinks_come_from_elmore_and_peri_and_the_trees_response_stands_beside(tree, build):
     design, library, case = tree
     for edge in ("rise", "fall"):
         found = check.EdgeResult(edge, 40 * PS, (), None, 0.0, 0.0, 0, "", 0.0, {}, 0.0)
         check.project_edge(design, check.Step("made 0p70", 0.7, LIBRARY, 40.0, Path(".")), library, case, edge,
-                           40 * PS, found)
-        project, response, wire = found.figures["project"], found.figures["response"], found.wire.figures
+                           40 * PS, found, build)
+        project, switched, pins = (found.figures[key] for key in ("project", "response", "response_pins"))
+        wire = found.wire.figures
         net = design.net("n_tree")
         elmore = moments.elmore(check.loaded_net(design, net, library, edge, part=1))
         pin = "u_drv:Y"
-        assert response[pin] == (project[pin][0], wire[pin][1])
+        # the response at the driver pin: the delay at Ceff and its own slew
+        assert switched[pin] == (project[pin][0], wire[pin][1])
         for sink in ("u_r1:A", "u_r2:A", "u_r3:A"):
-            assert response[sink] == wire[sink]
             # Elmore's delay on the driver's, and the wire slows each sink's edge past the driver pin's
             assert project[sink][0] == pytest.approx(project[pin][0] + elmore[sink], rel=1e-9, abs=0)
             assert project[sink][1] > project[pin][1] + 2 * PS, (edge, sink)
             assert project[sink][0] > project[pin][0] + 10 * PS, (edge, sink)
+            # the response's increment over the driver pin on the delay at Ceff, its own slew
+            assert switched[sink][0] == pytest.approx(project[pin][0] + wire[sink][0] - wire[pin][0], rel=1e-12)
+            assert switched[sink][1] == wire[sink][1]
+            for figures in (switched, pins):
+                assert figures[sink][0] > figures[pin][0] + 10 * PS and figures[sink][1] > figures[pin][1]
+        # sta_cells.lib has no receiver models: both ways load each pin with its capacitance, and the
+        # pins' figures are the response's own, its delays counted from the input, not on Ceff
+        assert pins == {node: wire[node] for node in [pin, "u_r1:A", "u_r2:A", "u_r3:A"]}
+        assert {node: f[1] for node, f in pins.items()} == {node: f[1] for node, f in switched.items()}
         assert found.wire.halvings >= 1
 
 
@@ -742,14 +797,14 @@ def test_the_receiver_model_holds_its_edge_past_the_load_axis(tmp_path, output_n
     assert loaded.caps["u2:A"] - n1.caps["u2:A"] == pytest.approx([0.81, 0.83][column] * FF, rel=1e-9)
 
 
-def test_the_receivers_after_the_threshold_slow_the_driver_pin(tmp_path, tree):
+def test_the_receivers_after_the_threshold_slow_the_driver_pin(tmp_path, tree, build):
     design, _, case = tree
     library = check.read_library(with_receiver(tmp_path))
     step = check.Step("made 0p70", 0.7, library.path, 40.0, Path("."))
     found = {}
     for name, lib in (("pins", check.read_library(LIBRARY)), ("receivers", library)):
         found[name] = check.EdgeResult("rise", 40 * PS, (), None, 0.0, 0.0, 0, "", 0.0, {}, 0.0)
-        check.project_edge(design, step, lib, case, "rise", 40 * PS, found[name])
+        check.project_edge(design, step, lib, case, "rise", 40 * PS, found[name], build)
     pins, receivers = found["pins"].figures["project"], found["receivers"].figures["project"]
     # about 0.3 fF a pin up to the threshold: less delay than 0.53 fF; about 0.7 fF after it: a slower tail
     assert receivers["u_drv:Y"][0] < pins["u_drv:Y"][0]
@@ -759,12 +814,12 @@ def test_the_receivers_after_the_threshold_slow_the_driver_pin(tmp_path, tree):
 
 # ---------------------------------------------------------------- moments, loads and the Thevenin fit in the report
 
-def test_the_project_reports_the_nodal_moments_and_both_c_totals(tmp_path, tree):
+def test_the_project_reports_the_nodal_moments_and_both_c_totals(tmp_path, tree, build):
     design, _, case = tree
     library = check.read_library(with_receiver(tmp_path))
     found = check.EdgeResult("rise", 40 * PS, (), None, 0.0, 0.0, 0, "", 0.0, {}, 0.0)
     check.project_edge(design, check.Step("made 0p70", 0.7, library.path, 40.0, Path(".")), library, case, "rise",
-                       40 * PS, found)
+                       40 * PS, found, build)
     # OpenSTA's: the wire's 13.84065 fF and three pins of 0.53 fF; trace-pi's takes receiver_capacitance1
     assert found.opensta_c_total == pytest.approx((13.84065 + 3 * 0.53) * FF, rel=1e-9)
     assert found.c_total < found.opensta_c_total - 3 * 0.15 * FF
@@ -772,7 +827,7 @@ def test_the_project_reports_the_nodal_moments_and_both_c_totals(tmp_path, tree)
     assert found.tree_moments == tuple(pytest.approx(y, rel=1e-3) for y in pi_mod.moments(found.pi))
 
 
-def test_a_wrong_y2_from_the_recursion_fails_the_moments_of_the_net(monkeypatch, tree):
+def test_a_wrong_y2_from_the_recursion_fails_the_moments_of_the_net(monkeypatch, tree, build):
     design, library, case = tree
 
     def moved(net):
@@ -782,7 +837,7 @@ def test_a_wrong_y2_from_the_recursion_fails_the_moments_of_the_net(monkeypatch,
     result = check.NetResult("made 0p70", case, ["u_drv:Y"])
     result.edges["rise"] = check.EdgeResult("rise", 40 * PS, (), None, 0.0, 0.0, 0, "", 0.0, {}, 0.0)
     check.project_edge(design, check.Step("made 0p70", 0.7, LIBRARY, 40.0, Path(".")), library, case, "rise",
-                       40 * PS, result.edges["rise"])
+                       40 * PS, result.edges["rise"], build)
     assert any(line.startswith("FAILED made 0p70 net n_tree rise moments: net n_tree: the recursion's y2")
                for line in check.failures([result]))
 
@@ -819,14 +874,14 @@ def step_library(tmp_path):
     return path
 
 
-def test_a_clamped_thevenin_fit_is_said_for_its_net_and_edge(tmp_path, tree):
+def test_a_clamped_thevenin_fit_is_said_for_its_net_and_edge(tmp_path, tree, build):
     design, _, case = tree
     library = check.read_library(step_library(tmp_path))
     result = check.NetResult("made 0p70", case, ["u_drv:Y"])
     for edge in ("rise", "fall"):
         result.edges[edge] = check.EdgeResult(edge, 40 * PS, (), None, 0.0, 0.0, 0, "", 0.0, {}, 0.0)
         check.project_edge(design, check.Step("made 0p70", 0.7, library.path, 40.0, Path(".")), library, case, edge,
-                           40 * PS, result.edges[edge])
+                           40 * PS, result.edges[edge], build)
     note = result.edges["rise"].driver.clamped
     assert "rt / rd taken at 4" in note and result.edges["fall"].driver.clamped == ""
     lines = check.render_moments([result])
@@ -834,3 +889,14 @@ def test_a_clamped_thevenin_fit_is_said_for_its_net_and_edge(tmp_path, tree):
     assert rows["rise"].endswith("| clamped |") and rows["fall"].endswith("| fitted |")
     assert f"- made 0p70 net n_tree rise: {note}." in lines
     assert not any(line.startswith("- made 0p70 net n_tree fall") for line in lines)
+
+
+def test_a_driver_without_its_output_waveforms_cannot_be_checked(tree, tmp_path):
+    design, library, case = tree
+    found = check.EdgeResult("rise", 40 * PS, (), None, 0.0, 0.0, 0, "", 0.0, {}, 0.0)
+    step = check.Step("made 0p70", 0.7, LIBRARY, 40.0, Path("."))
+    with pytest.raises(spef.RcError, match="no manifests"):
+        check.project_edge(design, step, library, case, "rise", 40 * PS, found, tmp_path)
+    other = waves_build(tmp_path / "other", cells=("NAND2xp33_ASAP7_75t_R",))
+    with pytest.raises(spef.RcError, match="INVx1_ASAP7_75t_R R TT 0p70 cells: no written cell"):
+        check.project_edge(design, step, library, case, "rise", 40 * PS, found, other)

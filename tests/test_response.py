@@ -198,3 +198,16 @@ def test_every_node_is_read_and_the_far_ones_lag():
     found = response.response(net, net, source(2e3, 10 * PS), EDGES["fall"], 10 * PS)
     delays = [found.figures[node][0] for node in ["d:Y"] + [f"n_chain:{k}" for k in range(1, 11)] + ["s:A"]]
     assert np.all(np.diff(delays) > 0)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_a_move_counts_as_a_share_of_the_figure_or_as_none_within_a_femtosecond(reverse):
+    previous = {"a": (100 * PS, 1e-16), "b": (50 * PS, 20 * PS)}
+    # b's slew moves by just past 0.1%, a's near-zero slew by just under a femtosecond
+    current = {"a": (100 * PS, 1e-16 + 0.99e-15), "b": (50 * PS, 20 * PS * 1.0011)}
+    if reverse:
+        previous, current = dict(reversed(list(previous.items()))), dict(reversed(list(current.items())))
+    moved, node = response.largest_move(previous, current)
+    assert node == "b" and moved == pytest.approx(0.0011 / 1.0011, rel=1e-6)
+    current["a"] = (100 * PS, 1e-16 + 1.01e-15)
+    assert response.largest_move(previous, current)[1] == "a"

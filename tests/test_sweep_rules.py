@@ -35,6 +35,19 @@ def test_assemble_takes_slowest_delay_slowest_transition_and_the_delay_winner_en
             assert winners[(edge, 1, 1)] == slow
 
 
+@pytest.mark.parametrize("slow", [0, 1])
+def test_the_output_waveforms_are_the_delay_winners(slow):
+    # the two states' waveforms differ; each grid point keeps the one of its delay's winner
+    per_state = {}
+    for state in (0, 1):
+        rec = record(30.0 if state == slow else 20.0, 10.0, 1.0)
+        per_state[state] = {e: dict(rec[e], wave=[(state + 1) * 1e-12, None]) for e in rec}
+    results = results_of(per_state)
+    _, winners = sweep.assemble([0, 1], results, I1, I2)
+    waves = sweep.output_waves(results, winners, I1, I2)
+    assert waves["rise"] == [[[slow + 1.0, None]] * 2] * 2 and waves["fall"] == waves["rise"]
+
+
 def test_assemble_uses_only_the_arc_states():
     a, b = record(30.0, 10.0, 1.0), record(20.0, 15.0, 2.0)
     tables, _ = sweep.assemble([1], results_of({0: a, 1: b}), I1, I2)

@@ -46,6 +46,9 @@ NO_CONVERGENCE = re.compile(r"Timestep too small|tran simulation\(s\) aborted", 
 SETTLE = 0.02               # output within 2% of its own DC level before the next edge and at the end
 INPUT_SETTLE = 1e-3         # a pin-capacitance input within 0.1% of its rail at the end of each swing
 T0 = 5e-12                  # the first edge starts here
+# each point's output edge is also kept as the times at which it first crosses these shares of its
+# swing, from the input's delay-threshold crossing: the waveform tables of tracepi/rc/current.py
+WAVE_SHARES = tuple(round(0.02 * k, 2) for k in range(1, 50))
 
 
 WORKER_FOLDER = "w{pid}"    # each process's run folder under build/run
@@ -372,8 +375,24 @@ def arc_point(job: dict, point: dict, t, vin, vout, ivdd, t_fall: float, tstop: 
             raise NoSwitch(f"output {_word(out_rise)}: not within {SETTLE:.0%} of {where}"
                            f" ({level:.4g} V) by {b:.4g} s, at {float(np.interp(b, t, vout)):.4g} V")
         energy = _internal_energy(job, point, t, vout, ivdd, in_rise, out_rise, a, b)
-        record[_word(out_rise)] = {"delay": delay, "transition": transition, "energy": energy}
+        record[_word(out_rise)] = {"delay": delay, "transition": transition, "energy": energy,
+                                   "wave": output_wave(t, vin, vout, vdd, in_rise, out_rise, thr, a, b)}
     return record
+
+
+def output_wave(t, vin, vout, vdd: float, in_rise: bool, out_rise: bool, thr: measure.Thresholds,
+                a: float, b: float) -> list:
+    """The times (s, from the input's delay-threshold crossing) at which the output first crosses each of
+    WAVE_SHARES of its swing in the window (a, b); None for a share it does not reach."""
+    start = measure.crossing(t, vin, (thr.input_rise if in_rise else thr.input_fall) * vdd, in_rise, a, b)
+    times = []
+    for share in WAVE_SHARES:
+        level = (share if out_rise else 1 - share) * vdd
+        try:
+            times.append(measure.crossing(t, vout, level, out_rise, a, b) - start)
+        except measure.NoCrossing:
+            times.append(None)
+    return times
 
 
 def _arc_plan(job: dict, idx: int, doublings: int, quarterings: int) -> dict:

@@ -656,7 +656,25 @@ def build_arcs(step: Step) -> None:
             step.arcs.append({"pin": arc.pin, "out": arc.out, "sense": arc.sense, "when": arc.when,
                               "sdf_cond": arc.sdf_cond, "tables": tables, "state_ids": ids, "pair": pair,
                               "receiver": receiver_tables(receiver) if receiver else None,
-                              "winners": {f"{e}:{i}:{j}": str(pair.states[w]) for (e, i, j), w in winners.items()}})
+                              "winners": {f"{e}:{i}:{j}": str(pair.states[w]) for (e, i, j), w in winners.items()},
+                              "waves": output_waves(results, winners, step.grid.index_1, step.grid.index_2)})
+
+
+def output_waves(results: dict, winners: dict, index_1: list, index_2: list) -> dict:
+    """Each edge's output waveform at every grid point, from the side state that won its delay entry:
+    {edge: [[crossing times in ps at jobs.WAVE_SHARES, None where not reached] for each load] for each
+    slew}."""
+    waves = {}
+    for edge in ("rise", "fall"):
+        rows = []
+        for i, x1 in enumerate(index_1):
+            row = []
+            for j, x2 in enumerate(index_2):
+                times = results[(winners[(edge, i, j)], x1, x2)][edge]["wave"]
+                row.append([None if x is None else round(x * lw.TIME_PS, 4) for x in times])
+            rows.append(row)
+        waves[edge] = rows
+    return waves
 
 
 # ---------------------------------------------------------------- phase 5: refinement
@@ -869,8 +887,26 @@ def write_steps(run: Run, stage: Path) -> None:
             path.unlink()
             step.end(LEFT_OUT, f"Liberty file of {size} bytes, over the {MAX_BYTES}-byte budget (architecture, section 10)")
             continue
+        publish_mod.write_atomic(waves_path(path), waves_text(run, step, path).encode())
         step.path, step.bytes = str(path), size
         step.status = WRITTEN
+
+
+def waves_path(liberty: Path) -> Path:
+    """The file beside a cell's Liberty that holds its arcs' output waveforms."""
+    return liberty.with_suffix(".waves.json")
+
+
+def waves_text(run: Run, step: Step, liberty: Path) -> str:
+    """Every arc's output waveform at every grid point of the written tables (build_arcs), in ps and fF:
+    the waveform tables a current-source driver is built from (tracepi/rc/current.py). They stay out of
+    the Liberty file, whose size budget they would spend many times over."""
+    arcs = [{"related_pin": a["pin"], "pin": a["out"], "timing_sense": a["sense"], "when": a["when"],
+             "rise": a["waves"]["rise"], "fall": a["waves"]["fall"]} for a in step.arcs]
+    return json.dumps({"written_by": "tracepi sweep (tracepi/sweep.py)", "run_id": run.run_id,
+                       "liberty": liberty.name, "cell": step.cell.name, "vdd": step.vdd, "threshold_set": run.thr_name,
+                       "shares": list(jobs.WAVE_SHARES), "index_1_ps": step.grid.index_1,
+                       "index_2_ff": step.grid.index_2, "arcs": arcs}) + "\n"
 
 
 # ---------------------------------------------------------------- the run

@@ -53,8 +53,13 @@ def manifest_entries(build: Path, run_id: str, written: list, left_out: list) ->
         if not path.is_relative_to(own):
             raise PublishError(f"{path}: not in the run's own folder {own}; a published file must not be written again")
         data = path.read_bytes()
-        entries.append({"flavour": flavour, "corner": corner, "vdd": vdd_name(vdd), "thr": thr, "cell": cell,
-                        "status": "written", "file": str(path.relative_to(build)), "sha256": sha256(data)})
+        entry = {"flavour": flavour, "corner": corner, "vdd": vdd_name(vdd), "thr": thr, "cell": cell,
+                 "status": "written", "file": str(path.relative_to(build)), "sha256": sha256(data)}
+        # the arcs' output waveforms beside the file, named with their own digest
+        waves = path.with_suffix(".waves.json")
+        if waves.is_file():
+            entry.update(waves=str(waves.relative_to(build)), waves_sha256=sha256(waves.read_bytes()))
+        entries.append(entry)
         copies.append((data, published_path(build, flavour, corner, vdd, thr, cell)))
     for flavour, corner, vdd, thr, cell, reason in left_out:
         entries.append({"flavour": flavour, "corner": corner, "vdd": vdd_name(vdd), "thr": thr, "cell": cell,

@@ -28,7 +28,7 @@ from ..paths import run as paths_run
 from ..paths import timing
 from ..paths.mapping import PathsError
 from ..units import vdd_name
-from . import ceff, moments, netsim, response, spef
+from . import ceff, current, moments, netsim, response, spef
 from . import pi as pi_mod
 
 PS = 1e-12
@@ -75,6 +75,15 @@ class Library:
     cells: dict
     thresholds: measure.Thresholds
     vdd: float
+    runs: tuple = ()   # the sweep runs a merged library names on its first line
+
+    @property
+    def thresholds_name(self) -> str:
+        """The threshold set the library was written with, the last part of its name."""
+        return self.name.rsplit("_", 1)[-1]
+
+
+MERGED_FROM = re.compile(r"^/\* Merged by trace-pi \(tracepi/liberty/merge\.py\) from runs (.+)\. \*/$")
 
 
 LIBERTY_TOKEN = re.compile(r'/\*.*?\*/|"[^"]*"|[{}();:,]|[^\s{}();:,"]+', re.DOTALL)
@@ -103,7 +112,9 @@ def read_library(path) -> Library:
     for group in library["groups"]:
         if group["kind"] == "cell":
             cells[group["args"][0]] = _cell(group, templates, path)
-    return Library(path, head.library, cells, measure.Thresholds.from_header(head), head.nom_voltage)
+    merged = MERGED_FROM.match(text.split("\n", 1)[0])
+    runs = tuple(merged.group(1).split(", ")) if merged else ()
+    return Library(path, head.library, cells, measure.Thresholds.from_header(head), head.nom_voltage, runs)
 
 
 def _parse_liberty(text: str, path: Path) -> dict:
@@ -499,7 +510,8 @@ def case_of(design: Design, name: str, paths: list, library: Library, reasons: t
 class EdgeResult:
     """One output edge of one net: its inputs, the pi and Ceff, and (delay s, slew s) at each node from
     each source ("project", "opensta", "ngspice", "pins": ngspice with pin capacitances for receivers, and
-    "response": the tree's own response, reported and not gated)."""
+    "response" and "response_pins": the tree's response to the cell's current source, with the receivers'
+    switch or with the pins as capacitors, reported and not gated)."""
     edge: str
     input_slew: float
     tree_moments: tuple
@@ -514,7 +526,7 @@ class EdgeResult:
     moment_error: str = ""
     driver: object = None    # the Thevenin driver fitted at Ceff (thevenin.Thevenin)
     opensta_c_total: float = 0.0   # the wire and each receiving pin's Liberty capacitance for the edge
-    wire: object = None      # the tree's own response to that driver (response.Response)
+    wire: object = None      # the tree's response to the cell's current source, receivers switching
 
 
 @dataclass
@@ -573,12 +585,16 @@ def loaded_net(design: Design, net: spef.Net, library: Library, edge: str, part:
 
 
 def project_edge(design: Design, step: Step, library: Library, case: Case, edge: str, input_slew: float,
-                 result: EdgeResult) -> None:
+                 result: EdgeResult, build: Path) -> None:
     """The project's pi, Ceff and driver delay, the driver pin's slew from the Thevenin driver fitted at
-    Ceff on the pi, and each sink's delay and slew by Elmore and PERI; beside them, not gated, the driver
-    pin's slew and each sink's figures from the tree's own response to that driver. The receiving pins
-    load the net with their capacitance before the delay threshold up to it (Ceff, the delay and the
-    Elmore delays), and with their capacitance after it from then on."""
+    Ceff on the pi, and each sink's delay and slew by Elmore and PERI. The receiving pins load the net
+    with their capacitance before the delay threshold up to it (Ceff, the delay and the Elmore delays),
+    and with their capacitance after it from then on. Beside them, not gated, the tree's own response
+    to the driving cell's current source (current.py), each sink's delay as the delay at Ceff and the
+    response's increment over the driver pin, with each receiving pin switching from
+    receiver_capacitance1 to receiver_capacitance2 as its node crosses the delay threshold ("response");
+    and the response's own delays and slews with each pin at its Liberty capacitance for the edge
+    ("response_pins"), to be held against ngspice with the pins as capacitors."""
     arc = find_arc(library_cell(library, case.cell), case.pin, case.out, case.timing_sense, library)
     rising = edge == "rise"
     thresholds = ceff.Edge.from_thresholds(library.thresholds, rising)
@@ -604,7 +620,6 @@ def project_edge(design: Design, step: Step, library: Library, case: Case, edge:
     found = ceff.effective_capacitance(pi, delay_table, slew_table, input_slew, thresholds, library.vdd, net.name)
     pi_slew, result.driver = ceff.driver_pin_slew(found, pi, after, delay_table, slew_table, input_slew,
                                                   thresholds, net.name)
-    result.wire = response.response(net, after_net, result.driver, thresholds, found.slew * thresholds.derate)
     result.ceff, result.ceff_iterations = found.ceff, found.iterations
     try:
         result.lumped_delay = table.lookup(*delay_table, input_slew / PS, net.total_cap / FF) * PS
@@ -616,10 +631,24 @@ def project_edge(design: Design, step: Step, library: Library, case: Case, edge:
     project.update(ceff.sink_timing(found, moments.elmore(net), thresholds, pi_slew, moments.elmore(after_net)))
     result.figures["project"] = project
 
-    # the tree's own response beside them, not gated: its sinks miss where the receivers switch to C2
-    response_figures = {net.driver: (found.delay, result.wire.figures[net.driver][1])}
-    response_figures.update({sink: result.wire.figures[sink] for sink in net.sinks})
-    result.figures["response"] = response_figures
+    # beside them, not gated: the tree behind the cell's current source, two ways of loading it
+    waves = current.read_waves(current.waves_file(build, design.flavour, design.corner, step.vdd,
+                                                  library.thresholds_name, case.cell, set(library.runs)),
+                               case.cell, case.pin, case.out, case.timing_sense)
+    source = current.source(waves[edge], input_slew, f"net {net.name} {edge}")
+    result.wire = response.response_to(net, after_net, source, thresholds, found.slew * thresholds.derate)
+    result.figures["response"] = on_ceff(found.delay, result.wire.figures, net)
+    as_pins = response.response_to(lumped, lumped, source, thresholds, found.slew * thresholds.derate)
+    result.figures["response_pins"] = {node: as_pins.figures[node] for node in [net.driver] + list(net.sinks)}
+
+
+def on_ceff(delay: float, figures: dict, net: spef.Net) -> dict:
+    """The driver pin at the delay at Ceff with the response's slew; each sink at that delay plus the
+    response's increment over the driver pin, with its own slew."""
+    pin_delay = figures[net.driver][0]
+    found = {net.driver: (delay, figures[net.driver][1])}
+    found.update({sink: (delay + figures[sink][0] - pin_delay, figures[sink][1]) for sink in net.sinks})
+    return found
 
 
 # OpenSTA's report_dcalc lines
@@ -807,7 +836,7 @@ def check_case(design: Design, step: Step, case: Case, build: Path) -> NetResult
             found = EdgeResult(edge, figures["input_slew"], (), None, 0.0, 0.0, 0, figures["pi"], figures["ceff"],
                                {"opensta": dict({net.driver: (figures["delay"], figures["slew"])},
                                                 **figures["sinks"])}, 0.0)
-            project_edge(design, step, library, case, edge, figures["input_slew"], found)
+            project_edge(design, step, library, case, edge, figures["input_slew"], found, build)
             result.edges[edge] = found
         slews = {edge: result.edges[edge].input_slew for edge in EDGES}
         simulated = ngspice_net(design, step, library, case, slews, build)
@@ -843,6 +872,8 @@ class Comparison:
 
 
 SOURCES = {"project": "trace-pi", "opensta": "OpenSTA"}
+RESPONSES = {"response": "response", "response_pins": "response, pins as C"}
+NAMES = dict(SOURCES, **RESPONSES)
 
 
 def compare(result: NetResult) -> list[Comparison]:
@@ -859,6 +890,16 @@ def compare_with_pins(result: NetResult) -> list[Comparison]:
     """OpenSTA against ngspice with each receiving cell replaced by its library pin capacitance, delay and
     slew at every node: OpenSTA's own pi and Ceff on the load model it has. Reported, not a gate."""
     return _compared(result, "pins", ("opensta",), "ngspice with the pins as capacitors")
+
+
+def compare_responses(result: NetResult) -> list[Comparison]:
+    """The tree's response to the cell's current source against ngspice, with its increments: with the
+    receivers' switch against ngspice on the real receivers, and with the pins as capacitors against
+    ngspice with the pins as capacitors, which holds the driver and the wire apart from the receivers.
+    Reported, not a gate."""
+    switched = _compared(result, "ngspice", ("response",), "ngspice", increments=True)
+    pins = _compared(result, "pins", ("response_pins",), "ngspice with the pins as capacitors", increments=True)
+    return switched + pins
 
 
 def _compared(result: NetResult, reference_key: str, sources: tuple, reference_name: str,
@@ -883,7 +924,7 @@ def _compared(result: NetResult, reference_key: str, sources: tuple, reference_n
                                       reference[node][k] - reference[pin][k]))
                     for name, value, direct in pairs:
                         error, passed = accuracy.error(value / PS, direct / PS)
-                        rows.append(Comparison(result.where, result.case.net, edge, node, name, SOURCES[source],
+                        rows.append(Comparison(result.where, result.case.net, edge, node, name, NAMES[source],
                                                value / PS, direct / PS, error, passed))
     return rows
 
@@ -1094,7 +1135,7 @@ def render(results: list[NetResult], run: PathsRun | None, trees: list | None, c
     lines += render_nodes(results)
     lines += render_increments(results)
     lines += render_response(results)
-    lines += render_response_figures(results)
+    lines += render_responses(results)
     lines += render_shielding(results)
     return "\n".join(lines) + "\n"
 
@@ -1109,10 +1150,11 @@ def render_head(results: list[NetResult], run: PathsRun | None, trees: list | No
              "Thevenin driver fitted to the tables at Ceff drives the pi, each receiving pin switching to its "
              "receiver_capacitance2 as the driver pin crosses the delay threshold, and gives the driver pin's "
              "slew. Each sink adds the Elmore delay of the tree and the PERI slew. Beside them, and not gated, "
-             "the same Thevenin driver drives the whole tree, whose nodal equations are integrated with the "
-             "trapezoidal rule, each receiving pin switching to its receiver_capacitance2 as its own node "
-             "crosses the delay threshold. A library without receiver models loads the "
-             "tree with the pin capacitance throughout. OpenSTA "
+             "the tree's own response to the driving cell as a current source: the cell's output waveforms, "
+             "which the sweep keeps beside each Liberty file (the times at which its output crosses each 2% of "
+             "its swing at every slew and load of the tables), give the current it delivers at the driver pin's "
+             "voltage, and the tree's nodal equations are integrated with the trapezoidal rule. A library "
+             "without receiver models loads the tree with the pin capacitance throughout. OpenSTA "
              "gives report_dcalc and the arrivals on the same SPEF and library, and loads the tree with each "
              "receiving pin's Liberty capacitance for the edge. ngspice runs the net rebuilt from "
              "the kit's netlists, the driving cell under each side state that sensitises the arc (the slowest "
@@ -1307,16 +1349,28 @@ def render_response(results: list[NetResult]) -> list[str]:
     return lines + [""]
 
 
-def render_response_figures(results: list[NetResult]) -> list[str]:
-    columns = ("project", "response", "ngspice")
-    lines = ["## The tree's own response, not gated", "",
-             "trace-pi's figures (the driver's delay at Ceff, its pin's slew on the pi, Elmore and PERI at the "
-             "sinks) beside the figures of the tree's own response to the same Thevenin driver, with the "
-             "receiving pins switching from receiver_capacitance1 to receiver_capacitance2 at their delay "
-             "threshold. The response is reported and not compared: its sink slews miss on the resistive "
-             "tree, and its driver pin's slew on the buffer line (signoff/pending, plan:rc:response).", "",
-             "| step | net | edge | node | delay trace-pi | response | ngspice | slew trace-pi | response | ngspice |",
-             "|" + "---|" * 10]
+def render_responses(results: list[NetResult]) -> list[str]:
+    columns = ("project", "response", "ngspice", "response_pins", "pins")
+    rows = [row for r in results if not r.errors and all(set(RESPONSES) <= set(e.figures) for e in r.edges.values())
+            for row in compare_responses(r)]
+    counts = "; ".join(
+        f"{name} against {'ngspice' if key == 'response' else 'ngspice with the pins as capacitors'}: "
+        f"{sum(row.source == name for row in rows)} comparisons, increments included, of which "
+        f"{sum(row.source == name and not row.passed for row in rows)} miss 5% or 2 ps"
+        for key, name in RESPONSES.items())
+    lines = ["## The tree's own response to the cell's current source, not gated", "",
+             "trace-pi's gated figures (Elmore and PERI on the driver's delay at Ceff and its pin's slew on the "
+             "pi) beside the tree's response to the driving cell's current source, built from the cell's "
+             "output waveforms at every slew and load of its tables: with each receiving pin switching from "
+             "receiver_capacitance1 to receiver_capacitance2 as its own node crosses the delay threshold, "
+             "against ngspice on the real receivers, and with each pin at its Liberty capacitance for the "
+             "edge, against ngspice with the pins as capacitors. The second pair holds the driver and the "
+             f"wire apart from the receivers. {counts}. With the receivers' switch each sink's delay is the "
+             "delay at Ceff and the response's increment over the driver pin; with the pins as capacitors the "
+             "delays are the response's own (signoff/pending, plan:rc:response).", "",
+             "| step | net | edge | node | delay trace-pi | response | ngspice | response, pins as C | ngspice, "
+             "pins as C | slew trace-pi | response | ngspice | response, pins as C | ngspice, pins as C |",
+             "|" + "---|" * 14]
     return lines + node_rows(results, columns) + [""]
 
 

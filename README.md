@@ -111,8 +111,19 @@ and the NAND tree): their misses stand in `signoff/pending` as `plan:rc:trees:KE
 them as LISTED, and it fails if a listed tree stops missing. OpenSTA's misses are listed in
 `signoff/pending` (it loads each receiving pin with one capacitance). The report also holds OpenSTA
 against ngspice with each receiving cell replaced by its pin capacitance, which separates OpenSTA's own
-pi and Ceff from its one capacitance a pin, and the figures of the tree's own response to the Thevenin
-driver (`tracepi/rc/response.py`), which are reported and not gated (`plan:rc:response`).
+pi and Ceff from its one capacitance a pin.
+
+Beside them, reported and not gated (`plan:rc:response`), stands the tree's own response to the driving
+cell as a current source. The sweep keeps, beside each cell's Liberty file, the times at which its
+output crosses each 2% of its swing at every slew and load of the tables (`CELL.waves.json`, named with
+its digest in the run's manifest): a family of edges into lumped loads, as Liberty's CCS output current
+tables hold them. At each time the current the family gives at the driver pin's voltage drives the
+whole RC tree, whose nodal equations are integrated with the trapezoidal rule (`tracepi/rc/current.py`,
+`tracepi/rc/response.py`), the step halved until no delay or slew moves by 0.1%. With each receiving pin
+at its Liberty capacitance it agrees with ngspice run on the same load, the receiving cells replaced by
+those capacitances, at all but one of 440 comparisons; with the receiving pins switching from C1 to C2
+at their delay threshold it misses ngspice on the real receivers at 24 of 440 (reports/rc.md). A net of
+more than 300 nodes is refused: no reduction of a larger tree is built.
 
 ## Sign-off
 

@@ -68,13 +68,25 @@ the test that fails on the code before the repair, or the run that settled it.
 | the pi's moments were checked against themselves | Fixed. The tree's moments are computed a second way from its nodal equations (`moments.nodal_admittance`), and `pi.check` holds the recursion from the leaves to them within 1e-6 and the pi within 0.1%. Tests: `tests/test_moments.py` (the ladder's closed form, a fork in closed form, every tree of `tests/cases`), `tests/test_pi.py` (a y2 off by 1.1e-6 fails naming the net and 0.9e-6 passes, and the mutant that halves the r yd1^2 term, in a copy of `moments.py`, is caught), `tests/test_rc_check.py`. |
 | PERI on a falling edge used the rising factor | Fixed. `ceff.sink_slew` takes the edge, and a fall goes from the upper to the lower threshold (40-80, driver 30 ps, Elmore 20 ps: 33.05 ps, was 37.19 ps). Tests: `tests/test_ceff.py` (40-80, 10-90 and 20-70 on each edge, and `sink_timing` with different thresholds for each edge). |
 | the gate could not see the wire | Built, with two trees listed. `rc.check.compare` gates each sink's increments of delay and slew over the driver pin against ngspice's, to 5% or 2 ps, and three project trees run at 0.70 V and 0.55 V (`rc.check.TREES`: the INVx1 resistive tree, a BUFx4 driving a long line of two branches, a NAND2xp33 driving five sinks); the report says which nets existed before the sink model last changed. Planted fault 4 (`tests/faults/peri_dropped.patch`, sinks at the driver pin's slew) passed all comparisons before and now fails the slew increments of net n_tree. The adder's nets and the resistive tree pass everything; the buffer line misses 28 of 56 comparisons (its driver pin's slew 17% to 34% high, its PERI slew increments up to 8.6 times the bound) and the NAND tree 7 of 88 (Elmore's delay increments up to 3.2 ps short), and both stand listed (`plan:rc:trees:buffer_line`, `plan:rc:trees:nand_tree`; the check prints them as LISTED and fails if a listed tree stops missing). Tests: `tests/test_rc_check.py` (increments just inside and past both bounds on both sides, a sink that keeps the pin's slew, the listed trees both ways, a listed tree that cannot run or misses nothing, a garbled pending list). |
-| the tree's own response to the Thevenin driver (issue "Wire RC, second step") | Built and reported, not gated. `tracepi/rc/response.py` integrates the tree's nodal equations behind the fitted Thevenin source with the receivers switching from receiver_capacitance1 to receiver_capacitance2, halving its step until no figure moves by 0.1% (tests: `tests/test_response.py`, a single RC under a step and a ramp, a two-section ladder, the receiver switch against a two-part closed form, a step that does not settle). With the switch its sink slews on the resistive tree are 5% to 6% high where PERI passes, so it does not replace Elmore and PERI. On the buffer line the driver pin's slew misses by +17% and +34% (0.70 V, rise and fall) with the two-resistance source and by +22% and +33% with one resistance fitted to the delay and slew at Ceff, so the source and not the fit's span is the cause; the measured way on is a current source from output-current tables (`plan:rc:response`). |
+| the tree's own response to the Thevenin driver (issue "Wire RC, second step") | Built and reported, not gated; the Thevenin source was measured out and replaced in the response by a current source (section "Wire RC, second step" below). `tracepi/rc/response.py` integrates the tree's nodal equations behind any source, halving its step until no figure moves by 0.1% or by a femtosecond (tests: `tests/test_response.py`, a single RC under a step and a ramp, a two-section ladder, the receiver switch against a two-part closed form, a step that does not settle, the settling rule just past both limits in both orders). |
 | texts that the code does not do | Fixed. The moments table says that trace-pi loads the tree with `receiver_capacitance1` and OpenSTA with the Liberty pin capacitance, gives each tool's C_total beside its Ceff (OpenSTA's computed from the library, because `report_dcalc` does not print it), and names a clamped Thevenin fit with its note for its net and edge. Tests: `tests/test_rc_check.py` (the rendered table, and a library whose slew is in proportion to the load, clamping the rise fit and not the fall). |
 | a settling rule that the DC level cannot meet set the L and SL floors | Fixed. An output settles when it comes within 2% of VDD of its own DC level in the state after the edge, from the truth-table run at that step (`jobs.settle_level`), and "does not switch" is kept for an output that never completes its edge. Tests: `tests/test_jobs_failures.py` (an output ending at its DC level of 2.8% switches, and is refused against the rail; just inside and just past 2% about that level on both sides; an output stopping at 30% under 40-80 thresholds does not switch; a missing DC level is a tool failure). `tracepi minvdd` was run again (runs minvdd-20261220T211248Z-R-TT, minvdd-20261220T211246Z-L-TT and minvdd-20261220T211243Z-SL-TT, reports/minvdd.md): every L and SL cell now works at 0.10 V and its first failing step is 0.05 V, where its DC truth table no longer holds (BUFx4 there by its driver pair); R is unchanged at 0.15 V. The whole L sweep was run again with it (run sweep-20261220T222320Z-3d3f05c3, 50789 points in 6313 s on 6 workers): all six cells are written down to 0.10 V with floors at 0.05 V, signoff/study_scaling_L.toml gave SIGNOFF PASS (arcs 3078 of 3078), and reports/scaling.md's L part was regenerated from it. |
 | an arc missing at a step was not caught | Fixed. Before any step is timed, `paths.run.check_groups` compares each used cell's timing groups, keyed by `related_pin`, pin, `timing_sense` and `when`, at every step with nominal's, and fails naming the cell, arc and step, both ways. Tests: `tests/test_paths_run.py` (NAND2xp33's A group deleted at 0.65 V, an XNOR2xp5 `when` group deleted from `tests/cases/split_arcs.lib`, a group added, a changed `timing_sense`, an unchanged pair, a garbled or missing library). On the code before, the first case timed with no warning and the chain's worst path moved from 65.91 ps to 22.34 ps. |
 | the report said that the design is mapped at each step | Fixed. The report that `paths.run.render` writes, the README and `tracepi paths --help` say that the design is mapped once, onto the nominal step's library, and that one netlist and SPEF are timed at every step. Tests: `tests/test_paths_run.py::test_the_report_says_the_design_is_mapped_once_and_timed_at_every_step`, `tests/test_cli.py::test_paths_help_says_which_sweep_it_needs_and_that_the_design_is_mapped_once`. reports/paths.md was regenerated with the new sentence (paths run paths-20261220T214706Z-160e13b0, figures as before). |
 | bad inputs met a traceback or a tool's raw text | Fixed. A build folder under a file or under /proc is refused in one line before any worker starts (sweep and minvdd). `paths` refuses a `--vdd-drop` that reaches 0 V, and a negative supply is named `m0p05`. A design with a flip-flop, a constant or undriven output, or fewer than two gates is refused naming it (`mapping.check_timeable`). An interrupted `paths` speaks of its own logs. The pool removes its workers' run folders when it ends, and so does minvdd for its own process. `tracepi --help` names `$PDK_ROOT` and `$FLOW_HOME` with an example, and `paths --help` names the sweep its libraries need. Tests: `tests/test_bad_inputs.py`, `tests/test_units.py::test_vdd_name_of_either_sign`, `tests/test_pool.py`, `tests/test_cli.py`. A latch still fails with Yosys's own warning, which names it. |
 | five real survivors of the mutation draw | Each now has a test that fails on its mutant, applied to a copy of the tree. Tests: `tests/test_measure.py` (a 10/50/90 header read back, and eight distinct thresholds with a derate of 0.5), `tests/test_ceff.py` (slew thresholds of 0 and 1 fail, 1e-6 and 1 - 1e-6 pass), `tests/test_timing.py` (a path block without its slack line or its pins fails as incomplete, pins of two instances of one cell type are not one stage, an SDF annotation total of 0 0 0 fails). |
+
+## Wire RC, second step
+
+The issue "Wire RC, second step" asked for each node's waveform from the tree's own response, and for a
+measured decision on the driver (its item 5). What was measured, and where it stands:
+
+| finding | where it stands |
+|---|---|
+| the driver pin's slew behind the whole tree misses with any Thevenin source | Measured and replaced in the response. Into the buffer line a Thevenin source fitted to the tables at Ceff gives the driver pin's slew +17% to +34% (two resistances) and +22% to +33% (one), so the source and not the span of its fit is the cause. A probe that drove the tree with the family of the cell's own edges into lumped loads (ngspice, the check's input slew) brought the buffer line's driver pin within 9%; taking the current across the loads as i / (1 - v), linear in v, instead of i, brought a lumped load between two of the grid's within 1% of ngspice where i alone was 4% to 8% off, and every node of the three test trees within 4%. The sweep now keeps each point's output edge as its crossing times of each 2% of the swing (`jobs.output_wave`, `sweep.output_waves`, `CELL.waves.json` named with its digest in the run's manifest), and `tracepi/rc/current.py` builds the current source from them: crossing times interpolated linearly between grid slews, a curve's tail past its last share on its last time constant, a curve entering the interpolation only once it has crossed its first share. Tests: `tests/test_current.py` (a load between the grid's behind a step source and a two-section ladder against their closed forms on both edges and two threshold sets, a load twice as large, the interpolation in slew off the grid and past it on a grid whose corners all differ, the interpolation in the share past both ends, the tail, the earliest start and the greater current in both orders, and the files and inputs that must fail), `tests/test_jobs_failures.py` (the crossing times by hand on both edges, a share not reached), `tests/test_sweep_rules.py` (the delay winner's waveform in both orders), `tests/test_publish.py` (the digest in the manifest). |
+| a lumped load's own edge was not followed by the current source | Fixed before any figure was reported: a heavy load's curve, whose start was extrapolated from its first two shares, carried no current at the driver pin's early voltages and held the pin back (INVx1 at 0.70 V into its grid loads: delays 13% to 23% long). A curve now enters the interpolation only once it has crossed its first share; the same loads then came within 2% of the written tables' delay and slew. |
+| the receivers, not the driver or the wire, are what misses | Open (`plan:rc:response`). On the check's nets (reports/rc.md; paths run paths-20261221T022919Z-e398c52c, mapping run sweep-20261221T021015Z-3c59fbfb) the response with each receiving pin at its Liberty capacitance agrees with ngspice run on that same load at 439 of 440 comparisons, increments included. Against ngspice on the real receiving cells no one receiver load serves: switching from receiver_capacitance1 to receiver_capacitance2 at the pin's delay threshold misses 24 of 440 (among them the adder's nets _028_ and _016_ at 0.55 V rising, by 2.04 ps over the 2 ps bound, where the real receivers load less than their pin capacitance), and the pin capacitance misses the adder's net _057_ falling by 2.7 ps (an XNOR2 receiver that loads it more). The gated figures therefore stay Elmore and PERI on the Thevenin driver, whose misses stand listed for the buffer line and the NAND tree (`plan:rc:trees:*`), and the response is reported beside them. |
+| a net too large to integrate whole | Not built: a net of more than 300 nodes is refused naming it (`response.MAX_NODES`); no reduction by moment matching of higher order exists (`plan:rc:response`). |
 
 ## Notes from the runs
 
