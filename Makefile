@@ -8,7 +8,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 TRACEPI := $(VENV)/bin/tracepi
 
-.PHONY: setup sample mapping-sample paths rc lib sweep ffss test bench signoff
+.PHONY: setup sample mapping-sample chain-sample paths rc lib sweep ffss test bench signoff
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -35,23 +35,33 @@ sample: $(VENV)/.installed
 
 # The mapping cells at 0.70 V and 0.55 V in a build folder of their own, so that their merged libraries
 # hold just them (a signoff configuration judges every cell of its libraries), sharing the cache of the
-# sample; the adder mapped, placed and timed at both steps; OpenSTA reads every library written.
+# sample; the adder mapped, placed and timed at both steps; OpenSTA reads every library written. The
+# worst paths' ngspice rebuild and its gate are left out here (--no-ngspice): they cost about an hour of
+# ngspice and the gate does not pass yet (signoff/pending, plan:paths).
 MAPPING = $(BUILD)/mapping
 mapping-sample: $(VENV)/.installed
 	mkdir -p $(MAPPING) $(BUILD)/cache
 	ln -sfn ../cache $(MAPPING)/cache
 	$(SWEEP) --build $(MAPPING) --flavour R --corner TT --cells cells/mapping.txt --vdd-step 150m --vdd-min 0.55
 	$(TRACEPI) merge --build $(MAPPING)
-	$(TRACEPI) paths --design tests/cases/ks8.v --vdd-drop 150m --vdd-step 150m --build $(MAPPING)
+	$(TRACEPI) paths --design tests/cases/ks8.v --vdd-drop 150m --vdd-step 150m --build $(MAPPING) --no-ngspice
 	$(PY) -m tracepi.paths.readcheck $(BUILD)/readcheck $(BUILD)/lib/*.lib $(MAPPING)/lib/*.lib $(MAPPING)/lib/mapping/*.lib
 
-# The adder at every 50 mV step from 0.70 V to 0.55 V, and its committed report.
+# The chain experiment, short: NAND3xp33, 3 stages, the kit's and 40-80 thresholds, both driver models,
+# at 0.70 V and 0.45 V, in a build folder of its own; the command fails if a figure is not produced.
+chain-sample: $(VENV)/.installed
+	$(TRACEPI) chain --cell NAND3xp33 --stages 3 --thresholds kit,40-80 --driver ramp,inverter --vdd-step 250m \
+	  --vdd-min 0.45 --jobs $(JOBS) --build $(BUILD)/chain --report $(BUILD)/chain.md
+	test -s $(BUILD)/chain.md
+
+# The adder at every 50 mV step from 0.70 V to 0.55 V, its worst paths rebuilt in ngspice and held to
+# OpenSTA, and its committed report.
 paths: $(VENV)/.installed
 	mkdir -p $(MAPPING) $(BUILD)/cache
 	ln -sfn ../cache $(MAPPING)/cache
 	$(SWEEP) --build $(MAPPING) --flavour R --corner TT --cells cells/mapping.txt --vdd-step 50m --vdd-min 0.55
 	$(TRACEPI) merge --build $(MAPPING)
-	$(TRACEPI) paths --design tests/cases/ks8.v --vdd-drop 150m --build $(MAPPING) --report reports/paths.md
+	$(TRACEPI) paths --design tests/cases/ks8.v --vdd-drop 150m --build $(MAPPING) --jobs $(JOBS) --report reports/paths.md
 
 # The wire RC checked three ways on the adder's nets and the resistive tree, and its report. CI runs it
 # with RC_REPORT=build/rc.md as an accuracy gate on trace-pi's figures against ngspice; OpenSTA's stand

@@ -145,6 +145,73 @@ def test_other_usage_errors(capsys, argv, says):
     assert says in usage_error(capsys, argv)
 
 
+# the chain
+
+@pytest.fixture
+def chains(monkeypatch):
+    """Stubs the chain experiment: records its options, runs nothing."""
+    from tracepi import chain
+    calls = []
+
+    def run_chain(opts):
+        calls.append(opts)
+        return {"failures": []}
+    monkeypatch.setattr(chain, "run_chain", run_chain)
+    monkeypatch.setattr(chain, "summary", lambda record: "stub summary")
+    return calls
+
+
+def chain_args(**options):
+    values = {"cell": "NAND3xp33", "stages": "3", "build": None}
+    values.update(options)
+    argv = ["chain"]
+    for name, value in values.items():
+        if value is not None:
+            argv += [f"--{name}", value]
+    return argv
+
+
+@pytest.mark.parametrize("option, value, says", [
+    ("cell", "nokit", "unknown cell 'nokit'"),
+    ("cell", "NAND3xp33_ASAP7_75t_R", "unknown cell"),
+    ("stages", "0", "at least 1 stage, not 0"),
+    ("stages", "-1", "at least 1 stage"),
+    ("stages", "three", "whole number of stages"),
+    ("thresholds", "kit,40-80,kit", "names a threshold set twice"),
+    ("thresholds", "40-80,", "LOWER-UPPER"),
+    ("thresholds", "80-40", "0 < lower < upper < 100"),
+    ("driver", "ramp,step", "unknown driver model 'step'"),
+    ("driver", "ramp,ramp", "names a driver model twice"),
+    ("vdd-min", "0.701", "above TT's nominal supply"),
+    ("vdd-min", "0", "above 0 V"),
+    ("vdd-step", "0", "above 0 V"),
+    ("jobs", "0", "at least 1 worker"),
+    ("flavour", "X", "invalid choice: 'X'"),
+])
+def test_chain_usage_error(capsys, chains, option, value, says):
+    line = usage_error(capsys, chain_args(**{option: value}))
+    assert f"--{option}" in line and says in line
+    assert chains == []
+
+
+def test_chain_needs_its_cell_and_stages(capsys, chains):
+    assert "required: --cell, --stages" in usage_error(capsys, ["chain"])
+
+
+def test_chain_options_and_defaults(chains):
+    assert cli.main(chain_args(stages="1", thresholds="kit,40-80", driver="inverter", **{"vdd-min": "0.700"})) == 0
+    (opts,) = chains
+    assert (opts.cell, opts.stages, opts.thresholds, opts.drivers, opts.vdd_min) == \
+        ("NAND3xp33", 1, [None, (40, 80)], ["inverter"], 0.7)
+    chains.clear()
+    assert cli.main(chain_args()) == 0
+    (opts,) = chains
+    assert (opts.flavour, opts.corner, opts.vdd_step, opts.vdd_min, opts.workers, opts.build, opts.report) == \
+        ("R", "TT", 0.05, None, os.cpu_count(), "build", None)
+    assert opts.thresholds == [None, (30, 70), (40, 80), (50, 90), (40, 90), (45, 95)]
+    assert opts.drivers == ["ramp", "inverter"]
+
+
 # help
 
 def subcommands():
@@ -153,7 +220,7 @@ def subcommands():
     return action.choices
 
 
-@pytest.mark.parametrize("command", ["sweep", "minvdd", "merge", "paths"])
+@pytest.mark.parametrize("command", ["sweep", "minvdd", "merge", "paths", "chain"])
 def test_every_option_has_help_with_its_default(command):
     options = [a for a in subcommands()[command]._actions if a.dest != "help"]
     assert options
@@ -198,6 +265,20 @@ def test_paths_help_says_which_sweep_it_needs_and_that_the_design_is_mapped_once
     assert "a sweep of the mapping cells (cells/mapping.txt) into the --build folder at each step" in text
     command = "tracepi sweep --build build/mapping --flavour R --corner TT --cells cells/mapping.txt"
     assert command in text
+
+
+@pytest.mark.parametrize("extra, ngspice, jobs", [([], True, os.cpu_count() or 1), (["--no-ngspice", "--jobs", "3"], False, 3)])
+def test_paths_rebuilds_the_worst_paths_in_ngspice_unless_told_not_to(monkeypatch, extra, ngspice, jobs):
+    from tracepi.paths import run
+    seen = []
+
+    def run_paths(opts):
+        seen.append(opts)
+        return {"run_id": "paths-made", "top": "ks8", "steps": [], "excluded": []}
+    monkeypatch.setattr(run, "run_paths", run_paths)
+    monkeypatch.setattr(run, "summary", lambda record: "stub summary")
+    assert cli.main(["paths", "--design", str(ROOT / "tests" / "cases" / "ks8.v"), "--vdd-drop", "150m"] + extra) == 0
+    assert (seen[0].ngspice, seen[0].jobs) == (ngspice, jobs)
 
 
 # the minvdd default cell list

@@ -183,7 +183,8 @@ def cmd_paths(a) -> int:
                          "reaches 0 V; the lowest step must stay above 0 V (see tracepi paths --help)")
     opts = run.Options(design=a.design, top=a.top or Path(a.design).stem, vdd_drop=a.vdd_drop, vdd_step=a.vdd_step,
                        flavour=a.flavour, corner=a.corner, thresholds=_threshold_name(a.thresholds),
-                       cells=cells, paths=a.paths, build=a.build, report=a.report, command=a.command)
+                       cells=cells, paths=a.paths, build=a.build, report=a.report, command=a.command, jobs=a.jobs,
+                       ngspice=a.ngspice)
     try:
         record = run.run_paths(opts)
     except (PathsError, LibraryError, MergeError) as e:
@@ -212,6 +213,59 @@ def _drop(text: str) -> float:
     if value < 0:
         raise argparse.ArgumentTypeError(f"a drop below nominal cannot be negative, not {text}")
     return value
+
+
+def _stages(text: str) -> int:
+    try:
+        count = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"takes a whole number of stages, not {text!r}") from None
+    if count < 1:
+        raise argparse.ArgumentTypeError(f"needs at least 1 stage, not {count}")
+    return count
+
+
+def _threshold_sets(text: str) -> list:
+    specs = [_thresholds(name) for name in text.split(",")]
+    if len(set(specs)) < len(specs):
+        raise argparse.ArgumentTypeError(f"{text!r} names a threshold set twice")
+    return specs
+
+
+def _driver_models(text: str) -> list:
+    from .chain_drive import MODELS
+    names = text.split(",")
+    for name in names:
+        if name not in MODELS:
+            raise argparse.ArgumentTypeError(f"unknown driver model {name!r}; the models are {', '.join(MODELS)}")
+    if len(set(names)) < len(names):
+        raise argparse.ArgumentTypeError(f"{text!r} names a driver model twice")
+    return names
+
+
+def cmd_chain(a) -> int:
+    from . import chain
+    name = kit.full_name(a.cell, a.flavour)
+    try:
+        kit.subckt_ports(a.flavour, name)
+    except kit.KitError:
+        raise UsageError(f"argument --cell: unknown cell {a.cell!r}: the kit's {a.flavour} netlist has no {name} "
+                         "(see tracepi chain --help)") from None
+    if a.vdd_min is not None:
+        nominal = nominal_supply(a.flavour, a.corner, a.cell)
+        if millivolts(a.vdd_min) > millivolts(nominal):
+            raise UsageError(f"argument --vdd-min: {a.vdd_min:g} V is above {a.corner}'s nominal supply, "
+                             f"{nominal:g} V (see tracepi chain --help)")
+    check_build(a.build, "chain")
+    opts = chain.Options(cell=a.cell, stages=a.stages, flavour=a.flavour, corner=a.corner, thresholds=a.thresholds,
+                         drivers=a.driver, vdd_step=a.vdd_step, vdd_min=a.vdd_min, workers=a.jobs, build=a.build,
+                         command=a.command, report=a.report)
+    try:
+        record = chain.run_chain(opts)
+    except chain.ChainError as e:
+        raise UsageError(f"{e} (see tracepi chain --help)") from None
+    print(chain.summary(record))
+    return 1 if record["failures"] else 0
 
 
 def cache_entries(build: str) -> int:
@@ -283,7 +337,33 @@ def parser() -> Parser:
                    help="worst paths reported, one an endpoint, at least 1 (default: 10)")
     p.add_argument("--build", default="build", metavar="FOLDER", help=build_help)
     p.add_argument("--report", metavar="FILE", help="the short markdown report to write (default: none)")
+    p.add_argument("--jobs", type=_workers, default=cores, metavar="N",
+                   help="ngspice sessions of the worst paths at a time, one thread each (default: this machine's cores)")
+    p.add_argument("--no-ngspice", dest="ngspice", action="store_false",
+                   help="time in OpenSTA only: no ngspice rebuild of the worst paths and no path gate, as CI's sample "
+                        "does (default: the worst paths are rebuilt and gated)")
     p.set_defaults(fn=cmd_paths)
+
+    c = commands.add_parser("chain", help="the stage-by-stage chain experiment against the whole chain, per "
+                                          "threshold set and driver model, at each step")
+    c.add_argument("--cell", required=True, metavar="NAME",
+                   help="base name of the kit cell, such as NAND3xp33; the chain runs from its first input (required)")
+    c.add_argument("--stages", required=True, type=_stages, metavar="N", help="stages of the chain, at least 1 (required)")
+    c.add_argument("--flavour", default="R", choices=kit.FLAVOURS, help="R, L or SL (default: R)")
+    c.add_argument("--corner", default="TT", choices=kit.CORNERS, help="TT, FF or SS (default: TT)")
+    c.add_argument("--thresholds", type=_threshold_sets, default="kit,30-70,40-80,50-90,40-90,45-95",
+                   metavar="SETS", help="comma list of slew threshold sets, each kit or LOWER-UPPER in percent "
+                                        "(default: kit,30-70,40-80,50-90,40-90,45-95)")
+    c.add_argument("--driver", type=_driver_models, default="ramp,inverter", metavar="MODELS",
+                   help="comma list of driver models, ramp or inverter; the first drives the chain "
+                        "(default: ramp,inverter)")
+    c.add_argument("--vdd-step", default="50m", type=_step, metavar="VOLTS", help="supply step above 0 V (default: 50m)")
+    c.add_argument("--vdd-min", type=_supply, metavar="VOLTS",
+                   help="lowest supply, above 0 V and at most nominal (default: down to the chain's floor)")
+    c.add_argument("--jobs", type=_workers, default=cores, metavar="N", help=jobs_help)
+    c.add_argument("--build", default="build", metavar="FOLDER", help=build_help)
+    c.add_argument("--report", metavar="FILE", help="the markdown report to write (default: none)")
+    c.set_defaults(fn=cmd_chain)
     return top
 
 

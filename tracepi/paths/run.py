@@ -17,7 +17,7 @@ from ..liberty import header as hdr
 from ..liberty.parse import LibertyError, parse
 from ..liberty.publish import write_atomic
 from ..units import steps, vdd_name
-from . import library, mapping, placement, timing
+from . import library, mapping, pathcheck, placement, timing, winners
 from .mapping import PathsError
 
 REFERENCE_SLEW = 3      # the input slew: the library's fourth slew index, which follows k(V)
@@ -37,6 +37,8 @@ class Options:
     build: str = "build"
     report: str | None = None
     command: str = ""
+    jobs: int = 1
+    ngspice: bool = True        # the worst paths rebuilt in ngspice and the path gate (pathcheck.py)
 
 
 @dataclass
@@ -190,11 +192,34 @@ def run_paths(opts: Options) -> dict:
     mapping.prove_equivalent(Path(opts.design), opts.top, mapped, folder / "map")
     spef = placement.place(mapped, opts.top, libraries[nominal], folder / "place", opts.flavour)
     results = time_steps(opts, supplies, libraries, mapped, spef, folder)
+    entries, failed = check_paths(opts, supplies, libraries, mapped, spef, folder, results, build) if opts.ngspice \
+        else (None, [])
     record = make_record(opts, rid, supplies, excluded, mapped, spef, results, time.time() - started)
+    if entries is not None:
+        record.update(path_checks=entries, gate=failed, plot=str((folder / "paths.png").relative_to(build)))
     write_atomic(folder / "record.json", json.dumps(record, indent=1).encode())
     if opts.report:
         write_atomic(Path(opts.report), render(record).encode())
+    if failed:
+        raise PathsError(f"the path gate failed on {len(failed)} of {len(entries)} paths (record "
+                         f"{folder / 'record.json'}): " + "; ".join(failed))
     return record
+
+
+def check_paths(opts: Options, supplies: list, libraries: dict, mapped: Path, spef: Path, folder: Path,
+                results: list, build: Path) -> tuple[list, list]:
+    """The worst paths of every step simulated and held to OpenSTA (pathcheck.py): their entries, ratios
+    to nominal and plot, and the gate's failures."""
+    runs = sorted({run for v in supplies for run in re.findall(r"sweep-\w+-\w+",
+                                                               Path(libraries[v]).read_text().splitlines()[0])})
+    records = winners.read_records(build, runs)
+    steps_ = [pathcheck.StepInputs(r.vdd, libraries[r.vdd], r.input_slew_ps, folder / vdd_name(r.vdd)) for r in results]
+    checked = pathcheck.check_paths(mapped, opts.top, spef, steps_, build, records, opts.flavour, opts.corner,
+                                    opts.jobs)
+    entries = [pathcheck.entry_of(result) for result in checked]
+    pathcheck.normalise(entries, supplies[0])
+    pathcheck.plot(entries, folder / "paths.png")
+    return entries, pathcheck.gate(checked)
 
 
 def make_record(opts: Options, rid: str, supplies: list, excluded: list, mapped: Path, spef: Path,
@@ -248,6 +273,10 @@ def render(record: dict) -> str:
                   "| instance | cell | arc | edges | wire | delay | slew | load (fF) |", "|---|---|---|---|---|---|---|---|"]
         lines += [f"| {t['instance']} | {t['cell']} | {t['arc']} | {t['edge']} | {t['wire_ps']:.2f} | {t['delay_ps']:.2f} | "
                   f"{t['slew_ps']:.2f} | {t['load_ff']:.3g} |" for t in worst["stages"]]
+    if "path_checks" in record:
+        lines += [""] + pathcheck.render(record["path_checks"], record["gate"])
+        lines += [f"A plot of each path's delay and EDP against the supply is written to `{record['plot']}` under "
+                  "the build folder (not committed)."]
     return "\n".join(lines) + "\n"
 
 

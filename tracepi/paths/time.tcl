@@ -2,25 +2,7 @@
 
 set count $::env(TRACEPI_PATHS)
 
-# design
-puts "tracepi step: read_liberty $::env(TRACEPI_LIBERTY)"
-read_liberty $::env(TRACEPI_LIBERTY)
-set_cmd_units -time ps -capacitance fF
-puts "tracepi step: read_verilog $::env(TRACEPI_NETLIST)"
-read_verilog $::env(TRACEPI_NETLIST)
-link_design $::env(TRACEPI_TOP)
-puts "tracepi step: read_spef $::env(TRACEPI_SPEF)"
-read_spef $::env(TRACEPI_SPEF)
-report_parasitic_annotation -report_unannotated
-
-# constraints
-# Every endpoint has the same required time, so slack orders the paths as their arrival does; the
-# period only moves the slack.
-puts "tracepi step: constraints"
-create_clock -name vclk -period 1000
-set_input_delay 0 -clock vclk [all_inputs]
-set_output_delay 0 -clock vclk [all_outputs]
-set_input_transition $::env(TRACEPI_INPUT_SLEW) [all_inputs]
+source [file join [file dirname [info script]] design.tcl]
 
 puts "tracepi step: write_sdf $::env(TRACEPI_SDF)"
 write_sdf -no_timestamp -digits 4 $::env(TRACEPI_SDF)

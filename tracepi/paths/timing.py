@@ -1,4 +1,5 @@
-"""OpenSTA on a placed netlist at one supply step: the worst paths, stage by stage, and the SDF.
+"""OpenSTA on a placed netlist at one supply step: the worst paths, stage by stage, the SDF, and a path
+timed again under case analysis.
 
 OpenSTA writes the worst paths twice, as JSON and in its full text form. The JSON gives arrivals to four
 significant digits and no edges, so the numbers and edges are read from the text, and the two reports
@@ -13,6 +14,7 @@ import os
 import re
 import shutil
 import subprocess
+from time import monotonic
 from dataclasses import dataclass, field
 from pathlib import Path
 from typing import NamedTuple
@@ -24,6 +26,8 @@ HERE = Path(__file__).parent
 TIME_SCRIPT = HERE / "time.tcl"
 READ_CHECK_SCRIPT = HERE / "read_check.tcl"
 READ_LIBERTY_SCRIPT = HERE / "read_liberty.tcl"
+ENDPOINTS_SCRIPT = HERE / "endpoints.tcl"
+CASE_SCRIPT = HERE / "case.tcl"
 STA = ["sta", "-exit", "-no_init", "-no_splash"]
 
 STEP = re.compile(r"^tracepi step: (\S+)(?: (.+))?$")
@@ -50,6 +54,12 @@ STAGE_MARK = re.compile(r"^tracepi stage: (\S+) -> (\S+)$")
 ARC_HEAD = re.compile(r"^(\S+) ([v^]) -> (\S+) ([v^])$")
 DCALC_DELAY = re.compile(rf"^Delay = ({NUMBER})$")
 DCALC_SLEW = re.compile(rf"^Driver waveform slew = ({NUMBER})$")
+# the endpoint and case analysis runs
+ENDPOINT_MARK = re.compile(r"^tracepi endpoint: (\S+) (rise|fall)$")
+NO_PATHS = re.compile(r"^No paths found\.$")
+INPUT_MARK = re.compile(r"^tracepi input: (\S+)$")
+LOGIC_MARK = re.compile(r"^tracepi logic: (\S+) (\S+)$")
+LEVELS = (0, 1)
 UNANNOTATED = re.compile(r"^Found (\d+) (unannotated|partially unannotated) drivers\.$")
 ANNOTATED_HEAD = re.compile(r"^Delay type\s+Total\s+Annotated\s+Annotated\s*$")
 ANNOTATED_ROW = re.compile(r"^[a-z][a-z ]*[a-z]\s+\d+\s+\d+\s+\d+\s*$")
@@ -59,6 +69,9 @@ PICOSECOND = 1e-12
 DIGITS = 1e-4           # the text report's last digit, in ps
 # two reports' figures of one delay, each rounded on its own, differ by up to one last digit
 ROUNDING = 1.5 * DIGITS
+# OpenSTA orders paths by slack and takes two slacks within this share of the larger as equal (its
+# fuzzyEqual), ordering those by their pins, so a path may arrive that much later than the one before it.
+SLACK_TIE = 1e-6
 
 
 @dataclass
@@ -96,6 +109,25 @@ class StepTiming:
     log: Path
 
 
+@dataclass
+class EndpointTiming:
+    paths: dict         # {(endpoint, edge): [TimedPath]}, the worst first, in OpenSTA's order
+    dcalc: dict         # {(from pin, to pin): report_dcalc text}
+    report: Path
+    log: Path
+    seconds: float      # wall time of the OpenSTA run
+
+
+@dataclass
+class CaseTiming:
+    path: TimedPath             # with every other primary input held, through the same pins and edges
+    unconstrained: TimedPath    # the same path with no input held
+    levels: dict                # {primary input: 0 or 1}
+    dcalc: dict                 # {(from pin, to pin): report_dcalc text} with the inputs held
+    report: Path
+    log: Path
+
+
 class Slowdown(NamedTuple):
     ratio: float
     percent: float
@@ -129,6 +161,113 @@ def time_step(netlist, top: str, liberty, spef, folder, input_slew_ps: float, pa
     check_dcalc(timed, dcalc, outputs["TRACEPI_DCALC"])
     return StepTiming(timed, dcalc, outputs["TRACEPI_SDF"], outputs["TRACEPI_REPORT"],
                       outputs["TRACEPI_JSON"], log)
+
+
+def endpoint_paths(netlist, top: str, liberty, spef, folder, input_slew_ps: float,
+                   count: int) -> EndpointTiming:
+    """OpenSTA's `count` worst paths to each output port of `top` and each edge there, with every
+    stage's report_dcalc, at one library."""
+    netlist, liberty, spef, folder = Path(netlist), Path(liberty), Path(spef), Path(folder)
+    for path, what in ((liberty, "library"), (netlist, "netlist"), (spef, "SPEF")):
+        check_file(path, what)
+    if count < 1:
+        raise PathsError(f"{count} paths an endpoint asked of {netlist}: at least one is needed")
+    if not input_slew_ps > 0:
+        raise PathsError(f"input slew {input_slew_ps} ps: it must be positive")
+
+    folder.mkdir(parents=True, exist_ok=True)
+    outputs = {"TRACEPI_REPORT": folder / "endpoints.txt", "TRACEPI_DCALC": folder / "endpoints_dcalc.txt"}
+    for path in outputs.values():
+        path.unlink(missing_ok=True)
+    log = folder / "endpoints.log"
+    start = monotonic()
+    run_tool(STA, ENDPOINTS_SCRIPT, log, TRACEPI_LIBERTY=liberty, TRACEPI_NETLIST=netlist, TRACEPI_TOP=top,
+             TRACEPI_SPEF=spef, TRACEPI_INPUT_SLEW=repr(float(input_slew_ps)), TRACEPI_PATHS=count, **outputs)
+    seconds = monotonic() - start
+    for path in outputs.values():
+        check_file(path, "OpenSTA output")
+    check_annotation(log, spef)
+
+    paths = read_endpoint_report(outputs["TRACEPI_REPORT"], count)
+    dcalc = read_dcalc(outputs["TRACEPI_DCALC"])
+    check_dcalc([path for found in paths.values() for path in found], dcalc, outputs["TRACEPI_DCALC"])
+    return EndpointTiming(paths, dcalc, outputs["TRACEPI_REPORT"], log, seconds)
+
+
+def case_timing(netlist, top: str, liberty, spef, folder, input_slew_ps: float, path: TimedPath,
+                levels: dict, steady: list = ()) -> CaseTiming:
+    """`path` timed again with `set_case_analysis` on every primary input but its launching one, at
+    `levels` ({input: 0 or 1}), through its own pins and edges, beside the same path with no input held.
+    `steady` names arcs (instance, from pin, to pin) from side inputs that the pair holds steady; they are
+    disabled with `set_disable_timing` as well, because OpenSTA 3.1.0 keeps at each pin the slew of every
+    arc into it under case analysis, those of constant pins included.
+
+    Each call writes its files under the same names, so each path needs a folder of its own."""
+    netlist, liberty, spef, folder = Path(netlist), Path(liberty), Path(spef), Path(folder)
+    for file, what in ((liberty, "library"), (netlist, "netlist"), (spef, "SPEF")):
+        check_file(file, what)
+    if not input_slew_ps > 0:
+        raise PathsError(f"input slew {input_slew_ps} ps: it must be positive")
+    check_levels(path, levels)
+    name = path_name(path)
+
+    folder.mkdir(parents=True, exist_ok=True)
+    inputs = {"TRACEPI_PATH": folder / "case_path.txt", "TRACEPI_LEVELS": folder / "case_levels.txt"}
+    inputs["TRACEPI_PATH"].write_text("".join(f"{pin} {edge}\n" for pin, edge, *_ in path.pins))
+    inputs["TRACEPI_LEVELS"].write_text("".join(f"{port} {level}\n" for port, level in levels.items()))
+    inputs["TRACEPI_STEADY"] = folder / "case_steady.txt"
+    inputs["TRACEPI_STEADY"].write_text("".join(f"{instance} {source} {target}\n" for instance, source, target in steady))
+    outputs = {"TRACEPI_FREE_REPORT": folder / "free.txt", "TRACEPI_FREE_DCALC": folder / "free_dcalc.txt",
+               "TRACEPI_LOGIC": folder / "case_logic.txt", "TRACEPI_REPORT": folder / "case.txt",
+               "TRACEPI_DCALC": folder / "case_dcalc.txt"}
+    for file in outputs.values():
+        file.unlink(missing_ok=True)
+    log = folder / "case.log"
+    run_tool(STA, CASE_SCRIPT, log, TRACEPI_LIBERTY=liberty, TRACEPI_NETLIST=netlist, TRACEPI_TOP=top,
+             TRACEPI_SPEF=spef, TRACEPI_INPUT_SLEW=repr(float(input_slew_ps)), **inputs, **outputs)
+    for file in outputs.values():
+        check_file(file, "OpenSTA output")
+    check_annotation(log, spef)
+
+    check_case_logic(outputs["TRACEPI_LOGIC"], path, levels)
+    unconstrained = read_route(outputs["TRACEPI_FREE_REPORT"], path)
+    if abs(unconstrained.delay - path.delay) > ROUNDING:
+        raise PathsError(f"{outputs['TRACEPI_FREE_REPORT']}: {name} arrives at {unconstrained.delay} ps, not at "
+                         f"the {path.delay} ps it was given with")
+    check_dcalc([unconstrained], read_dcalc(outputs["TRACEPI_FREE_DCALC"]), outputs["TRACEPI_FREE_DCALC"])
+    held = read_route(outputs["TRACEPI_REPORT"], path)
+    dcalc = read_dcalc(outputs["TRACEPI_DCALC"])
+    check_dcalc([held], dcalc, outputs["TRACEPI_DCALC"], held=True)
+    return CaseTiming(held, unconstrained, dict(levels), dcalc, outputs["TRACEPI_REPORT"], log)
+
+
+def check_levels(path: TimedPath, levels: dict) -> None:
+    name = path_name(path)
+    if path.startpoint in levels:
+        raise PathsError(f"{name}: the launching input {path.startpoint} is given a case level")
+    for port, level in levels.items():
+        if level not in LEVELS or isinstance(level, bool):
+            raise PathsError(f"{name}: the case level of {port} is {level!r}, not 0 or 1")
+
+
+def path_name(path: TimedPath) -> str:
+    """`a[2] fall to sum[7] fall`: the startpoint and the endpoint with their edges."""
+    startpoint, endpoint, launch_edge, endpoint_edge = name_of(path)
+    return f"{startpoint} {launch_edge} to {endpoint} {endpoint_edge}"
+
+
+def name_of(path: TimedPath) -> tuple:
+    if not path.pins:
+        raise PathsError(f"the path from {path.startpoint} to {path.endpoint} has no pins")
+    return path.startpoint, path.endpoint, path.pins[0][1], path.pins[-1][1]
+
+
+def pick_worst(paths: list) -> TimedPath:
+    """The path of greatest delay; of equal delays, the first by name (startpoint, endpoint, their
+    edges), then by pins."""
+    if not paths:
+        raise PathsError("no path to pick the worst of")
+    return min(paths, key=lambda path: (-path.delay, name_of(path), [pin[:2] for pin in path.pins]))
 
 
 def worst_path(paths: list) -> TimedPath:
@@ -250,11 +389,15 @@ def check_sdf_annotation(log: Path, sdf: Path) -> None:
 
 def read_report(report: Path) -> list:
     """The paths of a `report_checks -format full -fields {capacitance slew input_pin}` report."""
-    text = report.read_text(errors="replace")
+    return read_blocks(report.read_text(errors="replace"), report, 1)
+
+
+def read_blocks(text: str, report: Path, first_line: int) -> list:
+    """The paths of a full report's text, which starts at line `first_line` of `report`."""
     blocks = re.split(r"^(?=Startpoint: )", text, flags=re.MULTILINE)
     if blocks[0].strip():
-        raise PathsError(f"{report}:1: not a path report: {blocks[0].strip().splitlines()[0][:60]!r}")
-    paths, line = [], 1 + blocks[0].count("\n")
+        raise PathsError(f"{report}:{first_line}: not a path report: {blocks[0].strip().splitlines()[0][:60]!r}")
+    paths, line = [], first_line + blocks[0].count("\n")
     for block in blocks[1:]:
         paths.append(read_path(block, report, line))
         line += block.count("\n")
@@ -381,12 +524,13 @@ def read_dcalc(report: Path) -> dict:
     return {key: "\n".join(lines) + "\n" for key, lines in sections.items()}
 
 
-def check_dcalc(paths: list, dcalc: dict, report: Path) -> None:
+def check_dcalc(paths: list, dcalc: dict, report: Path, held: bool = False) -> None:
     """Each stage has its report_dcalc, whose delay for the stage's edges is the path's stage delay.
 
     The stage's own output slew (`arc_slew`, the driver waveform's) is taken from it, because the slew
     of the path report is the worst over every arc into the output pin, the one the next stage is timed
-    with."""
+    with. Under case analysis (`held`) the path takes the arc whose `when` holds, which need not be the
+    slowest of those report_dcalc lists for the stage's edges."""
     for path in paths:
         for stage in path.stages:
             key = (f"{stage.instance}/{stage.from_pin}", f"{stage.instance}/{stage.to_pin}")
@@ -396,6 +540,8 @@ def check_dcalc(paths: list, dcalc: dict, report: Path) -> None:
             if not arcs:
                 raise PathsError(f"{report}: no {stage.from_pin} {stage.from_edge} -> {stage.to_pin} "
                                  f"{stage.to_edge} arc in the report_dcalc of {stage.instance}")
+            if held:
+                arcs = [arc for arc in arcs if abs(arc[0] - stage.delay) <= ROUNDING] or arcs
             delay, slew = max(arcs)
             if abs(delay - stage.delay) > ROUNDING:
                 raise PathsError(f"{report}: report_dcalc gives {delay} ps for {key[0]} -> {key[1]}, "
@@ -431,3 +577,102 @@ def arc_values(text: str, stage: Stage, report: Path) -> list:
     if inside:
         raise PathsError(f"{report}: the report_dcalc of {stage.instance} ends inside an arc")
     return values
+
+
+def read_endpoint_report(report: Path, count: int) -> dict:
+    """{(endpoint, edge): [TimedPath]} of the report_checks sections, each after its `tracepi endpoint:`
+    line; every endpoint needs both edges, each with at least one path."""
+    lines = report.read_text(errors="replace").split("\n")
+    marks = [(number, mark) for number, mark in enumerate(map(ENDPOINT_MARK.match, lines)) if mark]
+    if not marks:
+        raise PathsError(f"{report}: no endpoint")
+    if any(text.strip() for text in lines[:marks[0][0]]):
+        raise PathsError(f"{report}:1: text before the first endpoint")
+
+    sections = {}
+    for (number, mark), (end, _) in zip(marks, marks[1:] + [(len(lines), None)]):
+        key = (mark.group(1), mark.group(2))
+        if key in sections:
+            raise PathsError(f"{report}:{number + 1}: {key[0]} {key[1]} a second time")
+        body = [text for text in lines[number + 1:end] if text.strip()]
+        if len(body) == 1 and NO_PATHS.match(body[0]):
+            sections[key] = []
+            continue
+        sections[key] = read_blocks("\n".join(lines[number + 1:end]), report, number + 2)
+        check_endpoint(sections[key], key, count, report)
+
+    endpoints = {endpoint for endpoint, _ in sections}
+    halves = sorted(f"{endpoint} {edge}" for endpoint in endpoints for edge in EDGES.values()
+                    if (endpoint, edge) not in sections)
+    if halves:
+        raise PathsError(f"{report}: no section for {', '.join(halves)}")
+    empty = [f"{endpoint} {edge}" for (endpoint, edge), found in sections.items() if not found]
+    if empty:
+        raise PathsError(f"{report}: no path to {', '.join(empty)}")
+    return sections
+
+
+def check_endpoint(paths: list, key: tuple, count: int, report: Path) -> None:
+    """At most `count` paths, all to the endpoint and edge, distinct, the latest arrival first."""
+    endpoint, edge = key
+    if len(paths) > count:
+        raise PathsError(f"{report}: {len(paths)} paths to {endpoint} {edge}, more than the {count} asked")
+    seen = set()
+    for path in paths:
+        if path.endpoint != endpoint or path.pins[-1][1] != edge:
+            raise PathsError(f"{report}: the path {path_name(path)} in the section of {endpoint} {edge}")
+        route = tuple(pin[:2] for pin in path.pins)
+        if route in seen:
+            raise PathsError(f"{report}: the path {path_name(path)} is reported twice through the same pins "
+                             f"and edges")
+        seen.add(route)
+    for earlier, later in zip(paths, paths[1:]):
+        tie = SLACK_TIE * max(abs(earlier.slack), abs(later.slack)) + DIGITS
+        if later.delay - earlier.delay > tie:
+            raise PathsError(f"{report}: the paths to {endpoint} {edge} are not in order of arrival: "
+                             f"{path_name(later)} at {later.delay} ps after {path_name(earlier)} at {earlier.delay} ps")
+
+
+def read_route(report: Path, path: TimedPath) -> TimedPath:
+    """The one path of a report selected by `path`'s pins and edges, which must run through them."""
+    name = path_name(path)
+    text = report.read_text(errors="replace")
+    if [line for line in text.splitlines() if line.strip()] == ["No paths found."]:
+        raise PathsError(f"{report}: OpenSTA finds no path {name} through its pins and edges")
+    found = read_blocks(text, report, 1)
+    if len(found) != 1:
+        raise PathsError(f"{report}: {len(found)} paths {name}, not one")
+    if [pin[:2] for pin in found[0].pins] != [pin[:2] for pin in path.pins]:
+        raise PathsError(f"{report}: OpenSTA times {name} through other pins or edges than the path's")
+    return found[0]
+
+
+def check_case_logic(logic: Path, path: TimedPath, levels: dict) -> None:
+    """Every primary input but the launching one has a case level, and no pin of the path is constant."""
+    name = path_name(path)
+    inputs, values = [], {}
+    for number, text in enumerate(logic.read_text(errors="replace").splitlines(), 1):
+        found = INPUT_MARK.match(text)
+        if found:
+            inputs.append(found.group(1))
+            continue
+        found = LOGIC_MARK.match(text)
+        if found and found.group(2) in ("0", "1", "X"):
+            values[found.group(1)] = found.group(2)
+            continue
+        raise PathsError(f"{logic}:{number}: not a line of the case analysis: {text.strip()[:60]!r}")
+
+    if path.startpoint not in inputs:
+        raise PathsError(f"{logic}: {name} launches at {path.startpoint}, not a primary input")
+    missing = [port for port in inputs if port != path.startpoint and port not in levels]
+    if missing:
+        raise PathsError(f"{name}: no case level for {', '.join(missing)} ({logic})")
+    unknown = [port for port in levels if port not in inputs]
+    if unknown:
+        raise PathsError(f"{name}: case levels for {', '.join(unknown)}, not primary inputs ({logic})")
+    pins = [pin for pin, *_ in path.pins]
+    if sorted(values) != sorted(pins):
+        raise PathsError(f"{logic}: the logic values are not of the pins of {name}")
+    constant = [f"{pin}={values[pin]}" for pin in pins if values[pin] != "X"]
+    if constant:
+        raise PathsError(f"{name}: the case analysis holds {', '.join(constant)} on the path ({logic})")

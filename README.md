@@ -36,7 +36,8 @@ them, placed and timed at both steps, and a read of every library written by Ope
     tracepi sweep --flavour R,L,SL --corner TT --cells cells/scaling.txt --vdd-step 50m [--vdd-min V] [--thresholds 40-80] [--jobs N]
     tracepi minvdd --flavour SL [--corner TT] [--cells cells/scaling.txt]
     tracepi merge [--build build]          # what `make lib` runs
-    tracepi paths --design tests/cases/ks8.v --vdd-drop 150m [--vdd-step 50m] [--build build/mapping] [--report FILE]
+    tracepi paths --design tests/cases/ks8.v --vdd-drop 150m [--vdd-step 50m] [--build build/mapping] [--report FILE] [--jobs N] [--no-ngspice]
+    tracepi chain --cell NAND3xp33 --stages 10 [--thresholds kit,30-70,40-80,50-90,40-90,45-95] [--driver ramp,inverter] [--vdd-step 50m] [--vdd-min V]
     make paths                             # the mapping cells at every 50 mV step to 0.55 V, the adder timed, reports/paths.md
     make sweep                             # the whole sweep: six cells, R, L and SL, TT, 50 mV steps to each floor
     make rc                                # the wire RC checked three ways on the adder's nets, reports/rc.md
@@ -92,8 +93,26 @@ reports the worst paths stage by stage with `report_dcalc` of every stage, and r
 netlist, SPEF and SDF back with no warning. Each used cell must have at every step the timing groups it
 has at nominal, keyed by `related_pin`, pin, `timing_sense` and `when`. A cell or timing group that
 differs from nominal at a step, or an output without its timed path, fails the command, naming them.
-It prints the worst paths per step with the slowdown against nominal; the ngspice rebuild of those
-paths is not built yet (`signoff/pending`).
+It prints the worst paths per step with the slowdown against nominal.
+
+Then, unless `--no-ngspice` is given, it rebuilds the worst paths in ngspice (architecture, section 13,
+items 4 to 6). At each step OpenSTA reports its 40 worst paths to each endpoint and edge; the first that
+has a sensitising pair of input vectors (only the launching input moves, every side input of every path
+cell holds one value, hazard-free under a three-valued simulation of the mapped netlist, searched
+exhaustively up to 20 inputs) is taken, false paths are reported with their reason, and of its pairs the
+one whose side inputs hold each stage's winning side state, else the slowest of up to four in ngspice.
+The deck is the whole mapped netlist from the kit's netlists with every net's RC tree from the SPEF,
+the other inputs at the pair's levels, the launching input driven by the library's driver waveform at
+OpenSTA's input slew, one supply a path cell (`tracepi/decks/path.sp`), started from each net's logic
+level and launched once every net has settled within 1 mV; one session a path and pair runs every step.
+Per stage it gives delay, slew and energy per operation three ways (ngspice, OpenSTA's `report_dcalc`
+with the other inputs held, trace-pi's own pi and Ceff); per path delay three ways, energy, EDP and their
+ratios to nominal, and a PNG of delay and EDP against the supply under the run's folder. The gate:
+OpenSTA's delay with every other input held (`set_case_analysis`, and the arcs from the steady side
+inputs disabled) within 10% of ngspice on every path; a miss fails the command. On the adder at 0.70 V
+and 0.55 V (reports/paths.md, run paths-20261221T041151Z-4a07c014) trace-pi's own stages lie within
+-2.6% to +4.1% of ngspice on all 36 paths and OpenSTA misses 10% on 4 of them; CI runs `tracepi paths`
+with `--no-ngspice` (`signoff/pending`, plan:paths).
 
 `make rc` (`python -m tracepi.rc.check`) times a fixed list of the adder's nets (the highest fan-out,
 the longest, one on each worst path) at 0.70 V and 0.55 V, and the project's three test trees at both
@@ -125,6 +144,20 @@ those capacitances, at all but one of 440 comparisons; with the receiving pins s
 at their delay threshold it misses ngspice on the real receivers at 24 of 440 (reports/rc.md). A net of
 more than 300 nodes is refused: no reduction of a larger tree is built.
 
+`tracepi chain` repeats the experiment of *Asymmetric Slew Logic Threshold Method on Near Threshold
+Region* (sections 4 and 5) at every step from nominal down to `--vdd-min` or the chain's floor. The whole
+chain of `--stages` copies of the cell, each driving the next through its first input with the side
+inputs at the values that let it switch, is the reference in one ngspice deck. Stage by stage, each
+stage alone is driven by a linear ramp or by the inverter-shaped edge of the dense driver run, scaled so
+that its slew under the threshold set equals the slew the stage before it gave; the report gives stage
+delay, stage slew and path delay errors against the whole chain for each threshold set, driver model,
+edge and step, with the study's ranking beside ours. Beyond the study, the cell is characterised with
+the kit's thresholds and with 40-80 at each step (the cache serves the chain's own sweeps) and OpenSTA
+times the same chain on each library against the whole chain. reports/chain.md holds NAND3xp33 with 10
+stages and every set, model and step to its floor (run `chain-20261221T030741Z-1e46dd0b`); CI runs a
+short chain (3 stages, kit and 40-80, both models, 0.70 V and 0.45 V) and checks that its figures are
+written. The experiment's errors are results, not gates.
+
 ## Sign-off
 
 trace-pi needs the machine's `signoff` command: `signoff run signoff/<config>.toml` re-simulates the
@@ -136,8 +169,8 @@ signed off. CI (`.ci/run`) runs it whole on every configuration of the sample it
 ## What was measured
 
 See [reports/first-cells.md](reports/first-cells.md) (the sample, generated from named runs),
-[reports/scaling.md](reports/scaling.md) (the whole sweep at TT: R and L to each floor, with signoff's
-errors; SL not yet), `lib/samples/` (a few of the written files, among them BUFx4 and MAJIxp5 in L
+[reports/scaling.md](reports/scaling.md) (the whole sweep at TT: R, L and SL to each floor, with signoff's
+errors), `lib/samples/` (a few of the written files, among them BUFx4 and MAJIxp5 in L
 near their floor),
 [reports/corners.md](reports/corners.md) (the six cells in R, L and SL at FF and SS nominal),
 [reports/t4080.md](reports/t4080.md) (the six cells in R with 40-80 slew thresholds at 0.70 V and 0.65 V,
@@ -145,6 +178,7 @@ and their histograms),
 [reports/timestep.md](reports/timestep.md) (the transient's time step), [reports/minvdd.md](reports/minvdd.md)
 (the lowest working step of the study cells in R, L and SL), [reports/paths.md](reports/paths.md)
 (the adder timed at each step), [reports/rc.md](reports/rc.md) (the wire RC checked three ways),
+[reports/chain.md](reports/chain.md) (the chain experiment on NAND3xp33),
 [reports/bench.md](reports/bench.md) and [reports/ci.md](reports/ci.md) (each phase of a two-core CI run).
 
 ## Packages

@@ -21,14 +21,18 @@ each open part also stands as a row of `signoff/pending`.
 | DR9 | when-less non-unate arcs break the path bound | Built: non-unate pin pairs are split into `positive_unate` and `negative_unate` arcs under `when`/`sdf_cond`, each the slowest of its own states (`arcs.derive_arcs`, tested on XNOR2 and a full adder in `tests/test_arcs.py`); XNOR2xp5 signed off at both steps. |
 | DR10 | FAx1 has almost no room for added grid points | Built: the per-cell `lu_table_template` carries the index (no index lines per table); `refine.py` checks the centre of each grid cell of a band (the first two load intervals and the last two slew intervals, where our runs found misses) under every side state, and adds the middle of both intervals of each cell that misses by more than half the bound, worst first, as far as the point budget allows; the budget comes from the size of the cell's file as it would be written now (`sweep.payload`, `liberty.write.library_text`); a cell whose centre still misses by more than the bound once the budget is spent is left out at that step (`tests/test_refine.py`). A file of 50 KB or more is left out (`sweep.MAX_BYTES`, `tests/test_liberty_files.py`). FAx1's file is 43 KB on the kit's 7x7 grid at 0.70 V; its first refinement runs spent the budget on a false miss, see the note below. |
 | DR11 | five digits cannot hold 1 pW; FF and SS are not at 0.7 V | Partly built. Leakage is written in pW with two decimals from DC runs at ngspice's default tolerances (`jobs.DC_OPTIONS`, reltol 1e-3, abstol 1e-12 and gmin 1e-12), because the architecture's reltol 1e-7 and abstol 1e-15 fail on AOI22xp5 at 0.45 V and on FAx1 at 0.70 V in ngspice 45. We ran `jobs.dc_job` on every vector of the six study cells (R, TT, 0.70 V) and of BUFx4 (SS, 0.63 V, 100 C) once with these options and once with abstol 1e-15, and no leakage moved by more than 0.13 pW (MAJIxp5), or 0.18 pW (FAx1) with gmin 1e-15 instead, well inside the 1 pW bound that `tests/test_second_sim.py` holds at one point. Each corner's supply and temperature come from its own header (`tests/test_header.py`), and the FF and SS sweeps beyond the CI sample are open (pending `plan:corners:FF`, `plan:corners:SS`). |
+| DR12 | sensitisation accepted a side input that moves, and the vector rule preferred it | Built: every side input of every path cell holds one value in both vectors and is not X between them, or the path is false (`sensitise.conditions`); tests in `tests/test_sensitise.py`. A path with no such pair is passed over for the next; simulating it with its side inputs' driving cones is not built (`plan:paths`). |
+| DR13 | OpenSTA's worst path holds pessimism that one vector lacks | Built and measured. Each sensitised path is timed again with `set_case_analysis` on every other input, and, because OpenSTA 3.1.0 still keeps at each pin the slew of the arcs from a constant pin, with the arcs from the side inputs the pair holds steady disabled (`tracepi/paths/case.tcl`; tests `tests/test_sta_paths.py::test_case_analysis_alone_keeps_the_slew_of_arcs_from_a_constant_pin` and `::test_the_steady_side_inputs_disabled_give_each_path_pin_its_own_arcs_slew`). The unconstrained delay is reported beside it. The 10% gate misses on 4 of 36 paths (`plan:paths`). |
+| DR14 | CI's paths could ask for steps CI never characterises | Built: `--vdd-step 150m` in CI times 0.70 V and 0.55 V only; CI's `tracepi paths` runs with `--no-ngspice` (`plan:paths` says why). |
+| DR15 | the chain's inverter-shaped driver from Liberty's 17 points lacks a 45% point and cuts its tail | Built. `tracepi chain` drives each stage alone with the pin's edge of the dense driver run at that step, kept at every whole percent of its swing and at 0.2%, 0.5%, 99.5% and 99.8% (`tracepi/chain_drive.py`), scaled so that its slew under the threshold set equals the stage before's. Test: `tests/test_chain.py::test_dense_edge_keeps_a_single_pole_tail` (a single-pole tail keeps t(0.95) = 3.00 tau within its points, and fails with the 17 Liberty levels). Run: `chain-20261221T030741Z-1e46dd0b` (reports/chain.md). |
 
 ## Second review (cases 1 to 5)
 
 | case | finding | where it stands |
 |---|---|---|
 | 1 | section 11 allows one wider bound for a class of arcs | Fixed in the implementation: the unseen-point gate holds every written table to 5% or 2 ps (`sweep.gate_error`, `tests/test_gate.py` just inside and just past each limit) and there is no setting that widens it; a table that misses is left out with its cell at that step and listed with its measured error. The signoff configuration sets no `wider`. |
-| 2 | OpenSTA's worst adder paths can be false | Not built yet (`paths`): the rule is carried in pending `plan:paths:sensitisation` — sensitisation decided exhaustively or by SAT with the edges, proven-false paths reported and the next taken, an undecided path failing. |
-| 3 | the path check compares worst-side-state STA with an arbitrary vector | Not built yet (`paths`): the rule is carried in pending `plan:paths:vector`; the side state that won each table entry is already kept in the run record (`winners` in `record.json`) for it. |
+| 2 | OpenSTA's worst adder paths can be false | Built. `tracepi/paths/sensitise.py` decides each path exhaustively by a bit-parallel three-valued simulation of the mapped netlist (up to 20 inputs; more is refused, no SAT solver being built), reports a false path with its reason and takes the next of OpenSTA's 40 worst paths to that endpoint and edge (`pathcheck.select`); a search past its counted limit fails. On ks8 (run paths-20261221T041151Z-4a07c014) the worst path b[2] to sum[7] is false (side input `_122_/B` moves) and sum[5] rising finds its first pair at OpenSTA's 11th path. Tests: `tests/test_sensitise.py` (reconvergent fanout false and the next path taken, a pair confirmed by a second logic simulation, a moving side input refused, the limit just inside and past, 21 inputs refused), `tests/test_pathcheck.py`. |
+| 3 | the path check compares worst-side-state STA with an arbitrary vector | Built. The pair whose steady side inputs hold the side state that won each stage's table entry (`winners` of the sweep's run record, at the grid point nearest the stage's input slew and load: `tracepi/paths/winners.py`) is taken; with none, up to four candidates ranked by the stages they match are simulated and the slowest kept (`sensitise.choose`, `pathcheck.keep_slowest`). Tests: `tests/test_winners.py` (the nearest entry on a tie and past both ends, a missing cell, arc or entry), `tests/test_sensitise.py` (a full match over fewer), `tests/test_pathcheck.py` (the slowest candidate in both orders, a candidate without its run). |
 | 4 | a later sweep of other cells silently drops earlier cells from the merged library | Fixed: every manifest lists each attempted cell as written or left out; `tracepi merge` takes each cell's newest record across complete manifests and leaves it out only if that record is a failure. Kept as `tests/test_merge.py` (later run of other cells; newer left-out record in either order; incomplete manifest; differing headers). |
 | 5 | FF and SS below nominal are put off | Not built yet; kept as pending rows `plan:corners:FF` and `plan:corners:SS`, each from its corner's nominal to its floor. |
 
