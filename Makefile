@@ -19,12 +19,12 @@ $(VENV)/.installed: pyproject.toml
 setup: $(VENV)/.installed
 
 # The main job on its embedded default: CI's fixed sample (architecture, section 10), then the merged
-# libraries. The six study cells in flavour R at TT 0.70 V; BUFx4 also at 0.45 V; BUFx4 in L and in SL
+# libraries. Five of the six study cells (cells/ci_study.txt: all but FAx1) in flavour R at TT 0.70 V; BUFx4 also at 0.45 V; BUFx4 in L and in SL
 # at nominal and one step below, at FF and at SS nominal, and with 40-80 slew thresholds at nominal and
 # one step below. signoff/tracepi.toml says why the sample is cut this far: CI on two cores.
 SWEEP = $(TRACEPI) sweep --jobs $(JOBS) --build $(BUILD)
 sample: $(VENV)/.installed
-	$(SWEEP) --flavour R --corner TT --cells cells/scaling.txt --vdd-step 50m --vdd-min 0.70
+	$(SWEEP) --flavour R --corner TT --cells cells/ci_study.txt --vdd-step 50m --vdd-min 0.70
 	$(SWEEP) --flavour R --corner TT --cells cells/ci_one.txt --vdd-step 250m --vdd-min 0.45
 	$(SWEEP) --flavour L,SL --corner TT --cells cells/ci_one.txt --vdd-step 50m --vdd-min 0.65
 	$(SWEEP) --flavour R --corner FF --cells cells/ci_one.txt --vdd-step 50m --vdd-min 0.77

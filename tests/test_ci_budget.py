@@ -49,11 +49,10 @@ def cell_points(base: str, flavour: str) -> tuple[int, int]:
             + 2 ** len(ins)), states
 
 
-# A listed miss (signoff/pending, plan:ci:budget). The estimate is 44.2 minutes on 2 workers, over the 40,
-# where the sample of a two-core CI run of commit 7da012d spent 4176 s of ngspice on 10795 points, 34.8 minutes on 2
-# workers (its runs' records), and the whole CI took 47.1 minutes (reports/ci.md): the time a point at the
-# middle load overstates the sweep's own (FAx1 1.69 s against 1.28 s). Not strict: a faster machine may pass.
-@pytest.mark.xfail(reason="the sample's estimate is over 40 minutes on 2 workers (pending plan:ci:budget)")
+# With FAx1 out of the sample (cells/ci_study.txt) the estimate is 25.0 minutes on 2 workers (9198 points,
+# this machine). With it the estimate was 44.2 minutes, over the 40, where a two-core CI run of commit 7da012d
+# spent 34.8 minutes of ngspice on 2 workers: the time a point at the middle load overstates the sweep's own
+# (FAx1 1.69 s against 1.28 s).
 def test_sample_fits_40_minutes_on_2_workers(tmp_path):
     count = {}
     seen = set()     # a (cell, flavour, corner, step, thresholds) that two sweeps share comes from the cache

@@ -75,8 +75,8 @@ def chain_step(r0, caps, ohms):
 
 @pytest.mark.parametrize("name", ["rise", "fall"])
 def test_the_far_node_of_a_two_section_ladder_against_its_poles(name):
-    # a step source behind 1 kohm into 4 fF at the driver pin, then 2 kohm, 10 fF, 3 kohm, 15 fF
-    r0, c0, r1, c1, r2, c2 = 1e3, 4 * FF, 2e3, 10 * FF, 3e3, 15 * FF
+    # a step source behind 1 kohm into 10 fF at the driver pin, then 2 kohm, 10 fF, 3 kohm, 15 fF
+    r0, c0, r1, c1, r2, c2 = 1e3, 10 * FF, 2e3, 10 * FF, 3e3, 15 * FF
     edge = EDGES[name]
     found = response.response_to(ladder(c0, r1, c1, r2, c2), ladder(c0, r1, c1, r2, c2),
                                  step_family(r0, [2 * FF, 10 * FF, 50 * FF]), edge, 20 * PS)

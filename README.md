@@ -20,8 +20,9 @@ OpenROAD-flow-scripts in `$FLOW_HOME`), each of these does all of its own set-up
     make sample     # the main job on its embedded default: CI's fixed sample, characterised and merged
     make test       # the tests
 
-The sample (the Makefile's `sample` target) is the six study cells (MAJIxp5, AOI22xp5, OAI21xp33,
-XNOR2xp5, FAx1, BUFx4) in flavour R at TT 0.70 V; BUFx4 also at 0.45 V; BUFx4 in flavours L and SL at
+The sample (the Makefile's `sample` target) is five of the six study cells (MAJIxp5, AOI22xp5,
+OAI21xp33, XNOR2xp5, BUFx4: `cells/ci_study.txt`; FAx1 is judged in the whole sweeps only) in flavour R
+at TT 0.70 V; BUFx4 also at 0.45 V; BUFx4 in flavours L and SL at
 0.70 V and 0.65 V, in R at FF (0.77 V, 0 C) and SS (0.63 V, 100 C) nominal, and in R with 40-80 slew
 thresholds at 0.70 V and 0.65 V. It is cut to what CI can pay for on two cores within 60 minutes
 (`signoff/tracepi.toml` says what it covers, reports/ci.md what each phase took). It writes one Liberty file per cell,
