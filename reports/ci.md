@@ -6,6 +6,36 @@ with a copy of `shared` beside it, an empty HOME, no TERM and no standard input,
 from the `=== step (Ns)` lines that `.ci/run` prints and from the run records of the sample's sweeps.
 We write down below what else ran on the machine meanwhile.
 
+## Runs of commits 2aa5a09 and 5054534, and FAx1 out of the sample
+
+Commit 2aa5a09 brought the short chain experiment into CI (`make chain-sample`), the wire RC check's
+current source (two more responses a net) and the tests of the paths' second half. Two clean-clone runs
+ran at once on this machine: 5054534 (2aa5a09 with one more row in `signoff/pending`) on six cores
+(`taskset -c 2-7`), and 2aa5a09 on two (`taskset -c 0,1`), with a run of the test suite on the six cores
+after the first run ended.
+
+The six-core run of 5054534 ended green in 1955 s (32.6 minutes): the tests passed (1123, and the budget
+test as its expected failure), the wire RC gate passed, the chain wrote its figures, and `signoff run`
+gave SIGNOFF PASS on all six configurations.
+
+| phase | time (s) |
+|---|---|
+| install | 34 |
+| tests (`make test`) | 398 |
+| sample characterisation (`make sample`) | 1264 |
+| wire RC gate (`make rc`) | 65 |
+| the chain experiment, short (`make chain-sample`) | 86 |
+| `signoff run` on the six configurations | 108 |
+
+The two-core run of 2aa5a09 was stopped at 53.3 minutes, in the mapping cells' sweep, which took 905 s
+in the run of commit ca3865e below: it could not end within 60. Its tests took 408 s, and the sweep of the
+six study cells at 0.70 V (run `sweep-20261221T043526Z-2dc689a1`) took 2001 s of wall time and 3083 s of
+ngspice on two workers, of which FAx1 took 2242 s (1339 points), about 30% more ngspice than the same
+sweep in the run of commit ca3865e, because every core of the machine was busy. The smaller sweeps took
+208 s. FAx1 was then cut from CI's sample (`cells/ci_study.txt`; commit bdbcf4a): it is judged in the
+whole sweeps (`signoff/study_scaling_*.toml`). With it out, `tests/test_ci_budget.py` estimates the
+sample at 25.0 minutes of ngspice on two workers and passes.
+
 ## Run of commit ca3865e
 
 The whole run took 3218 s (53.6 minutes) and ended green: the tests passed (903, and the budget test as
