@@ -195,7 +195,7 @@ GOOD_PIN = [(0, 0), (30 * PS, 0), (60 * PS, VDD), (T_FALL + 25 * PS, VDD), (T_FA
 
 def test_driver_shapes_of_a_clean_pin():
     t, vramp, vpin = ramp_and_pin(GOOD_PIN)
-    shapes = jobs.driver_shapes(t, vramp, vpin, VDD, measure.Thresholds(**THR), T_FALL)
+    shapes = jobs.driver_shapes(t, vramp, vpin, VDD, measure.Thresholds(**THR), T_FALL, 0.0, VDD)
     assert shapes["rise"]["slew"] == pytest.approx(24 * PS, rel=1e-6, abs=0)
 
 
@@ -204,23 +204,46 @@ def test_driver_edge_not_monotonic_is_a_tool_failure():
     pin = [(0, 0), (30 * PS, 0), (45 * PS, 0.55 * VDD), (45 * PS, 0.75 * VDD), (60 * PS, VDD)] + GOOD_PIN[3:]
     t, vramp, vpin = ramp_and_pin(pin)
     with pytest.raises(MeasureError, match="not monotonic") as caught:
-        jobs.driver_shapes(t, vramp, vpin, VDD, measure.Thresholds(**THR), T_FALL)
+        jobs.driver_shapes(t, vramp, vpin, VDD, measure.Thresholds(**THR), T_FALL, 0.0, VDD)
     assert not isinstance(caught.value, jobs.NoSwitch)
 
 
-def test_driver_pin_that_stops_short_does_not_switch():
-    # the pin reaches 98% of the supply, short of the 99% that ends the shape
+def test_driver_pin_still_under_way_is_unfinished():
+    # the pin has reached 98% of the supply when the window ends, short of the 99% that ends the shape,
+    # and its DC levels lie at its rails: the window is too short, the pair still switches
     pin = [(0, 0), (30 * PS, 0), (60 * PS, 0.98 * VDD), (T_FALL + 25 * PS, 0.98 * VDD), (T_FALL + 55 * PS, 0),
            (800 * PS, 0)]
     t, vramp, vpin = ramp_and_pin(pin)
-    with pytest.raises(jobs.NoSwitch):
-        jobs.driver_shapes(t, vramp, vpin, VDD, measure.Thresholds(**THR), T_FALL)
+    with pytest.raises(jobs.EdgeUnfinished):
+        jobs.driver_shapes(t, vramp, vpin, VDD, measure.Thresholds(**THR), T_FALL, 0.0, VDD)
+
+
+@pytest.mark.parametrize("low, high, ok", [
+    (0.0099 * VDD, 0.9901 * VDD, True),      # within 1% of both rails
+    (0.0101 * VDD, VDD, False),              # the low level just past it
+    (0.0, 0.9899 * VDD, False),              # the high level just past it
+])
+def test_driver_rails_limit(low, high, ok):
+    if ok:
+        jobs.driver_rails(low, high, VDD, 0.01)
+    else:
+        with pytest.raises(jobs.NoSwitch, match="DC level"):
+            jobs.driver_rails(low, high, VDD, 0.01)
+
+
+def test_driver_pin_whose_dc_level_is_off_its_rail_does_not_switch():
+    # the same pin with its DC level at 98% of the supply: its edge never completes
+    pin = [(0, 0), (30 * PS, 0), (60 * PS, 0.98 * VDD), (T_FALL + 25 * PS, 0.98 * VDD), (T_FALL + 55 * PS, 0),
+           (800 * PS, 0)]
+    t, vramp, vpin = ramp_and_pin(pin)
+    with pytest.raises(jobs.NoSwitch, match="ramp high"):
+        jobs.driver_shapes(t, vramp, vpin, VDD, measure.Thresholds(**THR), T_FALL, 0.0, 0.98 * VDD)
 
 
 def test_driver_ramp_that_never_moves_is_a_tool_failure():
     t, _, vpin = ramp_and_pin(GOOD_PIN)
     with pytest.raises(MeasureError, match="stimulus did not take effect") as caught:
-        jobs.driver_shapes(t, 0 * t, vpin, VDD, measure.Thresholds(**THR), T_FALL)
+        jobs.driver_shapes(t, 0 * t, vpin, VDD, measure.Thresholds(**THR), T_FALL, 0.0, VDD)
     assert not isinstance(caught.value, jobs.NoSwitch)
 
 
@@ -277,10 +300,11 @@ DRIVER = re.compile(r"VRAMP ramp 0 pwl\((?P<pwl>[^)]*)\).*?tran (?P<tstep>\S+) (
 class Ngspice:
     """Stands in for spice.run: for each point of the deck it calls respond(stimulus breakpoints, tstop,
     call) and writes the columns it returns as the point's waveform file; a string it returns instead
-    is the point's ngspice error, and bytes are written as the file as they are."""
+    is the point's ngspice error, and bytes are written as the file as they are. Each point prints
+    `values`."""
 
-    def __init__(self, respond, pattern=BLOCK):
-        self.respond, self.pattern, self.calls = respond, pattern, []
+    def __init__(self, respond, pattern=BLOCK, values=None):
+        self.respond, self.pattern, self.calls, self.values = respond, pattern, [], values or {}
 
     def __call__(self, folder, text, npoints, name="deck"):
         blocks = list(self.pattern.finditer(text))
@@ -300,7 +324,7 @@ class Ngspice:
             else:
                 names = ["time"] + [f"v{n}" for n in range(1, len(columns))]
                 np.savetxt(path, np.column_stack(columns), header=" ".join(names), comments="")
-            points.append(spice.Point())
+            points.append(spice.Point(values=dict(self.values)))
         return points, ""
 
 
@@ -454,7 +478,7 @@ def pin_behind(stimulus, tstop, top=1.0, step=False):
 
 
 def run_driver(monkeypatch, tmp_path, respond):
-    fake = Ngspice(respond, DRIVER)
+    fake = Ngspice(respond, DRIVER, values={"pin_low": 0.0, "pin_high": VDD})
     monkeypatch.setattr(jobs.spice, "run", fake)
     return jobs.driver_job(driver_spec(tmp_path)), fake
 
@@ -475,16 +499,37 @@ def test_driver_job_not_monotonic_is_a_tool_failure(monkeypatch, tmp_path):
 
 @pytest.mark.parametrize("calls, ok", [(drv.MAX_DOUBLINGS + 1, True), (drv.MAX_DOUBLINGS + 2, False)])
 def test_driver_max_doublings_limit(monkeypatch, tmp_path, calls, ok):
-    # a pin that completes its edges once the window has been doubled MAX_DOUBLINGS times, or once more
+    # a pin at its rails in DC that completes its edges once the window has been doubled MAX_DOUBLINGS
+    # times, or once more: a count that runs out is a tool failure, never a pin that does not switch
     def respond(stimulus, tstop, call):
         return pin_behind(stimulus, tstop, top=1.0 if call >= calls else 0.9)
     record, fake = run_driver(monkeypatch, tmp_path, respond)
     assert len(fake.calls) == min(calls, drv.MAX_DOUBLINGS + 1)
+    holds = [float(c[0]["tstop"]) for c in fake.calls]
+    assert all(b > 1.9 * a for a, b in zip(holds, holds[1:]))
     assert ("error" not in record) == ok, record
-    assert record.get("no_switch", False) == (not ok)
+    assert "no_switch" not in record and "unfinished" not in record
     if not ok:
-        assert f"after {drv.MAX_DOUBLINGS} doublings of the window" in record["error"]
+        assert f"after {drv.MAX_DOUBLINGS} doublings of the window; a tool failure" in record["error"]
         assert record["error"].startswith(f"driver {kit.full_name('INVx1', 'R')} TT 0.7 V")
+
+
+def test_driver_job_dc_level_off_its_rail_does_not_switch_at_once(monkeypatch, tmp_path):
+    fake = Ngspice(lambda stimulus, tstop, call: pin_behind(stimulus, tstop, top=0.9), DRIVER,
+                   values={"pin_low": 0.0, "pin_high": 0.9 * VDD})
+    monkeypatch.setattr(jobs.spice, "run", fake)
+    record = jobs.driver_job(driver_spec(tmp_path))
+    assert record.get("no_switch") is True, record
+    assert len(fake.calls) == 1
+
+
+def test_driver_job_without_its_dc_levels_is_a_tool_failure(monkeypatch, tmp_path):
+    fake = Ngspice(lambda stimulus, tstop, call: pin_behind(stimulus, tstop), DRIVER, values={"pin_low": 0.0})
+    monkeypatch.setattr(jobs.spice, "run", fake)
+    record = jobs.driver_job(driver_spec(tmp_path))
+    assert "ngspice printed no 'pin_high'" in record["error"]
+    assert "no_switch" not in record and "unfinished" not in record
+    assert len(fake.calls) == 1
 
 
 def test_driver_job_transient_stopped_short_is_a_tool_failure(monkeypatch, tmp_path):

@@ -296,23 +296,6 @@ def threshold_objects(job: dict) -> dict:
 
 # ---------------------------------------------------------------- the driver run, kept dense
 
-def driver_deck(job: dict, folder: Path, hold: float) -> tuple[str, list, float, float]:
-    """The driver run's deck as jobs.driver_job writes it, with the window `hold`."""
-    inv = kit.full_name("INVx1", job["flavour"])
-    if kit.subckt_ports(job["flavour"], inv) != ["VSS", "VDD", "A", "Y"]:
-        raise kit.KitError(f"{inv}: ports are not VSS VDD A Y as the driver deck expects")
-    net = jobs._netlist_copy(folder, job["flavour"], inv)
-    vdd = job["vdd"]
-    t_fall = jobs.T0 + drv.RAMP + hold
-    tstop = t_fall + drv.RAMP + hold
-    pwl = jobs._pwl([(0, 0), (jobs.T0, 0), (jobs.T0 + drv.RAMP, vdd), (t_fall, vdd), (t_fall + drv.RAMP, 0)])
-    text = spice.fill(spice.template("driver.sp"), dict(
-        title=f"{inv} {job['corner']} {vdd:g} V", models=kit.model_path(job["corner"]), netlist=net.name,
-        temp=job["temp"], reltol=jobs.RELTOL, vdd=f"{vdd:g}", pwl=pwl, inv=inv, tstep="0.1p",
-        tstop=f"{tstop:.6e}", tmax=f"{max(0.2e-12, hold / 1000):.4e}", wave="driver.dat"))
-    return text, [kit.model_path(job["corner"]), kit.osdi_path(), net], t_fall, float(f"{tstop:.6e}")
-
-
 def driver_spec(job: dict, vdd: float) -> dict:
     """A driver job: only what its deck and measurement read, so that every step's run shares the cache."""
     return {"build": job["build"], "flavour": job["flavour"], "corner": job["corner"], "temp": job["temp"],
@@ -322,33 +305,35 @@ def driver_spec(job: dict, vdd: float) -> dict:
 def driver_job(job: dict, tally: dict | None = None) -> dict:
     """The pin's edges behind two INVx1 at one supply: the shape the sweep measures (under the kit's
     thresholds, for k(V)) and the dense rise and fall. The window is doubled, at most
-    driver.MAX_DOUBLINGS times, while the pin does not finish its edges; each session is counted in
+    driver.MAX_DOUBLINGS times, while the pin's edges are still under way; each session is counted in
     `tally`."""
     folder = jobs.run_folder(job["build"])
     vdd, kit_thr = job["vdd"], measure.Thresholds(**job["sets"][KIT])
-    hold = 200e-12
+    hold = drv.FIRST_HOLD
     for _ in range(drv.MAX_DOUBLINGS + 1):
-        text, includes, t_fall, tstop = driver_deck(job, folder, hold)
+        text, includes, t_fall, tstop = jobs.driver_deck(job, folder, hold)
 
         def meas(k, point, t_fall=t_fall, tstop=tstop):
             d = jobs._wave(folder, "driver.dat", 3, tstop)
-            shape = jobs.driver_shapes(d[:, 0], d[:, 1], d[:, 2], vdd, kit_thr, t_fall)
+            pin_low, pin_high = jobs.driver_levels(point)
+            shape = jobs.driver_shapes(d[:, 0], d[:, 1], d[:, 2], vdd, kit_thr, t_fall, pin_low, pin_high)
+            # the dense edge runs nearer its rails than the shape
+            jobs.driver_rails(pin_low, pin_high, vdd, cd.DENSE_LEVELS[0])
             try:
                 rise = cd.dense_edge(d[:, 0], d[:, 2], vdd, True, jobs.T0)
                 fall = cd.dense_edge(d[:, 0], d[:, 2], vdd, False, t_fall)
             except measure.NoCrossing as e:
-                raise jobs.NoSwitch(f"the pin did not finish its edge after the ramp, {e}") from None
+                raise jobs.EdgeUnfinished(f"the pin had not finished its edge when the window ended, {e}") from None
             return {"shape": shape, "rise": rise, "fall": fall}
         label = f"chain driver {job['flavour']} {job['corner']} {vdd:g} V"
         record = jobs._session(dict(job, kind="chain driver"), folder, "chain_driver", text, includes, [label],
                                meas)[0]
         if tally is not None:
             count_points(tally, [record])
-        if not record.get("no_switch"):
+        if not record.get("unfinished"):
             return record
         hold *= 2
-    record["error"] += f" (after {drv.MAX_DOUBLINGS} doublings of the window)"
-    return record
+    return jobs.window_spent(record, drv.MAX_DOUBLINGS)
 
 
 # ---------------------------------------------------------------- the whole chain

@@ -19,7 +19,12 @@ from .units import sig5
 BASE_LEVELS = (0.0, 0.02, 0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.85, 0.9, 0.95, 0.98, 1.0)
 END_LEVELS = {0.0: 0.01, 1.0: 0.99}
 RAMP = 10e-12          # the straight ramp into the first inverter, 0 to 100%
-MAX_DOUBLINGS = 10     # of the transient's length (200 ps doubled: 205 ns at most) before the driver fails
+FIRST_HOLD = 200e-12   # each input level of the driver run held this long, doubled while an edge is under way
+# Doublings of the hold before the driver run is a tool failure (13.1 us at most). In a probe of the driver
+# runs of R, L and SL at the lowest steps of TT, FF and SS (ngspice 45), INVx1_R at TT 0.10 V and at FF
+# 0.12 V completed their edges at the eleventh doubling (409.6 ns), the slowest of all, and at every step
+# below those the pin's DC level lay off its rail. tests/test_driver_low_supply.py runs R at TT 0.10 V.
+MAX_DOUBLINGS = 16
 
 
 def levels(thr: measure.Thresholds) -> list[float]:

@@ -100,6 +100,11 @@ class NoSwitch(measure.MeasureError):
     the counted times, it is the one failure of a point that may set a floor."""
 
 
+class EdgeUnfinished(measure.MeasureError):
+    """An edge still under way when its window ended, of a node whose DC level lies at its rail: the window
+    is doubled, and a count of doublings that runs out is a tool failure, never a floor."""
+
+
 class WaveFileError(measure.MeasureError):
     """A waveform file that ngspice did not write or that does not parse."""
 
@@ -157,6 +162,8 @@ def _session(job: dict, folder: Path, name: str, text: str, includes: list[Path]
             records.append(measure_fn(k, point))
         except NoSwitch as e:
             records.append({"error": f"{labels[k]}: {e}", "no_switch": True})
+        except EdgeUnfinished as e:
+            records.append({"error": f"{labels[k]}: {e}", "unfinished": True})
         except measure.MeasureError as e:
             records.append({"error": f"{labels[k]}: {e}"})
             keep = keep and not isinstance(e, WaveFileError)
@@ -189,53 +196,84 @@ def _wave(folder: Path, name: str, columns: int, tstop: float | None = None):
 
 # ---------------------------------------------------------------- driver
 
-def driver_shapes(t, vramp, vpin, vdd: float, thr: measure.Thresholds, t_fall: float) -> dict:
-    """The pin's rising and falling shapes from one driver run. A ramp that never crossed half the
-    supply is a tool failure; a pin that never completed its edge after the ramp did does not switch."""
+def driver_rails(pin_low: float, pin_high: float, vdd: float, share: float) -> None:
+    """A pin whose DC level with the ramp low or high lies more than `share` of VDD from its rail never
+    completes its edge's swing: the pair does not switch (NoSwitch)."""
+    for level, rail, ramp in ((pin_low, 0.0, "low"), (pin_high, vdd, "high")):
+        if not abs(level - rail) <= share * vdd:
+            raise NoSwitch(f"the pin's DC level with the ramp {ramp} is {level:.4g} V, not within {share:.1%} of"
+                           f" its rail ({rail:g} V), so its edge never completes")
+
+
+def driver_shapes(t, vramp, vpin, vdd: float, thr: measure.Thresholds, t_fall: float, pin_low: float,
+                  pin_high: float) -> dict:
+    """The pin's rising and falling shapes from one driver run and the pin's DC levels. A ramp that never
+    crossed half the supply is a tool failure. A pin whose DC levels lie off its rails does not switch;
+    one whose edge has not completed by the window's end is still under way (EdgeUnfinished)."""
     for rising, a, b in ((True, T0, t_fall), (False, t_fall, np.inf)):
         try:
             measure.crossing(t, vramp, 0.5 * vdd, rising, a, b)
         except measure.NoCrossing as e:
             raise measure.MeasureError(f"ramp {_word(rising)}: the stimulus did not take effect, {e}") from None
+    driver_rails(pin_low, pin_high, vdd, 1 - drv.END_LEVELS[1.0])
     try:
         rise = drv.shape_from_edge(t, vpin, vdd, True, thr, T0)
         fall = drv.shape_from_edge(t, vpin, vdd, False, thr, t_fall)
     except measure.NoCrossing as e:
-        raise NoSwitch(f"the pin did not complete its edge after the ramp, {e}") from None
+        raise EdgeUnfinished(f"the pin had not completed its edge when the window ended, {e}") from None
     return {"rise": {"tau": rise.tau, "slew": rise.slew, "levels": rise.levels},
             "fall": {"tau": fall.tau, "slew": fall.slew, "levels": fall.levels}}
 
 
-def driver_job(job: dict) -> dict:
-    """The pin's rising and falling shape behind two INVx1 at one supply, the window doubled (at most
-    MAX_DOUBLINGS times) while the pin does not complete its edges."""
-    folder = run_folder(job["build"])
+def driver_levels(point) -> tuple[float, float]:
+    """The pin's DC levels (ramp low, ramp high) that the driver deck printed."""
+    try:
+        return point.values["pin_low"], point.values["pin_high"]
+    except KeyError as e:
+        raise measure.MeasureError(f"ngspice printed no {e} (the pin's DC level)") from None
+
+
+def driver_deck(job: dict, folder: Path, hold: float) -> tuple[str, list, float, float]:
+    """The driver run's deck with each input level held for `hold`: (text, includes, t_fall, tstop)."""
     inv = kit.full_name("INVx1", job["flavour"])
     if kit.subckt_ports(job["flavour"], inv) != ["VSS", "VDD", "A", "Y"]:
         raise kit.KitError(f"{inv}: ports are not VSS VDD A Y as the driver deck expects")
     net = _netlist_copy(folder, job["flavour"], inv)
-    includes = [kit.model_path(job["corner"]), kit.osdi_path(), net]
-    vdd, thr = job["vdd"], measure.Thresholds(**job["thr"])
-    label = f"driver {inv} {job['corner']} {vdd:g} V"
-    hold = 200e-12
-    for _ in range(drv.MAX_DOUBLINGS + 1):
-        t_fall = T0 + drv.RAMP + hold
-        tstop = t_fall + drv.RAMP + hold
-        pwl = _pwl([(0, 0), (T0, 0), (T0 + drv.RAMP, vdd), (t_fall, vdd), (t_fall + drv.RAMP, 0)])
-        text = spice.fill(spice.template("driver.sp"), dict(
-            title=f"{inv} {job['corner']} {vdd:g} V", models=includes[0], netlist=net.name,
-            temp=job["temp"], reltol=RELTOL, vdd=f"{vdd:g}", pwl=pwl, inv=inv, tstep="0.1p",
-            tstop=f"{tstop:.6e}", tmax=f"{max(0.2e-12, hold / 1000):.4e}", wave="driver.dat"))
+    vdd = job["vdd"]
+    t_fall = T0 + drv.RAMP + hold
+    tstop = t_fall + drv.RAMP + hold
+    pwl = _pwl([(0, 0), (T0, 0), (T0 + drv.RAMP, vdd), (t_fall, vdd), (t_fall + drv.RAMP, 0)])
+    text = spice.fill(spice.template("driver.sp"), dict(
+        title=f"{inv} {job['corner']} {vdd:g} V", models=kit.model_path(job["corner"]), netlist=net.name,
+        temp=job["temp"], reltol=RELTOL, vdd=f"{vdd:g}", pwl=pwl, inv=inv, tstep="0.1p",
+        tstop=f"{tstop:.6e}", tmax=f"{max(0.2e-12, hold / 1000):.4e}", wave="driver.dat"))
+    return text, [kit.model_path(job["corner"]), kit.osdi_path(), net], t_fall, float(f"{tstop:.6e}")
 
-        def meas(k, point, t_fall=t_fall, tstop=float(f"{tstop:.6e}")):
+
+def driver_job(job: dict) -> dict:
+    """The pin's rising and falling shape behind two INVx1 at one supply, the window doubled (at most
+    MAX_DOUBLINGS times) while the pin's edges are still under way."""
+    folder = run_folder(job["build"])
+    vdd, thr = job["vdd"], measure.Thresholds(**job["thr"])
+    label = f"driver {kit.full_name('INVx1', job['flavour'])} {job['corner']} {vdd:g} V"
+    hold = drv.FIRST_HOLD
+    for _ in range(drv.MAX_DOUBLINGS + 1):
+        text, includes, t_fall, tstop = driver_deck(job, folder, hold)
+
+        def meas(k, point, t_fall=t_fall, tstop=tstop):
             d = _wave(folder, "driver.dat", 3, tstop)
-            return driver_shapes(d[:, 0], d[:, 1], d[:, 2], vdd, thr, t_fall)
+            return driver_shapes(d[:, 0], d[:, 1], d[:, 2], vdd, thr, t_fall, *driver_levels(point))
         record = _session(job, folder, "driver", text, includes, [label], meas)[0]
-        if not record.get("no_switch"):
+        if not record.get("unfinished"):
             return record
         hold *= 2
-    record["error"] += f" (after {drv.MAX_DOUBLINGS} doublings of the window)"
-    return record
+    return window_spent(record, drv.MAX_DOUBLINGS)
+
+
+def window_spent(record: dict, doublings: int) -> dict:
+    """A record whose edge was still under way after the counted doublings: a tool failure."""
+    return {k: v for k, v in record.items() if k != "unfinished"} | {
+        "error": f"{record['error']} (after {doublings} doublings of the window; a tool failure, not a floor)"}
 
 
 # ---------------------------------------------------------------- DC truth and leakage

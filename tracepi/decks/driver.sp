@@ -1,7 +1,8 @@
 * trace-pi driver deck: {title}
 * Written from the template tracepi/decks/driver.sp. A straight ramp into two series inverters of
 * the flavour; the second drives the pin node, loaded by a third inverter's input
-* (SDDS-NCL Design: Analysis of Supply Voltage Scaling, section 3.2).
+* (SDDS-NCL Design: Analysis of Supply Voltage Scaling, section 3.2). After the transient, the pin's
+* DC levels with the ramp low and high.
 .include {models}
 .include {netlist}
 .temp {temp}
@@ -18,8 +19,15 @@ set wr_vecnames
 save v(ramp) v(pin)
 tran {tstep} {tstop} 0 {tmax}
 wrdata {wave} v(ramp) v(pin)
-echo "point = 0"
 destroy all
+* DC levels
+dc vramp 0 {vdd} {vdd}
+let pin_low = v(pin)[0]
+let pin_high = v(pin)[1]
+print pin_low
+print pin_high
+destroy all
+echo "point = 0"
 quit
 .endc
 .end

@@ -56,14 +56,16 @@ them, placed and timed at both steps, and a read of every library written by Ope
 A sweep characterises each listed cell at every step from the corner's nominal supply (read from the
 kit's header) down to `--vdd-min`, or without it down to each cell's floor: the first step at which its
 DC truth table is off (an output not within 10% of its rail), an output never completes its edge, or the
-driver's inverter pair does not switch. An output completes its edge when it crosses both slew thresholds
+driver's inverter pair does not switch (the pin's DC level lies more than 1% of VDD from its rail, so its edge
+never completes). The driver run holds each input level for 200 ps and doubles that hold, at most 16 times
+(13.1 us), while the pin's edge is still under way. An output completes its edge when it crosses both slew thresholds
 and comes within 2% of VDD of its own DC level in the state after the edge, from the truth-table run at
 that step: near the floor that level lies off the rail (XNOR2xp5_SL at TT 0.10 V holds its output at
 2.8% of VDD), and it is still a working output. That step is reported with its reason and not written; no step
 below it is run. It shows points done of points planned and ends with a one-screen summary: what was
 written, what was left out and why, what failed. A point that ngspice cannot solve or that cannot be
-measured is a tool failure: the command names it, goes on, and exits non-zero; a tool failure never sets
-a floor.
+measured is a tool failure, and so is an edge still under way when its counted doublings of the window run
+out: the command names it, goes on, and exits non-zero; a tool failure never sets a floor.
 
 How each number is made: the two-inverter driver waveform (rising and falling shapes written as named
 `normalized_driver_waveform`s), deck templates in `tracepi/decks/` looping over points in one ngspice
