@@ -67,12 +67,14 @@ written, what was left out and why, what failed. A point that ngspice cannot sol
 measured is a tool failure, and so is an edge still under way when its counted doublings of the window run
 out: the command names it, goes on, and exits non-zero; a tool failure never sets a floor.
 
-How each number is made: the two-inverter driver waveform (rising and falling shapes written as named
-`normalized_driver_waveform`s), deck templates in `tracepi/decks/` looping over points in one ngspice
+How each number is made: the two-inverter driver waveform (one edge of the pair, rising and falling,
+stretched in time to each slew of the table, and written as named `normalized_driver_waveform`s), deck templates in `tracepi/decks/` looping over points in one ngspice
 session, measurement in `tracepi/measure.py`, delay entries the slowest side state's delay and transition entries the slowest transition (non-unate pin
 pairs split by sense under `when`), grid refinement at the centre of each grid cell
 (`tracepi/refine.py`), and the unseen-point gate: fixed-seed off-grid points simulated directly, each
-within 5% or 2 ps of the table's interpolation, or the cell is left out at that step.
+within 5% or 2 ps of the table's interpolation, or the cell is left out at that step. The gate's direct
+runs use that waveform. A slow edge from a real loaded inverter is straighter through its middle, and
+single arcs driven that way miss the 5% bound against these tables.
 
 Each input pin carries its `capacitance`, `rise_capacitance` and `fall_capacitance`: the charge drawn
 from the input's source over its swing, divided by the swing. The first timing group of each input pin

@@ -92,6 +92,12 @@ measured decision on the driver (its item 5). What was measured, and where it st
 | the receivers, not the driver or the wire, are what misses | Open (`plan:rc:response`). On the check's nets (reports/rc.md; paths run paths-20261221T022919Z-e398c52c, mapping run sweep-20261221T021015Z-3c59fbfb) the response with each receiving pin at its Liberty capacitance agrees with ngspice run on that same load at 439 of 440 comparisons, increments included. Against ngspice on the real receiving cells no one receiver load serves: switching from receiver_capacitance1 to receiver_capacitance2 at the pin's delay threshold misses 24 of 440 (among them the adder's nets _028_ and _016_ at 0.55 V rising, by 2.04 ps over the 2 ps bound, where the real receivers load less than their pin capacitance), and the pin capacitance misses the adder's net _057_ falling by 2.7 ps (an XNOR2 receiver that loads it more). The gated figures therefore stay Elmore and PERI on the Thevenin driver, whose misses stand listed for the buffer line and the NAND tree (`plan:rc:trees:*`), and the response is reported beside them. |
 | a net too large to integrate whole | Not built: a net of more than 300 nodes is refused naming it (`response.MAX_NODES`); no reduction by moment matching of higher order exists (`plan:rc:response`). |
 
+## Repairs from filed issues
+
+| finding | where it stands |
+|---|---|
+| the README did not say which input waveform the 5% bound holds | Fixed in the README: the tables and the unseen-point gate's direct runs use one edge of the inverter pair stretched to each slew; arcs driven by a real loaded inverter miss 5% against them. |
+
 ## Notes from the runs
 
 - A glitch before an edge: at small slews and loads, FAx1's SN output first rises to 11% of the supply by
