@@ -117,5 +117,5 @@ def test_static_power_change_reruns_the_arc(tmp_path, monkeypatch):
     assert "error" not in first and "error" not in larger, (first, larger)
     assert (first["cached"], again["cached"], larger["cached"]) == (False, True, False)
     assert again["rise"] == first["rise"]
-    window = jobs._timing(spec(tmp_path), 20e-12, 1e-15, 1.0)["t_fall"] - jobs.T0 * 0.5
+    window = jobs._timing(spec(tmp_path), 20e-12, 1e-15, 1.0)["tstop"] - jobs.T0 * 0.5
     assert first["rise"]["energy"] - larger["rise"]["energy"] == pytest.approx(99 * 4.9e-7 * window, rel=1e-6, abs=0)

@@ -49,6 +49,13 @@ def on_grid(t, breaks):
     return np.interp(t, *map(np.array, zip(*breaks)))
 
 
+def both(*arrays_and_times):
+    """One waveform holding both edges, as the two runs a point's measurement takes: the rising edge's
+    window up to t_fall, the falling edge's from t_fall to tstop."""
+    *arrays, t_fall, tstop = arrays_and_times
+    return [(*arrays, jobs.T0 * 0.5, t_fall), (*arrays, t_fall, tstop)]
+
+
 # ---------------------------------------------------------------- the arc's measurement on arrays
 
 def test_negative_delay_is_measured():
@@ -56,7 +63,7 @@ def test_negative_delay_is_measured():
     # the falling edge the same 600 ps later
     t, vin = edges(400 * PS, 1000 * PS, 400 * PS, 2000 * PS)
     vout = on_grid(t, [(0, 0), (450 * PS, 0), (550 * PS, VDD), (1050 * PS, VDD), (1150 * PS, 0), (2000 * PS, 0)])
-    record = jobs.arc_point(arc_spec("unused"), POINT, t, vin, vout, 0 * t, 1000 * PS, 2000 * PS)
+    record = jobs.arc_point(arc_spec("unused"), POINT, both(t, vin, vout, 0 * t, 1000 * PS, 2000 * PS))
     assert record["rise"]["delay"] == pytest.approx(-100 * PS, rel=1e-6, abs=0)
     assert record["fall"]["delay"] == pytest.approx(-100 * PS, rel=1e-6, abs=0)
     # 10% to 90% of a 100 ps edge
@@ -70,7 +77,7 @@ def test_the_output_waveform_is_kept_as_its_crossing_times_from_the_inputs_thres
     top = 1 - jobs.SETTLE + 1e-3
     vout = on_grid(t, [(0, 0), (500 * PS, 0), (600 * PS, top * VDD), (1100 * PS, top * VDD), (1200 * PS, 0),
                        (2000 * PS, 0)])
-    record = jobs.arc_point(arc_spec("unused"), POINT, t, vin, vout, 0 * t, 1000 * PS, 2000 * PS)
+    record = jobs.arc_point(arc_spec("unused"), POINT, both(t, vin, vout, 0 * t, 1000 * PS, 2000 * PS))
     rise, fall = record["rise"]["wave"], record["fall"]["wave"]
     assert len(rise) == len(jobs.WAVE_SHARES) == 49 and jobs.WAVE_SHARES[0] == 0.02 and jobs.WAVE_SHARES[-1] == 0.98
     for k, share in enumerate(jobs.WAVE_SHARES):
@@ -94,7 +101,7 @@ def test_input_that_never_moves_is_a_tool_failure():
     t, _ = edges(400 * PS, 1000 * PS, 100 * PS, 2000 * PS)
     _, vout = edges(450 * PS, 1050 * PS, 100 * PS, 2000 * PS)
     with pytest.raises(MeasureError, match="stimulus did not take effect") as caught:
-        jobs.arc_point(arc_spec("unused"), POINT, t, 0 * t, vout, 0 * t, 1000 * PS, 2000 * PS)
+        jobs.arc_point(arc_spec("unused"), POINT, both(t, 0 * t, vout, 0 * t, 1000 * PS, 2000 * PS))
     assert not isinstance(caught.value, jobs.NoSwitch)
 
 
@@ -104,7 +111,7 @@ def test_output_that_does_not_complete_its_edge_does_not_switch(top):
     t, vin = edges(400 * PS, 1000 * PS, 100 * PS, 2000 * PS)
     _, vout = edges(450 * PS, 1050 * PS, 100 * PS, 2000 * PS, top=top)
     with pytest.raises(jobs.NoSwitch):
-        jobs.arc_point(arc_spec("unused"), POINT, t, vin, vout, 0 * t, 1000 * PS, 2000 * PS)
+        jobs.arc_point(arc_spec("unused"), POINT, both(t, vin, vout, 0 * t, 1000 * PS, 2000 * PS))
 
 
 @pytest.mark.parametrize("top, switches", [(1 - jobs.SETTLE + 1e-3, True), (1 - jobs.SETTLE - 1e-3, False)])
@@ -113,10 +120,10 @@ def test_settle_limit(top, switches):
     t, vin = edges(400 * PS, 1000 * PS, 100 * PS, 2000 * PS)
     _, vout = edges(450 * PS, 1050 * PS, 100 * PS, 2000 * PS, top=top)
     if switches:
-        assert jobs.arc_point(arc_spec("unused"), POINT, t, vin, vout, 0 * t, 1000 * PS, 2000 * PS)["rise"]
+        assert jobs.arc_point(arc_spec("unused"), POINT, both(t, vin, vout, 0 * t, 1000 * PS, 2000 * PS))["rise"]
     else:
         with pytest.raises(jobs.NoSwitch, match="not within 2% of its rail"):
-            jobs.arc_point(arc_spec("unused"), POINT, t, vin, vout, 0 * t, 1000 * PS, 2000 * PS)
+            jobs.arc_point(arc_spec("unused"), POINT, both(t, vin, vout, 0 * t, 1000 * PS, 2000 * PS))
 
 
 # DC levels of a buffer near its floor: the output holds 2.8% of VDD low and 99.3% high
@@ -129,10 +136,10 @@ def test_output_settles_to_its_own_dc_level():
     t, vin = edges(400 * PS, 1000 * PS, 100 * PS, 2000 * PS)
     vout = on_grid(t, [(0, 0.028 * VDD), (450 * PS, 0.028 * VDD), (550 * PS, 0.993 * VDD), (1050 * PS, 0.993 * VDD),
                        (1150 * PS, 0.028 * VDD), (2000 * PS, 0.028 * VDD)])
-    record = jobs.arc_point(arc_spec("unused", levels=NEAR_FLOOR), POINT, t, vin, vout, 0 * t, 1000 * PS, 2000 * PS)
+    record = jobs.arc_point(arc_spec("unused", levels=NEAR_FLOOR), POINT, both(t, vin, vout, 0 * t, 1000 * PS, 2000 * PS))
     assert record["fall"]["delay"] > 0 and record["rise"]["delay"] > 0
     with pytest.raises(jobs.NoSwitch, match="not within 2% of its rail"):
-        jobs.arc_point(arc_spec("unused"), POINT, t, vin, vout, 0 * t, 1000 * PS, 2000 * PS)
+        jobs.arc_point(arc_spec("unused"), POINT, both(t, vin, vout, 0 * t, 1000 * PS, 2000 * PS))
 
 
 @pytest.mark.parametrize("bottom, switches", [(0.028 + jobs.SETTLE - 1e-3, True), (0.028 + jobs.SETTLE + 1e-3, False),
@@ -144,10 +151,10 @@ def test_settle_limit_about_the_dc_level(bottom, switches):
                        (1150 * PS, bottom * VDD), (2000 * PS, bottom * VDD)])
     job = arc_spec("unused", levels=NEAR_FLOOR)
     if switches:
-        assert jobs.arc_point(job, POINT, t, vin, vout, 0 * t, 1000 * PS, 2000 * PS)["fall"]
+        assert jobs.arc_point(job, POINT, both(t, vin, vout, 0 * t, 1000 * PS, 2000 * PS))["fall"]
     else:
         with pytest.raises(jobs.NoSwitch, match=r"not within 2% of its DC level in state 0 \(0.0196 V\)"):
-            jobs.arc_point(job, POINT, t, vin, vout, 0 * t, 1000 * PS, 2000 * PS)
+            jobs.arc_point(job, POINT, both(t, vin, vout, 0 * t, 1000 * PS, 2000 * PS))
 
 
 def test_output_that_stops_at_30_percent_does_not_switch():
@@ -158,14 +165,14 @@ def test_output_that_stops_at_30_percent_does_not_switch():
     vout = on_grid(t, [(0, 0), (450 * PS, 0), (550 * PS, 0.993 * VDD), (1050 * PS, 0.993 * VDD),
                        (1150 * PS, 0.3 * VDD), (2000 * PS, 0.3 * VDD)])
     with pytest.raises(jobs.NoSwitch, match="output fall: not within 2% of its DC level"):
-        jobs.arc_point(arc_spec("unused", thr=thr, levels=NEAR_FLOOR), POINT, t, vin, vout, 0 * t, 1000 * PS, 2000 * PS)
+        jobs.arc_point(arc_spec("unused", thr=thr, levels=NEAR_FLOOR), POINT, both(t, vin, vout, 0 * t, 1000 * PS, 2000 * PS))
 
 
 def test_missing_dc_level_is_a_tool_failure():
     t, vin = edges(400 * PS, 1000 * PS, 100 * PS, 2000 * PS)
     _, vout = edges(450 * PS, 1050 * PS, 100 * PS, 2000 * PS)
     with pytest.raises(MeasureError, match="no DC level of Y in state 1") as caught:
-        jobs.arc_point(arc_spec("unused", levels={"0": {"Y": 0.0}}), POINT, t, vin, vout, 0 * t, 1000 * PS, 2000 * PS)
+        jobs.arc_point(arc_spec("unused", levels={"0": {"Y": 0.0}}), POINT, both(t, vin, vout, 0 * t, 1000 * PS, 2000 * PS))
     assert not isinstance(caught.value, jobs.NoSwitch)
 
 
@@ -174,7 +181,7 @@ def test_non_positive_slew_is_a_tool_failure():
     t, vin = edges(400 * PS, 1000 * PS, 100 * PS, 2000 * PS)
     _, vout = edges(450 * PS, 1050 * PS, 100 * PS, 2000 * PS)
     with pytest.raises(MeasureError, match="non-positive") as caught:
-        jobs.arc_point(arc_spec("unused", thr=thr), POINT, t, vin, vout, 0 * t, 1000 * PS, 2000 * PS)
+        jobs.arc_point(arc_spec("unused", thr=thr), POINT, both(t, vin, vout, 0 * t, 1000 * PS, 2000 * PS))
     assert not isinstance(caught.value, jobs.NoSwitch)
 
 
@@ -255,10 +262,10 @@ def test_pincap_input_settle_limit(top, ok):
     t, vin = edges(100 * PS, 500 * PS, 50 * PS, 1000 * PS, top=top)
     iin = np.where((t > 100 * PS) & (t < 150 * PS), -1e-6, 0.0) + np.where((t > 500 * PS) & (t < 550 * PS), 1e-6, 0.0)
     if ok:
-        assert jobs.pincap_point(t, vin, iin, VDD, 500 * PS, 1000 * PS)["rise"] > 0
+        assert jobs.pincap_point(both(t, vin, iin, 500 * PS, 1000 * PS), VDD)["rise"] > 0
     else:
         with pytest.raises(MeasureError, match="not within 0.1% of its rail") as caught:
-            jobs.pincap_point(t, vin, iin, VDD, 500 * PS, 1000 * PS)
+            jobs.pincap_point(both(t, vin, iin, 500 * PS, 1000 * PS), VDD)
         assert not isinstance(caught.value, jobs.NoSwitch)
 
 
@@ -271,7 +278,7 @@ def test_receiver_capacitance_against_the_hand_calculation():
     iin = (np.where((t > 100 * PS) & (t < 125 * PS), -1e-6, 0.0) + np.where((t >= 125 * PS) & (t < 150 * PS), -3e-6, 0.0)
            + np.where((t > 500 * PS) & (t < 525 * PS), 3e-6, 0.0) + np.where((t >= 525 * PS) & (t < 550 * PS), 1e-6, 0.0))
     thr = dict(THR, input_fall=0.3, slew_lower_fall=0.2)
-    record = jobs.pincap_point(t, vin, iin, VDD, 500 * PS, 1000 * PS, thr)
+    record = jobs.pincap_point(both(t, vin, iin, 500 * PS, 1000 * PS), VDD, thr)
     c1, c2 = record["receiver"]["rise"]
     assert c1 == pytest.approx(25e-18 / 0.35, rel=0.02)
     assert c2 == pytest.approx(60e-18 / 0.28, rel=0.02)
@@ -286,45 +293,64 @@ def test_receiver_capacitance_needs_its_thresholds_crossed_in_order(changed):
     t, vin = edges(100 * PS, 500 * PS, 50 * PS, 1000 * PS)
     iin = np.where((t > 100 * PS) & (t < 150 * PS), -1e-6, 0.0) + np.where((t > 500 * PS) & (t < 550 * PS), 1e-6, 0.0)
     with pytest.raises(MeasureError, match="crossing|not past the delay threshold"):
-        jobs.pincap_point(t, vin, iin, VDD, 500 * PS, 1000 * PS, dict(THR, **changed))
+        jobs.pincap_point(both(t, vin, iin, 500 * PS, 1000 * PS), VDD, dict(THR, **changed))
 
 
 # ---------------------------------------------------------------- the jobs, with a stand-in for ngspice
 
-BLOCK = re.compile(r"alter @v\w+\[pwl\] = \[ (?P<pwl>[^\]]*) \].*?tran (?P<tstep>\S+) (?P<tstop>\S+) 0 (?P<tmax>\S+)"
-                   r"\nwrdata (?P<wave>\S+) ", re.S)
-DRIVER = re.compile(r"VRAMP ramp 0 pwl\((?P<pwl>[^)]*)\).*?tran (?P<tstep>\S+) (?P<tstop>\S+) 0 (?P<tmax>\S+)"
-                    r"\nwrdata (?P<wave>\S+) ", re.S)
+# a deck's input PWL (set by alter or on the driver's ramp), its transients and its point markers
+PWL = re.compile(r"alter @v\w+\[pwl\] = \[ (?P<alter>[^\]]*) \]|VRAMP ramp 0 pwl\((?P<ramp>[^)]*)\)")
+TRAN = re.compile(r"tran (?P<tstep>\S+) (?P<tstop>\S+) 0 (?P<tmax>\S+)\nwrdata (?P<wave>\S+) ")
+MARK = re.compile(r'echo "point = \d+"')
+
+
+def transients(text):
+    """The deck's points, each the list of its transients: the input PWL then in force, tstep, tstop,
+    tmax and the waveform file."""
+    found = sorted([(m.start(), "pwl", m) for m in PWL.finditer(text)] + [(m.start(), "tran", m) for m in TRAN.finditer(text)]
+                   + [(m.start(), "mark", m) for m in MARK.finditer(text)], key=lambda x: x[0])
+    points, current, pwl = [], [], None
+    for _, kind, m in found:
+        if kind == "pwl":
+            pwl = m["alter"] or m["ramp"]
+        elif kind == "tran":
+            current.append(dict(m.groupdict(), pwl=pwl))
+        else:
+            points.append(current)
+            current = []
+    return points
 
 
 class Ngspice:
-    """Stands in for spice.run: for each point of the deck it calls respond(stimulus breakpoints, tstop,
-    call) and writes the columns it returns as the point's waveform file; a string it returns instead
-    is the point's ngspice error, and bytes are written as the file as they are. Each point prints
-    `values`."""
+    """Stands in for spice.run: for each transient of each point of the deck it calls respond(stimulus
+    breakpoints, tstop, call) and writes the columns it returns as the transient's waveform file; a
+    string it returns instead is the point's ngspice error, and bytes are written as the file as they
+    are. Each point prints `values`. calls holds, for each session, its transients in order."""
 
-    def __init__(self, respond, pattern=BLOCK, values=None):
-        self.respond, self.pattern, self.calls, self.values = respond, pattern, [], values or {}
+    def __init__(self, respond, values=None):
+        self.respond, self.calls, self.values = respond, [], values or {}
 
     def __call__(self, folder, text, npoints, name="deck"):
-        blocks = list(self.pattern.finditer(text))
-        assert len(blocks) == npoints
-        self.calls.append([dict(b.groupdict()) for b in blocks])
+        deck = transients(text)
+        assert len(deck) == npoints
+        self.calls.append([run for point in deck for run in point])
         points = []
-        for b in blocks:
-            numbers = [float(x) for x in b["pwl"].split()]
-            stimulus = list(zip(numbers[::2], numbers[1::2]))
-            columns = self.respond(stimulus, float(b["tstop"]), len(self.calls))
-            if isinstance(columns, str):
-                points.append(spice.Point(errors=[columns]))
-                continue
-            path = folder / b["wave"]
-            if isinstance(columns, bytes):
-                path.write_bytes(columns)
-            else:
-                names = ["time"] + [f"v{n}" for n in range(1, len(columns))]
-                np.savetxt(path, np.column_stack(columns), header=" ".join(names), comments="")
-            points.append(spice.Point(values=dict(self.values)))
+        for runs in deck:
+            errors = []
+            for run in runs:
+                numbers = [float(x) for x in run["pwl"].split()]
+                stimulus = list(zip(numbers[::2], numbers[1::2]))
+                columns = self.respond(stimulus, float(run["tstop"]), len(self.calls))
+                if isinstance(columns, str):
+                    errors.append(columns)
+                    break
+                path = folder / run["wave"]
+                if isinstance(columns, bytes):
+                    path.write_bytes(columns)
+                else:
+                    names = ["time"] + [f"v{n}" for n in range(1, len(columns))]
+                    np.savetxt(path, np.column_stack(columns), header=" ".join(names), comments="")
+            points.append(spice.Point(errors=errors) if errors else spice.Point(values=dict(self.values)))
         return points, ""
 
 
@@ -431,7 +457,7 @@ def test_step_quarterings_limit(fake_cell, monkeypatch, tmp_path, calls, ok):
                          ids=["text", "binary", "a-column-short"])
 def test_garbled_waveform_file_fails_the_point_naming_the_file(fake_cell, monkeypatch, tmp_path, content):
     records, fake = run_arc(monkeypatch, tmp_path, lambda stimulus, tstop, call: content)
-    assert "p0.dat" in records[0]["error"], records
+    assert "p0r.dat" in records[0]["error"], records
     assert "no_switch" not in records[0]
     # a file that did not parse is not kept in the cache: the same job runs ngspice again
     jobs.arc_job(arc_spec(tmp_path))
@@ -478,7 +504,7 @@ def pin_behind(stimulus, tstop, top=1.0, step=False):
 
 
 def run_driver(monkeypatch, tmp_path, respond):
-    fake = Ngspice(respond, DRIVER, values={"pin_low": 0.0, "pin_high": VDD})
+    fake = Ngspice(respond, values={"pin_low": 0.0, "pin_high": VDD})
     monkeypatch.setattr(jobs.spice, "run", fake)
     return jobs.driver_job(driver_spec(tmp_path)), fake
 
@@ -515,7 +541,7 @@ def test_driver_max_doublings_limit(monkeypatch, tmp_path, calls, ok):
 
 
 def test_driver_job_dc_level_off_its_rail_does_not_switch_at_once(monkeypatch, tmp_path):
-    fake = Ngspice(lambda stimulus, tstop, call: pin_behind(stimulus, tstop, top=0.9), DRIVER,
+    fake = Ngspice(lambda stimulus, tstop, call: pin_behind(stimulus, tstop, top=0.9),
                    values={"pin_low": 0.0, "pin_high": 0.9 * VDD})
     monkeypatch.setattr(jobs.spice, "run", fake)
     record = jobs.driver_job(driver_spec(tmp_path))
@@ -524,7 +550,7 @@ def test_driver_job_dc_level_off_its_rail_does_not_switch_at_once(monkeypatch, t
 
 
 def test_driver_job_without_its_dc_levels_is_a_tool_failure(monkeypatch, tmp_path):
-    fake = Ngspice(lambda stimulus, tstop, call: pin_behind(stimulus, tstop), DRIVER, values={"pin_low": 0.0})
+    fake = Ngspice(lambda stimulus, tstop, call: pin_behind(stimulus, tstop), values={"pin_low": 0.0})
     monkeypatch.setattr(jobs.spice, "run", fake)
     record = jobs.driver_job(driver_spec(tmp_path))
     assert "ngspice printed no 'pin_high'" in record["error"]
@@ -545,10 +571,17 @@ def test_driver_job_transient_stopped_short_is_a_tool_failure(monkeypatch, tmp_p
 
 # ---------------------------------------------------------------- the literal inverter pair, with the stand-in
 
+def pin_behind_one_edge(stimulus, tstop):
+    """The ramp's one edge, the pin following it 20 ps later with a 30 ps edge (as pin_behind)."""
+    (_, start), (t_edge, _), (_, end) = stimulus[0], stimulus[1], stimulus[2]
+    t, vramp = stretched(stimulus, tstop)
+    return t, vramp, on_grid(t, [(0, start), (t_edge + 20 * PS, start), (t_edge + 50 * PS, end), (tstop, end)])
+
+
 def literal_response(switches=True, pin_moves=True):
     """The pin 20 ps behind the ramp (as pin_behind), the output following the pin 10 ps later."""
     def respond(stimulus, tstop, call):
-        t, _, vpin = pin_behind(stimulus, tstop)
+        t, _, vpin = pin_behind_one_edge(stimulus, tstop)
         if not pin_moves:
             vpin = 0 * t
         vout = np.interp(t - 10 * PS, t, vpin) if switches else 0 * t
@@ -557,7 +590,7 @@ def literal_response(switches=True, pin_moves=True):
 
 
 def run_literal(monkeypatch, tmp_path, respond):
-    fake = Ngspice(respond, DRIVER)
+    fake = Ngspice(respond)
     monkeypatch.setattr(jobs.spice, "run", fake)
     spec = {k: v for k, v in arc_spec(tmp_path).items() if k != "points"}
     return jobs.literal_job(dict(spec, point=POINT)), fake

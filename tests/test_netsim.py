@@ -88,21 +88,26 @@ def stand_in(monkeypatch, respond):
         answer = respond(len(calls), text)
         if isinstance(answer, list):
             return [spice.Point(errors=answer)], ""
-        pwl = [float(x) for x in re.search(r"^VIN in 0 pwl\((.*)\)$", text, re.M).group(1).split()]
+        stimuli = [re.search(r"^VIN in 0 pwl\((.*)\)$", text, re.M).group(1),
+                   re.search(r"^alter @vin\[pwl\] = \[ (.*) \]$", text, re.M).group(1)]
         tstop = float(re.search(r"^tran \S+ (\S+) 0 \S+$", text, re.M).group(1))
         names = dict(re.findall(r"^\* (t\d+): (\S+)$", text, re.M))
-        vectors = re.search(r"^wrdata net\.dat (.*)$", text, re.M).group(1).split()
-        lags = [0.0 if vector == "v(in)" else answer[names[vector[2:-1]]] for vector in vectors]
-        # every corner of every delayed copy is a sample, so that a crossing interpolates exactly
-        corners = np.array(pwl[0::2])
-        t = np.unique(np.concatenate([np.linspace(0, tstop, 2001)]
-                                     + [corners + lag for lag in lags if lag is not None]))
-        t = t[t <= tstop]
-        columns = [t]
-        for lag in lags:
-            columns.append(0 * t if lag is None else np.interp(t - lag, pwl[0::2], pwl[1::2]))
-        np.savetxt(Path(folder) / "net.dat", np.column_stack(columns), header=" ".join(["time"] + vectors),
-                   comments="")
+        files = re.findall(r"^wrdata (\S+) (.*)$", text, re.M)
+        assert [f for f, _ in files] == ["net_r.dat", "net_f.dat"]
+        for (wave, vectors), stimulus in zip(files, stimuli):
+            pwl = [float(x) for x in stimulus.split()]
+            vectors = vectors.split()
+            lags = [0.0 if vector == "v(in)" else answer[names[vector[2:-1]]] for vector in vectors]
+            # every corner of every delayed copy is a sample, so that a crossing interpolates exactly
+            corners = np.array(pwl[0::2])
+            t = np.unique(np.concatenate([np.linspace(0, tstop, 2001)]
+                                         + [corners + lag for lag in lags if lag is not None]))
+            t = t[t <= tstop]
+            columns = [t]
+            for lag in lags:
+                columns.append(0 * t if lag is None else np.interp(t - lag, pwl[0::2], pwl[1::2]))
+            np.savetxt(Path(folder) / wave, np.column_stack(columns), header=" ".join(["time"] + vectors),
+                       comments="")
         return spice.parse_output("point = 0\n", npoints), ""
     monkeypatch.setattr(spice, "run", run)
     return calls

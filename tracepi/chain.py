@@ -552,7 +552,7 @@ def step_job(job: dict) -> dict:
     driver = driver_job(driver_spec(job, job["vdd"]), tally)
     if "error" in driver:
         if driver.get("no_switch"):
-            return done(FLOOR, f"the driver's inverter pair does not switch: {driver['error']}")
+            return done(FLOOR, f"the driver's edge never completes: {driver['error']}")
         return done(TOOL_FAILURE, f"driver: {driver['error']}")
     kv = sweep_mod.k_of(driver["shape"], job["nominal_shape"])
     first_slew = sweep_mod.grid_of(sweep_mod.Grid(job["index_1"], [], 1.0), kv).index_1[SLEW_INDEX] * 1e-12

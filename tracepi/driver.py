@@ -64,16 +64,13 @@ def shape_from_edge(t, v, vdd: float, rising: bool, thr: measure.Thresholds, aft
     return Shape(lv, tau, sl)
 
 
-def pwl_pairs(rise: Shape, fall: Shape, slew: float, derate: float, vdd: float, t_rise: float,
-              t_fall: float) -> list[tuple[float, float]]:
-    """A rising edge starting at t_rise then a falling edge starting at t_fall, each the driver's
-    shape stretched to `slew`, as (time, volts) pairs for a PWL source."""
-    pairs = [(0.0, 0.0)]
-    for f, tk in zip(rise.levels, rise.times(slew, derate)):
-        pairs.append((t_rise + tk, f * vdd))
-    for f, tk in zip(fall.levels, fall.times(slew, derate)):
-        pairs.append((t_fall + tk, (1 - f) * vdd))
-    return pairs
+def edge_pairs(shape: Shape, slew: float, derate: float, vdd: float, t_start: float,
+               rising: bool) -> list[tuple[float, float]]:
+    """One edge of the driver's shape stretched to `slew` and starting at t_start, from the level it
+    holds from time 0, as (time, volts) pairs for a PWL source."""
+    start, sign = (0.0, 1.0) if rising else (vdd, -1.0)
+    return [(0.0, start)] + [(t_start + tk, start + sign * f * vdd)
+                             for f, tk in zip(shape.levels, shape.times(slew, derate))]
 
 
 def full_time(shape: Shape, slew: float, derate: float) -> float:

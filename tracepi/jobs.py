@@ -317,20 +317,26 @@ def dc_job(job: dict) -> list[dict]:
 # ---------------------------------------------------------------- transient arcs
 
 def _timing(job: dict, slew: float, load: float, hold: float, fine: float = 1.0) -> dict:
+    """The transient of each edge of one point: its stop time, its largest step, and the input's PWL for
+    the rising and the falling edge."""
+    # Each edge starts from the operating point of the state before it. A falling edge three expected
+    # delays after the rising one met a stack whose internal nodes had not settled: MAJIxp5_R C to Y
+    # rising at TT 0.55 V read 43.0 ps there, against 45.1 ps from a settled state (tests/test_settled_arc.py).
     rise, fall = (drv.Shape(**job["shape"]["rise"]), drv.Shape(**job["shape"]["fall"]))
     derate = job["thr"]["derate"]
     full = max(drv.full_time(rise, slew, derate), drv.full_time(fall, slew, derate))
     # Expected delay plus output transition: the kit's load axis grows with the cell's drive, so the
     # load is taken relative to its last index. Too short a window is doubled (HOLD_DOUBLINGS).
     est = job["kv"] * (12e-12 + 12e-12 * load / job["load_scale"])
-    t_fall = T0 + full + hold * (3 * est + slew)
-    tstop = t_fall + full + hold * (3 * est + slew)
+    tstop = T0 + full + hold * (3 * est + slew)
     # The largest step: a twentieth of the slower of the input edge and the expected output. Within it
     # ngspice's truncation-error control places the steps, which TRTOL and CHGTOL make resolve the
     # output edge (see TRTOL).
     tmax = max(0.2e-12, max(slew, est) / 20) / fine / job.get("step_scale", 1.0)
-    pairs = drv.pwl_pairs(rise, fall, slew, derate, job["vdd"], T0, t_fall)
-    return {"t_fall": t_fall, "tstop": tstop, "tmax": tmax, "pwl": _pwl(pairs)}
+    vdd = job["vdd"]
+    return {"tstop": tstop, "tmax": tmax,
+            "pwl": {"rise": _pwl(drv.edge_pairs(rise, slew, derate, vdd, T0, True)),
+                    "fall": _pwl(drv.edge_pairs(fall, slew, derate, vdd, T0, False))}}
 
 
 def _edges(job, state):
@@ -398,14 +404,15 @@ def settle_level(job: dict, point: dict, in_rise: bool, out_rise: bool) -> tuple
         raise measure.MeasureError(f"no DC level of {job['out']} in state {after}") from None
 
 
-def arc_point(job: dict, point: dict, t, vin, vout, ivdd, t_fall: float, tstop: float) -> dict:
-    """Both edges of one point measured on its waveforms: delay, transition and internal energy.
-    An output that does not cross its thresholds, or is not within SETTLE of its DC level at the end of
-    its window, raises NoSwitch; anything else that cannot be measured raises MeasureError."""
+def arc_point(job: dict, point: dict, runs: list) -> dict:
+    """Both edges of one point measured on their waveforms: delay, transition and internal energy. `runs`
+    holds (t, vin, vout, ivdd, a, b) for the input's rising edge, then its falling edge, each measured
+    in its window (a, b). An output that does not cross its thresholds, or is not within SETTLE of its DC
+    level at the end of its window, raises NoSwitch; anything else that cannot be measured raises
+    MeasureError."""
     vdd, thr = job["vdd"], measure.Thresholds(**job["thr"])
     record = {}
-    windows = [(T0 * 0.5, t_fall), (t_fall, tstop)]
-    for (in_rise, out_rise), (a, b) in zip(_edges(job, point["state"]), windows):
+    for (in_rise, out_rise), (t, vin, vout, ivdd, a, b) in zip(_edges(job, point["state"]), runs):
         delay = _edge_delay(t, vin, vout, vdd, in_rise, out_rise, thr, a, b)
         transition = _output_slew(t, vout, vdd, out_rise, thr, a, b)
         level, where = settle_level(job, point, in_rise, out_rise)
@@ -438,9 +445,21 @@ def _arc_plan(job: dict, idx: int, doublings: int, quarterings: int) -> dict:
     point = job["points"][idx]
     tm = _timing(job, point["slew"], point["load"], 2.0 ** doublings, 4.0 ** quarterings)
     side = "\n".join(f"alter v{p.lower()} dc = {b * job['vdd']:g}" for p, b in job["states"][point["state"]].items())
-    return dict(pwl=tm["pwl"], side=side, cload=f"{point['load']:.6e}", tstep=f"{tm['tmax']:.4e}",
-                tstop=f"{tm['tstop']:.6e}", tmax=f"{tm['tmax']:.4e}", wave=f"p{idx}.dat",
-                pin=job["pin"].lower(), out=job["out"].lower(), _t_fall=tm["t_fall"], _idx=idx)
+    return dict(pwl_rise=tm["pwl"]["rise"], pwl_fall=tm["pwl"]["fall"], side=side, cload=f"{point['load']:.6e}",
+                tstep=f"{tm['tmax']:.4e}", tstop=f"{tm['tstop']:.6e}", tmax=f"{tm['tmax']:.4e}",
+                wave_rise=f"p{idx}r.dat", wave_fall=f"p{idx}f.dat", pin=job["pin"].lower(),
+                out=job["out"].lower(), _idx=idx)
+
+
+def _runs(folder: Path, plan: dict, columns: int) -> list:
+    """A point's two transients read back, the input's rising edge first: (t, columns..., a, b) each, with
+    the window from before the edge to the transient's stop."""
+    tstop = float(plan["tstop"])
+    runs = []
+    for edge in ("rise", "fall"):
+        d = _wave(folder, plan[f"wave_{edge}"], columns, tstop)
+        runs.append(tuple(d[:, k] for k in range(columns)) + (T0 * 0.5, tstop))
+    return runs
 
 
 def _arc_deck(job: dict, net: Path, plan: list[dict]) -> str:
@@ -469,10 +488,7 @@ def arc_job(job: dict) -> list[dict]:
         plan = [_arc_plan(job, idx, doublings[idx], quarterings[idx]) for idx in todo]
 
         def meas(k, point, plan=plan):
-            p = plan[k]
-            tstop = float(p["tstop"])
-            d = _wave(folder, p["wave"], 4, tstop)
-            return arc_point(job, job["points"][p["_idx"]], d[:, 0], d[:, 1], d[:, 2], d[:, 3], p["_t_fall"], tstop)
+            return arc_point(job, job["points"][plan[k]["_idx"]], _runs(folder, plan[k], 4))
         labels = [_label(job, job["points"][p["_idx"]], f"{job['pin']}->{job['out']} point {p['_idx']}") for p in plan]
         records = _session(job, folder, f"arc_{job['pin']}_{job['out']}", _arc_deck(job, net, plan), includes,
                            labels, meas)
@@ -511,16 +527,17 @@ def _one_point(job: dict, folder: Path, name: str, includes: list, label: str, d
     return record
 
 
-def pincap_point(t, vin, iin, vdd: float, t_fall: float, tstop: float, thr: dict | None = None) -> dict:
+def pincap_point(runs: list, vdd: float, thr: dict | None = None) -> dict:
     """rise_capacitance and fall_capacitance (F) from one point's waveforms: the charge drawn from the
-    input source over each swing, less the gate's static current, divided by the swing. With the
-    library's thresholds (thr: input_rise, input_fall, slew_upper_rise, slew_lower_fall), also the receiver
-    model: the charge up to the input's delay-threshold crossing over the swing up to it (C1), and the
-    charge from there to the end of the input's slew (its upper threshold rising, lower falling) over that
-    swing (C2). A receiving gate's Miller charge that comes after its input's slew ends moves no slew, so
-    C2 stops there."""
+    input source over each swing, less the gate's static current, divided by the swing. `runs` holds
+    (t, vin, iin, a, b) for the input's rising edge, then its falling edge, each in its window (a, b).
+    With the library's thresholds (thr: input_rise, input_fall, slew_upper_rise, slew_lower_fall), also
+    the receiver model: the charge up to the input's delay-threshold crossing over the swing up to it
+    (C1), and the charge from there to the end of the input's slew (its upper threshold rising, lower
+    falling) over that swing (C2). A receiving gate's Miller charge that comes after its input's slew
+    ends moves no slew, so C2 stops there."""
     record, receiver = {}, {}
-    for edge, (a, b), rising in (("rise", (T0 * 0.5, t_fall), True), ("fall", (t_fall, tstop), False)):
+    for edge, (t, vin, iin, a, b), rising in zip(("rise", "fall"), runs, (True, False)):
         if not measure.settled(t, vin, vdd, rising, b, INPUT_SETTLE):
             raise measure.MeasureError(f"input {edge}: not within {INPUT_SETTLE:.1%} of its rail by {b:.4g} s")
         i0, i1 = float(np.interp(a, t, iin)), float(np.interp(b, t, iin))
@@ -547,6 +564,13 @@ def pincap_point(t, vin, iin, vdd: float, t_fall: float, tstop: float, thr: dict
     return record
 
 
+def pincap_plan(tm: dict, side: str, pin: str, out: str) -> dict:
+    """The pin capacitance deck's values of its one point."""
+    return dict(pwl_rise=tm["pwl"]["rise"], pwl_fall=tm["pwl"]["fall"], side=side, tstep=f"{tm['tmax']:.4e}",
+                tstop=f"{tm['tstop']:.6e}", tmax=f"{tm['tmax']:.4e}", wave_rise="pincap_r.dat",
+                wave_fall="pincap_f.dat", pin=pin.lower(), out=out.lower())
+
+
 def pincap_job(job: dict) -> dict:
     """rise_capacitance and fall_capacitance of one input pin (F): charge over swing; with
     job["receiver"], also its receiver model at the job's point."""
@@ -564,26 +588,24 @@ def pincap_job(job: dict) -> dict:
             netlist=net.name, temp=job["temp"], reltol=RELTOL, trtol=TRTOL, chgtol=CHGTOL, vdd=f"{vdd:g}", sources="\n".join(srcs),
             ports=_ports_line(job["ports"]), cell=cell, pin=pin.lower(), out=out.lower(),
             cload=f"{point['load']:.6e}"),
-            [dict(pwl=tm["pwl"], side=side, tstep=f"{tm['tmax']:.4e}", tstop=f"{tm['tstop']:.6e}",
-                  tmax=f"{tm['tmax']:.4e}", wave="pincap.dat", pin=pin.lower(), out=out.lower())])
+            [pincap_plan(tm, side, pin, out)])
 
     def measure_for(tm):
-        tstop = float(f"{tm['tstop']:.6e}")
-        d = _wave(folder, "pincap.dat", 4, tstop)
-        return pincap_point(d[:, 0], d[:, 1], d[:, 3], vdd, tm["t_fall"], tstop,
-                            job["thr"] if job.get("receiver") else None)
+        runs = [(t, vin, iin, a, b) for t, vin, _, iin, a, b in _runs(folder, pincap_plan(tm, side, pin, out), 4)]
+        return pincap_point(runs, vdd, job["thr"] if job.get("receiver") else None)
     return _one_point(job, folder, f"pincap_{pin}", includes, _label(job, point, f"{pin} pin capacitance"),
                       deck_for, measure_for)
 
 
 # ---------------------------------------------------------------- literal inverter pair
 
-def literal_point(job: dict, point: dict, t, vin, vout, t_fall: float, tstop: float) -> dict:
+def literal_point(job: dict, point: dict, runs: list) -> dict:
     """For each output edge of a point driven through the literal inverter pair: the pin's own slew
-    and the delay. The ramp rises first, so the pin (behind two inversions) rises first."""
+    and the delay. `runs` holds (t, vin, vout, a, b) for the ramp's rising edge, then its falling edge;
+    the pin, behind two inversions, moves the same way."""
     vdd, thr = job["vdd"], measure.Thresholds(**job["thr"])
     record = {}
-    for (in_rise, out_rise), (a, b) in zip(_edges(job, point["state"]), [(0, t_fall), (t_fall, tstop)]):
+    for (in_rise, out_rise), (t, vin, vout, a, b) in zip(_edges(job, point["state"]), runs):
         record[_word(out_rise)] = {"in_slew": measure.slew(t, vin, vdd, in_rise, thr, a, b),
                                    "delay": _edge_delay(t, vin, vout, vdd, in_rise, out_rise, thr, a, b)}
     return record
@@ -603,18 +625,20 @@ def literal_job(job: dict) -> dict:
     point = job["point"]
     side = [f"V{p.lower()} {p.lower()} 0 dc {b * vdd:g}" for p, b in job["states"][point["state"]].items()]
 
+    def plan_for(tm):
+        return dict(tstop=f"{tm['tstop']:.6e}", wave_rise="literal_r.dat", wave_fall="literal_f.dat")
+
     def deck_for(tm):
-        pwl = _pwl([(0, 0), (T0, 0), (T0 + drv.RAMP, vdd), (tm["t_fall"], vdd), (tm["t_fall"] + drv.RAMP, 0)])
+        ramp = {"rise": _pwl([(0, 0), (T0, 0), (T0 + drv.RAMP, vdd)]), "fall": _pwl([(0, vdd), (T0, vdd), (T0 + drv.RAMP, 0)])}
         return spice.fill(spice.template("literal.sp"), dict(
-            title=f"{cell} {pin}->{out} literal driver {vdd:g} V", models=includes[0], netlist=net.name,
-            inv_include=inv_include, temp=job["temp"], reltol=RELTOL, trtol=TRTOL, chgtol=CHGTOL, vdd=f"{vdd:g}", pwl=pwl, inv=inv,
-            pin=pin.lower(), out=out.lower(), sources="\n".join(side), ports=_ports_line(job["ports"]),
-            cell=cell, cload=f"{point['load']:.6e}", tstep=f"{tm['tmax']:.4e}", tstop=f"{tm['tstop']:.6e}",
-            tmax=f"{tm['tmax']:.4e}", wave="literal.dat"))
+            plan_for(tm), title=f"{cell} {pin}->{out} literal driver {vdd:g} V", models=includes[0], netlist=net.name,
+            inv_include=inv_include, temp=job["temp"], reltol=RELTOL, trtol=TRTOL, chgtol=CHGTOL, vdd=f"{vdd:g}",
+            pwl_rise=ramp["rise"], pwl_fall=ramp["fall"], inv=inv, pin=pin.lower(), out=out.lower(),
+            sources="\n".join(side), ports=_ports_line(job["ports"]), cell=cell, cload=f"{point['load']:.6e}",
+            tstep=f"{tm['tmax']:.4e}", tmax=f"{tm['tmax']:.4e}"))
 
     def measure_for(tm):
-        tstop = float(f"{tm['tstop']:.6e}")
-        d = _wave(folder, "literal.dat", 4, tstop)
-        return literal_point(job, point, d[:, 0], d[:, 1], d[:, 2], tm["t_fall"], tstop)
+        runs = [(t, vin, vout, a, b) for t, vin, vout, _, a, b in _runs(folder, plan_for(tm), 4)]
+        return literal_point(job, point, runs)
     return _one_point(job, folder, f"literal_{pin}", includes, _label(job, point, f"{pin}->{out} literal driver"),
                       deck_for, measure_for)

@@ -1,7 +1,8 @@
 * trace-pi arc deck: {title}
 * Written from the template tracepi/decks/arc.sp. One session, one point a block below:
-* each block alters the stimulus, side inputs and load, runs a transient, writes the input,
-* output and VDD current, and frees the plot (destroy all) before the next.
+* each block sets the side inputs and load, then runs the input's rising edge and its falling
+* edge as two transients, each from the operating point of the state before its edge, writes
+* the input, output and VDD current of each, and frees the plot (destroy all) before the next.
 .include {models}
 .include {netlist}
 .temp {temp}

@@ -1,6 +1,10 @@
-alter @v{pin}[pwl] = [ {pwl} ]
 {side}
+alter @v{pin}[pwl] = [ {pwl_rise} ]
 tran {tstep} {tstop} 0 {tmax}
-wrdata {wave} v({pin}) v({out}) v{pin}#branch
+wrdata {wave_rise} v({pin}) v({out}) v{pin}#branch
+destroy all
+alter @v{pin}[pwl] = [ {pwl_fall} ]
+tran {tstep} {tstop} 0 {tmax}
+wrdata {wave_fall} v({pin}) v({out}) v{pin}#branch
 echo "point = {k}"
 destroy all

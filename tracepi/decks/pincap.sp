@@ -1,6 +1,7 @@
 * trace-pi pin capacitance deck: {title}
 * Written from the template tracepi/decks/pincap.sp. The charge drawn from the input source over
-* each swing, divided by the swing (architecture, section 8).
+* each swing, divided by the swing (architecture, section 8). Each swing is a transient of its own,
+* from the operating point of the state before it.
 .include {models}
 .include {netlist}
 .temp {temp}

@@ -153,28 +153,28 @@ def driver_shape(build: str, flavour: str, corner: str, vdd: float, nominal: flo
 
 def timing(shape: dict, thr: measure.Thresholds, vdd: float, slew: float, expected: float, hold: float,
            fine: float) -> dict:
-    """Edge times, stop, largest step and stimulus of the transient, as jobs._timing sets them for an
-    arc, with the net's expected delay to its farthest sink."""
+    """Stop, largest step and the rising and falling stimulus of each edge's transient, as jobs._timing
+    sets them for an arc, with the net's expected delay to its farthest sink."""
     rise, fall = drv.Shape(**shape["rise"]), drv.Shape(**shape["fall"])
     full = max(drv.full_time(rise, slew, thr.derate), drv.full_time(fall, slew, thr.derate))
-    t_fall = jobs.T0 + full + hold * (3 * expected + slew)
-    tstop = t_fall + full + hold * (3 * expected + slew)
+    tstop = jobs.T0 + full + hold * (3 * expected + slew)
     tmax = max(0.2e-12, max(slew, expected) / 20) / fine
-    pairs = drv.pwl_pairs(rise, fall, slew, thr.derate, vdd, jobs.T0, t_fall)
-    return {"t_fall": t_fall, "tstop": float(f"{tstop:.6e}"), "tmax": tmax, "pwl": jobs._pwl(pairs)}
+    return {"tstop": float(f"{tstop:.6e}"), "tmax": tmax,
+            "pwl": {"rise": jobs._pwl(drv.edge_pairs(rise, slew, thr.derate, vdd, jobs.T0, True)),
+                    "fall": jobs._pwl(drv.edge_pairs(fall, slew, thr.derate, vdd, jobs.T0, False))}}
 
 
 # ---------------------------------------------------------------- measurement
 
-def net_point(t, vin, waves: dict, vdd: float, thr: measure.Thresholds, timing_sense: str, t_fall: float,
-              tstop: float) -> dict:
-    """Delay and transition at each node (waves: node name to its voltage), for both edges. Keyed by
-    the output's edge: {"rise": {node: {"delay", "transition"}}, "fall": ...}. An output that does not
-    cross its thresholds or settle within jobs.SETTLE of its rail raises jobs.NoSwitch."""
+def net_point(runs: list, vdd: float, thr: measure.Thresholds, timing_sense: str) -> dict:
+    """Delay and transition at each node, for both edges. `runs` holds (t, vin, waves, a, b) for the
+    input's rising edge, then its falling edge, waves mapping each node name to its voltage, measured in
+    the window (a, b). Keyed by the output's edge: {"rise": {node: {"delay", "transition"}}, "fall": ...}.
+    An output that does not cross its thresholds or settle within jobs.SETTLE of its rail raises
+    jobs.NoSwitch."""
     rise_first = timing_sense == "positive_unate"
     record = {}
-    for (in_rise, out_rise), (a, b) in zip([(True, rise_first), (False, not rise_first)],
-                                           [(jobs.T0 * 0.5, t_fall), (t_fall, tstop)]):
+    for (in_rise, out_rise), (t, vin, waves, a, b) in zip([(True, rise_first), (False, not rise_first)], runs):
         edge = f"input {jobs._word(in_rise)}, output {jobs._word(out_rise)}"
         nodes = {}
         for node, v in waves.items():
@@ -270,7 +270,7 @@ def deck_values(net, tree: list, driver: Driver, receivers: dict, cells: dict, n
         temp=head.nom_temperature, reltol=jobs.RELTOL, trtol=jobs.TRTOL, chgtol=jobs.CHGTOL, vdd=f"{vdd:g}",
         driver=_instance("XDRV", cells[driver.cell], ports), tree="\n".join(tree_lines(net, tree, nodes, lumped)),
         receivers="\n".join(receiver_lines(net, receivers, cells, nodes)),
-        nodes=" ".join(f"v({nodes[n]})" for n in measured), wave="net.dat")
+        nodes=" ".join(f"v({nodes[n]})" for n in measured), wave_rise="net_r.dat", wave_fall="net_f.dat")
 
 
 @dataclass
@@ -296,14 +296,17 @@ def run_session(session: Session) -> dict:
     while True:
         tm = timing(session.shape, session.thr, session.vdd, session.slew, session.expected, 2.0 ** doublings,
                     4.0 ** quarterings)
-        text = spice.fill(spice.template("net.sp"), dict(session.values, pwl=tm["pwl"], tstep=f"{tm['tmax']:.4e}",
+        text = spice.fill(spice.template("net.sp"), dict(session.values, pwl_rise=tm["pwl"]["rise"],
+                                                          pwl_fall=tm["pwl"]["fall"], tstep=f"{tm['tmax']:.4e}",
                                                           tstop=f"{tm['tstop']:.6e}", tmax=f"{tm['tmax']:.4e}"))
 
         def meas(k, point, tm=tm):
-            data = jobs._wave(session.folder, "net.dat", 2 + len(session.measured), tm["tstop"])
-            waves = {n: data[:, 2 + j] for j, n in enumerate(session.measured)}
-            return net_point(data[:, 0], data[:, 1], waves, session.vdd, session.thr, session.sense, tm["t_fall"],
-                             tm["tstop"])
+            runs = []
+            for wave in session.values["wave_rise"], session.values["wave_fall"]:
+                data = jobs._wave(session.folder, wave, 2 + len(session.measured), tm["tstop"])
+                waves = {n: data[:, 2 + j] for j, n in enumerate(session.measured)}
+                runs.append((data[:, 0], data[:, 1], waves, jobs.T0 * 0.5, tm["tstop"]))
+            return net_point(runs, session.vdd, session.thr, session.sense)
         record = jobs._session(session.job, session.folder, "net", text, session.includes, [session.label], meas)[0]
         if record.get("no_switch") and doublings < jobs.HOLD_DOUBLINGS:
             doublings += 1
