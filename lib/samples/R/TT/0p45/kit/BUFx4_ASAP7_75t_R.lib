@@ -1,4 +1,4 @@
-/* Written by trace-pi (tracepi/liberty/write.py) from its own ngspice runs, run sweep-20261220T090705Z-3bcbc93e. */
+/* Written by trace-pi (tracepi/liberty/write.py) from its own ngspice runs, run sweep-20261221T140653Z-37dd786d. */
 library (tracepi_R_TT_0p45_kit) {
   delay_model : table_lookup;
   time_unit : "1ps";
@@ -104,9 +104,9 @@ library (tracepi_R_TT_0p45_kit) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.49428;
-      rise_capacitance : 0.49377;
-      fall_capacitance : 0.49478;
+      capacitance : 0.49367;
+      rise_capacitance : 0.49363;
+      fall_capacitance : 0.4937;
       driver_waveform_rise : "tracepi_driver:rise";
       driver_waveform_fall : "tracepi_driver:fall";
     }
@@ -122,9 +122,9 @@ library (tracepi_R_TT_0p45_kit) {
         timing_type : combinational;
         cell_rise (tracepi_BUFx4_ASAP7_75t_R_delay) {
           values ( \
-            "70.823, 81.391, 100.02, 135.12, 203.93, 340.82, 614.23", \
-            "77.301, 87.854, 106.49, 141.6, 210.42, 347.31, 620.73", \
-            "90.232, 100.77, 119.41, 154.55, 223.43, 360.34, 633.74", \
+            "70.824, 81.392, 100.02, 135.11, 203.93, 340.82, 614.23", \
+            "77.301, 87.853, 106.48, 141.6, 210.42, 347.31, 620.73", \
+            "90.232, 100.77, 119.41, 154.56, 223.43, 360.34, 633.74", \
             "114.91, 125.46, 144.11, 179.27, 248.16, 385.12, 658.53", \
             "151.06, 162.3, 181.26, 216.35, 284.95, 421.7, 695.03", \
             "199.26, 211.37, 231.11, 266.69, 335.49, 471.79, 744.56", \
@@ -133,10 +133,10 @@ library (tracepi_R_TT_0p45_kit) {
         }
         rise_transition (tracepi_BUFx4_ASAP7_75t_R_delay) {
           values ( \
-            "35.648, 52.201, 85.315, 152.29, 287.79, 560.07, 1105.5", \
-            "35.662, 52.23, 85.326, 152.36, 287.81, 560.14, 1105.5", \
+            "35.648, 52.185, 85.314, 152.36, 287.79, 560.07, 1105.5", \
+            "35.662, 52.219, 85.321, 152.31, 287.81, 560.14, 1105.5", \
             "35.734, 52.258, 85.333, 152.37, 287.82, 560.22, 1105.6", \
-            "36.847, 52.996, 85.721, 152.51, 287.85, 560.11, 1105.4", \
+            "36.85, 53.008, 85.721, 152.51, 287.85, 560.11, 1105.4", \
             "44.042, 58.867, 89.884, 154.71, 288.66, 560.37, 1105.6", \
             "50.714, 65.471, 95.966, 159.78, 291.88, 561.74, 1106.2", \
             "57.266, 71.331, 100.86, 163.79, 295.56, 564.54, 1107.7" \
@@ -144,52 +144,52 @@ library (tracepi_R_TT_0p45_kit) {
         }
         cell_fall (tracepi_BUFx4_ASAP7_75t_R_delay) {
           values ( \
-            "86.56, 96.345, 112.31, 140.34, 193.15, 296.67, 502.44", \
-            "93.963, 103.72, 119.71, 147.84, 200.83, 304.56, 510.51", \
-            "108.6, 118.36, 134.38, 162.61, 215.84, 319.94, 526.3", \
-            "134.82, 144.82, 160.94, 189.17, 242.51, 347.08, 554.21", \
-            "171.64, 182.3, 199.17, 228.01, 281.54, 386.03, 593.91", \
-            "231.61, 242.74, 260.09, 289.37, 343.26, 448.18, 656.5", \
-            "331.08, 343.27, 361.63, 391.62, 445.75, 550.59, 759.08" \
+            "86.635, 96.396, 112.38, 140.57, 193.93, 298.86, 507.76", \
+            "93.97, 103.73, 119.72, 147.93, 201.3, 306.21, 515.14", \
+            "108.6, 118.36, 134.38, 162.62, 216, 320.95, 529.85", \
+            "134.82, 144.82, 160.94, 189.17, 242.53, 347.45, 556.35", \
+            "171.64, 182.3, 199.17, 228.01, 281.55, 386.08, 594.66", \
+            "231.61, 242.74, 260.09, 289.37, 343.26, 448.18, 656.59", \
+            "331.08, 343.27, 361.62, 391.62, 445.76, 550.56, 759.07" \
           );
         }
         fall_transition (tracepi_BUFx4_ASAP7_75t_R_delay) {
           values ( \
-            "37.65, 50.089, 74.013, 121.63, 217.86, 412.54, 803.98", \
-            "37.673, 50.116, 74.047, 121.61, 217.78, 412.52, 803.9", \
-            "37.764, 50.191, 74.068, 121.6, 217.74, 412.45, 804", \
-            "40.67, 52.411, 75.591, 122.45, 218.06, 412.56, 803.84", \
-            "46.091, 57.9, 80.747, 126.65, 220.67, 413.72, 803.94", \
-            "51.101, 62.597, 85.084, 130.63, 224.33, 416.3, 805.58", \
-            "61.266, 72.138, 93.463, 137.41, 229.32, 420.05, 808.13" \
+            "37.648, 50.09, 74.017, 121.56, 217.81, 412.49, 803.97", \
+            "37.676, 50.117, 74.027, 121.59, 217.81, 412.45, 803.97", \
+            "37.763, 50.175, 74.074, 121.61, 217.79, 412.47, 803.97", \
+            "40.665, 52.404, 75.592, 122.46, 218.06, 412.52, 803.98", \
+            "46.09, 57.896, 80.731, 126.64, 220.67, 413.69, 804.36", \
+            "51.09, 62.599, 85.093, 130.63, 224.4, 416.25, 805.66", \
+            "61.26, 72.137, 93.481, 137.4, 229.32, 420.03, 808.12" \
           );
         }
         receiver_capacitance1_rise (tracepi_BUFx4_ASAP7_75t_R_receiver) {
           values ( \
-            "0.34941, 0.34956, 0.34966", \
-            "0.35216, 0.35216, 0.35216", \
+            "0.34941, 0.34955, 0.34965", \
+            "0.35215, 0.35214, 0.35215", \
             "0.356, 0.35601, 0.35599" \
           );
         }
         receiver_capacitance1_fall (tracepi_BUFx4_ASAP7_75t_R_receiver) {
           values ( \
-            "0.34218, 0.34095, 0.34149", \
-            "0.3453, 0.34426, 0.34476", \
-            "0.34847, 0.3481, 0.34846" \
+            "0.34191, 0.34212, 0.3422", \
+            "0.34514, 0.34515, 0.34517", \
+            "0.34873, 0.34873, 0.34874" \
           );
         }
         receiver_capacitance2_rise (tracepi_BUFx4_ASAP7_75t_R_receiver) {
           values ( \
-            "0.36649, 0.366, 0.36539", \
-            "0.49343, 0.4917, 0.49028", \
+            "0.36649, 0.36582, 0.36533", \
+            "0.4934, 0.49152, 0.49019", \
             "0.68949, 0.6779, 0.68895" \
           );
         }
         receiver_capacitance2_fall (tracepi_BUFx4_ASAP7_75t_R_receiver) {
           values ( \
-            "0.35669, 0.35416, 0.3545", \
-            "0.42186, 0.41972, 0.41954", \
-            "0.62404, 0.64623, 0.65731" \
+            "0.3563, 0.35583, 0.35552", \
+            "0.42156, 0.42084, 0.42012", \
+            "0.62445, 0.6471, 0.6577" \
           );
         }
       }
@@ -197,7 +197,7 @@ library (tracepi_R_TT_0p45_kit) {
         related_pin : "A";
         rise_power (tracepi_BUFx4_ASAP7_75t_R_power) {
           values ( \
-            "0.27457, 0.28369, 0.28953, 0.2836, 0.25461, 0.1842, 0.035878", \
+            "0.27457, 0.28369, 0.28953, 0.2836, 0.25461, 0.18421, 0.035878", \
             "0.27364, 0.2823, 0.2901, 0.28987, 0.26796, 0.20329, 0.058639", \
             "0.26937, 0.2773, 0.28611, 0.29192, 0.2825, 0.23192, 0.098172", \
             "0.26383, 0.27151, 0.2806, 0.28912, 0.29153, 0.26553, 0.15929", \
@@ -208,13 +208,13 @@ library (tracepi_R_TT_0p45_kit) {
         }
         fall_power (tracepi_BUFx4_ASAP7_75t_R_power) {
           values ( \
-            "0.41226, 0.42852, 0.44233, 0.45491, 0.46673, 0.47575, 0.48146", \
-            "0.41651, 0.42804, 0.43893, 0.45005, 0.4639, 0.47762, 0.48778", \
-            "0.4139, 0.42374, 0.43405, 0.44333, 0.45612, 0.47497, 0.49355", \
-            "0.40958, 0.41885, 0.42907, 0.43793, 0.44628, 0.46385, 0.49247", \
-            "0.40492, 0.41334, 0.42306, 0.43234, 0.43933, 0.44804, 0.47537", \
-            "0.39998, 0.40742, 0.41631, 0.42565, 0.43367, 0.43933, 0.45026", \
-            "0.39519, 0.40152, 0.40937, 0.41829, 0.42709, 0.43417, 0.43912" \
+            "0.41218, 0.42815, 0.43996, 0.44655, 0.44994, 0.45163, 0.45246", \
+            "0.41649, 0.42799, 0.43823, 0.44507, 0.4488, 0.45066, 0.45156", \
+            "0.41389, 0.42374, 0.43399, 0.4419, 0.44654, 0.44887, 0.44998", \
+            "0.40958, 0.41885, 0.42907, 0.43784, 0.44348, 0.44643, 0.44783", \
+            "0.40492, 0.41334, 0.42306, 0.43234, 0.43919, 0.44317, 0.44517", \
+            "0.39998, 0.40742, 0.41631, 0.42565, 0.43367, 0.43912, 0.44218", \
+            "0.39519, 0.40152, 0.40937, 0.41829, 0.42709, 0.43416, 0.43878" \
           );
         }
       }
