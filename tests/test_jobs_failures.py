@@ -328,11 +328,12 @@ class Ngspice:
     are. Each point prints `values`. calls holds, for each session, its transients in order."""
 
     def __init__(self, respond, values=None):
-        self.respond, self.calls, self.values = respond, [], values or {}
+        self.respond, self.calls, self.values, self.texts = respond, [], values or {}, []
 
     def __call__(self, folder, text, npoints, name="deck"):
         deck = transients(text)
         assert len(deck) == npoints
+        self.texts.append(text)
         self.calls.append([run for point in deck for run in point])
         points = []
         for runs in deck:
@@ -379,6 +380,74 @@ def run_arc(monkeypatch, tmp_path, respond, **extra):
     fake = Ngspice(respond)
     monkeypatch.setattr(jobs.spice, "run", fake)
     return jobs.arc_job(arc_spec(tmp_path, **extra)), fake
+
+
+NO_OP = "ngspice: Error: The operating point could not be simulated successfully."
+# what the state deck's `print all` gives: the output and an internal node, a source's node, a branch current
+# and a device's internal node, the last three not initial conditions
+SOLUTION = {"y": VDD, "xdut.n_1": 0.35, "a": VDD, "vdd#branch": 1e-9, "n.xdut.nm0#di": 0.1}
+
+
+def no_operating_point_when_falling(first_call=1):
+    """A follower whose falling transient finds no operating point in the first session."""
+    follow = follower()
+
+    def respond(stimulus, tstop, call):
+        if call == first_call and stimulus[0][1] == VDD:
+            return NO_OP
+        return follow(stimulus, tstop, call)
+    return respond
+
+
+def test_point_without_operating_point_starts_each_edge_from_its_dc_solution(fake_cell, monkeypatch, tmp_path):
+    fake = Ngspice(no_operating_point_when_falling(), values=SOLUTION)
+    monkeypatch.setattr(jobs.spice, "run", fake)
+    (record,) = jobs.arc_job(arc_spec(tmp_path))
+    assert "error" not in record, record
+    assert record["rise"]["delay"] == pytest.approx(10 * PS, rel=1e-3, abs=0)
+    assert record["fall"]["delay"] == pytest.approx(10 * PS, rel=1e-3, abs=0)
+    # the arc session, the DC solution of A=0 and A=1, then a session an edge, each from its solution
+    assert [len(c) for c in fake.calls] == [2, 0, 1, 1]
+    state, rise, fall = fake.texts[1:]
+    assert state.count("\nop\nprint all\n") == 2 and "alter va dc = 0.7" in state
+    for text in (rise, fall):
+        assert [line for line in text.splitlines() if line.startswith(".ic")] == [".ic v(xdut.n_1)=0.35", ".ic v(y)=0.7"]
+    assert fake.calls[2][0]["pwl"].split()[1] == "0" and fake.calls[3][0]["pwl"].split()[1] == f"{VDD:g}"
+
+
+def test_point_without_operating_point_whose_dc_solution_fails_is_a_tool_failure(fake_cell, monkeypatch, tmp_path):
+    fake = Ngspice(no_operating_point_when_falling(), values={})
+    monkeypatch.setattr(jobs.spice, "run", fake)
+    (record,) = jobs.arc_job(arc_spec(tmp_path))
+    assert "ngspice printed no node voltage" in record["error"] and "no_switch" not in record
+
+
+def test_point_without_operating_point_twice_is_a_tool_failure(fake_cell, monkeypatch, tmp_path):
+    # the edge's own session from its DC solution still finds none: the point fails, naming its start
+    fake = Ngspice(lambda stimulus, tstop, call: NO_OP if stimulus[0][1] == VDD else follower()(stimulus, tstop, call),
+                   values=SOLUTION)
+    monkeypatch.setattr(jobs.spice, "run", fake)
+    (record,) = jobs.arc_job(arc_spec(tmp_path))
+    assert "input fall from its DC solution" in record["error"] and "operating point" in record["error"]
+
+
+def test_pin_without_operating_point_starts_each_swing_from_its_dc_solution(fake_cell, monkeypatch, tmp_path):
+    def respond(stimulus, tstop, call):
+        if call == 1 and stimulus[0][1] == VDD:
+            return NO_OP
+        t, vin = stretched(stimulus, tstop)
+        # the input source's current: 1 fC drawn over each swing, 1 uA for 1 ns across the edge
+        start = stimulus[1][0]
+        iin = np.where((t > start) & (t < start + 1e-9), -1e-6 if stimulus[0][1] == 0 else 1e-6, 0.0)
+        return t, vin, 0 * t, iin
+    fake = Ngspice(respond, values=SOLUTION)
+    monkeypatch.setattr(jobs.spice, "run", fake)
+    spec = {k: v for k, v in arc_spec(tmp_path).items() if k != "points"}
+    record = jobs.pincap_job(dict(spec, point=dict(POINT, slew=1e-9)))
+    assert "error" not in record, record
+    assert record["rise"] == pytest.approx(1e-15 / VDD, rel=0.02) and record["fall"] == pytest.approx(1e-15 / VDD, rel=0.02)
+    assert [len(c) for c in fake.calls] == [2, 0, 1, 1]
+    assert all(".ic v(xdut.n_1)=0.35" in text for text in fake.texts[2:])
 
 
 def test_arc_job_measures_a_follower(fake_cell, monkeypatch, tmp_path):

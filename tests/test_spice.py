@@ -71,6 +71,12 @@ def test_clean_session_with_kit_chatter_parses():
     assert points[0].values == {"tcross": 5.997525e-12}
 
 
+def test_notes_of_a_transient_from_initial_conditions_are_chatter():
+    # ngspice 45 prints these two lines, the second indented, for `tran ... uic`
+    block = point_with(0, "Operating point simulation skipped by 'uic',\n  now using transient initial conditions.")
+    assert spice.parse_output(session(block), 1)[0].ok
+
+
 def test_unparsed_line_fails_its_point_and_names_it():
     out = session(ok_point(0), point_with(1, "something ngspice never says"), ok_point(2))
     points = spice.parse_output(out, 3)

@@ -43,6 +43,9 @@ HOLD_DOUBLINGS = 4          # doublings of the settling time before a point fail
 STEP_QUARTERINGS = 2        # quarterings of the largest step after ngspice failed to converge
 # ngspice's own word that a transient could not be solved: the point is run again with a finer step
 NO_CONVERGENCE = re.compile(r"Timestep too small|tran simulation\(s\) aborted", re.IGNORECASE)
+# ngspice's own word that it found no operating point to start a transient from: the point's edges are run
+# again from the DC solution of the states before them (settled_start)
+NO_OPERATING_POINT = re.compile(r"operating point could not be simulated", re.IGNORECASE)
 SETTLE = 0.02               # output within 2% of its own DC level before the next edge and at the end
 INPUT_SETTLE = 1e-3         # a pin-capacitance input within 0.1% of its rail at the end of each swing
 T0 = 5e-12                  # the first edge starts here
@@ -410,19 +413,25 @@ def arc_point(job: dict, point: dict, runs: list) -> dict:
     in its window (a, b). An output that does not cross its thresholds, or is not within SETTLE of its DC
     level at the end of its window, raises NoSwitch; anything else that cannot be measured raises
     MeasureError."""
-    vdd, thr = job["vdd"], measure.Thresholds(**job["thr"])
     record = {}
-    for (in_rise, out_rise), (t, vin, vout, ivdd, a, b) in zip(_edges(job, point["state"]), runs):
-        delay = _edge_delay(t, vin, vout, vdd, in_rise, out_rise, thr, a, b)
-        transition = _output_slew(t, vout, vdd, out_rise, thr, a, b)
-        level, where = settle_level(job, point, in_rise, out_rise)
-        if not measure.settled_at(t, vout, level, vdd, b, SETTLE):
-            raise NoSwitch(f"output {_word(out_rise)}: not within {SETTLE:.0%} of {where}"
-                           f" ({level:.4g} V) by {b:.4g} s, at {float(np.interp(b, t, vout)):.4g} V")
-        energy = _internal_energy(job, point, t, vout, ivdd, in_rise, out_rise, a, b)
-        record[_word(out_rise)] = {"delay": delay, "transition": transition, "energy": energy,
-                                   "wave": output_wave(t, vin, vout, vdd, in_rise, out_rise, thr, a, b)}
+    for (in_rise, out_rise), run in zip(_edges(job, point["state"]), runs):
+        record[_word(out_rise)] = edge_record(job, point, in_rise, out_rise, run)
     return record
+
+
+def edge_record(job: dict, point: dict, in_rise: bool, out_rise: bool, run: tuple) -> dict:
+    """One edge of a point on its waveform run (t, vin, vout, ivdd, a, b), as arc_point measures it."""
+    vdd, thr = job["vdd"], measure.Thresholds(**job["thr"])
+    t, vin, vout, ivdd, a, b = run
+    delay = _edge_delay(t, vin, vout, vdd, in_rise, out_rise, thr, a, b)
+    transition = _output_slew(t, vout, vdd, out_rise, thr, a, b)
+    level, where = settle_level(job, point, in_rise, out_rise)
+    if not measure.settled_at(t, vout, level, vdd, b, SETTLE):
+        raise NoSwitch(f"output {_word(out_rise)}: not within {SETTLE:.0%} of {where}"
+                       f" ({level:.4g} V) by {b:.4g} s, at {float(np.interp(b, t, vout)):.4g} V")
+    energy = _internal_energy(job, point, t, vout, ivdd, in_rise, out_rise, a, b)
+    return {"delay": delay, "transition": transition, "energy": energy,
+            "wave": output_wave(t, vin, vout, vdd, in_rise, out_rise, thr, a, b)}
 
 
 def output_wave(t, vin, vout, vdd: float, in_rise: bool, out_rise: bool, thr: measure.Thresholds,
@@ -451,26 +460,26 @@ def _arc_plan(job: dict, idx: int, doublings: int, quarterings: int) -> dict:
                 out=job["out"].lower(), _idx=idx)
 
 
+def _run(folder: Path, wave: str, tstop: str, columns: int) -> tuple:
+    """One transient read back: (t, columns..., a, b), its window from before the edge to its stop."""
+    d = _wave(folder, wave, columns, float(tstop))
+    return tuple(d[:, k] for k in range(columns)) + (T0 * 0.5, float(tstop))
+
+
 def _runs(folder: Path, plan: dict, columns: int) -> list:
-    """A point's two transients read back, the input's rising edge first: (t, columns..., a, b) each, with
-    the window from before the edge to the transient's stop."""
-    tstop = float(plan["tstop"])
-    runs = []
-    for edge in ("rise", "fall"):
-        d = _wave(folder, plan[f"wave_{edge}"], columns, tstop)
-        runs.append(tuple(d[:, k] for k in range(columns)) + (T0 * 0.5, tstop))
-    return runs
+    """A point's two transients read back, the input's rising edge first."""
+    return [_run(folder, plan[f"wave_{edge}"], plan["tstop"], columns) for edge in ("rise", "fall")]
 
 
-def _arc_deck(job: dict, net: Path, plan: list[dict]) -> str:
+def _arc_deck(job: dict, net: Path, plan: list[dict], initial: str = "", block_name: str | None = None) -> str:
     pin, out = job["pin"], job["out"]
     sources = [_source(p, 0) for p in job["inputs"] if p != pin] + [f"V{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)"]
     return spice.deck("arc", dict(
         title=f"{job['cell']} {pin}->{out} {job['flavour']} {job['corner']} {job['vdd']:g} V",
         models=kit.model_path(job["corner"]), netlist=net.name, temp=job["temp"],
         reltol=job.get("reltol", RELTOL), trtol=TRTOL, chgtol=CHGTOL, vdd=f"{job['vdd']:g}", sources="\n".join(sources),
-        ports=_ports_line(job["ports"]), cell=job["cell"], pin=pin.lower(), out=out.lower()),
-        [{k: v for k, v in p.items() if not k.startswith("_")} for p in plan])
+        ports=_ports_line(job["ports"]), cell=job["cell"], pin=pin.lower(), out=out.lower(), initial=initial),
+        [{k: v for k, v in p.items() if not k.startswith("_")} for p in plan], block_name)
 
 
 def arc_job(job: dict) -> list[dict]:
@@ -501,14 +510,93 @@ def arc_job(job: dict) -> list[dict]:
                 if doublings[idx] < HOLD_DOUBLINGS:
                     doublings[idx] += 1
                     todo.append(idx)
-            elif "error" in record and NO_CONVERGENCE.search(record["error"]) and quarterings[idx] < STEP_QUARTERINGS:
+            elif ("error" in record and NO_CONVERGENCE.search(record["error"]) and quarterings[idx] < STEP_QUARTERINGS
+                  and not NO_OPERATING_POINT.search(record["error"])):
                 quarterings[idx] += 1
                 todo.append(idx)
     for idx, record in enumerate(results):
-        if "error" in record:
+        if "error" in record and NO_OPERATING_POINT.search(record["error"]):
+            results[idx] = settled_start(job, folder, net, includes, idx)
+        elif "error" in record:
             record["error"] += (f" (after {doublings[idx]} doublings of the window and {quarterings[idx]}"
                                 " quarterings of the largest step)")
     return results
+
+
+# ---------------------------------------------------------------- a start from the DC solution
+
+def start_vector(job: dict, point: dict, rising: bool) -> dict:
+    """The inputs before one edge of a point: the pin at the level it leaves, the others at its state."""
+    return dict(job["states"][point["state"]], **{job["pin"]: 0 if rising else 1})
+
+
+def dc_solution(job: dict, folder: Path, net: Path, includes: list, vectors: list[dict]) -> list[dict]:
+    """Every node's DC voltage in each input vector, at the truth deck's tolerances: {"nodes": {name: V}}
+    a vector, or an error."""
+    vdd = job["vdd"]
+    points = [{"side": "\n".join(f"alter v{p.lower()} dc = {b * vdd:g}" for p, b in vector.items())}
+              for vector in vectors]
+    text = spice.deck("state", dict(
+        title=f"{job['cell']} {job['flavour']} {job['corner']} {vdd:g} V", models=kit.model_path(job["corner"]),
+        netlist=net.name, temp=job["temp"], **DC_OPTIONS, vdd=f"{vdd:g}",
+        sources="\n".join(_source(p, 0) for p in job["inputs"]), ports=_ports_line(job["ports"]), cell=job["cell"]),
+        points)
+    labels = [f"{job['cell']} {job['flavour']} {job['corner']} {vdd:g} V DC solution "
+              + " ".join(f"{p}={b}" for p, b in vector.items()) for vector in vectors]
+    sourced = {"vdd", "vss"} | {p.lower() for p in job["inputs"]}
+
+    def meas(k, point):
+        nodes = {name: value for name, value in point.values.items() if "#" not in name and name not in sourced}
+        if not nodes:
+            raise measure.MeasureError("ngspice printed no node voltage")
+        return {"nodes": nodes}
+    return _session(dict(job, kind="state", vectors=vectors), folder, "state", text, includes, labels, meas)
+
+
+def initial_conditions(nodes: dict) -> str:
+    return "\n".join(f".ic v({name})={value:.12g}" for name, value in sorted(nodes.items()))
+
+
+def settled_start(job: dict, folder: Path, net: Path, includes: list, idx: int) -> dict:
+    """A point whose transient found no operating point (FAx1_ASAP7_75t_R with A=B=CI=1 at reltol 1e-4),
+    run again edge by edge: each edge in a session of its own that starts (uic) from the DC solution of
+    the state before it, solved at the truth deck's tolerances, which is that settled state. Its window
+    is doubled and its largest step quartered as arc_job counts them."""
+    point = job["points"][idx]
+    edges = _edges(job, point["state"])
+    solutions = dc_solution(job, folder, net, includes, [start_vector(job, point, rising) for rising, _ in edges])
+    failed = [s for s in solutions if "error" in s]
+    if failed:
+        return {"error": failed[0]["error"], "cached": False}
+    record, cached, spent = {}, True, 0.0
+    for (in_rise, out_rise), solution in zip(edges, solutions):
+        edge = _word(in_rise)
+        doublings = quarterings = 0
+        while True:
+            plan = _arc_plan(job, idx, doublings, quarterings)
+            block = dict(plan, pwl=plan[f"pwl_{edge}"], wave=plan[f"wave_{edge}"])
+
+            def meas(k, p, plan=plan, edge=edge, in_rise=in_rise, out_rise=out_rise):
+                return {_word(out_rise): edge_record(job, point, in_rise, out_rise,
+                                                     _run(folder, plan[f"wave_{edge}"], plan["tstop"], 4))}
+            label = _label(job, point, f"{job['pin']}->{job['out']} point {idx} input {edge} from its DC solution")
+            text = _arc_deck(job, net, [block], initial_conditions(solution["nodes"]), "arc.edge")
+            found = _session(dict(job, kind="settled start", point=idx, edge=edge), folder,
+                             f"arc_{job['pin']}_{job['out']}_{edge}", text, includes, [label], meas)[0]
+            if found.get("no_switch") and doublings < HOLD_DOUBLINGS:
+                doublings += 1
+            elif "error" in found and NO_CONVERGENCE.search(found["error"]) and quarterings < STEP_QUARTERINGS:
+                quarterings += 1
+            else:
+                break
+        if "error" in found:
+            found["error"] += (f" (after {doublings} doublings of the window and {quarterings} quarterings of the"
+                               " largest step)")
+            return found
+        cached = cached and found.pop("cached")
+        spent += found.pop("ngspice_s", 0.0)
+        record.update(found)
+    return dict(record, cached=cached, ngspice_s=spent)
 
 
 # ---------------------------------------------------------------- pin capacitance
@@ -537,31 +625,39 @@ def pincap_point(runs: list, vdd: float, thr: dict | None = None) -> dict:
     falling) over that swing (C2). A receiving gate's Miller charge that comes after its input's slew
     ends moves no slew, so C2 stops there."""
     record, receiver = {}, {}
-    for edge, (t, vin, iin, a, b), rising in zip(("rise", "fall"), runs, (True, False)):
-        if not measure.settled(t, vin, vdd, rising, b, INPUT_SETTLE):
-            raise measure.MeasureError(f"input {edge}: not within {INPUT_SETTLE:.1%} of its rail by {b:.4g} s")
-        i0, i1 = float(np.interp(a, t, iin)), float(np.interp(b, t, iin))
-
-        def charge(start, end):
-            # the static current taken as a straight line from the window's start to its end
-            static = (i0 + (i1 - i0) * ((start + end) / 2 - a) / (b - a)) * (end - start)
-            return measure.integral(t, iin, start, end) - static
-
-        record[edge] = abs(charge(a, b)) / vdd
-        if not record[edge] > 0:
-            raise measure.MeasureError(f"input {edge}: no charge drawn")
-        if thr is not None:
-            level = thr["input_rise"] if rising else thr["input_fall"]
-            end = thr["slew_upper_rise"] if rising else thr["slew_lower_fall"]
-            if not (level < end if rising else end < level):
-                raise measure.MeasureError(f"input {edge}: the slew's end {end} is not past the delay threshold {level}")
-            cross = measure.crossing(t, vin, level * vdd, rising, after=a, before=b)
-            done = measure.crossing(t, vin, end * vdd, rising, after=cross, before=b)
-            share = level if rising else 1 - level
-            receiver[edge] = [abs(charge(a, cross)) / (share * vdd), abs(charge(cross, done)) / (abs(end - level) * vdd)]
+    for edge, run in zip(("rise", "fall"), runs):
+        record[edge], receiver[edge] = pincap_edge(run, vdd, edge == "rise", thr)
     if thr is not None:
         record["receiver"] = receiver
     return record
+
+
+def pincap_edge(run: tuple, vdd: float, rising: bool, thr: dict | None) -> tuple:
+    """One swing of pincap_point: its capacitance and, with thr, its receiver model [C1, C2] (else None)."""
+    t, vin, iin, a, b = run
+    edge = _word(rising)
+    if not measure.settled(t, vin, vdd, rising, b, INPUT_SETTLE):
+        raise measure.MeasureError(f"input {edge}: not within {INPUT_SETTLE:.1%} of its rail by {b:.4g} s")
+    i0, i1 = float(np.interp(a, t, iin)), float(np.interp(b, t, iin))
+
+    def charge(start, end):
+        # the static current taken as a straight line from the window's start to its end
+        static = (i0 + (i1 - i0) * ((start + end) / 2 - a) / (b - a)) * (end - start)
+        return measure.integral(t, iin, start, end) - static
+
+    capacitance = abs(charge(a, b)) / vdd
+    if not capacitance > 0:
+        raise measure.MeasureError(f"input {edge}: no charge drawn")
+    if thr is None:
+        return capacitance, None
+    level = thr["input_rise"] if rising else thr["input_fall"]
+    end = thr["slew_upper_rise"] if rising else thr["slew_lower_fall"]
+    if not (level < end if rising else end < level):
+        raise measure.MeasureError(f"input {edge}: the slew's end {end} is not past the delay threshold {level}")
+    cross = measure.crossing(t, vin, level * vdd, rising, after=a, before=b)
+    done = measure.crossing(t, vin, end * vdd, rising, after=cross, before=b)
+    share = level if rising else 1 - level
+    return capacitance, [abs(charge(a, cross)) / (share * vdd), abs(charge(cross, done)) / (abs(end - level) * vdd)]
 
 
 def pincap_plan(tm: dict, side: str, pin: str, out: str) -> dict:
@@ -582,19 +678,51 @@ def pincap_job(job: dict) -> dict:
     side = "\n".join(f"alter v{p.lower()} dc = {b * vdd:g}" for p, b in job["states"][point["state"]].items())
     srcs = [_source(p, 0) for p in job["inputs"] if p != pin] + [f"V{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)"]
 
-    def deck_for(tm):
+    thr = job["thr"] if job.get("receiver") else None
+    label = _label(job, point, f"{pin} pin capacitance")
+
+    def deck_for(tm, initial="", block=None):
         return spice.deck("pincap", dict(
             title=f"{cell} {pin} {job['flavour']} {job['corner']} {vdd:g} V", models=includes[0],
             netlist=net.name, temp=job["temp"], reltol=RELTOL, trtol=TRTOL, chgtol=CHGTOL, vdd=f"{vdd:g}", sources="\n".join(srcs),
             ports=_ports_line(job["ports"]), cell=cell, pin=pin.lower(), out=out.lower(),
-            cload=f"{point['load']:.6e}"),
-            [pincap_plan(tm, side, pin, out)])
+            cload=f"{point['load']:.6e}", initial=initial),
+            [block or pincap_plan(tm, side, pin, out)], "pincap.edge" if block else None)
 
     def measure_for(tm):
         runs = [(t, vin, iin, a, b) for t, vin, _, iin, a, b in _runs(folder, pincap_plan(tm, side, pin, out), 4)]
-        return pincap_point(runs, vdd, job["thr"] if job.get("receiver") else None)
-    return _one_point(job, folder, f"pincap_{pin}", includes, _label(job, point, f"{pin} pin capacitance"),
-                      deck_for, measure_for)
+        return pincap_point(runs, vdd, thr)
+    record = _one_point(job, folder, f"pincap_{pin}", includes, label, deck_for, measure_for)
+    if "error" not in record or not NO_OPERATING_POINT.search(record["error"]):
+        return record
+
+    # from the DC solution of the state before each swing, a session each
+    solutions = dc_solution(job, folder, net, includes, [start_vector(job, point, rising) for rising in (True, False)])
+    failed = [s for s in solutions if "error" in s]
+    if failed:
+        return {"error": failed[0]["error"], "cached": False}
+    tm = _timing(job, point["slew"], point["load"], 1.0)
+    plan = pincap_plan(tm, side, pin, out)
+    record, receiver, cached, spent = {}, {}, True, 0.0
+    for rising, solution in zip((True, False), solutions):
+        edge = _word(rising)
+        block = dict(plan, pwl=plan[f"pwl_{edge}"], wave=plan[f"wave_{edge}"])
+
+        def meas(k, p, edge=edge, rising=rising):
+            t, vin, _, iin, a, b = _run(folder, plan[f"wave_{edge}"], plan["tstop"], 4)
+            capacitance, model = pincap_edge((t, vin, iin, a, b), vdd, rising, thr)
+            return {"capacitance": capacitance, "receiver": model}
+        found = _session(dict(job, kind="settled start", edge=edge), folder, f"pincap_{pin}_{edge}",
+                         deck_for(tm, initial_conditions(solution["nodes"]), block), includes,
+                         [f"{label} input {edge} from its DC solution"], meas)[0]
+        if "error" in found:
+            return found
+        cached = cached and found["cached"]
+        spent += found.get("ngspice_s", 0.0)
+        record[edge], receiver[edge] = found["capacitance"], found["receiver"]
+    if thr is not None:
+        record["receiver"] = receiver
+    return dict(record, cached=cached, ngspice_s=spent)
 
 
 # ---------------------------------------------------------------- literal inverter pair

@@ -52,9 +52,10 @@ def fill(text: str, values: dict) -> str:
     return _PLACEHOLDER.sub(lambda m: str(values[m.group(1)]), text)
 
 
-def deck(name: str, values: dict, points: list[dict]) -> str:
-    """The session deck: template `name`.sp with its point block `name`.point.sp once per point."""
-    block = template(f"{name}.point.sp")
+def deck(name: str, values: dict, points: list[dict], block_name: str | None = None) -> str:
+    """The session deck: template `name`.sp with its point block (`name`.point.sp, or `block_name`.sp)
+    once per point."""
+    block = template(f"{block_name}.sp" if block_name else f"{name}.point.sp")
     body = "\n".join(fill(block, dict(p, k=k)).rstrip("\n") for k, p in enumerate(points))
     return fill(template(f"{name}.sp"), dict(values, points=body))
 
@@ -95,6 +96,9 @@ CHATTER = [re.compile(p) for p in (
     r"^No\. of Data Rows : \d+$",
     r"^ngspice-\d+ done$",
     r"^Note: Simulation executed from \.control section",
+    # a transient started from initial conditions (`uic`)
+    r"^Operating point simulation skipped by 'uic',$",
+    r"^\s*now using transient initial conditions\.$",
     # ngspice's own aid to a DC operating point that then converged; a failed stepping says
     # "failed" and fails the point.
     # The kit's BSIM-CMG cards name parameters that the compiled model does not take; ngspice says so

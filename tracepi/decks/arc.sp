@@ -3,6 +3,7 @@
 * each block sets the side inputs and load, then runs the input's rising edge and its falling
 * edge as two transients, each from the operating point of the state before its edge, writes
 * the input, output and VDD current of each, and frees the plot (destroy all) before the next.
+* A session of one edge (arc.edge.sp) starts instead from the initial conditions below (uic).
 .include {models}
 .include {netlist}
 .temp {temp}
@@ -12,6 +13,7 @@ VSS vss 0 0
 {sources}
 XDUT {ports} {cell}
 CLOAD {out} 0 1f
+{initial}
 .control
 set wr_singlescale
 set wr_vecnames

@@ -39,11 +39,8 @@ SUPPLIES = ("VDD", "VSS")
 EDGES = {"rise": True, "fall": False}
 CODE = jobs.code_digest([Path(__file__), spice.DECKS / "path.sp", spice.DECKS / "path.point.sp"])
 
-# ngspice's notes on a transient from initial conditions and on `reset`, which the session parser
-# does not know; they fail no point
+# ngspice's note on `reset`, which the session parser does not know; it fails no point
 CHATTER = [re.compile(p) for p in (
-    r"^Operating point simulation skipped by 'uic',$",
-    r"^now using transient initial conditions\.$",
     r"^Reset re-loads circuit ",
 )]
 UNPARSED = re.compile(r"^unparsed line: (['\"])(.*)\1$")
@@ -483,8 +480,8 @@ def supply_energies(t, waves: dict, deck: Deck, vdd: float, quiet_from: float, l
 # ---------------------------------------------------------------- the session
 
 def run_session(job: dict, folder: Path, text: str, includes: list, labels: list, measure_fn) -> list[dict]:
-    """One session (or its cached records), one record a step, as jobs._session runs one; ngspice's notes
-    on `uic` and `reset` are taken as its chatter."""
+    """One session (or its cached records), one record a step, as jobs._session runs one; ngspice's note
+    on `reset` is taken as its chatter."""
     store = cache_mod.Cache(Path(job["build"]) / "cache")
     key = jobs.session_key(job, text, includes)
     hit = store.get(key)

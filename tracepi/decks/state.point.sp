@@ -1,0 +1,5 @@
+{side}
+op
+print all
+echo "point = {k}"
+destroy all

@@ -71,7 +71,9 @@ How each number is made: the two-inverter driver waveform (one edge of the pair,
 stretched in time to each slew of the table, and written as named `normalized_driver_waveform`s), deck
 templates in `tracepi/decks/` looping over points in one ngspice session, each edge of a point a transient
 of its own that starts from the operating point of the state before the edge (so every internal node of
-the cell has settled, as behind an input that has been steady), measurement in `tracepi/measure.py`, delay entries the slowest side state's delay and transition entries the slowest transition (non-unate pin
+the cell has settled, as behind an input that has been steady; where ngspice finds no operating point, as
+for FAx1_R with every input high, from that state's DC solution at the truth deck's tolerances, held as
+initial conditions), measurement in `tracepi/measure.py`, delay entries the slowest side state's delay and transition entries the slowest transition (non-unate pin
 pairs split by sense under `when`), grid refinement at the centre of each grid cell
 (`tracepi/refine.py`), and the unseen-point gate: fixed-seed off-grid points simulated directly, each
 within 5% or 2 ps of the table's interpolation, or the cell is left out at that step. The gate's direct

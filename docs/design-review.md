@@ -96,9 +96,9 @@ measured decision on the driver (its item 5). What was measured, and where it st
 
 | finding | where it stands |
 |---|---|
-| the driver's window count set R's floor at TT 0.10 V | Fixed. A driver pin whose DC level lies off its rail does not switch; an edge still under way doubles the hold (at most 16 times), and a count that runs out is a tool failure. Test: `tests/test_driver_low_supply.py`. |
-| stacked cells' tables held an input that had just switched | Fixed. Each edge of the arc, pin capacitance, literal and net decks is a transient of its own from the operating point of the state before it. Test: `tests/test_settled_arc.py`. |
-| the README did not say which input waveform the 5% bound holds | Fixed in the README: the tables and the unseen-point gate's direct runs use one edge of the inverter pair stretched to each slew; arcs driven by a real loaded inverter miss 5% against them. |
+| the driver's window count set R's floor | Fixed. A driver pin off its rail in DC does not switch; an edge still under way doubles the hold, at most 16 times, then is a tool failure. Test: `tests/test_driver_low_supply.py`. |
+| tables held a just-switched input | Fixed. Each edge of the arc, pin capacitance, literal and net decks starts from the operating point of the state before it, or arc and pin decks from its DC solution. Test: `tests/test_settled_arc.py`. |
+| the README hid which waveform the 5% bound holds | Fixed in the README: tables and gate runs use one stretched edge of the inverter pair; single arcs driven by a real loaded inverter miss 5% against them. |
 
 ## Notes from the runs
 
