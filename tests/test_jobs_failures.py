@@ -388,19 +388,25 @@ NO_OP = "ngspice: Error: The operating point could not be simulated successfully
 SOLUTION = {"y": VDD, "xdut.n_1": 0.35, "a": VDD, "vdd#branch": 1e-9, "n.xdut.nm0#di": 0.1}
 
 
-def no_operating_point_when_falling(first_call=1):
+# ngspice's transient relaxation, its last way to an operating point
+RELAXED = "unparsed line: 'Note: Transient op started'"
+
+
+def no_operating_point_when_falling(message=NO_OP):
     """A follower whose falling transient finds no operating point in the first session."""
     follow = follower()
 
     def respond(stimulus, tstop, call):
-        if call == first_call and stimulus[0][1] == VDD:
-            return NO_OP
+        if call == 1 and stimulus[0][1] == VDD:
+            return message
         return follow(stimulus, tstop, call)
     return respond
 
 
-def test_point_without_operating_point_starts_each_edge_from_its_dc_solution(fake_cell, monkeypatch, tmp_path):
-    fake = Ngspice(no_operating_point_when_falling(), values=SOLUTION)
+@pytest.mark.parametrize("message", [NO_OP, RELAXED])
+def test_point_without_operating_point_starts_each_edge_from_its_dc_solution(fake_cell, monkeypatch, tmp_path,
+                                                                             message):
+    fake = Ngspice(no_operating_point_when_falling(message), values=SOLUTION)
     monkeypatch.setattr(jobs.spice, "run", fake)
     (record,) = jobs.arc_job(arc_spec(tmp_path))
     assert "error" not in record, record

@@ -43,9 +43,10 @@ HOLD_DOUBLINGS = 4          # doublings of the settling time before a point fail
 STEP_QUARTERINGS = 2        # quarterings of the largest step after ngspice failed to converge
 # ngspice's own word that a transient could not be solved: the point is run again with a finer step
 NO_CONVERGENCE = re.compile(r"Timestep too small|tran simulation\(s\) aborted", re.IGNORECASE)
-# ngspice's own word that it found no operating point to start a transient from: the point's edges are run
-# again from the DC solution of the states before them (settled_start)
-NO_OPERATING_POINT = re.compile(r"operating point could not be simulated", re.IGNORECASE)
+# ngspice's own word that it found no operating point to start a transient from, or found one only by its
+# transient relaxation (FAx1_ASAP7_75t_R with A=B=CI=1 at TT 0.20 V): the point's edges are run again from
+# the DC solution of the states before them (settled_start)
+NO_OPERATING_POINT = re.compile(r"operating point could not be simulated|Transient op started", re.IGNORECASE)
 SETTLE = 0.02               # output within 2% of its own DC level before the next edge and at the end
 INPUT_SETTLE = 1e-3         # a pin-capacitance input within 0.1% of its rail at the end of each swing
 T0 = 5e-12                  # the first edge starts here
@@ -559,9 +560,9 @@ def initial_conditions(nodes: dict) -> str:
 
 def settled_start(job: dict, folder: Path, net: Path, includes: list, idx: int) -> dict:
     """A point whose transient found no operating point (FAx1_ASAP7_75t_R with A=B=CI=1 at reltol 1e-4),
-    run again edge by edge: each edge in a session of its own that starts (uic) from the DC solution of
-    the state before it, solved at the truth deck's tolerances, which is that settled state. Its window
-    is doubled and its largest step quartered as arc_job counts them."""
+    run again edge by edge: each edge in a session of its own whose operating point holds every node at
+    the DC solution of the state before it, solved at the truth deck's tolerances, which is that settled
+    state. Its window is doubled and its largest step quartered as arc_job counts them."""
     point = job["points"][idx]
     edges = _edges(job, point["state"])
     solutions = dc_solution(job, folder, net, includes, [start_vector(job, point, rising) for rising, _ in edges])
