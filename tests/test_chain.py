@@ -408,3 +408,41 @@ def test_the_report_refuses_a_missing_record(tmp_path, capsys):
     garbled = tmp_path / "garbled.json"
     garbled.write_text("{ not json")
     assert chain_report.main([str(garbled), str(tmp_path / "r.md")]) == 2
+
+
+# ---------------------------------------------------------------- the driver run, with a stand-in for ngspice
+
+def chain_driver(monkeypatch, tmp_path, respond, values):
+    from test_jobs_failures import THR, Ngspice
+    fake = Ngspice(respond, values=values)
+    monkeypatch.setattr(jobs.spice, "run", fake)
+    job = {"build": str(tmp_path), "flavour": "R", "corner": "TT", "temp": 25, "vdd": 0.7, "sets": {chain.KIT: THR},
+           "code": chain.CODE}
+    return chain.driver_job(job, {"run": 0, "cached": 0, "failed": 0, "ngspice_s": 0.0}), fake
+
+
+@pytest.mark.parametrize("calls, ok", [(chain.drv.MAX_DOUBLINGS + 1, True), (chain.drv.MAX_DOUBLINGS + 2, False)])
+def test_chain_driver_doubles_its_window_and_a_count_that_runs_out_is_a_tool_failure(monkeypatch, tmp_path, calls, ok):
+    # the pin at its rails in DC completes its edges once the window has been doubled the counted times, or
+    # once more: the chain's driver run counts as the sweep's does, and never takes the count for a floor
+    from test_jobs_failures import VDD, pin_behind
+    record, fake = chain_driver(monkeypatch, tmp_path,
+                                lambda stimulus, tstop, call: pin_behind(stimulus, tstop, top=1.0 if call >= calls else 0.9),
+                                {"pin_low": 0.0, "pin_high": VDD})
+    assert len(fake.calls) == min(calls, chain.drv.MAX_DOUBLINGS + 1)
+    assert ("error" not in record) == ok, record
+    assert "no_switch" not in record and "unfinished" not in record
+    if not ok:
+        assert "a tool failure, not a floor" in record["error"]
+
+
+@pytest.mark.parametrize("high, switches", [(0.9985, True), (0.9975, False)])
+def test_chain_driver_pin_off_the_dense_edge_rail_does_not_switch(monkeypatch, tmp_path, high, switches):
+    # the dense edge runs to 99.8% of the swing: a pin whose DC level stops 0.25% short of its rail never
+    # finishes it, one 0.15% short does (its waveform here reaches the rail)
+    from test_jobs_failures import VDD, pin_behind
+    record, fake = chain_driver(monkeypatch, tmp_path, lambda stimulus, tstop, call: pin_behind(stimulus, tstop),
+                                {"pin_low": 0.0, "pin_high": high * VDD})
+    assert len(fake.calls) == 1
+    assert ("error" not in record) == switches, record
+    assert record.get("no_switch", False) == (not switches)
