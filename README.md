@@ -119,8 +119,8 @@ with the other inputs held, trace-pi's own pi and Ceff); per path delay three wa
 ratios to nominal, and a PNG of delay and EDP against the supply under the run's folder. The gate:
 OpenSTA's delay with every other input held (`set_case_analysis`, and the arcs from the steady side
 inputs disabled) within 10% of ngspice on every path; a miss fails the command. On the adder at 0.70 V
-and 0.55 V (reports/paths.md, run paths-20261221T041151Z-4a07c014) trace-pi's own stages lie within
--2.6% to +4.1% of ngspice on all 36 paths and OpenSTA misses 10% on 4 of them; CI runs `tracepi paths`
+and 0.55 V (reports/paths.md, run paths-20261221T151714Z-3eaba48e) trace-pi's own stages lie within
+-3.3% to +4.1% of ngspice on all 36 paths and OpenSTA misses 10% on 5 of them; CI runs `tracepi paths`
 with `--no-ngspice` (`signoff/pending`, plan:paths).
 
 `make rc` (`python -m tracepi.rc.check`) times a fixed list of the adder's nets (the highest fan-out,
@@ -150,7 +150,7 @@ whole RC tree, whose nodal equations are integrated with the trapezoidal rule (`
 `tracepi/rc/response.py`), the step halved until no delay or slew moves by 0.1%. With each receiving pin
 at its Liberty capacitance it agrees with ngspice run on the same load, the receiving cells replaced by
 those capacitances, at all but one of 440 comparisons; with the receiving pins switching from C1 to C2
-at their delay threshold it misses ngspice on the real receivers at 24 of 440 (reports/rc.md). A net of
+at their delay threshold it misses ngspice on the real receivers at 21 of 440 (reports/rc.md). A net of
 more than 300 nodes is refused: no reduction of a larger tree is built.
 
 `tracepi chain` repeats the experiment of *Asymmetric Slew Logic Threshold Method on Near Threshold

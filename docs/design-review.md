@@ -22,7 +22,7 @@ each open part also stands as a row of `signoff/pending`.
 | DR10 | FAx1 has almost no room for added grid points | Built: the per-cell `lu_table_template` carries the index (no index lines per table); `refine.py` checks the centre of each grid cell of a band (the first two load intervals and the last two slew intervals, where our runs found misses) under every side state, and adds the middle of both intervals of each cell that misses by more than half the bound, worst first, as far as the point budget allows; the budget comes from the size of the cell's file as it would be written now (`sweep.payload`, `liberty.write.library_text`); a cell whose centre still misses by more than the bound once the budget is spent is left out at that step (`tests/test_refine.py`). A file of 50 KB or more is left out (`sweep.MAX_BYTES`, `tests/test_liberty_files.py`). FAx1's file is 43 KB on the kit's 7x7 grid at 0.70 V; its first refinement runs spent the budget on a false miss, see the note below. |
 | DR11 | five digits cannot hold 1 pW; FF and SS are not at 0.7 V | Partly built. Leakage is written in pW with two decimals from DC runs at ngspice's default tolerances (`jobs.DC_OPTIONS`, reltol 1e-3, abstol 1e-12 and gmin 1e-12), because the architecture's reltol 1e-7 and abstol 1e-15 fail on AOI22xp5 at 0.45 V and on FAx1 at 0.70 V in ngspice 45. We ran `jobs.dc_job` on every vector of the six study cells (R, TT, 0.70 V) and of BUFx4 (SS, 0.63 V, 100 C) once with these options and once with abstol 1e-15, and no leakage moved by more than 0.13 pW (MAJIxp5), or 0.18 pW (FAx1) with gmin 1e-15 instead, well inside the 1 pW bound that `tests/test_second_sim.py` holds at one point. Each corner's supply and temperature come from its own header (`tests/test_header.py`), and the FF and SS sweeps beyond the CI sample are open (pending `plan:corners:FF`, `plan:corners:SS`). |
 | DR12 | sensitisation accepted a side input that moves, and the vector rule preferred it | Built: every side input of every path cell holds one value in both vectors and is not X between them, or the path is false (`sensitise.conditions`); tests in `tests/test_sensitise.py`. A path with no such pair is passed over for the next; simulating it with its side inputs' driving cones is not built (`plan:paths`). |
-| DR13 | OpenSTA's worst path holds pessimism that one vector lacks | Built and measured. Each sensitised path is timed again with `set_case_analysis` on every other input, and, because OpenSTA 3.1.0 still keeps at each pin the slew of the arcs from a constant pin, with the arcs from the side inputs the pair holds steady disabled (`tracepi/paths/case.tcl`; tests `tests/test_sta_paths.py::test_case_analysis_alone_keeps_the_slew_of_arcs_from_a_constant_pin` and `::test_the_steady_side_inputs_disabled_give_each_path_pin_its_own_arcs_slew`). The unconstrained delay is reported beside it. The 10% gate misses on 4 of 36 paths (`plan:paths`). |
+| DR13 | OpenSTA's worst path holds pessimism that one vector lacks | Built and measured. Each sensitised path is timed again with `set_case_analysis` on every other input, and, because OpenSTA 3.1.0 still keeps at each pin the slew of the arcs from a constant pin, with the arcs from the side inputs the pair holds steady disabled (`tracepi/paths/case.tcl`; tests `tests/test_sta_paths.py::test_case_analysis_alone_keeps_the_slew_of_arcs_from_a_constant_pin` and `::test_the_steady_side_inputs_disabled_give_each_path_pin_its_own_arcs_slew`). The unconstrained delay is reported beside it. The 10% gate misses on 5 of 36 paths (run paths-20261221T151714Z-3eaba48e, `plan:paths`). |
 | DR14 | CI's paths could ask for steps CI never characterises | Built: `--vdd-step 150m` in CI times 0.70 V and 0.55 V only; CI's `tracepi paths` runs with `--no-ngspice` (`plan:paths` says why). |
 | DR15 | the chain's inverter-shaped driver from Liberty's 17 points lacks a 45% point and cuts its tail | Built. `tracepi chain` drives each stage alone with the pin's edge of the dense driver run at that step, kept at every whole percent of its swing and at 0.2%, 0.5%, 99.5% and 99.8% (`tracepi/chain_drive.py`), scaled so that its slew under the threshold set equals the stage before's. Test: `tests/test_chain.py::test_dense_edge_keeps_a_single_pole_tail` (a single-pole tail keeps t(0.95) = 3.00 tau within its points, and fails with the 17 Liberty levels). Run: `chain-20261221T030741Z-1e46dd0b` (reports/chain.md). |
 
@@ -71,7 +71,7 @@ the test that fails on the code before the repair, or the run that settled it.
 | CI on two cores took 71.6 minutes | Fixed by cutting the sample, with no bound, grid or time step changed. The six study cells run at 0.70 V only, the step at or below 0.45 V is BUFx4_R alone, and the mapping cells, each flavour, FF, SS and the 40-80 library stay; `signoff/tracepi.toml` says what the sample covers and why. Two-core runs of `.ci/run` took 47.1 minutes (commit 7da012d, its sample 41.6) and 53.6 minutes (commit ca3865e, with the three test trees and a whole L sweep on the other cores), both green (reports/ci.md). The budget test counts the sample's points as the sweep runs them (the refinement centres a side state, refinement measured in that run), and still estimates 44.2 minutes of ngspice where the run spent 34.8, so it stays an expected failure (pending `plan:ci:budget`). |
 | the pi's moments were checked against themselves | Fixed. The tree's moments are computed a second way from its nodal equations (`moments.nodal_admittance`), and `pi.check` holds the recursion from the leaves to them within 1e-6 and the pi within 0.1%. Tests: `tests/test_moments.py` (the ladder's closed form, a fork in closed form, every tree of `tests/cases`), `tests/test_pi.py` (a y2 off by 1.1e-6 fails naming the net and 0.9e-6 passes, and the mutant that halves the r yd1^2 term, in a copy of `moments.py`, is caught), `tests/test_rc_check.py`. |
 | PERI on a falling edge used the rising factor | Fixed. `ceff.sink_slew` takes the edge, and a fall goes from the upper to the lower threshold (40-80, driver 30 ps, Elmore 20 ps: 33.05 ps, was 37.19 ps). Tests: `tests/test_ceff.py` (40-80, 10-90 and 20-70 on each edge, and `sink_timing` with different thresholds for each edge). |
-| the gate could not see the wire | Built, with two trees listed. `rc.check.compare` gates each sink's increments of delay and slew over the driver pin against ngspice's, to 5% or 2 ps, and three project trees run at 0.70 V and 0.55 V (`rc.check.TREES`: the INVx1 resistive tree, a BUFx4 driving a long line of two branches, a NAND2xp33 driving five sinks); the report says which nets existed before the sink model last changed. Planted fault 4 (`tests/faults/peri_dropped.patch`, sinks at the driver pin's slew) passed all comparisons before and now fails the slew increments of net n_tree. The adder's nets and the resistive tree pass everything; the buffer line misses 28 of 56 comparisons (its driver pin's slew 17% to 34% high, its PERI slew increments up to 8.6 times the bound) and the NAND tree 7 of 88 (Elmore's delay increments up to 3.2 ps short), and both stand listed (`plan:rc:trees:buffer_line`, `plan:rc:trees:nand_tree`; the check prints them as LISTED and fails if a listed tree stops missing). Tests: `tests/test_rc_check.py` (increments just inside and past both bounds on both sides, a sink that keeps the pin's slew, the listed trees both ways, a listed tree that cannot run or misses nothing, a garbled pending list). |
+| the gate could not see the wire | Built, with two trees listed. `rc.check.compare` gates each sink's increments of delay and slew over the driver pin against ngspice's, to 5% or 2 ps, and three project trees run at 0.70 V and 0.55 V (`rc.check.TREES`: the INVx1 resistive tree, a BUFx4 driving a long line of two branches, a NAND2xp33 driving five sinks); the report says which nets existed before the sink model last changed. Planted fault 4 (`tests/faults/peri_dropped.patch`, sinks at the driver pin's slew) passed all comparisons before and now fails the slew increments of net n_tree. The adder's nets and the resistive tree pass everything; the buffer line misses 27 of 56 comparisons (its driver pin's slew 13% to 34% high, its PERI slew increments up to 8.6 times the bound) and the NAND tree 7 of 88 (Elmore's delay increments up to 3.4 ps short; reports/rc.md, mapping run sweep-20261221T150133Z-5fd5ce5d), and both stand listed (`plan:rc:trees:buffer_line`, `plan:rc:trees:nand_tree`; the check prints them as LISTED and fails if a listed tree stops missing). Tests: `tests/test_rc_check.py` (increments just inside and past both bounds on both sides, a sink that keeps the pin's slew, the listed trees both ways, a listed tree that cannot run or misses nothing, a garbled pending list). |
 | the tree's own response to the Thevenin driver (issue "Wire RC, second step") | Built and reported, not gated; the Thevenin source was measured out and replaced in the response by a current source (section "Wire RC, second step" below). `tracepi/rc/response.py` integrates the tree's nodal equations behind any source, halving its step until no figure moves by 0.1% or by a femtosecond (tests: `tests/test_response.py`, a single RC under a step and a ramp, a two-section ladder, the receiver switch against a two-part closed form, a step that does not settle, the settling rule just past both limits in both orders). |
 | texts that the code does not do | Fixed. The moments table says that trace-pi loads the tree with `receiver_capacitance1` and OpenSTA with the Liberty pin capacitance, gives each tool's C_total beside its Ceff (OpenSTA's computed from the library, because `report_dcalc` does not print it), and names a clamped Thevenin fit with its note for its net and edge. Tests: `tests/test_rc_check.py` (the rendered table, and a library whose slew is in proportion to the load, clamping the rise fit and not the fall). |
 | a settling rule that the DC level cannot meet set the L and SL floors | Fixed. An output settles when it comes within 2% of VDD of its own DC level in the state after the edge, from the truth-table run at that step (`jobs.settle_level`), and "does not switch" is kept for an output that never completes its edge. Tests: `tests/test_jobs_failures.py` (an output ending at its DC level of 2.8% switches, and is refused against the rail; just inside and just past 2% about that level on both sides; an output stopping at 30% under 40-80 thresholds does not switch; a missing DC level is a tool failure). `tracepi minvdd` was run again (runs minvdd-20261220T211248Z-R-TT, minvdd-20261220T211246Z-L-TT and minvdd-20261220T211243Z-SL-TT, reports/minvdd.md): every L and SL cell now works at 0.10 V and its first failing step is 0.05 V, where its DC truth table no longer holds (BUFx4 there by its driver pair); R is unchanged at 0.15 V. The whole L sweep was run again with it (run sweep-20261220T222320Z-3d3f05c3, 50789 points in 6313 s on 6 workers): all six cells are written down to 0.10 V with floors at 0.05 V, signoff/study_scaling_L.toml gave SIGNOFF PASS (arcs 3078 of 3078), and reports/scaling.md's L part was regenerated from it. |
@@ -87,7 +87,7 @@ measured decision on the driver (its item 5). What was measured, and where it st
 
 | finding | where it stands |
 |---|---|
-| the driver pin's slew behind the whole tree misses with any Thevenin source | Measured and replaced in the response. Into the buffer line a Thevenin source fitted to the tables at Ceff gives the driver pin's slew +17% to +34% (two resistances) and +22% to +33% (one), so the source and not the span of its fit is the cause. A probe that drove the tree with the family of the cell's own edges into lumped loads (ngspice, the check's input slew) brought the buffer line's driver pin within 9%; taking the current across the loads as i / (1 - v), linear in v, instead of i, brought a lumped load between two of the grid's within 1% of ngspice where i alone was 4% to 8% off, and every node of the three test trees within 4%. The sweep now keeps each point's output edge as its crossing times of each 2% of the swing (`jobs.output_wave`, `sweep.output_waves`, `CELL.waves.json` named with its digest in the run's manifest), and `tracepi/rc/current.py` builds the current source from them: crossing times interpolated linearly between grid slews, a curve's tail past its last share on its last time constant, a curve entering the interpolation only once it has crossed its first share. Tests: `tests/test_current.py` (a load between the grid's behind a step source and a two-section ladder against their closed forms on both edges and two threshold sets, a load twice as large, the interpolation in slew off the grid and past it on a grid whose corners all differ, the interpolation in the share past both ends, the tail, the earliest start and the greater current in both orders, and the files and inputs that must fail), `tests/test_jobs_failures.py` (the crossing times by hand on both edges, a share not reached), `tests/test_sweep_rules.py` (the delay winner's waveform in both orders), `tests/test_publish.py` (the digest in the manifest). |
+| the driver pin's slew behind the whole tree misses with any Thevenin source | Measured and replaced in the response. Into the buffer line a Thevenin source fitted to the tables at Ceff gives the driver pin's slew +13% to +34% (two resistances; reports/rc.md, mapping run sweep-20261221T150133Z-5fd5ce5d) and gave +22% to +33% with one (on the tables before each edge started from a settled state), so the source and not the span of its fit is the cause. A probe that drove the tree with the family of the cell's own edges into lumped loads (ngspice, the check's input slew) brought the buffer line's driver pin within 9%; taking the current across the loads as i / (1 - v), linear in v, instead of i, brought a lumped load between two of the grid's within 1% of ngspice where i alone was 4% to 8% off, and every node of the three test trees within 4%. The sweep now keeps each point's output edge as its crossing times of each 2% of the swing (`jobs.output_wave`, `sweep.output_waves`, `CELL.waves.json` named with its digest in the run's manifest), and `tracepi/rc/current.py` builds the current source from them: crossing times interpolated linearly between grid slews, a curve's tail past its last share on its last time constant, a curve entering the interpolation only once it has crossed its first share. Tests: `tests/test_current.py` (a load between the grid's behind a step source and a two-section ladder against their closed forms on both edges and two threshold sets, a load twice as large, the interpolation in slew off the grid and past it on a grid whose corners all differ, the interpolation in the share past both ends, the tail, the earliest start and the greater current in both orders, and the files and inputs that must fail), `tests/test_jobs_failures.py` (the crossing times by hand on both edges, a share not reached), `tests/test_sweep_rules.py` (the delay winner's waveform in both orders), `tests/test_publish.py` (the digest in the manifest). |
 | a lumped load's own edge was not followed by the current source | Fixed before any figure was reported: a heavy load's curve, whose start was extrapolated from its first two shares, carried no current at the driver pin's early voltages and held the pin back (INVx1 at 0.70 V into its grid loads: delays 13% to 23% long). A curve now enters the interpolation only once it has crossed its first share; the same loads then came within 2% of the written tables' delay and slew. |
 | the receivers, not the driver or the wire, are what misses | Open (`plan:rc:response`). On the check's nets (reports/rc.md; paths run paths-20261221T022919Z-e398c52c, mapping run sweep-20261221T021015Z-3c59fbfb) the response with each receiving pin at its Liberty capacitance agrees with ngspice run on that same load at 439 of 440 comparisons, increments included. Against ngspice on the real receiving cells no one receiver load serves: switching from receiver_capacitance1 to receiver_capacitance2 at the pin's delay threshold misses 24 of 440 (among them the adder's nets _028_ and _016_ at 0.55 V rising, by 2.04 ps over the 2 ps bound, where the real receivers load less than their pin capacitance), and the pin capacitance misses the adder's net _057_ falling by 2.7 ps (an XNOR2 receiver that loads it more). The gated figures therefore stay Elmore and PERI on the Thevenin driver, whose misses stand listed for the buffer line and the NAND tree (`plan:rc:trees:*`), and the response is reported beside them. |
 | a net too large to integrate whole | Not built: a net of more than 300 nodes is refused naming it (`response.MAX_NODES`); no reduction by moment matching of higher order exists (`plan:rc:response`). |
