@@ -6,6 +6,34 @@ with a copy of `shared` beside it, an empty HOME, no TERM and no standard input,
 from the `=== step (Ns)` lines that `.ci/run` prints and from the run records of the sample's sweeps.
 We write down below what else ran on the machine meanwhile.
 
+## Run of commit 8ee3c79
+
+Commit 8ee3c79 starts each edge of every table's point from the operating point of the state before it,
+two transients a point where there was one. Its two-core run (`taskset -c 0,1`) ended green in 1620 s
+(27.0 minutes): 1143 tests passed, the wire RC gate passed (34 listed misses of the test trees),
+the chain wrote its figures, `signoff run` gave SIGNOFF PASS on all six configurations, and the pending
+check passed with 14 rows. The whole sweep of R, L and SL (six workers) and the chain experiment (two)
+ran meanwhile on the other six cores, pinned there.
+
+| phase | time (s) |
+|---|---|
+| install | 26 |
+| tests (`make test`) | 176 |
+| sample characterisation (`make sample`) | 1157 |
+| wire RC gate (`make rc`) | 39 |
+| the chain experiment, short (`make chain-sample`) | 138 |
+| `signoff run` on the six configurations | 84 |
+
+| sweep | what | wall time (s) | ngspice (s) |
+|---|---|---|---|
+| `sweep-20261221T154750Z-afeaec25` | five study cells, R, TT 0.70 V | 285 | 541 |
+| `sweep-20261221T155236Z-98b55dee` | BUFx4, R, TT 0.70 V and 0.45 V | 18 | 26 |
+| `sweep-20261221T155256Z-0d67d9ab` | BUFx4, L and SL, TT 0.70 V and 0.65 V | 58 | 110 |
+| `sweep-20261221T155355Z-c2355f3f` | BUFx4, R, FF 0.77 V | 23 | 34 |
+| `sweep-20261221T155420Z-7e891c0a` | BUFx4, R, SS 0.63 V | 24 | 27 |
+| `sweep-20261221T155445Z-2ee774a7` | BUFx4, R, TT 40-80, 0.70 V and 0.65 V | 35 | 64 |
+| `sweep-20261221T155522Z-82c2936d` | the eleven mapping cells, R, TT 0.70 V and 0.55 V | 698 | 1293 |
+
 ## Runs of commits 2aa5a09 and 5054534, and FAx1 out of the sample
 
 Commit 2aa5a09 brought the short chain experiment into CI (`make chain-sample`), the wire RC check's
