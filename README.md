@@ -44,7 +44,7 @@ them, placed and timed at both steps, and a read of every library written by Ope
     make rc                                # the wire RC checked three ways on the adder's nets, reports/rc.md
     make ffss                              # the six cells in R, L and SL at FF and SS nominal (signoff/study_ffss.toml)
     signoff run signoff/study_scaling_R.toml -D build=FOLDER
-                                           # the whole sweep's R libraries judged (and _L, _SL, _0p10,
+                                           # the whole sweep's R libraries judged (and _L, _SL,
                                            # study_t4080.toml); not in CI
     make bench                             # the looping session against one ngspice process per point
     make signoff                           # signoff run on every configuration of the sample

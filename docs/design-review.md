@@ -51,9 +51,9 @@ repair, or the run that settled it.
 | a silent default and a crash | Fixed. A missing pin capacitance fails naming the pin (`sweep.payload`); an input with no arc leaves the cell out with its reason (`sweep.derive_function`); a garbled waveform file fails its point naming the file. Tests: `tests/test_sweep_rules.py`, `tests/test_jobs_failures.py`. |
 | the histogram took the nearest value | Fixed. signoff's arcs items carry no field naming the arc, so `study.signoff_errors` reads the arc, `when`, sense and edge from the item's name and refuses an item it cannot pair; an item whose ngspice value is a span (several side states or crossings) is reported apart, never matched to its nearer end. Tests: `tests/test_study.py`. |
 | the time step inflated transitions at large slew into a small load | Fixed at its cause. ngspice's default chgtol (1e-14 C) is far above the charge of a fF load, so its truncation-error control never acted on the output edge, and a fast output under a slow input was stepped at the input's pace: the first time-step study (run timestep-20261220T023643Z) found transitions up to 35% high (XNOR2xp5 at 0.45 V, 733.81 ps into 0.36 fF). The transient decks now run with chgtol 1e-18 and trtol 0.1 (`jobs.TRTOL`, `jobs.CHGTOL`) at the old largest step. The second study (`tracepi/timestep.py`, run timestep-20261220T034603Z, reports/timestep.md) halved that step at the grid corners of every arc of the six study cells: every delay and transition of the 390 points moved by 0.1% or less, and against a run at the expected output over 256, 389 of 390 were within 0.1% (BUFx4 at 0.70 V, 5 ps into 2.88 fF: rise_transition +0.106%). Power figures still move at some points, by at most 1.28 aJ (pending `plan:timestep:power`). A point costs about 2.8 times the ngspice time it did, which puts the CI sample past its 2-core budget (pending `plan:ci:budget`). |
-| refinement's size estimate could overshoot the budget | Fixed. The plan still sizes its budget from the mean bytes of a table row, and the refined tables are then written as they would be (`sweep.written_size`, with the real library name and run id); a file past 50 KB keeps the largest part of its split that fits (`refine.trim`: the plan again with one index point fewer at a time, each a part of the one before, so every point of it has been run), and is left out only when every part that fits leaves a grid cell that misses by the whole bound unsplit (`sweep.fit_refinement`). Before, FAx1_ASAP7_75t_R and _L at SS 0.63 V were left out at 51275 and 51302 bytes (run sweep-20261220T091148Z-f7bb1d9c, when every arc carried a receiver model). Tests: `tests/test_refine.py` (a split that fits is kept, the least share dropped first in either order, each limit just inside and just past, none when nothing that fits splits a cell past the bound), `tests/test_sweep_rules.py` (a step's grid trimmed, and one left out). No run has met the case since; the sweeps named in reports/scaling.md ran on the code before it. |
+| refinement's size estimate could overshoot the budget | Fixed. The plan still sizes its budget from the mean bytes of a table row, and the refined tables are then written as they would be (`sweep.written_size`, with the real library name and run id); a file past 50 KB keeps the largest part of its split that fits (`refine.trim`: the plan again with one index point fewer at a time, each a part of the one before, so every point of it has been run), and is left out only when every part that fits leaves a grid cell that misses by the whole bound unsplit (`sweep.fit_refinement`). Before, FAx1_ASAP7_75t_R and _L at SS 0.63 V were left out at 51275 and 51302 bytes (run sweep-20261220T091148Z-f7bb1d9c, when every arc carried a receiver model). Tests: `tests/test_refine.py` (a split that fits is kept, the least share dropped first in either order, each limit just inside and just past, none when nothing that fits splits a cell past the bound), `tests/test_sweep_rules.py` (a step's grid trimmed, and one left out). A run's record does not keep whether it met the case; the L and SL sweeps named in reports/scaling.md ran on the code before it. |
 | a library near a cell's floor passed its size budget | Fixed. At TT 0.15 V FAx1_ASAP7_75t_R's times pass 1e5 ps, which five significant digits wrote as `1.8491e+05`, four bytes more than `184910`; its file came to 53229 bytes and was left out (run sweep-20261220T125810Z-cbab70cd). Numbers of 1e5 or more are now written whole, the same value (`units.sig5`); no value, grid point or cache key changes. Test: `tests/test_units.py` (just below and just past 1e5, negative, small numbers keep their exponent). |
-| a singular matrix before ngspice's stepping ladder failed the point | Fixed. AOI22xp5_ASAP7_75t_R at TT 0.30 V, B1 to Y with A1=A2=0 and B2=1: the operating point's direct iteration meets a singular matrix, both gmin steppings fail and source stepping completes, then the transient runs; the parser took the first line for a failure, so the step was left out as a tool failure in runs sweep-20261220T042407Z-8aed21b9 and sweep-20261220T125810Z-cbab70cd. It is now held as the failure that starts the ladder and rescued when a stepping completes and the solution follows (`spice.parse_output`); the 25-point session of that run parses with no failed point. Tests: `tests/test_spice.py` (the printed sequence, and the same with the ladder failing or no solution). The step has not been run again with the repair: the parser is part of the cache key, so it would run every point again. |
+| a singular matrix before ngspice's stepping ladder failed the point | Fixed. AOI22xp5_ASAP7_75t_R at TT 0.30 V, B1 to Y with A1=A2=0 and B2=1: the operating point's direct iteration meets a singular matrix, both gmin steppings fail and source stepping completes, then the transient runs; the parser took the first line for a failure, so the step was left out as a tool failure in runs sweep-20261220T042407Z-8aed21b9 and sweep-20261220T125810Z-cbab70cd. It is now held as the failure that starts the ladder and rescued when a stepping completes and the solution follows (`spice.parse_output`); the 25-point session of that run parses with no failed point. Tests: `tests/test_spice.py` (the printed sequence, and the same with the ladder failing or no solution). The whole R sweep run sweep-20261221T194200Z-20c608ff writes the step and signoff passes it. |
 | the pickers and limits had no tests | Fixed: `tests/test_sweep_rules.py` (assemble, the direct values, the gate's worst, the last working step, the summary, the library floor, the file budget, ports against pins, headers, a truth table unlike nominal's), `tests/test_refine.py`, `tests/test_jobs_failures.py` (`SETTLE`, the pin-capacitance settling test, `HOLD_DOUBLINGS`, `STEP_QUARTERINGS`, `driver.MAX_DOUBLINGS`, a transient stopped short, the energy window), `tests/test_cli.py` (the bounds of every option). |
 | what a user meets first | Fixed in `tracepi/cli.py`, `tracepi/pool.py` and `units.lowest_step`: every usage error exits 2 with one line, `--vdd-min` must be above 0 V, a sweep without `--vdd-min` goes down to each floor, every option has help with its real default, minvdd's default cell list ships with the package, Ctrl-C leaves within a second with exit 130 and says what the cache holds, and the workers and their ngspice die with a killed sweep. Tests: `tests/test_cli.py`, `tests/test_pool.py`, `tests/test_units.py`. The summary names the build folder it was given; a run folder is made only when a run writes; `tracepi.study` on an unfinished run is one line. Publishing copies each file by rename and writes a manifest with each file's SHA-256 last; merge writes by rename and refuses a file that differs from its manifest (`tests/test_publish.py`). |
 | the sweep's structure | Rebuilt as one function a phase (`sweep.run_truth`, `derive_function`, `run_driver`, `run_arcs`, `run_refinement`, `run_gate`, `write_steps`) over one `Step` record per flavour, cell, corner, supply and threshold set, whose status is explicit (planned, written, left out, floor, tool failure); the first phase that ends a step decides. The bound is defined once (`tracepi/accuracy.py`); `minvdd` plans its point with the sweep's own job specs. The CI sample rebuilt after the change (make sample into a fresh build folder, runs sweep-20261220T025105Z-a70c9d88 to sweep-20261220T025532Z-9c10ebdc) gave the same tables in all 22 files as the sample of the code before it; only the driver block of the refined cells changed (the grid before refinement), and signoff passed all five configurations. |
@@ -158,13 +158,8 @@ measured decision on the driver (its item 5). What was measured, and where it st
   probe, OpenSTA against ngspice with the pins as those capacitors missed 2 of 160 with dmp_ceff_elmore
   (the resistive tree's falling slew at two sinks, 1.17 and 1.06 of the bound) and none with
   dmp_ceff_two_pole; the driver's falling delay on that tree stood at 1.00 of the bound in both.
-- The whole sweep at TT (reports/scaling.md). The command for R, L and SL was started twice and stopped
-  (at 6 workers, then at 8), once it was clear that one run would publish nothing until all three
-  flavours were done; it was then run a flavour a run at 8 workers: R as run
-  sweep-20261220T125810Z-cbab70cd (29965 points run in 3622 s; its 19932 points from the cache are
-  those the stopped attempts had finished), L as run sweep-20261220T135835Z-9718c103 (28043 points in
-  3405 s, all 73 files written, to 0.15 V and BUFx4 to 0.10 V). R's rerun from the cache with the
-  repaired number format (run sweep-20261220T155227Z-08186872) ran no ngspice, took 25 s and wrote
-  FAx1_ASAP7_75t_R at 0.15 V as well. signoff/study_scaling_L.toml gave SIGNOFF PASS and
-  study_scaling_R.toml SIGNOFF OPEN (only AOI22xp5_ASAP7_75t_R at 0.30 V missing, listed). SL had
-  not completed when this was written (`plan:flavours:SL`).
+- The whole sweep at TT (reports/scaling.md), a flavour a run. R is run sweep-20261221T194200Z-20c608ff
+  (55806 points in 3721 s on 8 workers): the six cells at all 13 steps to 0.10 V, floors at 0.05 V by the
+  DC truth table, signoff/study_scaling_R.toml SIGNOFF PASS. L is run sweep-20261220T222320Z-3d3f05c3 and
+  SL run sweep-20261221T013956Z-61564746, both to 0.10 V and signed off, measured before each edge
+  started from a settled state (`plan:sweep:one_command`).
