@@ -61,7 +61,7 @@ def driver_like(rising: bool):
 @pytest.mark.parametrize("lower, upper", [(30, 70), (40, 80)])
 def test_inverter_shape_scaled_to_a_slew_measured_on_itself(rising, lower, upper):
     t, v = driver_like(rising)
-    times = cd.dense_edge(t, v, VDD, rising, 0.0)
+    times = cd.dense_edge(t, v, 0.0, VDD, rising, 0.0)
     thr = KIT.with_slew(lower, upper)
     for slew in (3e-12, 250e-12):
         pt, pv = waveform(cd.shaped_pairs(times, slew, rising, thr, VDD, 5e-12))
@@ -80,7 +80,7 @@ def test_dense_edge_keeps_a_single_pole_tail():
     tau = 10e-12
     t = np.linspace(0, 200e-12, 200001)
     v = VDD * (1 - np.exp(-t / tau))
-    times = cd.dense_edge(t, v, VDD, True, -1.0)
+    times = cd.dense_edge(t, v, 0.0, VDD, True, -1.0)
     span = cd.level_time(times, 0.95) - cd.level_time(times, 0.45)
     assert span == pytest.approx(tau * math.log(11), rel=1e-4)
     assert cd.edge_slew(times, True, KIT.with_slew(45, 95)) == pytest.approx(span, rel=1e-12)
@@ -89,8 +89,8 @@ def test_dense_edge_keeps_a_single_pole_tail():
 def test_dense_edge_refuses_an_edge_short_of_its_levels_and_levels_off_the_grid():
     t = np.linspace(0, 100e-12, 1001)
     with pytest.raises(measure.NoCrossing):
-        cd.dense_edge(t, 0.99 * VDD * t / t[-1], VDD, True, -1.0)
-    times = cd.dense_edge(t, VDD * t / t[-1], VDD, True, -1.0)
+        cd.dense_edge(t, 0.99 * VDD * t / t[-1], 0.0, VDD, True, -1.0)
+    times = cd.dense_edge(t, VDD * t / t[-1], 0.0, VDD, True, -1.0)
     with pytest.raises(measure.MeasureError, match="not one of the dense edge's levels"):
         cd.level_time(times, 0.455)
     with pytest.raises(measure.MeasureError, match="dense edge has"):
@@ -436,13 +436,39 @@ def test_chain_driver_doubles_its_window_and_a_count_that_runs_out_is_a_tool_fai
         assert "a tool failure, not a floor" in record["error"]
 
 
-@pytest.mark.parametrize("high, switches", [(0.9985, True), (0.9975, False)])
-def test_chain_driver_pin_off_the_dense_edge_rail_does_not_switch(monkeypatch, tmp_path, high, switches):
-    # the dense edge runs to 99.8% of the swing: a pin whose DC level stops 0.25% short of its rail never
-    # finishes it, one 0.15% short does (its waveform here reaches the rail)
+@pytest.mark.parametrize("short, switches", [(0.0088, True), (0.0105, False)])
+def test_chain_driver_pin_off_its_rail_within_one_percent_switches(monkeypatch, tmp_path, short, switches):
+    # the dense edge is measured between the pin's own DC levels, so a pin 0.88% of VDD short of its rail
+    # (INVx1_R at TT 0.10 V) completes it; one 1.05% short does not switch, by the driver run's 1% rule
     from test_jobs_failures import VDD, pin_behind
-    record, fake = chain_driver(monkeypatch, tmp_path, lambda stimulus, tstop, call: pin_behind(stimulus, tstop),
-                                {"pin_low": 0.0, "pin_high": high * VDD})
+    record, fake = chain_driver(monkeypatch, tmp_path,
+                                lambda stimulus, tstop, call: pin_behind(stimulus, tstop, top=1 - short),
+                                {"pin_low": 0.0, "pin_high": (1 - short) * VDD})
     assert len(fake.calls) == 1
     assert ("error" not in record) == switches, record
     assert record.get("no_switch", False) == (not switches)
+    if switches:
+        # pin_behind's rise is a 30 ps line: 10% to 90% of its own swing is 24 ps
+        assert cd.level_time(record["rise"], 0.9) - cd.level_time(record["rise"], 0.1) == pytest.approx(24e-12, rel=1e-6)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_dense_edge_levels_are_shares_of_the_pins_own_swing_by_hand(rising):
+    # a 100 ps line between DC levels 0.02 V and 0.66 V: the edge has done 50% of its swing at 0.34 V,
+    # 50 ps in, and 10% at 10 ps, against 0.35 V (51.6 ps) and 0.07 V (7.8 ps) of the rails' swing
+    low, high = 0.02, 0.66
+    t = np.linspace(0, 100e-12, 10001)
+    v = low + (high - low) * t / t[-1]
+    if not rising:
+        v = high + low - v
+    times = cd.dense_edge(t, v, low, high, rising, -1.0)
+    start = 0.002 * 100e-12
+    assert cd.level_time(times, 0.5) == pytest.approx(50e-12 - start, rel=1e-6)
+    assert cd.level_time(times, 0.1) == pytest.approx(10e-12 - start, rel=1e-6)
+    assert cd.level_time(times, 0.998) == pytest.approx(99.8e-12 - start, rel=1e-6)
+
+
+def test_dense_edge_refuses_levels_that_span_no_swing():
+    t = np.linspace(0, 100e-12, 1001)
+    with pytest.raises(measure.MeasureError, match="span no swing"):
+        cd.dense_edge(t, VDD * t / t[-1], VDD, 0.0, True, -1.0)

@@ -317,11 +317,11 @@ def driver_job(job: dict, tally: dict | None = None) -> dict:
             d = jobs._wave(folder, "driver.dat", 3, tstop)
             pin_low, pin_high = jobs.driver_levels(point)
             shape = jobs.driver_shapes(d[:, 0], d[:, 1], d[:, 2], vdd, kit_thr, t_fall, pin_low, pin_high)
-            # the dense edge runs nearer its rails than the shape
-            jobs.driver_rails(pin_low, pin_high, vdd, cd.DENSE_LEVELS[0])
+            # the dense edge runs nearer its ends than the shape, so it is measured between the pin's
+            # own DC levels, which the shape has found within 1% of the rails
             try:
-                rise = cd.dense_edge(d[:, 0], d[:, 2], vdd, True, jobs.T0)
-                fall = cd.dense_edge(d[:, 0], d[:, 2], vdd, False, t_fall)
+                rise = cd.dense_edge(d[:, 0], d[:, 2], pin_low, pin_high, True, jobs.T0)
+                fall = cd.dense_edge(d[:, 0], d[:, 2], pin_low, pin_high, False, t_fall)
             except measure.NoCrossing as e:
                 raise jobs.EdgeUnfinished(f"the pin had not finished its edge when the window ended, {e}") from None
             return {"shape": shape, "rise": rise, "fall": fall}

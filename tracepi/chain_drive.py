@@ -2,7 +2,9 @@
 each scaled so that its slew under a threshold set equals a given slew.
 
 The inverter shape is the pin's edge in the two-inverter driver run (architecture, section 5), kept
-dense: the time at which the edge has done each level of DENSE_LEVELS of its swing. The 17 levels
+dense: the time at which the edge has done each level of DENSE_LEVELS of its swing between the pin's own
+DC levels (near the floor they lie off the rails, within the 1% the driver run allows), and it is
+scaled back onto the rails. The 17 levels
 written in Liberty hold no 45% point, and their tail, cut at 99%, moves a 45-95 span by 6 to 12%.
 Every threshold of a set is a whole percent, so each one is a level of the dense edge and no
 interpolation is needed to scale it.
@@ -18,15 +20,18 @@ DENSE_LEVELS = (0.002, 0.005) + tuple(round(0.01 * k, 2) for k in range(1, 100))
 MODELS = ("ramp", "inverter")
 
 
-def dense_edge(t, v, vdd: float, rising: bool, after: float) -> list[float]:
-    """The times (s) at which one edge of v, after `after`, has done each of DENSE_LEVELS of its swing,
-    from the first level. Levels below half are taken at their last crossing before the half-swing point
-    and the others at their first after it, as the driver's Liberty shape is (driver.shape_from_edge).
-    A level the edge does not reach raises NoCrossing."""
-    x = np.asarray(v, float) if rising else vdd - np.asarray(v, float)
-    t_half = measure.crossing(t, x, 0.5 * vdd, True, after)
-    times = [measure.crossing(t, x, f * vdd, True, after, t_half, last=True) if f < 0.5
-             else measure.crossing(t, x, f * vdd, True, t_half - 1e-18) for f in DENSE_LEVELS]
+def dense_edge(t, v, low: float, high: float, rising: bool, after: float) -> list[float]:
+    """The times (s) at which one edge of v, after `after`, has done each of DENSE_LEVELS of its swing
+    from `low` to `high` (the pin's DC levels), from the first level. Levels below half are taken at
+    their last crossing before the half-swing point and the others at their first after it, as the
+    driver's Liberty shape is (driver.shape_from_edge). A level the edge does not reach raises NoCrossing."""
+    swing = high - low
+    if not swing > 0:
+        raise measure.MeasureError(f"the pin's DC levels {low:.4g} V and {high:.4g} V span no swing")
+    x = np.asarray(v, float) - low if rising else high - np.asarray(v, float)
+    t_half = measure.crossing(t, x, 0.5 * swing, True, after)
+    times = [measure.crossing(t, x, f * swing, True, after, t_half, last=True) if f < 0.5
+             else measure.crossing(t, x, f * swing, True, t_half - 1e-18) for f in DENSE_LEVELS]
     if any(b <= a for a, b in zip(times, times[1:])):
         raise measure.MeasureError("driver edge is not monotonic over its dense levels")
     return [tk - times[0] for tk in times]

@@ -162,7 +162,8 @@ def render(record: dict, plot: Path | None) -> str:
         "Stage by stage, stage 1 is driven as in the chain, and each next stage alone is driven by a driver model "
         "whose slew under a threshold set equals the output slew that the stage before it gave under the same set. "
         "The linear model is a straight ramp. The inverter model is the pin's edge of the two-inverter driver run "
-        "at that step, kept at every whole percent of its swing (and at 0.2%, 0.5%, 99.5% and 99.8%), not the 17 "
+        "at that step, kept at every whole percent of its swing between the pin's own DC levels (and at 0.2%, 0.5%, "
+        "99.5% and 99.8%) and scaled onto the rails, not the 17 "
         f"points written in Liberty. A stage alone is loaded by the copies after it in the chain, at most "
         f"{record['load_depth']} of them, so the error of stage 1 shows what that load leaves out.", "",
         "Errors are in percent against the whole chain. Stage delay and stage slew are given as the mean of their "
