@@ -163,8 +163,9 @@ delay, stage slew and path delay errors against the whole chain for each thresho
 edge and step, with the study's ranking beside ours. Beyond the study, the cell is characterised with
 the kit's thresholds and with 40-80 at each step (the cache serves the chain's own sweeps) and OpenSTA
 times the same chain on each library against the whole chain. reports/chain.md holds NAND3xp33 with 10
-stages and every set, model and step down to 0.15 V (run `chain-20261221T153801Z-21ad3608`); at 0.10 V the
-driver pin's DC level lies 0.88% of VDD off its rail, outside the dense edge's 0.2% (`plan:chain:floor`). CI runs a
+stages and every set, model and step down to 0.10 V (run `chain-20261221T210743Z-04cf3148`); at 0.05 V the
+driver pin's DC level lies 12% of VDD off its rail, so the pair does not switch there, as no study cell works
+there (reports/minvdd.md). The dense edge is measured between the pin's own DC levels. CI runs a
 short chain (3 stages, kit and 40-80, both models, 0.70 V and 0.45 V) and checks that its figures are
 written. The experiment's errors are results, not gates.
 

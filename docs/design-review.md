@@ -24,7 +24,7 @@ each open part also stands as a row of `signoff/pending`.
 | DR12 | sensitisation accepted a side input that moves, and the vector rule preferred it | Built: every side input of every path cell holds one value in both vectors and is not X between them, or the path is false (`sensitise.conditions`); tests in `tests/test_sensitise.py`. A path with no such pair is passed over for the next; simulating it with its side inputs' driving cones is not built (`plan:paths`). |
 | DR13 | OpenSTA's worst path holds pessimism that one vector lacks | Built and measured. Each sensitised path is timed again with `set_case_analysis` on every other input, and, because OpenSTA 3.1.0 still keeps at each pin the slew of the arcs from a constant pin, with the arcs from the side inputs the pair holds steady disabled (`tracepi/paths/case.tcl`; tests `tests/test_sta_paths.py::test_case_analysis_alone_keeps_the_slew_of_arcs_from_a_constant_pin` and `::test_the_steady_side_inputs_disabled_give_each_path_pin_its_own_arcs_slew`). The unconstrained delay is reported beside it. The 10% gate misses on 5 of 36 paths (run paths-20261221T151714Z-3eaba48e, `plan:paths`). |
 | DR14 | CI's paths could ask for steps CI never characterises | Built: `--vdd-step 150m` in CI times 0.70 V and 0.55 V only; CI's `tracepi paths` runs with `--no-ngspice` (`plan:paths` says why). |
-| DR15 | the chain's inverter-shaped driver from Liberty's 17 points lacks a 45% point and cuts its tail | Built. `tracepi chain` drives each stage alone with the pin's edge of the dense driver run at that step, kept at every whole percent of its swing and at 0.2%, 0.5%, 99.5% and 99.8% (`tracepi/chain_drive.py`), scaled so that its slew under the threshold set equals the stage before's. Test: `tests/test_chain.py::test_dense_edge_keeps_a_single_pole_tail` (a single-pole tail keeps t(0.95) = 3.00 tau within its points, and fails with the 17 Liberty levels). Run: `chain-20261221T153801Z-21ad3608` (reports/chain.md). |
+| DR15 | the chain's inverter-shaped driver from Liberty's 17 points lacks a 45% point and cuts its tail | Built. `tracepi chain` drives each stage alone with the pin's edge of the dense driver run at that step, kept at every whole percent of its swing between the pin's own DC levels and at 0.2%, 0.5%, 99.5% and 99.8% (`tracepi/chain_drive.py`), scaled so that its slew under the threshold set equals the stage before's. Test: `tests/test_chain.py::test_dense_edge_keeps_a_single_pole_tail` (a single-pole tail keeps t(0.95) = 3.00 tau within its points, and fails with the 17 Liberty levels). Run: `chain-20261221T210743Z-04cf3148` (reports/chain.md). |
 
 ## Second review (cases 1 to 5)
 
@@ -96,7 +96,7 @@ measured decision on the driver (its item 5). What was measured, and where it st
 
 | finding | where it stands |
 |---|---|
-| the driver's window count set R's floor | Fixed. A driver pin off its rail in DC does not switch; an edge still under way doubles the hold, at most 16 times, then is a tool failure. Test: `tests/test_driver_low_supply.py`. |
+| the driver's window count set R's floor | Fixed: an unfinished driver edge doubles its hold, 16 times at most, then is a tool failure; the chain's dense edge spans the pin's own DC levels. Tests: `tests/test_driver_low_supply.py`, `tests/test_chain.py`. |
 | tables held a just-switched input | Fixed. Each edge of the arc, pin capacitance, literal and net decks starts from the operating point of the state before it, or arc and pin decks from its DC solution. Test: `tests/test_settled_arc.py`. |
 | the README hid which waveform the 5% bound holds | Fixed in the README: tables and gate runs use one stretched edge of the inverter pair; single arcs driven by a real loaded inverter miss 5% against them. |
 
