@@ -1,4 +1,4 @@
-/* Written by trace-pi (tracepi/liberty/write.py) from its own ngspice runs, run sweep-20261220T135835Z-9718c103. */
+/* Written by trace-pi (tracepi/liberty/write.py) from its own ngspice runs, run sweep-20261221T204612Z-8ddf2d74. */
 library (tracepi_L_TT_0p15_kit) {
   delay_model : table_lookup;
   time_unit : "1ps";
@@ -44,7 +44,7 @@ library (tracepi_L_TT_0p15_kit) {
         "0, 117.24, 447.38, 948.74, 1412.9, 1854.9, 2704.2, 3537.5, 4381, 5264.6, 6245.4, 7490.9, 8408.6, 10170, 14165, 15958, 17049", \
         "0, 234.48, 894.76, 1897.5, 2825.8, 3709.8, 5408.4, 7075.1, 8762.1, 10529, 12491, 14982, 16817, 20339, 28330, 31916, 34097", \
         "0, 468.95, 1789.5, 3794.9, 5651.4, 7419.3, 10816, 14150, 17524, 21058, 24981, 29963, 33634, 40678, 56658, 63831, 68193", \
-        "0, 937.92, 3579, 7589.9, 11303, 14839, 21633, 28300, 35048, 42117, 49963, 59927, 67269, 81357, 1.1332e+05, 1.2766e+05, 1.3639e+05" \
+        "0, 937.92, 3579, 7589.9, 11303, 14839, 21633, 28300, 35048, 42117, 49963, 59927, 67269, 81357, 113320, 127660, 136390" \
       );
   }
   normalized_driver_waveform (tracepi_driver_template) {
@@ -58,7 +58,7 @@ library (tracepi_L_TT_0p15_kit) {
         "0, 100.53, 386.2, 826.03, 1238.7, 1635.7, 2407.3, 3173, 3956.1, 4787, 5727.3, 6965.7, 7936.2, 10047, 13072, 14612, 15641", \
         "0, 201.07, 772.4, 1652.1, 2477.4, 3271.5, 4814.6, 6346.1, 7912.4, 9574.1, 11455, 13932, 15873, 20094, 26144, 29224, 31282", \
         "0, 402.12, 1544.8, 3304.1, 4954.7, 6542.8, 9628.9, 12692, 15824, 19148, 22909, 27863, 31744, 40187, 52287, 58446, 62563", \
-        "0, 804.26, 3089.6, 6608.2, 9909.6, 13086, 19258, 25384, 31649, 38296, 45818, 55726, 63490, 80375, 1.0458e+05, 1.1689e+05, 1.2513e+05" \
+        "0, 804.26, 3089.6, 6608.2, 9909.6, 13086, 19258, 25384, 31649, 38296, 45818, 55726, 63490, 80375, 104580, 116890, 125130" \
       );
   }
   lu_table_template (tracepi_MAJIxp5_ASAP7_75t_L_receiver) {
@@ -134,9 +134,9 @@ library (tracepi_L_TT_0p15_kit) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.84964;
-      rise_capacitance : 0.88045;
-      fall_capacitance : 0.81882;
+      capacitance : 0.84164;
+      rise_capacitance : 0.84498;
+      fall_capacitance : 0.8383;
       driver_waveform_rise : "tracepi_driver:rise";
       driver_waveform_fall : "tracepi_driver:fall";
     }
@@ -144,9 +144,9 @@ library (tracepi_L_TT_0p15_kit) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.69957;
-      rise_capacitance : 0.75233;
-      fall_capacitance : 0.64681;
+      capacitance : 0.6984;
+      rise_capacitance : 0.702;
+      fall_capacitance : 0.69479;
       driver_waveform_rise : "tracepi_driver:rise";
       driver_waveform_fall : "tracepi_driver:fall";
     }
@@ -154,9 +154,9 @@ library (tracepi_L_TT_0p15_kit) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.4636;
-      rise_capacitance : 0.50429;
-      fall_capacitance : 0.42291;
+      capacitance : 0.46474;
+      rise_capacitance : 0.46618;
+      fall_capacitance : 0.46329;
       driver_waveform_rise : "tracepi_driver:rise";
       driver_waveform_fall : "tracepi_driver:fall";
     }
@@ -172,24 +172,24 @@ library (tracepi_L_TT_0p15_kit) {
         timing_type : combinational;
         cell_rise (tracepi_MAJIxp5_ASAP7_75t_L_delay) {
           values ( \
-            "3126.8, 3923.2, 5457.5, 8452.1, 14364, 26116, 49568", \
-            "3581.5, 4382.8, 5924.8, 8927.4, 14847, 26608, 50067", \
-            "4404.7, 5328, 6896.6, 9886.5, 15814, 27583, 51048", \
-            "5503, 6611.4, 8578.7, 11901, 17795, 29531, 53009", \
-            "7064.1, 8389.4, 10748, 14843, 21731, 33507, 56927", \
-            "9300.1, 11092, 14037, 18894, 27217, 41244, 64861", \
-            "12057, 14548, 18635, 25060, 35082, 51944, 80223" \
+            "3126.8, 3923.2, 5457.7, 8454.1, 14374, 26150, 49657", \
+            "3601.1, 4382.9, 5924.7, 8928.6, 14853, 26634, 50143", \
+            "4442.4, 5357.9, 6917, 9894.1, 15815, 27598, 51110", \
+            "5519.5, 6625, 8588.2, 11906, 17798, 29537, 53046", \
+            "7064.4, 8391.1, 10750, 14843, 21732, 33508, 56938", \
+            "9299.3, 11104, 14035, 18894, 27217, 41247, 64867", \
+            "12058, 14547, 18636, 25060, 35083, 51944, 80221" \
           );
         }
         rise_transition (tracepi_MAJIxp5_ASAP7_75t_L_delay) {
           values ( \
-            "3306.5, 4744.5, 7575.7, 13186, 24329, 46579, 91016", \
-            "3460.8, 4841.8, 7605.8, 13177, 24338, 46560, 90981", \
-            "4064.9, 5375.1, 8036.6, 13435, 24374, 46579, 91018", \
-            "5224.6, 6722, 9332.4, 14505, 25102, 46773, 91018", \
-            "7280.1, 8926.3, 12018, 17381, 27445, 48461, 91555", \
-            "11384, 13176, 16521, 22636, 33554, 53369, 95155", \
-            "18698, 21160, 25071, 31712, 43913, 65864, 1.0524e+05" \
+            "3310.8, 4744.3, 7575.4, 13186, 24339, 46579, 91019", \
+            "3460.3, 4842.7, 7607.2, 13182, 24334, 46563, 91001", \
+            "4064.5, 5375.5, 8038.7, 13440, 24366, 46570, 91014", \
+            "5222.5, 6721.8, 9331, 14504, 25113, 46772, 90988", \
+            "7280.4, 8925.4, 12017, 17380, 27445, 48433, 91566", \
+            "11384, 13177, 16516, 22636, 33555, 53359, 95141", \
+            "18698, 21159, 25070, 31721, 43939, 65925, 105240" \
           );
         }
         cell_fall (tracepi_MAJIxp5_ASAP7_75t_L_delay) {
@@ -205,41 +205,41 @@ library (tracepi_L_TT_0p15_kit) {
         }
         fall_transition (tracepi_MAJIxp5_ASAP7_75t_L_delay) {
           values ( \
-            "3686.5, 5266.8, 8391.1, 14579, 26883, 51414, 1.0042e+05", \
-            "3847.6, 5377, 8428, 14578, 26873, 51405, 1.0042e+05", \
-            "4448, 5904.8, 8872.2, 14849, 26913, 51420, 1.0045e+05", \
-            "5605.2, 7272, 10166, 15911, 27688, 51625, 1.0045e+05", \
-            "7776.4, 9505.4, 12852, 18833, 30028, 53348, 1.0105e+05", \
-            "12113, 14020, 17560, 24086, 36212, 58276, 1.0464e+05", \
-            "19883, 22457, 26569, 33655, 46625, 70970, 1.1481e+05" \
+            "3686.5, 5266.8, 8391.1, 14579, 26883, 51414, 100420", \
+            "3847.6, 5377, 8428, 14578, 26873, 51405, 100420", \
+            "4448, 5904.8, 8872.2, 14849, 26913, 51420, 100450", \
+            "5605.2, 7272, 10166, 15911, 27688, 51625, 100450", \
+            "7776.4, 9505.4, 12852, 18833, 30028, 53348, 101050", \
+            "12113, 14020, 17560, 24086, 36212, 58276, 104640", \
+            "19883, 22457, 26569, 33655, 46625, 70970, 114810" \
           );
         }
         receiver_capacitance1_rise (tracepi_MAJIxp5_ASAP7_75t_L_receiver) {
           values ( \
-            "0.58094, 0.5915, 0.59932", \
-            "0.60595, 0.60863, 0.61249", \
-            "0.65197, 0.64861, 0.64281" \
+            "0.57943, 0.5915, 0.59932", \
+            "0.60499, 0.60863, 0.61249", \
+            "0.64992, 0.64552, 0.64281" \
           );
         }
         receiver_capacitance1_fall (tracepi_MAJIxp5_ASAP7_75t_L_receiver) {
           values ( \
-            "0.54698, 0.61027, 0.61696", \
-            "0.60657, 0.62284, 0.63559", \
-            "0.63918, 0.6178, 0.64397" \
+            "0.58682, 0.60662, 0.62113", \
+            "0.61904, 0.62402, 0.63127", \
+            "0.6628, 0.65244, 0.64369" \
           );
         }
         receiver_capacitance2_rise (tracepi_MAJIxp5_ASAP7_75t_L_receiver) {
           values ( \
-            "0.70014, 0.69558, 0.69937", \
-            "0.91388, 0.79, 0.73366", \
-            "1.1566, 1.1195, 0.80849" \
+            "0.6919, 0.69558, 0.69937", \
+            "0.90858, 0.79, 0.73366", \
+            "1.1454, 1.1026, 0.80849" \
           );
         }
         receiver_capacitance2_fall (tracepi_MAJIxp5_ASAP7_75t_L_receiver) {
           values ( \
-            "0.60924, 0.65818, 0.62809", \
-            "0.93461, 0.7892, 0.69248", \
-            "1.0791, 1.0565, 0.86194" \
+            "0.68031, 0.65063, 0.63553", \
+            "0.95379, 0.79117, 0.68463", \
+            "1.1161, 1.1118, 0.86118" \
           );
         }
       }
@@ -249,24 +249,24 @@ library (tracepi_L_TT_0p15_kit) {
         timing_type : combinational;
         cell_rise (tracepi_MAJIxp5_ASAP7_75t_L_delay) {
           values ( \
-            "2913.3, 3690.2, 5207.2, 8191.1, 14096, 25847, 49302", \
-            "3422.1, 4200.2, 5718.8, 8703.9, 14612, 26366, 49824", \
-            "4310, 5182.3, 6727.2, 9715, 15627, 27389, 50851", \
-            "5467.4, 6525.5, 8428.2, 11719, 17638, 29405, 52884", \
-            "7068.8, 8361.8, 10673, 14736, 21607, 33430, 56916", \
-            "9224.2, 11047, 14005, 18889, 27242, 41277, 64978", \
-            "11976, 14500, 18651, 25140, 35240, 52190, 80568" \
+            "2920.4, 3695.6, 5211.5, 8194.5, 14107, 25881, 49388", \
+            "3458.3, 4204.3, 5721.5, 8706, 14619, 26393, 49899", \
+            "4342.2, 5207.8, 6728.2, 9715.8, 15630, 27404, 50912", \
+            "5482.5, 6537.7, 8436.6, 11720, 17638, 29409, 52917", \
+            "7071.6, 8364, 10674, 14736, 21607, 33430, 56928", \
+            "9224.2, 11048, 14004, 18891, 27241, 41278, 64976", \
+            "11976, 14500, 18650, 25141, 35242, 52190, 80567" \
           );
         }
         rise_transition (tracepi_MAJIxp5_ASAP7_75t_L_delay) {
           values ( \
-            "3309.8, 4742.5, 7577.1, 13185, 24335, 46577, 90994", \
-            "3478.7, 4863, 7631.1, 13184, 24333, 46579, 91017", \
-            "4043.6, 5381.3, 8065.8, 13465, 24376, 46577, 91012", \
-            "5181.4, 6680.3, 9317.9, 14521, 25134, 46782, 90977", \
-            "7218.8, 8867.5, 11943, 17326, 27452, 48470, 91579", \
-            "11376, 13137, 16437, 22532, 33420, 53318, 95117", \
-            "18791, 21167, 24967, 31538, 43706, 65573, 1.0505e+05" \
+            "3308.7, 4741.4, 7576.6, 13185, 24328, 46559, 90995", \
+            "3478.1, 4861.8, 7628.2, 13183, 24338, 46557, 91018", \
+            "4042.3, 5380.4, 8065.2, 13464, 24379, 46575, 90987", \
+            "5176.4, 6682, 9306.8, 14519, 25136, 46779, 91000", \
+            "7217, 8867.9, 11955, 17328, 27451, 48470, 91573", \
+            "11381, 13137, 16439, 22512, 33411, 53321, 95135", \
+            "18792, 21169, 24974, 31536, 43700, 65601, 105050" \
           );
         }
         cell_fall (tracepi_MAJIxp5_ASAP7_75t_L_delay) {
@@ -282,41 +282,41 @@ library (tracepi_L_TT_0p15_kit) {
         }
         fall_transition (tracepi_MAJIxp5_ASAP7_75t_L_delay) {
           values ( \
-            "3689.2, 5270.5, 8395, 14575, 26882, 51400, 1.0044e+05", \
-            "3872.8, 5408.4, 8456.3, 14582, 26879, 51408, 1.0045e+05", \
-            "4449.3, 5932.7, 8907.4, 14889, 26928, 51407, 1.0042e+05", \
-            "5606.6, 7271.5, 10187, 15957, 27742, 51653, 1.0046e+05", \
-            "7781.6, 9523.1, 12878, 18859, 30106, 53421, 1.0108e+05", \
-            "12237, 14097, 17593, 24130, 36273, 58390, 1.0473e+05", \
-            "20093, 22582, 26679, 33700, 46672, 70957, 1.1493e+05" \
+            "3689.2, 5270.5, 8395, 14575, 26882, 51400, 100440", \
+            "3872.8, 5408.4, 8456.3, 14582, 26879, 51408, 100450", \
+            "4449.3, 5932.7, 8907.4, 14889, 26928, 51407, 100420", \
+            "5606.6, 7271.5, 10187, 15957, 27742, 51653, 100460", \
+            "7781.6, 9523.1, 12878, 18859, 30106, 53421, 101080", \
+            "12237, 14097, 17593, 24130, 36273, 58390, 104730", \
+            "20093, 22582, 26679, 33700, 46672, 70957, 114930" \
           );
         }
         receiver_capacitance1_rise (tracepi_MAJIxp5_ASAP7_75t_L_receiver) {
           values ( \
-            "0.56477, 0.56236, 0.56289", \
-            "0.59326, 0.59221, 0.59254", \
-            "0.65332, 0.63982, 0.63763" \
+            "0.56138, 0.56236, 0.56289", \
+            "0.59189, 0.59221, 0.59254", \
+            "0.64043, 0.63892, 0.63763" \
           );
         }
         receiver_capacitance1_fall (tracepi_MAJIxp5_ASAP7_75t_L_receiver) {
           values ( \
-            "0.46435, 0.56361, 0.57303", \
-            "0.57955, 0.60016, 0.60157", \
-            "0.49154, 0.62161, 0.63067" \
+            "0.56562, 0.56705, 0.56818", \
+            "0.59838, 0.59921, 0.60013", \
+            "0.63569, 0.63272, 0.63029" \
           );
         }
         receiver_capacitance2_rise (tracepi_MAJIxp5_ASAP7_75t_L_receiver) {
           values ( \
-            "0.74551, 0.72623, 0.72555", \
-            "0.7907, 0.75349, 0.73557", \
-            "0.87268, 0.79393, 0.71702" \
+            "0.72698, 0.72623, 0.72554", \
+            "0.78318, 0.75349, 0.73557", \
+            "0.802, 0.78897, 0.71702" \
           );
         }
         receiver_capacitance2_fall (tracepi_MAJIxp5_ASAP7_75t_L_receiver) {
           values ( \
-            "0.52217, 0.69324, 0.70709", \
-            "0.72427, 0.71963, 0.69", \
-            "0.56583, 0.76919, 0.71625" \
+            "0.70524, 0.6995, 0.69799", \
+            "0.75549, 0.71792, 0.68738", \
+            "0.79184, 0.78687, 0.71557" \
           );
         }
       }
@@ -326,24 +326,24 @@ library (tracepi_L_TT_0p15_kit) {
         timing_type : combinational;
         cell_rise (tracepi_MAJIxp5_ASAP7_75t_L_delay) {
           values ( \
-            "2580.5, 3339.5, 4827.5, 7770.1, 13626, 25311, 48659", \
-            "3049, 3808.4, 5300.7, 8248.2, 14109, 25799, 49155", \
-            "3755.8, 4687.5, 6267.8, 9213.8, 15078, 26774, 50137", \
-            "4721.5, 5841.4, 7814.7, 11171, 17030, 28724, 52093", \
-            "6181.8, 7550.6, 9900.4, 13991, 20911, 32656, 56013", \
-            "8068.9, 9974, 13032, 17946, 26299, 40348, 63899", \
-            "10316, 12973, 17227, 23866, 33995, 50886, 79196" \
+            "2580.7, 3339.8, 4827.7, 7772.4, 13635, 25343, 48745", \
+            "3049, 3808.8, 5300.8, 8249.1, 14115, 25822, 49226", \
+            "3755.7, 4687.5, 6267.8, 9214, 15080, 26789, 50193", \
+            "4721.5, 5841, 7815.2, 11171, 17031, 28730, 52130", \
+            "6181.8, 7549.7, 9899.6, 13991, 20909, 32657, 56024", \
+            "8069.1, 9972.6, 13031, 17946, 26299, 40348, 63900", \
+            "10318, 12959, 17227, 23870, 33995, 50886, 79198" \
           );
         }
         rise_transition (tracepi_MAJIxp5_ASAP7_75t_L_delay) {
           values ( \
-            "3129.3, 4479, 7237.4, 12755, 23809, 45899, 90093", \
-            "3379.2, 4679.5, 7336.8, 12768, 23801, 45905, 90079", \
-            "4085.2, 5297.4, 7848.7, 13113, 23887, 45907, 90086", \
-            "5313.3, 6720, 9254.8, 14258, 24703, 46162, 90064", \
-            "7568.8, 9092.7, 11985, 17301, 27135, 47924, 90698", \
-            "11825, 13529, 16643, 22583, 33356, 52909, 94370", \
-            "19066, 21462, 25304, 31757, 43798, 65522, 1.0454e+05" \
+            "3136.5, 4484.5, 7240.6, 12757, 23797, 45906, 90104", \
+            "3382.7, 4681.9, 7339, 12769, 23810, 45895, 90079", \
+            "4085.7, 5297.9, 7853.3, 13115, 23880, 45905, 90102", \
+            "5314.4, 6720, 9256, 14263, 24709, 46156, 90095", \
+            "7568.9, 9086, 11999, 17300, 27135, 47891, 90714", \
+            "11826, 13529, 16641, 22584, 33357, 52909, 94352", \
+            "19067, 21462, 25304, 31743, 43798, 65520, 104550" \
           );
         }
         cell_fall (tracepi_MAJIxp5_ASAP7_75t_L_delay) {
@@ -363,37 +363,37 @@ library (tracepi_L_TT_0p15_kit) {
             "3710.2, 5153.4, 8090, 14076, 26245, 50606, 99321", \
             "4424.4, 5771.8, 8602.9, 14441, 26336, 50614, 99347", \
             "5655.7, 7204.6, 10029, 15586, 27183, 50889, 99342", \
-            "8050.5, 9633.9, 12771, 18665, 29612, 52666, 1.0002e+05", \
-            "12535, 14329, 17646, 23955, 35930, 57713, 1.037e+05", \
-            "20180, 22688, 26784, 33682, 46419, 70512, 1.1395e+05" \
+            "8050.5, 9633.9, 12771, 18665, 29612, 52666, 100020", \
+            "12535, 14329, 17646, 23955, 35930, 57713, 103700", \
+            "20180, 22688, 26784, 33682, 46419, 70512, 113950" \
           );
         }
         receiver_capacitance1_rise (tracepi_MAJIxp5_ASAP7_75t_L_receiver) {
           values ( \
-            "0.29825, 0.30681, 0.31334", \
-            "0.31726, 0.31584, 0.31729", \
-            "0.34436, 0.33272, 0.32322" \
+            "0.29771, 0.30681, 0.31334", \
+            "0.31622, 0.31584, 0.31729", \
+            "0.33805, 0.33015, 0.32322" \
           );
         }
         receiver_capacitance1_fall (tracepi_MAJIxp5_ASAP7_75t_L_receiver) {
           values ( \
-            "0.27898, 0.30723, 0.30994", \
-            "0.29853, 0.3152, 0.31651", \
-            "0.27047, 0.29766, 0.32217" \
+            "0.29361, 0.30497, 0.31208", \
+            "0.31465, 0.31446, 0.31614", \
+            "0.34074, 0.33019, 0.32232" \
           );
         }
         receiver_capacitance2_rise (tracepi_MAJIxp5_ASAP7_75t_L_receiver) {
           values ( \
-            "0.35894, 0.32907, 0.31627", \
-            "0.54504, 0.4095, 0.33948", \
-            "0.68955, 0.65851, 0.437" \
+            "0.35596, 0.32907, 0.31627", \
+            "0.53935, 0.4095, 0.33948", \
+            "0.65498, 0.64438, 0.437" \
           );
         }
         receiver_capacitance2_fall (tracepi_MAJIxp5_ASAP7_75t_L_receiver) {
           values ( \
-            "0.35296, 0.3411, 0.31469", \
-            "0.55821, 0.43846, 0.34806", \
-            "0.54149, 0.60706, 0.46433" \
+            "0.37928, 0.3369, 0.31868", \
+            "0.58484, 0.43715, 0.34719", \
+            "0.65166, 0.65895, 0.46455" \
           );
         }
       }
@@ -401,13 +401,13 @@ library (tracepi_L_TT_0p15_kit) {
         related_pin : "B";
         rise_power (tracepi_MAJIxp5_ASAP7_75t_L_power) {
           values ( \
-            "0.020174, 0.020347, 0.020477, 0.020436, 0.020009, 0.018854, 0.016365", \
-            "0.020065, 0.020251, 0.020398, 0.020378, 0.019983, 0.018867, 0.01641", \
-            "0.01826, 0.018429, 0.018536, 0.020263, 0.019897, 0.018842, 0.016452", \
-            "0.018223, 0.018292, 0.018318, 0.018165, 0.01761, 0.018732, 0.016447", \
-            "0.02075, 0.020628, 0.018285, 0.017954, 0.01727, 0.015872, 0.016322", \
-            "0.022893, 0.022495, 0.021919, 0.021157, 0.02015, 0.015508, 0.012417", \
-            "0.028227, 0.027483, 0.026329, 0.024716, 0.022663, 0.020112, 0.016668" \
+            "0.020174, 0.020347, 0.020478, 0.020448, 0.020067, 0.019045, 0.016864", \
+            "0.018834, 0.020251, 0.020399, 0.020383, 0.020018, 0.019015, 0.016849", \
+            "0.018512, 0.018644, 0.018692, 0.018517, 0.01991, 0.01893, 0.016791", \
+            "0.018307, 0.018365, 0.018374, 0.018198, 0.017628, 0.018764, 0.016647", \
+            "0.02075, 0.018478, 0.018293, 0.017958, 0.017273, 0.015878, 0.016391", \
+            "0.022893, 0.022496, 0.021919, 0.021157, 0.02015, 0.015508, 0.012426", \
+            "0.028227, 0.027483, 0.026329, 0.024716, 0.022664, 0.020111, 0.016667" \
           );
         }
         fall_power (tracepi_MAJIxp5_ASAP7_75t_L_power) {
@@ -426,13 +426,13 @@ library (tracepi_L_TT_0p15_kit) {
         related_pin : "C";
         rise_power (tracepi_MAJIxp5_ASAP7_75t_L_power) {
           values ( \
-            "0.01938, 0.019461, 0.019513, 0.019423, 0.018975, 0.017821, 0.015355", \
-            "0.019355, 0.019412, 0.019434, 0.01932, 0.018872, 0.017739, 0.015297", \
-            "0.019197, 0.019185, 0.019366, 0.019207, 0.018745, 0.017645, 0.015256", \
-            "0.019321, 0.019239, 0.019072, 0.01911, 0.018589, 0.017501, 0.015194", \
-            "0.019734, 0.019526, 0.019609, 0.019201, 0.018522, 0.01732, 0.01504", \
-            "0.021985, 0.021572, 0.020962, 0.020132, 0.019019, 0.017422, 0.014853", \
-            "0.027176, 0.026409, 0.025228, 0.02358, 0.021473, 0.018849, 0.015347" \
+            "0.019441, 0.019508, 0.019544, 0.019448, 0.019034, 0.018006, 0.015843", \
+            "0.019571, 0.019527, 0.019453, 0.019334, 0.018908, 0.017881, 0.015726", \
+            "0.01946, 0.019405, 0.019373, 0.019212, 0.018759, 0.017731, 0.015586", \
+            "0.019415, 0.019319, 0.019131, 0.019111, 0.018592, 0.017531, 0.01539", \
+            "0.019749, 0.019539, 0.019609, 0.019201, 0.018522, 0.017324, 0.015109", \
+            "0.021985, 0.021572, 0.020962, 0.020132, 0.019019, 0.017422, 0.014862", \
+            "0.027175, 0.02641, 0.025227, 0.023579, 0.021473, 0.018849, 0.015346" \
           );
         }
         fall_power (tracepi_MAJIxp5_ASAP7_75t_L_power) {
@@ -451,13 +451,13 @@ library (tracepi_L_TT_0p15_kit) {
         related_pin : "A";
         rise_power (tracepi_MAJIxp5_ASAP7_75t_L_power) {
           values ( \
-            "0.013529, 0.013575, 0.013538, 0.013322, 0.012753, 0.011484, 0.0088447", \
-            "0.013376, 0.013444, 0.013436, 0.013252, 0.012718, 0.011489, 0.0088829", \
-            "0.013233, 0.013288, 0.013285, 0.013119, 0.01262, 0.01145, 0.008908", \
-            "0.0133, 0.013265, 0.013186, 0.012973, 0.012459, 0.011327, 0.0088808", \
-            "0.014026, 0.013796, 0.013484, 0.013052, 0.012365, 0.011134, 0.0087278", \
-            "0.016262, 0.015739, 0.014998, 0.014047, 0.012843, 0.011167, 0.0084856", \
-            "0.021654, 0.020752, 0.019393, 0.017547, 0.015254, 0.012459, 0.0087839" \
+            "0.013529, 0.013575, 0.013539, 0.013331, 0.012803, 0.011662, 0.0093274", \
+            "0.013376, 0.013444, 0.013436, 0.013255, 0.012749, 0.011626, 0.0093055", \
+            "0.013233, 0.013288, 0.013285, 0.013119, 0.012632, 0.011531, 0.0092321", \
+            "0.0133, 0.013265, 0.013186, 0.012972, 0.01246, 0.011356, 0.0090715", \
+            "0.014026, 0.013796, 0.013484, 0.013052, 0.012365, 0.011137, 0.0087926", \
+            "0.016262, 0.015739, 0.014998, 0.014048, 0.012842, 0.011167, 0.0084935", \
+            "0.021654, 0.020752, 0.019394, 0.017548, 0.015253, 0.01246, 0.0087832" \
           );
         }
         fall_power (tracepi_MAJIxp5_ASAP7_75t_L_power) {

@@ -51,7 +51,7 @@ repair, or the run that settled it.
 | a silent default and a crash | Fixed. A missing pin capacitance fails naming the pin (`sweep.payload`); an input with no arc leaves the cell out with its reason (`sweep.derive_function`); a garbled waveform file fails its point naming the file. Tests: `tests/test_sweep_rules.py`, `tests/test_jobs_failures.py`. |
 | the histogram took the nearest value | Fixed. signoff's arcs items carry no field naming the arc, so `study.signoff_errors` reads the arc, `when`, sense and edge from the item's name and refuses an item it cannot pair; an item whose ngspice value is a span (several side states or crossings) is reported apart, never matched to its nearer end. Tests: `tests/test_study.py`. |
 | the time step inflated transitions at large slew into a small load | Fixed at its cause. ngspice's default chgtol (1e-14 C) is far above the charge of a fF load, so its truncation-error control never acted on the output edge, and a fast output under a slow input was stepped at the input's pace: the first time-step study (run timestep-20261220T023643Z) found transitions up to 35% high (XNOR2xp5 at 0.45 V, 733.81 ps into 0.36 fF). The transient decks now run with chgtol 1e-18 and trtol 0.1 (`jobs.TRTOL`, `jobs.CHGTOL`) at the old largest step. The second study (`tracepi/timestep.py`, run timestep-20261220T034603Z, reports/timestep.md) halved that step at the grid corners of every arc of the six study cells: every delay and transition of the 390 points moved by 0.1% or less, and against a run at the expected output over 256, 389 of 390 were within 0.1% (BUFx4 at 0.70 V, 5 ps into 2.88 fF: rise_transition +0.106%). Power figures still move at some points, by at most 1.28 aJ (pending `plan:timestep:power`). A point costs about 2.8 times the ngspice time it did, which puts the CI sample past its 2-core budget (pending `plan:ci:budget`). |
-| refinement's size estimate could overshoot the budget | Fixed. The plan still sizes its budget from the mean bytes of a table row, and the refined tables are then written as they would be (`sweep.written_size`, with the real library name and run id); a file past 50 KB keeps the largest part of its split that fits (`refine.trim`: the plan again with one index point fewer at a time, each a part of the one before, so every point of it has been run), and is left out only when every part that fits leaves a grid cell that misses by the whole bound unsplit (`sweep.fit_refinement`). Before, FAx1_ASAP7_75t_R and _L at SS 0.63 V were left out at 51275 and 51302 bytes (run sweep-20261220T091148Z-f7bb1d9c, when every arc carried a receiver model). Tests: `tests/test_refine.py` (a split that fits is kept, the least share dropped first in either order, each limit just inside and just past, none when nothing that fits splits a cell past the bound), `tests/test_sweep_rules.py` (a step's grid trimmed, and one left out). A run's record does not keep whether it met the case; the L and SL sweeps named in reports/scaling.md ran on the code before it. |
+| refinement's size estimate could overshoot the budget | Fixed. The plan still sizes its budget from the mean bytes of a table row, and the refined tables are then written as they would be (`sweep.written_size`, with the real library name and run id); a file past 50 KB keeps the largest part of its split that fits (`refine.trim`: the plan again with one index point fewer at a time, each a part of the one before, so every point of it has been run), and is left out only when every part that fits leaves a grid cell that misses by the whole bound unsplit (`sweep.fit_refinement`). Before, FAx1_ASAP7_75t_R and _L at SS 0.63 V were left out at 51275 and 51302 bytes (run sweep-20261220T091148Z-f7bb1d9c, when every arc carried a receiver model). Tests: `tests/test_refine.py` (a split that fits is kept, the least share dropped first in either order, each limit just inside and just past, none when nothing that fits splits a cell past the bound), `tests/test_sweep_rules.py` (a step's grid trimmed, and one left out). A run's record does not keep whether it met the case. |
 | a library near a cell's floor passed its size budget | Fixed. At TT 0.15 V FAx1_ASAP7_75t_R's times pass 1e5 ps, which five significant digits wrote as `1.8491e+05`, four bytes more than `184910`; its file came to 53229 bytes and was left out (run sweep-20261220T125810Z-cbab70cd). Numbers of 1e5 or more are now written whole, the same value (`units.sig5`); no value, grid point or cache key changes. Test: `tests/test_units.py` (just below and just past 1e5, negative, small numbers keep their exponent). |
 | a singular matrix before ngspice's stepping ladder failed the point | Fixed. AOI22xp5_ASAP7_75t_R at TT 0.30 V, B1 to Y with A1=A2=0 and B2=1: the operating point's direct iteration meets a singular matrix, both gmin steppings fail and source stepping completes, then the transient runs; the parser took the first line for a failure, so the step was left out as a tool failure in runs sweep-20261220T042407Z-8aed21b9 and sweep-20261220T125810Z-cbab70cd. It is now held as the failure that starts the ladder and rescued when a stepping completes and the solution follows (`spice.parse_output`); the 25-point session of that run parses with no failed point. Tests: `tests/test_spice.py` (the printed sequence, and the same with the ladder failing or no solution). The whole R sweep run sweep-20261221T194200Z-20c608ff writes the step and signoff passes it. |
 | the pickers and limits had no tests | Fixed: `tests/test_sweep_rules.py` (assemble, the direct values, the gate's worst, the last working step, the summary, the library floor, the file budget, ports against pins, headers, a truth table unlike nominal's), `tests/test_refine.py`, `tests/test_jobs_failures.py` (`SETTLE`, the pin-capacitance settling test, `HOLD_DOUBLINGS`, `STEP_QUARTERINGS`, `driver.MAX_DOUBLINGS`, a transient stopped short, the energy window), `tests/test_cli.py` (the bounds of every option). |
@@ -74,7 +74,7 @@ the test that fails on the code before the repair, or the run that settled it.
 | the gate could not see the wire | Built, with two trees listed. `rc.check.compare` gates each sink's increments of delay and slew over the driver pin against ngspice's, to 5% or 2 ps, and three project trees run at 0.70 V and 0.55 V (`rc.check.TREES`: the INVx1 resistive tree, a BUFx4 driving a long line of two branches, a NAND2xp33 driving five sinks); the report says which nets existed before the sink model last changed. Planted fault 4 (`tests/faults/peri_dropped.patch`, sinks at the driver pin's slew) passed all comparisons before and now fails the slew increments of net n_tree. The adder's nets and the resistive tree pass everything; the buffer line misses 27 of 56 comparisons (its driver pin's slew 13% to 34% high, its PERI slew increments up to 8.6 times the bound) and the NAND tree 7 of 88 (Elmore's delay increments up to 3.4 ps short; reports/rc.md, mapping run sweep-20261221T150133Z-5fd5ce5d), and both stand listed (`plan:rc:trees:buffer_line`, `plan:rc:trees:nand_tree`; the check prints them as LISTED and fails if a listed tree stops missing). Tests: `tests/test_rc_check.py` (increments just inside and past both bounds on both sides, a sink that keeps the pin's slew, the listed trees both ways, a listed tree that cannot run or misses nothing, a garbled pending list). |
 | the tree's own response to the Thevenin driver (issue "Wire RC, second step") | Built and reported, not gated; the Thevenin source was measured out and replaced in the response by a current source (section "Wire RC, second step" below). `tracepi/rc/response.py` integrates the tree's nodal equations behind any source, halving its step until no figure moves by 0.1% or by a femtosecond (tests: `tests/test_response.py`, a single RC under a step and a ramp, a two-section ladder, the receiver switch against a two-part closed form, a step that does not settle, the settling rule just past both limits in both orders). |
 | texts that the code does not do | Fixed. The moments table says that trace-pi loads the tree with `receiver_capacitance1` and OpenSTA with the Liberty pin capacitance, gives each tool's C_total beside its Ceff (OpenSTA's computed from the library, because `report_dcalc` does not print it), and names a clamped Thevenin fit with its note for its net and edge. Tests: `tests/test_rc_check.py` (the rendered table, and a library whose slew is in proportion to the load, clamping the rise fit and not the fall). |
-| a settling rule that the DC level cannot meet set the L and SL floors | Fixed. An output settles when it comes within 2% of VDD of its own DC level in the state after the edge, from the truth-table run at that step (`jobs.settle_level`), and "does not switch" is kept for an output that never completes its edge. Tests: `tests/test_jobs_failures.py` (an output ending at its DC level of 2.8% switches, and is refused against the rail; just inside and just past 2% about that level on both sides; an output stopping at 30% under 40-80 thresholds does not switch; a missing DC level is a tool failure). `tracepi minvdd` was run again (runs minvdd-20261220T211248Z-R-TT, minvdd-20261220T211246Z-L-TT and minvdd-20261220T211243Z-SL-TT, reports/minvdd.md): every L and SL cell now works at 0.10 V and its first failing step is 0.05 V, where its DC truth table no longer holds (BUFx4 there by its driver pair); R is unchanged at 0.15 V. The whole L sweep was run again with it (run sweep-20261220T222320Z-3d3f05c3, 50789 points in 6313 s on 6 workers): all six cells are written down to 0.10 V with floors at 0.05 V, signoff/study_scaling_L.toml gave SIGNOFF PASS (arcs 3078 of 3078), and reports/scaling.md's L part was regenerated from it. |
+| a settling rule that the DC level cannot meet set the L and SL floors | Fixed. An output settles when it comes within 2% of VDD of its own DC level in the state after the edge, from the truth-table run at that step (`jobs.settle_level`), and "does not switch" is kept for an output that never completes its edge. Tests: `tests/test_jobs_failures.py` (an output ending at its DC level of 2.8% switches, and is refused against the rail; just inside and just past 2% about that level on both sides; an output stopping at 30% under 40-80 thresholds does not switch; a missing DC level is a tool failure). `tracepi minvdd` was run again (runs minvdd-20261220T211248Z-R-TT, minvdd-20261220T211246Z-L-TT and minvdd-20261220T211243Z-SL-TT, reports/minvdd.md): every L and SL cell now works at 0.10 V and its first failing step is 0.05 V, where its DC truth table no longer holds (BUFx4 there by its driver pair); R stayed at 0.15 V, where the driver's window count then ran out (repaired since: the filed issues' table below). The whole L sweep was run again with it (run sweep-20261220T222320Z-3d3f05c3, 50789 points in 6313 s on 6 workers): all six cells are written down to 0.10 V with floors at 0.05 V, signoff/study_scaling_L.toml gave SIGNOFF PASS (arcs 3078 of 3078). reports/scaling.md now holds the later run of the whole sweep. |
 | an arc missing at a step was not caught | Fixed. Before any step is timed, `paths.run.check_groups` compares each used cell's timing groups, keyed by `related_pin`, pin, `timing_sense` and `when`, at every step with nominal's, and fails naming the cell, arc and step, both ways. Tests: `tests/test_paths_run.py` (NAND2xp33's A group deleted at 0.65 V, an XNOR2xp5 `when` group deleted from `tests/cases/split_arcs.lib`, a group added, a changed `timing_sense`, an unchanged pair, a garbled or missing library). On the code before, the first case timed with no warning and the chain's worst path moved from 65.91 ps to 22.34 ps. |
 | the report said that the design is mapped at each step | Fixed. The report that `paths.run.render` writes, the README and `tracepi paths --help` say that the design is mapped once, onto the nominal step's library, and that one netlist and SPEF are timed at every step. Tests: `tests/test_paths_run.py::test_the_report_says_the_design_is_mapped_once_and_timed_at_every_step`, `tests/test_cli.py::test_paths_help_says_which_sweep_it_needs_and_that_the_design_is_mapped_once`. reports/paths.md was regenerated with the new sentence (paths run paths-20261220T214706Z-160e13b0, figures as before). |
 | bad inputs met a traceback or a tool's raw text | Fixed. A build folder under a file or under /proc is refused in one line before any worker starts (sweep and minvdd). `paths` refuses a `--vdd-drop` that reaches 0 V, and a negative supply is named `m0p05`. A design with a flip-flop, a constant or undriven output, or fewer than two gates is refused naming it (`mapping.check_timeable`). An interrupted `paths` speaks of its own logs. The pool removes its workers' run folders when it ends, and so does minvdd for its own process. `tracepi --help` names `$PDK_ROOT` and `$FLOW_HOME` with an example, and `paths --help` names the sweep its libraries need. Tests: `tests/test_bad_inputs.py`, `tests/test_units.py::test_vdd_name_of_either_sign`, `tests/test_pool.py`, `tests/test_cli.py`. A latch still fails with Yosys's own warning, which names it. |
@@ -158,8 +158,8 @@ measured decision on the driver (its item 5). What was measured, and where it st
   probe, OpenSTA against ngspice with the pins as those capacitors missed 2 of 160 with dmp_ceff_elmore
   (the resistive tree's falling slew at two sinks, 1.17 and 1.06 of the bound) and none with
   dmp_ceff_two_pole; the driver's falling delay on that tree stood at 1.00 of the bound in both.
-- The whole sweep at TT (reports/scaling.md), a flavour a run. R is run sweep-20261221T194200Z-20c608ff
-  (55806 points in 3721 s on 8 workers): the six cells at all 13 steps to 0.10 V, floors at 0.05 V by the
-  DC truth table, signoff/study_scaling_R.toml SIGNOFF PASS. L is run sweep-20261220T222320Z-3d3f05c3 and
-  SL run sweep-20261221T013956Z-61564746, both to 0.10 V and signed off, measured before each edge
-  started from a settled state (`plan:sweep:one_command`).
+- The whole sweep at TT (reports/scaling.md) is the one command for R, L and SL, run
+  sweep-20261221T204612Z-8ddf2d74 (104280 points run in 6437 s on 6 workers, its R points from the cache
+  of the R run sweep-20261221T194200Z-20c608ff, 55806 points in 3721 s on 8 workers): the six cells in
+  each flavour written at all 13 steps from 0.70 V to 0.10 V, 234 files, each floor at 0.05 V;
+  signoff/study_scaling_R.toml, _L.toml and _SL.toml each gave SIGNOFF PASS on it.
