@@ -472,3 +472,11 @@ def test_dense_edge_refuses_levels_that_span_no_swing():
     t = np.linspace(0, 100e-12, 1001)
     with pytest.raises(measure.MeasureError, match="span no swing"):
         cd.dense_edge(t, VDD * t / t[-1], VDD, 0.0, True, -1.0)
+
+
+def test_the_report_names_its_plot_from_the_folder_it_ran_in(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    plot = tmp_path / "build_chain" / "runs" / "chain-x" / "chain.png"
+    assert chain_report.shown_path(plot) == Path("build_chain/runs/chain-x/chain.png")
+    elsewhere = Path("/nonexistent-folder/chain.png")
+    assert chain_report.shown_path(elsewhere) == elsewhere

@@ -268,8 +268,17 @@ def render(record: dict, plot: Path | None) -> str:
             lines.append(f"| {vdd_name(row['vdd'])} | " + " | ".join(cells) + f" | {nearer} |")
         lines += [""] + sta_findings(sta_steps)
     if plot is not None:
-        lines += [f"The plot of the figures like the study's Figure 5 is `{plot}` (not committed).", ""]
+        lines += [f"The plot of the figures like the study's Figure 5 is `{shown_path(plot)}` (not committed).", ""]
     return "\n".join(lines)
+
+
+def shown_path(path: Path) -> Path:
+    """A path as the report names it: from the folder the command ran in when it lies there, so that a
+    committed report carries no folder of the machine that wrote it."""
+    try:
+        return path.resolve().relative_to(Path.cwd().resolve())
+    except ValueError:
+        return path
 
 
 def kit_set(record: dict) -> str:

@@ -309,4 +309,4 @@ Beyond the study, the cell was characterised by `tracepi sweep` with the kit's t
 
 At 0 of the 13 steps timed on both libraries, OpenSTA on the 40-80 library is nearer the whole chain (mean size of both edges' errors). On the kit's thresholds it is nearer at 0p70, 0p65, 0p60, 0p55, 0p50, 0p45, 0p40, 0p35, 0p30, 0p25, 0p20, 0p15, 0p10.
 
-The plot of the figures like the study's Figure 5 is `/work/chainrun/build_chain/runs/chain-20261221T210743Z-04cf3148/chain.png` (not committed).
+The plot of the figures like the study's Figure 5 is `build_chain/runs/chain-20261221T210743Z-04cf3148/chain.png` (not committed).
